@@ -1,0 +1,22 @@
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require nevis
+
+# transistor fingers
+foreach {type w l} {
+    nmos 0.5 0.15
+    nmos 1 0.15
+    pmos 1 0.15
+} {
+    nevis::leaf::drawmos $type $w $l
+}
+
+# row ties
+foreach {type w} {
+    ptap 0.5
+    ptap 1
+    ntap 1
+} {
+    nevis::leaf::drawtap $type $w
+}
+
+quit -noprompt

@@ -1,0 +1,32 @@
+magic
+tech sky130A
+timestamp 1797708304
+<< checkpaint >>
+rect -648 -648 749 748
+<< nwell >>
+rect -18 -18 119 118
+<< pmos >>
+rect 43 0 58 100
+<< pdiff >>
+rect 0 94 43 100
+rect 0 6 13 94
+rect 30 6 43 94
+rect 0 0 43 6
+rect 58 94 101 100
+rect 58 6 71 94
+rect 88 6 101 94
+rect 58 0 101 6
+<< pdiffc >>
+rect 13 6 30 94
+rect 71 6 88 94
+<< poly >>
+rect 43 100 58 113
+rect 43 -13 58 0
+<< locali >>
+rect 13 94 30 102
+rect 13 -2 30 6
+rect 71 94 88 102
+rect 71 -2 88 6
+<< properties >>
+string generator leaf/make_leaves.tcl
+<< end >>

@@ -1,0 +1,73 @@
+# drawing backend: paints a plan into Magic and writes .mag and GDS
+
+proc nevis::box {x0 y0 x1 y1} {
+    magic::box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+}
+
+proc nevis::draw {plan} {
+    variable out
+    variable leafdir
+    foreach sub [dict get $plan subplans] {
+        draw $sub
+    }
+    file mkdir [file join $out mag] [file join $out gds]
+    magic::addpath $leafdir
+    magic::addpath [file join $out mag]
+
+    set cell [dict get $plan cell]
+    if {[magic::cellname list exists $cell]} {
+        magic::cellname delete $cell
+    }
+    magic::load $cell -silent
+
+    # leaves, tiles and rings
+    foreach instance [dict get $plan instances] {
+        set x [um [dict get $instance x]]um
+        set y [um [dict get $instance y]]um
+        magic::box values $x $y $x $y
+        magic::getcell [dict get $instance cell] child 0 0 parent $x $y
+        if {[dict exists $instance name]} {
+            magic::identify [dict get $instance name]
+        }
+    }
+
+    # wires, wells and contacts
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        box $x0 $y0 $x1 $y1
+        magic::paint $layer
+    }
+
+    # port labels on metal
+    foreach item [dict get $plan labels] {
+        lassign $item net layer x0 y0 x1 y1
+        box $x0 $y0 $x1 $y1
+        magic::label $net FreeSans 0.1um 0 0 0 c $layer
+        set position [lsearch -exact [dict get $plan ports] $net]
+        if {$position >= 0} {
+            magic::port make [expr {$position + 1}]
+        }
+    }
+
+    magic::select clear
+    magic::cellname filepath $cell [file join $out mag]
+    magic::save
+    magic::gds write [file join $out gds $cell.gds]
+}
+
+# every tiler ends here: a plan becomes layout and subcircuit together, or
+# neither when anything fails
+
+proc nevis::emit {plan} {
+    set cell [dict get $plan cell]
+    if {[catch {
+        discard $cell
+        spice $plan
+        if {[info commands ::magic::getcell] ne ""} {
+            draw $plan
+        }
+    } problem]} {
+        discard $cell
+        error $problem
+    }
+}

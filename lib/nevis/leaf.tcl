@@ -1,0 +1,140 @@
+namespace eval nevis::leaf {
+    # finger geometry in nm: a source or drain region is sd wide with its
+    # contact column in the middle, and fingers abut at a pitch of sd + l
+    variable sd 430
+    variable contact 170
+    variable well 180
+    variable endcap 130
+
+    variable devices {
+        nmos {model sky130_fd_pr__nfet_01v8 diff ndiff contact ndiffc gate nfet well {}}
+        pmos {model sky130_fd_pr__pfet_01v8 diff pdiff contact pdiffc gate pfet well nwell}
+        pmoslvt {model sky130_fd_pr__pfet_01v8_lvt diff pdiff contact pdiffc gate pfetlvt well nwell}
+    }
+    variable taps {
+        ptap {diff psd contact psc well {}}
+        ntap {diff nsd contact nsc well nwell}
+    }
+}
+
+proc nevis::leaf::mosname {type w l} {
+    return "${type}_w[nevis::spell $w]_l[nevis::spell $l]"
+}
+
+proc nevis::leaf::tapname {type w} {
+    return "${type}_w[nevis::spell $w]"
+}
+
+# name -> dict of type, model, w and l (um), or an error for a name that
+# is no finger leaf
+
+proc nevis::leaf::parse {name} {
+    variable devices
+    if {![regexp {^([a-z]+)_w([0-9p]+)_l([0-9p]+)$} $name -> type w l]
+            || ![dict exists $devices $type]} {
+        error "'$name' is not a transistor leaf name"
+    }
+    set w [string map {p .} $w]
+    set l [string map {p .} $l]
+    return [dict create type $type model [dict get $devices $type model] w $w l $l]
+}
+
+proc nevis::leaf::path {name} {
+    return [file join $nevis::leafdir $name.mag]
+}
+
+proc nevis::leaf::require {command option name} {
+    if {![file exists [path $name]]} {
+        error "$command: option '-$option' asks for leaf '$name', which is not in leaf/"
+    }
+}
+
+proc nevis::leaf::pitch {l} {
+    variable sd
+    return [expr {$sd + [nevis::nm $l]}]
+}
+
+# outline of a finger leaf relative to its origin, the lower left corner
+# of its left diffusion region
+
+proc nevis::leaf::mosbox {name} {
+    variable sd
+    set info [parse $name]
+    set w [nevis::nm [dict get $info w]]
+    set l [nevis::nm [dict get $info l]]
+    return [list 0 0 [expr {2 * $sd + $l}] $w]
+}
+
+# paint scripts, run inside Magic
+
+proc nevis::leaf::rect {layer x0 y0 x1 y1} {
+    nevis::box $x0 $y0 $x1 $y1
+    magic::paint $layer
+}
+
+proc nevis::leaf::drawmos {type w l} {
+    variable devices
+    variable sd
+    variable contact
+    variable well
+    variable endcap
+    set layers [dict get $devices $type]
+    set name [mosname $type $w $l]
+    set w [nevis::nm $w]
+    set l [nevis::nm $l]
+    set inset [expr {($sd - $contact) / 2}]
+
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+
+    # diffusion and gate
+    rect [dict get $layers diff] 0 0 [expr {2 * $sd + $l}] $w
+    rect [dict get $layers gate] $sd 0 [expr {$sd + $l}] $w
+    rect poly $sd -$endcap [expr {$sd + $l}] [expr {$w + $endcap}]
+
+    # source and drain contacts with li1
+    foreach x [list 0 [expr {$sd + $l}]] {
+        set x0 [expr {$x + $inset}]
+        set x1 [expr {$x0 + $contact}]
+        rect [dict get $layers contact] $x0 60 $x1 [expr {$w - 60}]
+        rect locali $x0 -20 $x1 [expr {$w + 20}]
+    }
+
+    # well
+    if {[dict get $layers well] ne ""} {
+        rect [dict get $layers well] -$well -$well [expr {2 * $sd + $l + $well}] [expr {$w + $well}]
+    }
+
+    magic::property generator "leaf/make_leaves.tcl"
+    magic::cellname filepath $name $nevis::leafdir
+    magic::save
+    return $name
+}
+
+proc nevis::leaf::drawtap {type w} {
+    variable taps
+    variable sd
+    variable contact
+    variable well
+    set layers [dict get $taps $type]
+    set name [tapname $type $w]
+    set w [nevis::nm $w]
+    set inset [expr {($sd - $contact) / 2}]
+
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+
+    rect [dict get $layers diff] 0 0 $sd $w
+    rect [dict get $layers contact] $inset 60 [expr {$inset + $contact}] [expr {$w - 60}]
+    rect locali $inset -20 [expr {$inset + $contact}] [expr {$w + 20}]
+    if {[dict get $layers well] ne ""} {
+        rect [dict get $layers well] -$well -$well [expr {$sd + $well}] [expr {$w + $well}]
+    }
+
+    magic::property generator "leaf/make_leaves.tcl"
+    magic::cellname filepath $name $nevis::leafdir
+    magic::save
+    return $name
+}
