@@ -1,7 +1,8 @@
 strongARM comparator offset, decision time and supply charge
 .include blocks/comparator/comparator.spice
 
-* gear integration, trapezoidal rings on the latch edges
+* the latch regenerates in tens of ps: trapezoidal steps past that flip its sign
+* at every step, and gear without a tight truncation limit damps it to a false balance
 .option method=gear
 
 .param period=1.5625u
@@ -17,14 +18,17 @@ Vinn inn stepn {vdd/2}
 Vrefp refp 0 {vdd/2}
 Vrefn refn 0 {vdd/2}
 
-* 2 mV differential step after the first period, for the decision time run
-Vstepp stepp 0 PWL(0 0 1.55u 0 1.56u 1m)
-Vstepn stepn 0 PWL(0 0 1.55u 0 1.56u -1m)
+* 20 mV differential step after the first period, for the decision time run
+Vstepp stepp 0 PWL(0 0 1.55u 0 1.56u 10m)
+Vstepn stepn 0 PWL(0 0 1.55u 0 1.56u -10m)
 
-* clock rises at 20 ns, 50 % duty at 640 kHz
-Vclock clk 0 PULSE(0 {vdd} 20n 0.2n 0.2n {period/2-0.2n} {period})
+* clock rises at 5 ns, 50 % duty at 640 kHz
+Vclock clk 0 PULSE(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
 
 Xdut inp inn refp refn clk outp outn vdd vss comparator
+
+* every decision starts from OUTP low; the balanced state of the set-reset latch would decide by itself
+.nodeset v(outp)=0 v(outn)={vdd}
 
 * next stage
 Cloadp outp 0 2f
@@ -56,7 +60,7 @@ foreach threshold 0 $level -$level
     let minus = $half - ($middle)/2
     alter vinp dc = $&plus
     alter vinn dc = $&minus
-    tran 0.1n 50n 0 0.5n
+    tran 0.1n 20n 0 0.1n
     let decision = v(outp)[length(v(outp))-1]
     if decision gt $half
       set high = $middle
@@ -75,20 +79,21 @@ echo "offset_zero_mv = $offset1"
 echo "offset_top_mv = $offset2"
 echo "offset_bottom_mv = $offset3"
 
-* decision time at 1 mV overdrive after a decision at -1 mV, static current and charge over the second period
+* decision time at 1 mV overdrive over the zero reference flip point, after a decision at -19 mV
+* static current and charge over the second period
 alter vrefp dc = $half
 alter vrefn dc = $half
-let plus = $half - 0.5e-3
-let minus = $half + 0.5e-3
+let plus = $half + ($offset1*1e-3 - 19e-3)/2
+let minus = $half - ($offset1*1e-3 - 19e-3)/2
 alter vinp dc = $&plus
 alter vinn dc = $&minus
-tran 0.1n 3.14u 0 1n
+tran 0.1n 3.128u 0 1n
 let tdec = -1
 let tup = -1
 let tdown = -1
 meas tran tclock when v(clk)=$half rise=2
-meas tran tup when v(outp)=$half rise=1 td=1.57u
-meas tran tdown when v(outn)=$half fall=1 td=1.57u
+meas tran tup when v(outp)=$half rise=1 td=1.5625u
+meas tran tdown when v(outn)=$half fall=1 td=1.5625u
 if tup gt 0
   let tdec = (tup - tclock)*1e9
 end
@@ -105,9 +110,9 @@ if tdec lt 0
 else
   echo "tdec_ns = $&tdec"
 end
-meas tran ilow find i(vsupply) at=1.57u
-meas tran ihigh find i(vsupply) at=2.35u
-meas tran charge integ i(vsupply) from=1.5725u to=3.135u
+meas tran ilow find i(vsupply) at=1.545u
+meas tran ihigh find i(vsupply) at=2.33u
+meas tran charge integ i(vsupply) from=1.5625u to=3.125u
 let idd_low = -ilow*1e9
 let idd_high = -ihigh*1e9
 let qdd = -charge*1e15

@@ -3,8 +3,11 @@ package require nevis
 
 # transistor fingers
 foreach {type w l} {
+    nmos 0.42 1
     nmos 0.5 0.15
     nmos 1 0.15
+    nmos 2 0.5
+    pmos 0.5 0.15
     pmos 1 0.15
 } {
     nevis::leaf::drawmos $type $w $l
@@ -12,8 +15,11 @@ foreach {type w l} {
 
 # row ties
 foreach {type w} {
+    ptap 0.42
     ptap 0.5
     ptap 1
+    ptap 2
+    ntap 0.5
     ntap 1
 } {
     nevis::leaf::drawtap $type $w

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797708304
+timestamp 1797708729
 << checkpaint >>
 rect -648 -648 749 748
 << nwell >>

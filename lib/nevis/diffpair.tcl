@@ -91,3 +91,17 @@ proc nevis::diffpair {prefix args} {
     emit $plan
     return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
 }
+
+# the options back from a pair's cell name, for block scripts that start
+# from a schematic
+
+proc nevis::diffpair::parse {name} {
+    if {![regexp {^(.+)_([a-z]+)_w([0-9p]+)_l([0-9p]+)_f([0-9]+)(?:_r([0-9]+))?$} $name -> prefix type w l fingers rows]} {
+        error "'$name' is not a pair cell name"
+    }
+    if {$rows eq ""} {
+        set rows 1
+    }
+    return [dict create prefix $prefix type $type w [string map {p .} $w] l [string map {p .} $l] \
+        fingers $fingers rows $rows]
+}

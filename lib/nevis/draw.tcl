@@ -4,9 +4,13 @@ proc nevis::box {x0 y0 x1 y1} {
     magic::box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
 }
 
+variable nevis::layers {ndiff pdiff psd nsd ndiffc pdiffc psc nsc nfet pfet pfetlvt poly polycont
+    locali mcon metal1 via1 metal2 via2 metal3 via3 metal4 mimcap mimcapcontact nwell uhrpoly xpc}
+
 proc nevis::draw {plan} {
     variable out
     variable leafdir
+    variable layers
     foreach sub [dict get $plan subplans] {
         draw $sub
     }
@@ -15,7 +19,20 @@ proc nevis::draw {plan} {
     magic::addpath [file join $out mag]
 
     set cell [dict get $plan cell]
-    if {[magic::cellname list exists $cell]} {
+    foreach instance [dict get $plan instances] {
+        set name [dict get $instance cell]
+        if {[magic::cellname list exists $name] eq 0
+                && ![file exists [file join $leafdir $name.mag]]
+                && ![file exists [file join $out mag $name.mag]]} {
+            error "$cell: no layout for cell '$name'"
+        }
+    }
+    foreach rect [dict get $plan rects] {
+        if {[lindex $rect 0] ni $layers} {
+            error "$cell: unknown layer '[lindex $rect 0]'"
+        }
+    }
+    if {[magic::cellname list exists $cell] ne 0} {
         magic::cellname delete $cell
     }
     magic::load $cell -silent

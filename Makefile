@@ -1,0 +1,56 @@
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BLOCKS := comparator
+LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
+
+.PHONY: all test venv leaves unit rings signoff extract clean
+
+all: build/spice/nevis.spice $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) blocks/summary.py build $(foreach block,$(BLOCKS),blocks/$(block)/$(block).spice)
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/bin/python
+
+build/.blocks: $(LIBRARY) $(foreach block,$(BLOCKS),blocks/$(block)/layout.tcl) blocks/build.tcl | venv
+	rm -rf build/mag build/gds build/spice
+	mkdir -p build
+	$(MAGIC) blocks/build.tcl $(BLOCKS) > build/blocks.log 2>&1 || (tail -20 build/blocks.log; exit 1)
+	touch $@
+
+$(BLOCKS:%=build/gds/%.gds): build/.blocks
+
+build/spice/nevis.spice: build/.blocks
+	cat $(filter-out $@,$(wildcard build/spice/*.spice)) > $@
+
+leaves:
+	$(MAGIC) leaf/make_leaves.tcl > build/leaves.log 2>&1
+
+test: all unit signoff
+	cat signoff/pending
+
+unit: venv
+	$(MAGIC) tests/run.tcl > build/tcltest.log 2>&1; status=$$?; grep -E "FAILED|^tcltest:|^----|^====" build/tcltest.log; exit $$status
+	$(PYTHON) -m pytest -q -m "not sim" tests
+
+rings: venv
+	$(PYTHON) checks/ringcheck.py $(BLOCKS:%=build/gds/%.gds)
+
+extract: all
+	signoff extract signoff/ctdsm3.toml comparator
+
+signoff: all rings extract
+	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -m sim tests
+	signoff run signoff/ctdsm3.toml
+
+clean:
+	rm -rf build

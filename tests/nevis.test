@@ -1,0 +1,171 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require nevis
+set out [file join $root build test]
+file delete -force $out
+nevis::configure -out $out
+
+proc written {cell} {
+    lmap path [nevis::outputs $cell] { file exists $path }
+}
+
+proc tilererror {script} {
+    set failed [catch {uplevel 1 $script} message]
+    return [list $failed $message]
+}
+
+proc gatecentroid {plan name} {
+    set sum 0.0
+    set count 0
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "polycont"} {
+            lappend pads [expr {($x0 + $x1) / 2}]
+        }
+    }
+    set index 0
+    foreach device [dict get $plan devices] {
+        if {[dict get $device g] eq $name} {
+            set sum [expr {$sum + [lindex $pads $index]}]
+            incr count
+        }
+        incr index
+    }
+    return [expr {$sum / $count}]
+}
+
+# units and names
+
+test spell-1 {sizes spelled in cell names} {
+    list [nevis::spell 2] [nevis::spell 0.5] [nevis::spell 0.15] [nevis::spell 1.41]
+} {2 0p5 0p15 1p41}
+
+test nm-1 {off-grid length is refused} -body {
+    nevis::nm 0.1234
+} -returnCodes error -result {length 0.1234 um is off the 5 nm grid}
+
+test leaf-1 {leaf names parse back to sizes} {
+    dict get [nevis::leaf::parse nmos_w1p5_l0p15] w
+} 1.5
+
+# pair pattern
+
+test sequence-1 {abba row alternates drains and the common source} {
+    nevis::diffpair::sequence {A B B A}
+} {da ga s gb db gb s ga da}
+
+test sequence-2 {second row of a cross-coupled pair starts on the other drain} {
+    nevis::diffpair::sequence {B A A B}
+} {db gb s ga da ga s gb db}
+
+test pattern-1 {two rows swap the devices} {
+    nevis::diffpair::rowpattern abba 4 2
+} {{A B B A} {B A A B}}
+
+test diffpair-1 {dummies at both row ends share the outer drain, gate on the rail} {
+    set plan [nevis::diffpair::plan diffpair {type nmos w 1 l 0.15 fingers 4 pattern abba rows 1 ring 0}]
+    set devices [dict get $plan devices]
+    list [llength $devices] [dict get [lindex $devices 0] g] [dict get [lindex $devices 0] s] \
+        [dict get [lindex $devices end] d] [dict get [lindex $devices end] g]
+} {10 b da da b}
+
+test diffpair-2 {both devices share one centroid} {
+    set plan [nevis::diffpair::plan diffpair {type nmos w 1 l 0.15 fingers 4 pattern abba rows 1 ring 0}]
+    expr {abs([gatecentroid $plan ga] - [gatecentroid $plan gb])}
+} 0.0
+
+test diffpair-3 {two rows give four dummies, two on each drain} {
+    set plan [nevis::diffpair::plan diffpair {type nmos w 1 l 0.15 fingers 4 pattern abba rows 2 ring 0}]
+    set drains {}
+    foreach device [dict get $plan devices] {
+        if {[dict get $device g] eq "b"} {
+            lappend drains [expr {[dict get $device d] eq "b" ? [dict get $device s] : [dict get $device d]}]
+        }
+    }
+    lsort $drains
+} {da da db db}
+
+test diffpair-4 {subcircuit holds every finger of the plan} -body {
+    nevis::diffpair diffpair -type nmos -w 1 -l 0.15 -fingers 2
+    set channel [open [file join $out spice diffpair_nmos_w1_l0p15_f2.spice]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^XM\d+ .* sky130_fd_pr__nfet_01v8 w=1 l=0.15$} $text] \
+        [regexp -line {^\.subckt diffpair_nmos_w1_l0p15_f2 da db ga gb s b$} $text] \
+        [written diffpair_nmos_w1_l0p15_f2]
+} -result {6 1 {1 1 1}}
+
+test diffpair-5 {ring option puts the cell inside a ring cell} -body {
+    set result [nevis::diffpair diffpair -type nmos -w 1 -l 0.15 -fingers 2 -ring 1]
+    set plan [dict get $result plan]
+    list [lmap sub [dict get $plan subplans] { dict get $sub cell }] [file exists [file join $out mag diffpair_nmos_w1_l0p15_f2_ring.mag]]
+} -result {diffpair_nmos_w1_l0p15_f2_ring 1}
+
+# bad options leave nothing behind
+
+test bad-1 {unknown pattern names the option} -body {
+    tilererror { nevis::diffpair bad -type nmos -w 1 -l 0.15 -pattern abab }
+} -result [list 1 "nevis::diffpair: option '-pattern' must be one of abba, not 'abab'"]
+
+test bad-2 {size with no leaf names the option} -body {
+    list [tilererror { nevis::diffpair bad -type nmos -w 1.7 -l 0.15 }] [written bad_nmos_w1p7_l0p15_f2]
+} -result [list [list 1 "nevis::diffpair: option '-w' asks for leaf 'nmos_w1p7_l0p15', which is not in leaf/"] {0 0 0}]
+
+test bad-3 {missing size names the option} -body {
+    tilererror { nevis::diffpair bad -type nmos -l 0.15 }
+} -result [list 1 "nevis::diffpair: missing option '-w'"]
+
+test bad-4 {unknown option is named} -body {
+    tilererror { nevis::diffpair bad -type nmos -w 1 -l 0.15 -colour red }
+} -result [list 1 "nevis::diffpair: unknown option '-colour'"]
+
+test bad-5 {fingers that do not tile the rows} -body {
+    list [tilererror { nevis::diffpair bad -type nmos -w 1 -l 0.15 -fingers 2 -rows 2 }] [written bad_nmos_w1_l0p15_f2_r2]
+} -result [list [list 1 "nevis::diffpair: option '-fingers' must be a multiple of 4 for 2 row(s) of abba, not 2"] {0 0 0}]
+
+test bad-6 {option without value} -body {
+    tilererror { nevis::diffpair bad -type nmos -w }
+} -result [list 1 "nevis::diffpair: option '-w' has no value"]
+
+test bad-7 {ring around too small a box} -body {
+    list [tilererror { nevis::guardring tiny_ring -around {0 0 0.5 0.5} }] [written tiny_ring]
+} -result [list [list 1 "nevis::guardring: option '-around' must enclose at least 1 x 1 um"] {0 0 0}]
+
+test bad-8 {ring of an unknown type} -body {
+    tilererror { nevis::guardring odd_ring -around {0 0 5 5} -type x }
+} -result [list 1 "nevis::guardring: option '-type' must be one of p, n, not 'x'"]
+
+test bad-9 {ring with no box} -body {
+    tilererror { nevis::guardring odd_ring -type p }
+} -result [list 1 "nevis::guardring: missing option '-around'"]
+
+test bad-10 {unknown logic gate} -body {
+    tilererror { nevis::gate nor3 }
+} -result [list 1 "nevis::gate: option '-name' must be one of inv, nand2, not 'nor3'"]
+
+test bad-11 {a plan that fails while drawing takes its files back} -body {
+    set plan [nevis::gate::plan inv]
+    dict lappend plan instances [dict create cell no_such_leaf x 0 y 0]
+    list [tilererror { nevis::emit $plan }] [written inv]
+} -result [list [list 1 "inv: no layout for cell 'no_such_leaf'"] {0 0 0}]
+
+# guard ring
+
+test ring-1 {ring bands overlap into one loop on every layer} -body {
+    set plan [nevis::guardring::plan r {0 0 5000 4000} p VSS]
+    set layers {}
+    foreach rect [dict get $plan rects] {
+        dict incr layers [lindex $rect 0]
+    }
+    list [dict get $layers psd] [dict get $layers locali] [dict get $layers metal1] [dict get $plan bbox]
+} -result {4 4 4 {-430 -430 5430 4430}}
+
+test ring-2 {ring tiler writes its cell} -body {
+    nevis::guardring test_ring -around {0 0 5 4} -net VSS
+    written test_ring
+} -result {1 1 1}
+
+cleanupTests

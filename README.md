@@ -1,0 +1,43 @@
+# Nevis
+
+Nevis is a Tcl library for Magic that builds matched structures for SKY130 analog blocks from hand-drawn leaf cells. A tiler computes a placement plan (a Tcl dict of leaf instances, dummies, wires and ring segments with their nets), a backend paints the plan into Magic, and a writer turns the same plan into a SPICE subcircuit with the kit's device names. Layout and subcircuit therefore hold the same devices, dummies included, and LVS compares like with like.
+
+The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library core (finger and tap leaves, `nevis::diffpair`, `nevis::guardring`, the logic leaves and the writer) and the quantizer's comparator, laid out whole and signed off against its offset row. The blocks still to come are listed in `signoff/pending`.
+
+## Set-up
+
+The project runs on a Debian machine with Magic, Netgen, ngspice, KLayout and the sky130A PDK installed, `PDK_ROOT` naming the folder that holds `sky130A`. It also needs the `signoff` command, the project's sign-off tool, on the PATH.
+
+Debian packages `make`, `python3-venv` and `rsync` are installed by `.ci/run`. Python packages (`klayout`, `pytest`) go into a project venv in `.venv`, made from `requirements.txt` by `make venv`.
+
+## Commands
+
+| Command | Does |
+| --- | --- |
+| `make` | builds every layout and netlist from source into `build/` and prints a summary of cells, sizes and device counts |
+| `make test` | everything CI runs: the build, the Tcl and Python unit tests, the ring check, the offset cross-check on the extracted comparator, and `signoff run signoff/ctdsm3.toml` |
+| `make leaves` | redraws the committed leaf cells in `leaf/` from `leaf/make_leaves.tcl` |
+| `make rings` | the guard-ring closure check on the built GDS |
+
+`.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` judges what the project builds against the locked specification in `signoff/*.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, so the design is not yet finished. The project never edits the locked files or re-implements the tool's checks.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| `lib/nevis/` | the Tcl package: options, leaves, the row router, tilers, drawing backend and SPICE writer |
+| `leaf/` | committed leaf cells and the paint script that draws them |
+| `blocks/NAME/` | layout script and hand-written schematic of each block |
+| `benches/` | ngspice decks and their post scripts |
+| `checks/` | the project's own layout checks |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | tcltest and pytest suites, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | reference manual: library, comparator datasheet, design review |
+
+## References
+
+The loop filter starts from the NTF in *Continuous-Time Feedforward Quadrature Delta-Sigma Modulator Design Omitting the Power-Hungry Adders for Low-IF Receivers* (A. Shamsi, E. Najafi Aghdam; in Persian, English abstract). *A Method for High-Order Delta-Sigma Modulators with High-Resolution Quantizers* (R. Mohammadi, H. Shamsi; in Persian) is background on cascaded modulators, integrator op-amp gain and figures of merit.
