@@ -21,7 +21,7 @@ $(VENV)/bin/python: requirements.txt
 
 venv: $(VENV)/bin/python
 
-build/.blocks: $(LIBRARY) $(foreach block,$(BLOCKS),blocks/$(block)/layout.tcl) blocks/build.tcl | venv
+build/.blocks: $(LIBRARY) $(foreach block,$(BLOCKS),blocks/$(block)/layout.tcl blocks/$(block)/$(block).spice) blocks/build.tcl | venv
 	rm -rf build/mag build/gds build/spice
 	mkdir -p build
 	$(MAGIC) blocks/build.tcl $(BLOCKS) > build/blocks.log 2>&1 || (tail -20 build/blocks.log; exit 1)

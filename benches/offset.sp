@@ -1,8 +1,9 @@
 strongARM comparator offset, decision time and supply charge
 .include blocks/comparator/comparator.spice
 
-* the latch regenerates in tens of ps: trapezoidal steps past that flip its sign
-* at every step, and gear without a tight truncation limit damps it to a false balance
+* integration
+* Trapezoidal steps longer than the latch time constant flip the latch at every step,
+* and long gear steps damp it into a false balance, hence gear with short step limits.
 .option method=gear
 
 .param period=1.5625u
@@ -12,27 +13,30 @@ strongARM comparator offset, decision time and supply charge
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* input and reference levels are set by alter in the control block
-Vinp inp stepp {vdd/2}
-Vinn inn stepn {vdd/2}
+* inputs and references, set by alter below
+Vinp inp 0 {vdd/2}
+Vinn inn 0 {vdd/2}
 Vrefp refp 0 {vdd/2}
 Vrefn refn 0 {vdd/2}
 
-* 20 mV differential step after the first period, for the decision time run
-Vstepp stepp 0 PWL(0 0 1.55u 0 1.56u 10m)
-Vstepn stepn 0 PWL(0 0 1.55u 0 1.56u -10m)
-
-* clock rises at 5 ns, 50 % duty at 640 kHz
+* clock, first rise at 5 ns
 Vclock clk 0 PULSE(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
 
 Xdut inp inn refp refn clk outp outn vdd vss comparator
 
-* every decision starts from OUTP low; the balanced state of the set-reset latch would decide by itself
+* held state before each decision
+* Every run starts with OUTP low; from its balanced state the set-reset latch would decide by itself.
 .nodeset v(outp)=0 v(outn)={vdd}
 
 * next stage
 Cloadp outp 0 2f
 Cloadn outn 0 2f
+
+* supply charge meter, 1 mV per fC
+* Integrated with the circuit, so the coarse steps keep the charge of the latch edges.
+Fmeter 0 meter Vsupply 1
+Cmeter meter 0 1p
+.ic v(meter)=0
 
 .control
 set num_threads=1
@@ -41,10 +45,11 @@ let level = 6/7*supply/2
 set half = "$&half"
 set level = "$&level"
 
-* flip point search at each reference level
-* alter on the sources avoids a reset, which would expand the model parameters again at every step
+* flip point search
+* Alter on the sources avoids a reset, which would expand the model parameters again at every step.
 set index = 1
 foreach threshold 0 $level -$level
+  set broken = 0
   let plus = $half + ($threshold)/2
   let minus = $half - ($threshold)/2
   alter vrefp dc = $&plus
@@ -53,6 +58,8 @@ foreach threshold 0 $level -$level
   let high = ($threshold) + 0.06
   set low = "$&low"
   set high = "$&high"
+  set first = "$low"
+  set last = "$high"
   repeat 14
     let middle = (($low) + ($high))/2
     set middle = "$&middle"
@@ -60,8 +67,14 @@ foreach threshold 0 $level -$level
     let minus = $half - ($middle)/2
     alter vinp dc = $&plus
     alter vinn dc = $&minus
-    tran 0.1n 20n 0 0.1n
+    tran 0.1n 100n 0 0.1n
     let decision = v(outp)[length(v(outp))-1]
+    let sidex = v(xdut.latx)[length(v(outp))-1]
+    let sidey = v(xdut.laty)[length(v(outp))-1]
+    * a step whose latch has not settled by the end of the window decides nothing
+    if (sidex gt 0.2*supply) and (sidey gt 0.2*supply)
+      set broken = 1
+    end
     if decision gt $half
       set high = $middle
     else
@@ -71,6 +84,13 @@ foreach threshold 0 $level -$level
   end
   let offset = ((($low) + ($high))/2 - ($threshold))*1000
   set offset$index = "$&offset"
+  * a flip point at the edge of the window lies outside it
+  if ($low eq $first) or ($high eq $last)
+    set broken = 1
+  end
+  if $broken
+    set offset$index = nan
+  end
   let next = $index + 1
   set index = "$&next"
 end
@@ -79,21 +99,20 @@ echo "offset_zero_mv = $offset1"
 echo "offset_top_mv = $offset2"
 echo "offset_bottom_mv = $offset3"
 
-* decision time at 1 mV overdrive over the zero reference flip point, after a decision at -19 mV
-* static current and charge over the second period
+* decision time, 1 mV over the zero reference flip point
 alter vrefp dc = $half
 alter vrefn dc = $half
-let plus = $half + ($offset1*1e-3 - 19e-3)/2
-let minus = $half - ($offset1*1e-3 - 19e-3)/2
+let plus = $half + ($offset1*1e-3 + 1e-3)/2
+let minus = $half - ($offset1*1e-3 + 1e-3)/2
 alter vinp dc = $&plus
 alter vinn dc = $&minus
-tran 0.1n 3.128u 0 1n
+tran 0.1n 100n 0 0.02n
 let tdec = -1
 let tup = -1
 let tdown = -1
-meas tran tclock when v(clk)=$half rise=2
-meas tran tup when v(outp)=$half rise=1 td=1.5625u
-meas tran tdown when v(outn)=$half fall=1 td=1.5625u
+meas tran tclock when v(clk)=$half rise=1
+meas tran tup when v(outp)=$half rise=1
+meas tran tdown when v(outn)=$half fall=1
 if tup gt 0
   let tdec = (tup - tclock)*1e9
 end
@@ -110,15 +129,28 @@ if tdec lt 0
 else
   echo "tdec_ns = $&tdec"
 end
-meas tran ilow find i(vsupply) at=1.545u
-meas tran ihigh find i(vsupply) at=2.33u
-meas tran charge integ i(vsupply) from=1.5625u to=3.125u
+destroy all
+
+* static current and charge over one period
+* The decision flips the held state. A latch left hanging by the step control would read as static current, so it voids the figures.
+tran 0.1n 1.5625u 0 0.2n
+meas tran ilow find i(vsupply) at=1.56u
+meas tran ihigh find i(vsupply) at=0.78u
+meas tran qend find v(meter) at=1.5625u
+meas tran outphigh find v(outp) at=0.78u
+meas tran outnhigh find v(outn) at=0.78u
 let idd_low = -ilow*1e9
 let idd_high = -ihigh*1e9
-let qdd = -charge*1e15
-echo "idd_clk_low_na = $&idd_low"
-echo "idd_clk_high_na = $&idd_high"
-echo "charge_fc = $&qdd"
+let qdd = -qend*1e3
+if outphigh gt 0.9*supply and outnhigh lt 0.1*supply
+  echo "idd_clk_low_na = $&idd_low"
+  echo "idd_clk_high_na = $&idd_high"
+  echo "charge_fc = $&qdd"
+else
+  echo "idd_clk_low_na = nan"
+  echo "idd_clk_high_na = nan"
+  echo "charge_fc = nan"
+end
 .endc
 
 .end

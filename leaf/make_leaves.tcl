@@ -6,9 +6,11 @@ foreach {type w l} {
     nmos 0.42 1
     nmos 0.5 0.15
     nmos 1 0.15
-    nmos 2 0.5
+    nmos 1 0.3
+    nmos 3 0.8
     pmos 0.5 0.15
     pmos 1 0.15
+    pmos 1 0.3
 } {
     nevis::leaf::drawmos $type $w $l
 }
@@ -18,7 +20,7 @@ foreach {type w} {
     ptap 0.42
     ptap 0.5
     ptap 1
-    ptap 2
+    ptap 3
     ntap 0.5
     ntap 1
 } {

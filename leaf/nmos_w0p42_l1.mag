@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797708729
+timestamp 1797710438
 << checkpaint >>
 rect -587 674 773 685
 rect -617 672 803 674

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797708729
+timestamp 1797710438
 << checkpaint >>
 rect -587 682 688 693
 rect -617 680 718 682

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797708729
+timestamp 1797710438
 << checkpaint >>
 rect -587 732 688 743
 rect -617 730 718 732

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797708729
+timestamp 1797710438
 << checkpaint >>
 rect -648 -648 749 698
 << nwell >>

@@ -1,6 +1,6 @@
 magic
 tech sky130A
-timestamp 1797708729
+timestamp 1797710438
 << checkpaint >>
 rect -617 730 660 732
 rect -630 -630 673 730

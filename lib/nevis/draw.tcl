@@ -42,7 +42,11 @@ proc nevis::draw {plan} {
         set x [um [dict get $instance x]]um
         set y [um [dict get $instance y]]um
         magic::box values $x $y $x $y
-        magic::getcell [dict get $instance cell] child 0 0 parent $x $y
+        if {[dict exists $instance flip] && [dict get $instance flip]} {
+            magic::getcell [dict get $instance cell] h child 0 0 parent $x $y
+        } else {
+            magic::getcell [dict get $instance cell] child 0 0 parent $x $y
+        }
         if {[dict exists $instance name]} {
             magic::identify [dict get $instance name]
         }

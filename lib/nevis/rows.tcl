@@ -1,31 +1,42 @@
 namespace eval nevis::rows {
     # routing grid in nm: met1 tracks run along channels between rows,
-    # one per net, and met2 columns at the right join a net's tracks
+    # one per net, and met2 columns at the sides join a net's tracks
     variable wire 260
     variable pitch 460
     variable gap 400
     variable margin 300
     variable macrogap 1400
     variable clearance 600
+    variable axis 400
 }
 
 # A row is a dict. A device row has kind device, type (nmos, pmos or
-# pmoslvt), bulk, tap (1 for a tie at its left end) and segments, each
+# pmoslvt), bulk, tap (1 for a tie at its inner end) and segments, each
 # {leaf NAME nets {d g d g d ...}}: diffusion and gate nets alternate and
 # neighbouring fingers share a diffusion. A macro row has kind macro and
 # macros, each {plan PLAN nets {port net ...} name INSTANCE}.
 #
+# With a mirror map (net -> net, both ways), rows describe the right half
+# of the cell and the left half is their mirror image with the nets
+# renamed by the map; a macro may name its image with mirrorname. A row
+# with center 1 is drawn once across the axis and may hold only nets that
+# the map leaves alone. Tracks of a mirrored channel are split at the axis
+# and carry a net on the right and its image on the left.
+#
 # The plan that build returns holds instances, rects, labels, devices,
 # macros, pins (port -> {x y} at the top edge) and bbox, all in nm.
 
-proc nevis::rows::build {cell rows ports {ring {}}} {
+proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
     variable wire
     variable pitch
     variable margin
     variable clearance
+    variable axis
+    variable macrogap
 
     set plan [dict create cell $cell ports $ports instances {} rects {} labels {} \
         devices {} macros {} pins {} subplans {}]
+    set mirrored [expr {[dict size $mirror] > 0}]
     set channels {}
     set cursor 0
     set right 0
@@ -33,45 +44,142 @@ proc nevis::rows::build {cell rows ports {ring {}}} {
 
     # rows, bottom up
     foreach row $rows {
+        set center [expr {[dict exists $row center] && [dict get $row center]}]
+        set origin 0
+        if {$mirrored && !$center} {
+            # mirrored macros keep their wells a whole macro gap apart
+            set origin [expr {[dict get $row kind] eq "macro" ? $macrogap / 2 : $axis}]
+        }
+        set before [counts $plan]
         switch -- [dict get $row kind] {
-            device { set placed [device $plan $row $cursor] }
-            macro { set placed [macro $plan $row $cursor] }
+            device { set placed [device $plan $row $cursor $origin] }
+            macro { set placed [macro $plan $row $cursor $origin] }
             default { error "$cell: unknown row kind '[dict get $row kind]'" }
         }
         lassign $placed plan rowchannels cursor extent
+        lassign $extent low high
+        if {$center} {
+            set shift [expr {-(($low + $high) / 2 / 5 * 5)}]
+            set plan [shifted $plan $before $shift]
+            set rowchannels [lmap channel $rowchannels { shiftterms $channel $shift }]
+            set low [expr {$low + $shift}]
+            set high [expr {$high + $shift}]
+            foreach channel $rowchannels {
+                foreach net [dict get $channel nets] {
+                    if {[image $mirror $net] ne $net} {
+                        error "$cell: centre row holds '$net', which the mirror map changes"
+                    }
+                }
+            }
+        } elseif {$mirrored} {
+            set plan [reflect $plan $before $mirror $row]
+            set rowchannels [lmap channel $rowchannels { dict set channel mirrored 1 }]
+            set low [expr {-$high}]
+        }
         lappend channels {*}$rowchannels
-        set left [expr {min($left, [lindex $extent 0])}]
-        set right [expr {max($right, [lindex $extent 1])}]
+        set left [expr {min($left, $low)}]
+        set right [expr {max($right, $high)}]
+    }
+    if {$mirrored} {
+        set right [expr {max($right, -$left)}]
+        set left [expr {-$right}]
     }
 
-    # nets that need a column: ports and nets seen in two channels
-    set seen [dict create]
+    # right-hand terminals and left-hand terminals of every channel
+    set sides [dict create]
     foreach channel $channels {
-        foreach net [dict get $channel nets] {
-            dict lappend seen $net [dict get $channel id]
+        foreach term [dict get $channel terms] {
+            set net [lindex $term 0]
+            dict set sides right $net [dict get $channel id] 1
+            if {[dict exists $channel mirrored]} {
+                dict set sides left [image $mirror $net] [dict get $channel id] 1
+            }
+        }
+    }
+    set present [dict create]
+    foreach side {right left} {
+        if {[dict exists $sides $side]} {
+            dict for {net ids} [dict get $sides $side] {
+                dict set present $net $side [dict size $ids]
+            }
         }
     }
     foreach port $ports {
-        if {![dict exists $seen $port]} {
+        if {![dict exists $present $port]} {
             error "$cell: port '$port' reaches no device"
         }
     }
-    set columns $ports
-    dict for {net ids} $seen {
-        if {[llength [lsort -unique $ids]] > 1 && $net ni $columns} {
+
+    # columns: ports, nets of two channels and nets seen on both sides
+    set columns {}
+    dict for {net where} $present {
+        set spread [tcl::mathop::+ {*}[dict values $where]]
+        set needed [expr {$net in $ports || $spread > 1 || [dict size $where] > 1}]
+        if {$mirrored && ![dict exists $where right]} {
+            set needed 0
+        }
+        if {$needed} {
             lappend columns $net
+        }
+    }
+    set columns [concat [lmap port $ports { expr {$port in $columns ? $port : [continue]} }] \
+        [lmap net $columns { expr {$net in $ports ? [continue] : $net} }]]
+    if {$mirrored} {
+        foreach port $ports {
+            set other [image $mirror $port]
+            if {![dict exists $present $port right] && $other ni $columns} {
+                lappend columns $other
+            }
         }
     }
     set columnx [dict create]
     set x [expr {$right + $clearance + $wire / 2}]
     foreach net $columns {
-        dict set columnx $net $x
+        dict set columnx right $net $x
+        if {$mirrored} {
+            dict set columnx left [image $mirror $net] [expr {-$x}]
+        }
         incr x $pitch
     }
     set edge [expr {$x - $pitch + $wire / 2 + $margin}]
+    if {$mirrored} {
+        set left [expr {-$edge}]
+    }
+
+    # bridges join the two columns of a net that both halves use
+    # in pairs of a net and its image, with the ring net between pairs so
+    # that both nets of a pair see the same neighbours
+    set bridges {}
+    set bridgey {}
+    if {$mirrored} {
+        set shield {}
+        if {$ring ne "" && [dict exists $columnx left [dict get $ring net]]} {
+            set shield [dict get $ring net]
+        }
+        set paired {}
+        foreach net $columns {
+            set other [image $mirror $net]
+            if {$other ne $net && [dict exists $columnx left $net] && $net ni $paired} {
+                lappend bridges {*}$shield $net $other
+                lappend paired $net $other
+            }
+        }
+        if {[llength $bridges]} {
+            lappend bridges {*}$shield
+        }
+        set y [expr {$cursor + 130}]
+        foreach net $bridges {
+            lappend bridgey $y
+            incr y $pitch
+        }
+        if {[llength $bridges]} {
+            set cursor [expr {$y - $pitch + 130 + $margin}]
+        }
+    }
 
     # guard ring around everything drawn so far
     set top $cursor
+    set bottom 0
     if {$ring ne ""} {
         set net [dict get $ring net]
         if {$net ni $ports} {
@@ -85,39 +193,145 @@ proc nevis::rows::build {cell rows ports {ring {}}} {
         lassign [dict get $ringplan bbox] left bottom edge ringtop
         set top [expr {$ringtop + $margin}]
         set ringy [dict get $ringplan side]
-    } else {
-        set bottom 0
     }
 
-    # tracks, contacts to them and columns
+    # tracks, contacts to them, bridges and columns
     set spans [dict create]
     foreach channel $channels {
-        set plan [tracks $plan $channel $columnx spans]
+        set plan [tracks $plan $channel $columnx $mirror spans]
     }
-    foreach net $columns {
-        set x [dict get $columnx $net]
-        lassign [dict get $spans $net] low high
-        if {$net in $ports} {
-            set high $top
-            dict set plan pins $net [list $x $top]
-            dict lappend plan labels [list $net metal2 [expr {$x - $wire / 2}] \
-                [expr {$top - $wire}] [expr {$x + $wire / 2}] $top]
-        } else {
+    foreach net $bridges y $bridgey {
+        set from [dict get $columnx left $net]
+        set to [dict get $columnx right $net]
+        dict lappend plan rects [list metal1 [expr {$from - 230}] [expr {$y - $wire / 2}] [expr {$to + 230}] [expr {$y + $wire / 2}]]
+        foreach side {left right} cx [list $from $to] {
+            dict lappend plan rects [list via1 [expr {$cx - 130}] [expr {$y - 130}] [expr {$cx + 130}] [expr {$y + 130}]]
+            span spans $side $net $y
+        }
+    }
+    set labelled {}
+    foreach side {right left} {
+        if {![dict exists $columnx $side]} {
+            continue
+        }
+        dict for {net x} [dict get $columnx $side] {
+            lassign [dict get $spans $side $net] low high
             set high [expr {$high + 230}]
+            if {$net in $ports} {
+                set high $top
+                if {![dict exists $plan pins $net]} {
+                    dict set plan pins $net [list $x $top]
+                }
+            }
+
+            # inner nets are labelled too, so benches can probe them in a layout copy
+            if {$net ni $labelled} {
+                lappend labelled $net
+                dict lappend plan labels [list $net metal2 [expr {$x - $wire / 2}] \
+                    [expr {$high - $wire}] [expr {$x + $wire / 2}] $high]
+            }
+            if {$ring ne "" && $net eq [dict get $ring net]} {
+                dict lappend plan rects [list via1 [expr {$x - 130}] [expr {$ringy - 130}] \
+                    [expr {$x + 130}] [expr {$ringy + 130}]]
+            }
+            dict lappend plan rects [list metal2 [expr {$x - $wire / 2}] [expr {$low - 230}] \
+                [expr {$x + $wire / 2}] $high]
         }
-        if {$ring ne "" && $net eq [dict get $ring net]} {
-            dict lappend plan rects [list via1 [expr {$x - 130}] [expr {$ringy - 130}] \
-                [expr {$x + 130}] [expr {$ringy + 130}]]
-        }
-        dict lappend plan rects [list metal2 [expr {$x - $wire / 2}] [expr {$low - 230}] \
-            [expr {$x + $wire / 2}] $high]
     }
 
     dict set plan bbox [list $left $bottom $edge $top]
     return $plan
 }
 
-proc nevis::rows::device {plan row cursor} {
+proc nevis::rows::image {mirror net} {
+    if {[dict exists $mirror $net]} {
+        return [dict get $mirror $net]
+    }
+    return $net
+}
+
+proc nevis::rows::span {spansname side net y} {
+    upvar $spansname spans
+    if {[dict exists $spans $side $net]} {
+        lassign [dict get $spans $side $net] low high
+        dict set spans $side $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set spans $side $net [list $y $y]
+    }
+}
+
+proc nevis::rows::counts {plan} {
+    lmap key {instances rects devices macros} { llength [dict get $plan $key] }
+}
+
+# moves what a row added along x
+
+proc nevis::rows::shifted {plan before shift} {
+    lassign $before instances rects
+    set moved [lrange [dict get $plan instances] 0 [expr {$instances - 1}]]
+    foreach instance [lrange [dict get $plan instances] $instances end] {
+        dict set instance x [expr {[dict get $instance x] + $shift}]
+        lappend moved $instance
+    }
+    dict set plan instances $moved
+    set moved [lrange [dict get $plan rects] 0 [expr {$rects - 1}]]
+    foreach rect [lrange [dict get $plan rects] $rects end] {
+        lassign $rect layer x0 y0 x1 y1
+        lappend moved [list $layer [expr {$x0 + $shift}] $y0 [expr {$x1 + $shift}] $y1]
+    }
+    dict set plan rects $moved
+    return $plan
+}
+
+proc nevis::rows::shiftterms {channel shift} {
+    dict set channel terms [lmap term [dict get $channel terms] {
+        lset term 1 [expr {[lindex $term 1] + $shift}]
+    }]
+    return $channel
+}
+
+# adds the mirror image of what a row added, nets renamed
+
+proc nevis::rows::reflect {plan before mirror row} {
+    lassign $before instances rects devices macros
+    foreach instance [lrange [dict get $plan instances] $instances end] {
+        dict set instance x [expr {-[dict get $instance x]}]
+        dict set instance flip 1
+        if {[dict exists $instance name]} {
+            set name [dict get $instance name]
+            dict set instance name [mirrorname $row $name]
+        }
+        dict lappend plan instances $instance
+    }
+    foreach rect [lrange [dict get $plan rects] $rects end] {
+        lassign $rect layer x0 y0 x1 y1
+        dict lappend plan rects [list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+    }
+    foreach device [lrange [dict get $plan devices] $devices end] {
+        foreach terminal {d g s b} {
+            dict set device $terminal [image $mirror [dict get $device $terminal]]
+        }
+        dict lappend plan devices $device
+    }
+    foreach macro [lrange [dict get $plan macros] $macros end] {
+        lassign $macro name sub nets
+        dict lappend plan macros [list [mirrorname $row $name] $sub [lmap net $nets { image $mirror $net }]]
+    }
+    return $plan
+}
+
+proc nevis::rows::mirrorname {row name} {
+    if {[dict get $row kind] eq "macro"} {
+        foreach macro [dict get $row macros] {
+            if {[dict get $macro name] eq $name && [dict exists $macro mirrorname]} {
+                return [dict get $macro mirrorname]
+            }
+        }
+    }
+    return ${name}_mirror
+}
+
+proc nevis::rows::device {plan row cursor origin} {
     variable gap
     variable pitch
     variable margin
@@ -131,7 +345,7 @@ proc nevis::rows::device {plan row cursor} {
     set gates {}
     set diffusions {}
     set devices {}
-    set x 0
+    set x $origin
     set height 0
     if {[dict get $row tap]} {
         set tap [expr {$type eq "nmos" ? "ptap" : "ntap"}]
@@ -139,7 +353,7 @@ proc nevis::rows::device {plan row cursor} {
         set tapleaf [nevis::leaf::tapname $tap [dict get $first w]]
         lappend places [list $tapleaf $x]
         lappend diffusions [list $bulk [expr {$x + $sd / 2}]]
-        set x [expr {$sd + $gap}]
+        set x [expr {$x + $sd + $gap}]
     }
     foreach segment [dict get $row segments] {
         set leaf [dict get $segment leaf]
@@ -206,21 +420,23 @@ proc nevis::rows::device {plan row cursor} {
     lappend channels [dict create id "$cursor.diff" nets $diffnets base $diffbase step $pitch terms $terms]
 
     # well over the whole row
+    # a mirrored row's well runs to the axis, where it joins its image
+    set well $nevis::leaf::well
     if {$type ne "nmos"} {
-        set well $nevis::leaf::well
-        dict lappend plan rects [list nwell -$well [expr {$y - $well}] [expr {$width + $well}] [expr {$y + $height + $well}]]
+        set start [expr {$origin > 0 ? 0 : $origin - $well}]
+        dict lappend plan rects [list nwell $start [expr {$y - $well}] [expr {$width + $well}] [expr {$y + $height + $well}]]
     }
 
     set top [expr {$diffbase + ([llength $diffnets] - 1) * $pitch + 130 + $margin}]
-    return [list $plan $channels $top [list [expr {$type eq "nmos" ? 0 : -$nevis::leaf::well}] [expr {$width + $nevis::leaf::well}]]]
+    return [list $plan $channels $top [list [expr {$origin - $well}] [expr {$width + $well}]]]
 }
 
-proc nevis::rows::macro {plan row cursor} {
+proc nevis::rows::macro {plan row cursor origin} {
     variable macrogap
     variable margin
     variable pitch
     set bottom [expr {$cursor + $margin}]
-    set x 0
+    set x $origin
     set height 0
     set terms {}
     foreach macro [dict get $row macros] {
@@ -248,46 +464,75 @@ proc nevis::rows::macro {plan row cursor} {
     set nets [unique [lmap term $terms { lindex $term 0 }]]
     set channels [list [dict create id "$cursor.macro" nets $nets base $base step $pitch terms $terms]]
     set top [expr {$base + ([llength $nets] - 1) * $pitch + 130 + $margin}]
-    return [list $plan $channels $top [list 0 [expr {$x - $macrogap}]]]
+    return [list $plan $channels $top [list $origin [expr {$x - $macrogap}]]]
 }
 
-# one met1 track for each net of a channel, with stubs from every terminal
+# one met1 track for each net of a channel, with stubs from every terminal;
+# a mirrored channel adds the image of every terminal and splits its tracks
 
-proc nevis::rows::tracks {plan channel columnx spansname} {
+proc nevis::rows::tracks {plan channel columnx mirror spansname} {
     upvar $spansname spans
     variable wire
-    set xs [dict create]
     set nets [dict get $channel nets]
+    set mirrored [dict exists $channel mirrored]
+    set reach [dict create]
+
     foreach term [dict get $channel terms] {
         lassign $term net x layer from
         set index [lsearch -exact $nets $net]
         set y [expr {[dict get $channel base] + $index * [dict get $channel step]}]
-        dict lappend xs $net $x
-        if {$layer eq "li"} {
-            dict lappend plan rects [list locali [expr {$x - 85}] [expr {min($from, $y - 85)}] [expr {$x + 85}] [expr {max($from, $y + 85)}]]
-            dict lappend plan rects [list mcon [expr {$x - 85}] [expr {$y - 85}] [expr {$x + 85}] [expr {$y + 85}]]
-        } else {
-            dict lappend plan rects [list metal2 [expr {$x - $wire / 2}] $from [expr {$x + $wire / 2}] [expr {$y + 230}]]
-            dict lappend plan rects [list via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]]
+        set images [list [list right $net $x]]
+        if {$mirrored} {
+            lappend images [list left [image $mirror $net] [expr {-$x}]]
+        }
+        foreach image $images {
+            lassign $image side name tx
+            dict lappend reach $index,$side $tx
+            if {$layer eq "li"} {
+                dict lappend plan rects [list locali [expr {$tx - 85}] [expr {min($from, $y - 85)}] [expr {$tx + 85}] [expr {max($from, $y + 85)}]]
+                dict lappend plan rects [list mcon [expr {$tx - 85}] [expr {$y - 85}] [expr {$tx + 85}] [expr {$y + 85}]]
+            } else {
+                dict lappend plan rects [list metal2 [expr {$tx - $wire / 2}] $from [expr {$tx + $wire / 2}] [expr {$y + 230}]]
+                dict lappend plan rects [list via1 [expr {$tx - 130}] [expr {$y - 130}] [expr {$tx + 130}] [expr {$y + 130}]]
+            }
         }
     }
+
     foreach net $nets {
         set index [lsearch -exact $nets $net]
         set y [expr {[dict get $channel base] + $index * [dict get $channel step]}]
-        set low [tcl::mathfunc::min {*}[dict get $xs $net]]
-        set high [tcl::mathfunc::max {*}[dict get $xs $net]]
-        if {[dict exists $columnx $net]} {
-            set cx [dict get $columnx $net]
-            set high [expr {max($high, $cx)}]
-            dict lappend plan rects [list via1 [expr {$cx - 130}] [expr {$y - 130}] [expr {$cx + 130}] [expr {$y + 130}]]
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] a b
-                dict set spans $net [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
-            } else {
-                dict set spans $net [list $y $y]
-            }
+        set sides [list [list right $net]]
+        if {$mirrored} {
+            lappend sides [list left [image $mirror $net]]
+        } elseif {[dict exists $columnx left $net]} {
+            lappend sides [list left $net]
         }
-        dict lappend plan rects [list metal1 [expr {$low - 200}] [expr {$y - $wire / 2}] [expr {$high + 230}] [expr {$y + $wire / 2}]]
+        set pieces {}
+        foreach item $sides {
+            lassign $item side name
+            set xs {}
+            if {[dict exists $reach $index,$side]} {
+                set xs [dict get $reach $index,$side]
+            }
+            if {[dict exists $columnx $side $name]} {
+                set cx [dict get $columnx $side $name]
+                lappend xs $cx
+                dict lappend plan rects [list via1 [expr {$cx - 130}] [expr {$y - 130}] [expr {$cx + 130}] [expr {$y + 130}]]
+                span spans $side $name $y
+            }
+            lappend pieces [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+
+        # a net that is its own image runs straight across the axis
+        if {!$mirrored || [image $mirror $net] eq $net} {
+            set low [tcl::mathfunc::min {*}[lmap piece $pieces { lindex $piece 0 }]]
+            set high [tcl::mathfunc::max {*}[lmap piece $pieces { lindex $piece 1 }]]
+            set pieces [list [list $low $high]]
+        }
+        foreach piece $pieces {
+            lassign $piece low high
+            dict lappend plan rects [list metal1 [expr {$low - 230}] [expr {$y - $wire / 2}] [expr {$high + 230}] [expr {$y + $wire / 2}]]
+        }
     }
     return $plan
 }

@@ -1,0 +1,126 @@
+Nevis library reference
+=======================
+
+Nevis is loaded into Magic as a Tcl package, with the kit's magicrc::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc script.tcl
+
+    lappend auto_path lib
+    package require nevis
+
+Every tiler first computes a placement plan, a Tcl dict that lists each leaf instance, dummy, wire, contact and ring band with its net. ``nevis::emit`` then writes the plan's subcircuit to ``build/spice/CELL.spice`` and paints the plan into ``build/mag/CELL.mag`` and ``build/gds/CELL.gds``. A plan can be computed in plain ``tclsh`` without Magic, which is how the pattern tests check it. If anything fails, the tiler stops with a message that names the option, and no layout or subcircuit of the cell is left behind.
+
+Lengths in plans are integer nanometres on the 5 nm grid. Tiler options take micrometres.
+
+Leaf cells
+----------
+
+Leaf cells are committed under ``leaf/`` and redrawn by ``make leaves`` from ``leaf/make_leaves.tcl``, which calls the paint procedures in ``lib/nevis/leaf.tcl``. No kit generator is used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Contents
+   * - ``nmos_wW_lL``, ``pmos_wW_lL``
+     - one nfet_01v8 or pfet_01v8 finger of width W and length L (um, with ``p`` for the point), a 0.43 um source or drain region on each side with a contact column and li1, poly end caps of 0.13 um; the pmos leaf carries its n-well
+   * - ``ptap_wW``, ``ntap_wW``
+     - a 0.43 um wide substrate or well tie of height W with its contact column and li1, used at the left end of every transistor row
+
+Fingers abut at a pitch of 0.43 um plus L, so neighbouring fingers share one source or drain region. A tiler that needs a size with no leaf stops with a message that names the leaf.
+
+Rows and routing
+----------------
+
+All tilers place their devices with ``nevis::rows::build``. A cell is a stack of rows. A device row holds fingers of one type that share diffusion, with a tie at its left end. A macro row holds cells made by other tilers. Each device row has a channel below for its gates and a channel above for its diffusions, and each macro row has a channel above for its pins.
+
+Every net of a channel gets one horizontal met1 track, 0.26 um wide on a 0.46 um pitch. Diffusion and gate terminals reach their track with a vertical li1 stub and an mcon, and macro pins with a met2 stub and a via. A net that appears in two channels, and every port, gets a vertical met2 column at the right of the rows, with a via at each of its tracks. Port columns run to the top edge of the cell, where the port is labelled on met2. Stubs of different terminals never share an x position within a channel, so tracks, stubs and columns cross without contact except at their own net.
+
+nevis::diffpair
+---------------
+
+::
+
+    nevis::diffpair PREFIX -type nmos -w W -l L ?-fingers F? ?-pattern abba? ?-rows 1? ?-ring 0?
+
+Draws two matched transistors A and B with a common source, and returns a dict with the cell name, the pin locations and the plan. The cell is named ``PREFIX_TYPE_wW_lL_fF`` (``_r2`` is added for two rows), so a schematic that instantiates another size does not match in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-type``
+     - nmos
+     - nmos, pmos or pmoslvt
+   * - ``-w``, ``-l``
+     - required
+     - finger width and length in um; a leaf of that size must exist
+   * - ``-fingers``
+     - 2
+     - active fingers of each device, a multiple of twice the row count
+   * - ``-pattern``
+     - abba
+     - the order of fingers in a row; abba is the only pattern that lets every finger share diffusion
+   * - ``-rows``
+     - 1
+     - 1, or 2 for a cross-coupled pair whose second row swaps A and B
+   * - ``-ring``
+     - 0
+     - 1 places the pair in its own guard ring on its bulk net
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``da``, ``db``
+     - drains of A and B
+   * - ``ga``, ``gb``
+     - gates of A and B
+   * - ``s``
+     - common source
+   * - ``b``
+     - bulk, dummy gates and the outer diffusion of the dummies
+
+A row of abba fingers starts and ends on a drain of the same device. One dummy finger at each row end shares that drain region, and its gate and outer diffusion are on ``b``. A dummy is therefore no shorted device, and LVS compares it. Both devices have the same centroid in every row, which the tests check from the plan.
+
+nevis::guardring
+----------------
+
+::
+
+    nevis::guardring CELL -around {X0 Y0 X1 Y1} ?-type p? ?-net VSS?
+
+Draws one closed band of tap, li1 and met1, 0.43 um wide, whose inner edge is the given box, with contact strips along the middle of the band. A p ring is p+ tap on the substrate, an n ring is n+ tap in its own closed n-well band. The ring cell is named ``CELL`` and labels its net on met1. A cell made by ``nevis::rows::build`` with a ring places a ring cell named ``CELL_ring`` around everything and joins it to the ring net's column, so the ring is a port of the cell it guards.
+
+LVS sees the ring's connection but not a gap in it. ``checks/ringcheck.py`` checks every ``*_ring`` cell in a GDS: each of its tap, li1 and met1 layers, merged, must be one polygon with one hole. An open ring is reported with its layer and the gap's location in the top cell, and the check exits with 1.
+
+nevis::gate
+-----------
+
+::
+
+    nevis::gate inv
+    nevis::gate nand2
+
+Draws the logic leaves from finger leaves: an n row below and a p row above, each with its tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Ports
+     - Devices
+   * - ``inv``
+     - A Y VDD VSS
+     - nfet 0.5/0.15, pfet 1/0.15
+   * - ``nand2``
+     - A B Y VDD VSS
+     - two series nfet 1/0.15, two parallel pfet 1/0.15
+
+Schematic-driven blocks
+-----------------------
+
+``nevis::netlist PATH CELL`` reads the instances of one subcircuit from a hand-written schematic, and ``nevis::segment`` turns a kit transistor line (``w``, ``l`` and ``m`` fingers) into a row segment. A block's layout script takes its device sizes from its schematic this way, so the two cannot drift apart.

@@ -1,0 +1,83 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+POST = ROOT / 'benches' / 'offset_post.py'
+CASES = ROOT / 'tests' / 'cases' / 'offset'
+
+
+def run_post(*arguments, environment=None):
+    return subprocess.run([sys.executable, str(POST), *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+
+
+def write_log(folder, zero, top, bottom):
+    path = folder / 'run.log'
+    path.write_text('offset_zero_mv = %s\noffset_top_mv = %s\noffset_bottom_mv = %s\n'
+                    'tdec_ns = 2.5\n' % (zero, top, bottom))
+    return path
+
+
+def picked(result):
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith('offset_mv')]
+    assert len(lines) == 1, result.stdout
+    return float(lines[0].split('=')[1])
+
+
+@pytest.mark.parametrize('zero, top, bottom, worst', [
+    (7.5, 1.25, -2.5, 7.5),
+    (1.25, 7.5, -2.5, 7.5),
+    (1.25, -2.5, 7.5, 7.5),
+    (-9.0, 4.0, 8.5, -9.0),
+    (4.0, -9.0, 8.5, -9.0),
+    (4.0, 8.5, -9.0, -9.0),
+])
+def test_worst_pick(tmp_path, zero, top, bottom, worst):
+    log = write_log(tmp_path, zero, top, bottom)
+    assert picked(run_post(str(log))) == pytest.approx(worst)
+
+
+def test_signoff_folder(tmp_path):
+    write_log(tmp_path, 0.5, -3.25, 2.0)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    assert picked(run_post(environment=environment)) == pytest.approx(-3.25)
+
+
+def test_case_file():
+    assert picked(run_post(str(CASES / 'good.txt'))) == pytest.approx(-3.4125)
+
+
+def test_missing_log(tmp_path):
+    result = run_post(str(tmp_path / 'run.log'))
+    assert result.returncode != 0
+    assert 'not found' in result.stderr
+
+
+def test_missing_signoff_folder(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / 'absent'))
+    assert run_post(environment=environment).returncode != 0
+
+
+@pytest.mark.parametrize('case, message', [
+    ('missing.txt', 'missing'),
+    ('duplicate.txt', 'appears'),
+    ('garbled.txt', 'not a number'),
+])
+def test_bad_case_fails(case, message):
+    result = run_post(str(CASES / case))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert 'offset_mv' not in result.stdout
+
+
+@pytest.mark.parametrize('value', ['nan', '', '-inf', '1.2.3', '0x', '5 mV'])
+def test_unparsed_value_fails(tmp_path, value):
+    log = write_log(tmp_path, 1.0, value, -2.0)
+    result = run_post(str(log))
+    assert result.returncode != 0
+    assert 'offset_mv' not in result.stdout
