@@ -1,5 +1,5 @@
-# deliberate test bug: deletes one dummy finger from the built comparator's
-# signal pair, so the pair has a dummy at one row end only.
+# deliberate test bug: deletes one dummy finger from one input pair of the
+# built comparator, so that pair has a dummy at one row end only.
 # Usage: python3 tests/faults/drop_dummy.py build/gds/comparator.gds
 import re
 import sys
@@ -14,18 +14,18 @@ def main(path):
     layout.read(path)
     top = layout.top_cell()
 
-    # the signal pair is the leftmost pair in the comparator
+    # the leftmost pair, which is the reference pair in the mirrored layout
     pairs = [inst for inst in top.each_inst() if inst.cell.name.startswith("diffpair_")]
     if not pairs:
         raise SystemExit(f"drop_dummy: {path} places no diffpair cell")
-    signal = min(pairs, key=lambda inst: inst.bbox().left)
+    target = min(pairs, key=lambda inst: inst.bbox().left)
 
-    # its own copy, so a reference pair of the same size keeps both dummies
-    source = signal.cell
+    # its own copy, so the other pair of the same size keeps both dummies
+    source = target.cell
     copy = layout.cell(layout.add_cell(source.name + "_fault"))
     copy.copy_shapes(source)
     copy.copy_instances(source)
-    signal.cell_index = copy.cell_index()
+    target.cell_index = copy.cell_index()
 
     fingers = [inst for inst in copy.each_inst() if FINGER.match(inst.cell.name)]
     if len(fingers) < 3:

@@ -1,0 +1,155 @@
+Comparator datasheet
+====================
+
+The comparator is a strongARM latch with a signal pair and a reference pair on one clocked tail, followed by a NAND set-reset latch. It evaluates on the rising edge of CLK, resets while CLK is low, and holds its decision for the whole period. OUTP is high when INP - INN > REFP - REFN. Seven of them form the modulator's 3-bit flash quantizer, each with its own pair of threshold taps on REFP and REFN. No current flows with CLK low or with CLK high after a decision, apart from leakage.
+
+The hand-written schematic is ``blocks/comparator/comparator.spice``. The layout script ``blocks/comparator/layout.tcl`` takes every device size from that schematic.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - signal, common mode near VDD/2
+   * - REFP, REFN
+     - input
+     - threshold, REFP - REFN is the differential threshold
+   * - CLK
+     - input
+     - evaluates on the rising edge, resets while low
+   * - OUTP, OUTN
+     - output
+     - complementary decision, held for the whole period
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal; VSS is also the guard ring
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - W per finger (um)
+     - L (um)
+     - Fingers
+   * - Xsignal, Xreference
+     - ``diffpair_nmos_w3_l0p8_f6`` (nfet_01v8)
+     - 3
+     - 0.8
+     - 6 per side and 2 dummies
+   * - Xtail
+     - nfet_01v8
+     - 0.42
+     - 1
+     - 1
+   * - Xlatchnx, Xlatchny
+     - nfet_01v8
+     - 1
+     - 0.3
+     - 1
+   * - Xlatchpx, Xlatchpy
+     - pfet_01v8
+     - 1
+     - 0.3
+     - 1
+   * - Xresetx, Xresety, Xresetlx, Xresetly
+     - pfet_01v8
+     - 0.5
+     - 0.15
+     - 1
+   * - Xnandp, Xnandn
+     - ``nand2`` logic leaf
+     - 1
+     - 0.15
+     - 2 n and 2 p
+
+Node x collects the drains of the INP and REFN devices, node y those of INN and REFP. The reference pair is turned over (its A device on y), so each of x and y carries the two dummies of one pair. The tail is kept weak to lengthen the integration before the latch fires. The latch outputs drive the lower nfet of each NAND gate, whose gate load does not depend on the held state.
+
+Layout
+------
+
+The cell is 60.75 x 41.51 um (2521 um2) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` in mirror mode: the right half holds the signal pair, one side of the latch, the reset switches of that side and one NAND gate, and the left half is its mirror image with x and y, latx and laty, OUTP and OUTN, INP and REFP, INN and REFN swapped. The tail sits on the axis. Tracks are split at the axis, and the bridges that join a net's two columns run in pairs between VSS tracks, so the two sides see the same wiring. After extraction x carries 39.3 fF of wiring and y 39.4 fF, latx 41.5 fF and laty 41.4 fF.
+
+Offset
+------
+
+The bench ``benches/offset.sp`` searches the flip point by bisection, 14 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. Each step is a 100 ns transient from a held state with OUTP low. A step whose latch has not settled by the end of the window, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
+
+.. list-table:: Offset at tt over 50 mismatch samples, mean and population sigma in mV
+   :header-rows: 1
+
+   * - Threshold
+     - Schematic mean
+     - Schematic sigma
+     - Extracted mean
+     - Extracted sigma
+   * - zero
+     - 0.55
+     - 2.25
+     - -0.61
+     - 2.29
+   * - +0.771 V
+     - 0.23
+     - 2.80
+     - -1.11
+     - 3.98
+   * - -0.771 V
+     - 1.12
+     - 3.36
+     - -0.77
+     - 3.82
+   * - worst of the three (offset_mv)
+     - 1.00
+     - 3.92
+     - -1.16
+     - 4.92
+
+The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.91 to +13.58 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml``. The schematic reads -10.74 to +12.75 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.7 over the zero threshold on the layout.
+
+A planted fault deletes one dummy finger from the reference pair. LVS catches it. The offset row still passes with it, at -9.30 to +18.04 mV, because Magic writes sa = sb = 0 and the dummy acts only through a little wiring capacitance, below the spread from redrawn mismatch. The miss is listed in ``signoff/pending``.
+
+The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``).
+
+Timing and supply
+-----------------
+
+Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` on the extracted layout, without mismatch. The decision time runs from CLK at VDD/2 to the first output crossing VDD/2 at 1 mV over the zero-threshold flip point. The charge is drawn from VDD over one 640 kHz period holding one decision. The static currents are read with CLK held low, and with CLK held high after a decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision time (ns)
+     - Charge per decision (fC)
+     - VDD current, CLK low (nA)
+     - VDD current, CLK high (nA)
+     - Nominal offset_mv
+   * - tt
+     - 15.06
+     - 619
+     - 5.25
+     - 0.78
+     - 0.44
+   * - ss
+     - 27.32
+     - 620
+     - 17.79
+     - 14.43
+     - 0.47
+   * - ff
+     - 8.44
+     - 672
+     - 3.68
+     - 0.17
+     - 0.44
+
+On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring of the layout more than doubles the charge. Seven comparators at 640 kHz draw 2.8 uA at tt, against the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.
