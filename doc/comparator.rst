@@ -77,7 +77,7 @@ Node x collects the drains of the INP and REFN devices, node y those of INN and 
 Layout
 ------
 
-The cell is 60.75 x 41.51 um (2521 um2) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` in mirror mode: the right half holds the signal pair, one side of the latch, the reset switches of that side and one NAND gate, and the left half is its mirror image with x and y, latx and laty, OUTP and OUTN, INP and REFP, INN and REFN swapped. The tail sits on the axis. Tracks are split at the axis, and the bridges that join a net's two columns run in pairs between VSS tracks, so the two sides see the same wiring. After extraction x carries 39.3 fF of wiring and y 39.4 fF, latx 41.5 fF and laty 41.4 fF.
+The cell is 48.71 x 41.51 um (2022 um2) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` in mirror mode: the right half holds the signal pair, one side of the latch, the reset switches of that side and one NAND gate, and the left half is its mirror image with x and y, latx and laty, OUTP and OUTN, INP and REFP, INN and REFN swapped. The tail sits on the axis. Tracks are split at the axis, and the bridges that join a net's two columns run in pairs between VSS tracks, so the two sides see the same wiring. Each column is placed near its net's terminals, clear of the device bands, macros and pin stubs that its span crosses. After extraction x carries 23.8 fF of wiring and y 23.9 fF, latx 20.3 fF and laty 20.2 fF.
 
 Offset
 ------
@@ -95,27 +95,27 @@ The bench ``benches/offset.sp`` searches the flip point by bisection, 14 steps o
    * - zero
      - 0.55
      - 2.25
-     - -0.61
-     - 2.29
+     - -0.21
+     - 2.44
    * - +0.771 V
      - 0.23
      - 2.80
-     - -1.11
-     - 3.98
+     - -0.31
+     - 4.00
    * - -0.771 V
      - 1.12
      - 3.36
-     - -0.77
-     - 3.82
+     - -0.28
+     - 3.95
    * - worst of the three (offset_mv)
      - 1.00
      - 3.92
-     - -1.16
-     - 4.92
+     - -0.60
+     - 5.08
 
-The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.91 to +13.58 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml``. The schematic reads -10.74 to +12.75 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.7 over the zero threshold on the layout.
+The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.98 to +14.78 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml``. The schematic reads -10.74 to +12.75 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.6 over the zero threshold on the layout.
 
-A planted fault deletes one dummy finger from the reference pair. LVS catches it. The offset row still passes with it, at -9.30 to +18.04 mV, because Magic writes sa = sb = 0 and the dummy acts only through a little wiring capacitance, below the spread from redrawn mismatch. The miss is listed in ``signoff/pending``.
+A planted fault deletes one dummy finger from the reference pair. LVS catches it. The offset row still passes with it, at -10.85 to +18.54 mV against -15.98 to +14.78 mV with both dummies, because Magic writes sa = sb = 0 and the dummy acts only through a little wiring capacitance, below the spread from redrawn mismatch. The miss is listed in ``signoff/pending``.
 
 The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``).
 
@@ -134,22 +134,22 @@ Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --sample
      - VDD current, CLK high (nA)
      - Nominal offset_mv
    * - tt
-     - 15.06
-     - 619
-     - 5.25
+     - 11.06
+     - 471
+     - 5.09
      - 0.78
-     - 0.44
+     - -0.32
    * - ss
-     - 27.32
-     - 620
-     - 17.79
+     - 20.42
+     - 480
+     - 17.58
      - 14.43
-     - 0.47
+     - -0.38
    * - ff
-     - 8.44
-     - 672
-     - 3.68
+     - 6.09
+     - 508
+     - 3.56
      - 0.17
-     - 0.44
+     - -0.30
 
-On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring of the layout more than doubles the charge. Seven comparators at 640 kHz draw 2.8 uA at tt, against the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.
+On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add about 65 % to the charge. Seven comparators at 640 kHz draw 2.1 uA at tt, against the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.

@@ -54,7 +54,7 @@ First review
      - Magic writes sa = sb = 0, so a missing dummy changes the simulated offset only through a little wiring capacitance, below the spread from redrawn mismatch.
      - medium
      - LVS is the catch that must hold, because a dummy shares diffusion and has its gate on the rail. The offset entry stays and its result is recorded.
-     - Fault entries ``pair_dummy_lvs`` and ``pair_dummy_offset`` in ``signoff/ctdsm3.toml``, run in CI. The comparator datasheet gives the offset with and without the dummy.
+     - Fault entries ``pair_dummy_lvs`` and ``pair_dummy_offset`` in ``signoff/ctdsm3.toml``, run in CI. LVS catches the missing dummy. The offset entry does not: the row reads within 20 mV with and without the dummy (figures in the comparator datasheet), and the miss stands in ``signoff/pending``.
 
 Second review
 -------------
@@ -78,7 +78,7 @@ Second review
    * - N3
      - With g = 0.5 the outermost threshold is 0.77 V differential, where each input pair is steered almost fully to one side. An offset measured at zero reference understates the offset there.
      - fixed
-     - The offset bench searches the flip point at zero reference and at plus and minus the outermost threshold for g = 0.5, and its post script reports the worst of the three with its sign as offset_mv. The comparator datasheet gives all three.
+     - The case held. On the extracted comparator over 50 samples at tt, sigma is 2.44 mV at zero threshold and 4.00 and 3.95 mV at plus and minus 0.771 V. The offset bench now searches the flip point at zero and at both outermost thresholds for g = 0.5, and its post script reports the worst of the three with its sign as offset_mv, which the comparator_offset row judges. The comparator datasheet gives all three.
    * - N4
      - A loop model that clips every integrator never diverges, so a sweep that looks only for divergence reports 0 dBFS for a loop that overloads.
      - not built yet

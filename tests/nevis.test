@@ -168,4 +168,100 @@ test ring-2 {ring tiler writes its cell} -body {
     written test_ring
 } -result {1 1 1}
 
+# mirrored rows
+
+proc mirrorplan {{center 1}} {
+    set rows [list \
+        [dict create kind device type nmos bulk VSS tap 1 segments [list {leaf nmos_w1_l0p15 nets {x inp tail}}]] \
+        [dict create kind device type pmos bulk VDD tap 1 segments [list {leaf pmos_w1_l0p15 nets {x clk VDD}}]]]
+    if {$center} {
+        set rows [linsert $rows 0 [dict create kind device type nmos bulk VSS tap 1 center 1 \
+            segments [list {leaf nmos_w1_l0p15 nets {VSS clk tail}}]]]
+    }
+    nevis::rows::build mirrored $rows {inp inn clk VDD VSS} {} {x y y x inp inn inn inp}
+}
+
+test mirror-1 {every shape off the centre row has its mirror image} -body {
+    set plan [mirrorplan 0]
+    set shapes [lmap rect [dict get $plan rects] { lrange $rect 0 end }]
+    set missing 0
+    foreach rect $shapes {
+        lassign $rect layer x0 y0 x1 y1
+        if {[list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1] ni $shapes} {
+            incr missing
+        }
+    }
+    set missing
+} -result 0
+
+test mirror-2 {left half holds the renamed devices} -body {
+    set plan [mirrorplan]
+    lsort [lmap device [dict get $plan devices] { list [dict get $device d] [dict get $device g] [dict get $device s] }]
+} -result {{VSS clk tail} {x clk VDD} {x inp tail} {y clk VDD} {y inn tail}}
+
+test mirror-3 {a centre row may not hold a net that the map changes} -body {
+    set rows [list [dict create kind device type nmos bulk VSS tap 1 center 1 segments [list {leaf nmos_w1_l0p15 nets {x clk tail}}]]]
+    tilererror { nevis::rows::build bad $rows {clk} {} {x y y x} }
+} -result [list 1 "bad: centre row holds 'x', which the mirror map changes"]
+
+test mirror-4 {only the tracks of the nets that the map keeps cross the axis} -body {
+    set plan [mirrorplan]
+    set crossing {}
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "metal1" && $x0 < 0 && $x1 > 0} {
+            lappend crossing $y0
+        }
+    }
+    # clk, VSS and tail of the centre row, then VSS, tail, clk and VDD of the mirrored rows
+    llength $crossing
+} -result 7
+
+# columns keep clear of devices and of each other
+
+test columns-1 {no column lies over a device band} -body {
+    set plan [nevis::diffpair::plan diffpair {type nmos w 1 l 0.15 fingers 4 pattern abba rows 2 ring 0}]
+    set bands {}
+    foreach instance [dict get $plan instances] {
+        if {[string match nmos_* [dict get $instance cell]]} {
+            lappend bands [list [dict get $instance x] [dict get $instance y] \
+                [expr {[dict get $instance x] + 1010}] [expr {[dict get $instance y] + 1000}]]
+        }
+    }
+    set over 0
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer ne "metal2"} {
+            continue
+        }
+        foreach band $bands {
+            lassign $band bx0 by0 bx1 by1
+            if {$x0 < $bx1 && $x1 > $bx0 && $y0 < $by1 && $y1 > $by0} {
+                incr over
+            }
+        }
+    }
+    set over
+} -result 0
+
+# schematic reader
+
+test netlist-1 {devices and their sizes come from the schematic} -body {
+    set path [file join $out cases.spice]
+    file mkdir $out
+    set channel [open $path w]
+    puts $channel "* test\n.subckt top a b VDD VSS\nXn a b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\nXp a b\n+ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15\n.ends"
+    close $channel
+    set devices [nevis::netlist $path top]
+    list [dict get [nevis::segment [dict get $devices Xn]] nets] [dict get [nevis::segment [dict get $devices Xp]] leaf]
+} -result {{a b VSS b a} pmos_w1_l0p15}
+
+test netlist-2 {a missing subcircuit fails} -body {
+    tilererror { nevis::netlist [file join $out cases.spice] nothere }
+} -result [list 1 "[file join $out cases.spice]: no instances of subcircuit 'nothere'"]
+
+test netlist-3 {a device with no finger leaf fails} -body {
+    tilererror { nevis::segment {nets {a b c d} target sky130_fd_pr__nfet_g5v0d10v5 params {w 1 l 0.5 m 1}} }
+} -result [list 1 "no finger leaf for model 'sky130_fd_pr__nfet_g5v0d10v5'"]
+
 cleanupTests

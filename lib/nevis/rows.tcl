@@ -38,6 +38,7 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         devices {} macros {} pins {} subplans {}]
     set mirrored [expr {[dict size $mirror] > 0}]
     set channels {}
+    set blocks {}
     set cursor 0
     set right 0
     set left 0
@@ -56,12 +57,16 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
             macro { set placed [macro $plan $row $cursor $origin] }
             default { error "$cell: unknown row kind '[dict get $row kind]'" }
         }
-        lassign $placed plan rowchannels cursor extent
+        lassign $placed plan rowchannels cursor extent rowblocks
         lassign $extent low high
         if {$center} {
             set shift [expr {-(($low + $high) / 2 / 5 * 5)}]
             set plan [shifted $plan $before $shift]
             set rowchannels [lmap channel $rowchannels { shiftterms $channel $shift }]
+            set rowblocks [lmap block $rowblocks {
+                lassign $block x0 y0 x1 y1 net
+                list [expr {$x0 + $shift}] $y0 [expr {$x1 + $shift}] $y1 $net
+            }]
             set low [expr {$low + $shift}]
             set high [expr {$high + $shift}]
             foreach channel $rowchannels {
@@ -77,6 +82,7 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
             set low [expr {-$high}]
         }
         lappend channels {*}$rowchannels
+        lappend blocks {*}$rowblocks
         set left [expr {min($left, $low)}]
         set right [expr {max($right, $high)}]
     }
@@ -133,15 +139,15 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         }
     }
     set columnx [dict create]
-    set x [expr {$right + $clearance + $wire / 2}]
-    foreach net $columns {
+    set edge $right
+    foreach net $columns x [place $columns $channels $blocks $ports $mirror] {
         dict set columnx right $net $x
         if {$mirrored} {
             dict set columnx left [image $mirror $net] [expr {-$x}]
         }
-        incr x $pitch
+        set edge [expr {max($edge, $x + $wire / 2 + $margin)}]
+        set left [expr {min($left, $x - $wire / 2 - $margin)}]
     }
-    set edge [expr {$x - $pitch + $wire / 2 + $margin}]
     if {$mirrored} {
         set left [expr {-$edge}]
     }
@@ -243,6 +249,88 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
     return $plan
 }
 
+# x of each column on the right: near the net's own terminals, clear of
+# every device band, macro and other net's pin stub that its span crosses,
+# and a pitch from every column whose span overlaps
+
+proc nevis::rows::place {columns channels blocks ports mirror} {
+    variable wire
+    variable pitch
+    set keep [expr {$wire / 2 + 200}]
+    set mirrored [expr {[dict size $mirror] > 0}]
+    set top 1e12
+
+    # vertical span and mean terminal x of each column net
+    set spans [dict create]
+    set sums [dict create]
+    foreach channel $channels {
+        set nets [dict get $channel nets]
+        foreach term [dict get $channel terms] {
+            lassign $term net x
+            set y [expr {[dict get $channel base] + [lsearch -exact $nets $net] * [dict get $channel step]}]
+            span spans right $net $y
+            dict lappend sums $net $x
+        }
+    }
+    set result {}
+    set placed {}
+    foreach net $columns {
+        lassign [dict get $spans right $net] low high
+        if {$net in $ports || ($mirrored && [image $mirror $net] ne $net)} {
+            set high $top
+        }
+        set low [expr {$low - 230}]
+        set high [expr {$high + 230}]
+        set xs [dict get $sums $net]
+        set wanted [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / 10.0) * 10}]
+        set floor [expr {$mirrored ? $pitch : -1e12}]
+
+        # candidates: the wanted place and the edges of everything in the way
+        set candidates [list [expr {max($wanted, $floor)}]]
+        set far $floor
+        foreach block $blocks {
+            lassign $block x0 y0 x1 y1
+            lappend candidates [expr {$x1 + $keep}] [expr {$x0 - $keep}]
+            set far [expr {max($far, $x1 + $keep)}]
+        }
+        foreach column $placed {
+            lassign $column cx
+            lappend candidates [expr {$cx + $pitch}] [expr {$cx - $pitch}]
+            set far [expr {max($far, $cx + $pitch)}]
+        }
+        lappend candidates $far
+        set best {}
+        foreach x [lsort -real -unique $candidates] {
+            if {$x < $floor || ![free $x $low $high $net $blocks $placed $keep $pitch]} {
+                continue
+            }
+            if {$best eq "" || abs($x - $wanted) < abs($best - $wanted)} {
+                set best $x
+            }
+        }
+        set best [expr {int($best)}]
+        lappend placed [list $best $low $high]
+        lappend result $best
+    }
+    return $result
+}
+
+proc nevis::rows::free {x low high net blocks placed keep pitch} {
+    foreach block $blocks {
+        lassign $block x0 y0 x1 y1 owner
+        if {$owner ne $net && $y1 > $low && $y0 < $high && $x1 > $x - $keep && $x0 < $x + $keep} {
+            return 0
+        }
+    }
+    foreach column $placed {
+        lassign $column cx y0 y1
+        if {$y1 > $low && $y0 < $high && abs($cx - $x) < $pitch} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc nevis::rows::image {mirror net} {
     if {[dict exists $mirror $net]} {
         return [dict get $mirror $net]
@@ -336,6 +424,7 @@ proc nevis::rows::device {plan row cursor origin} {
     variable pitch
     variable margin
     set sd $nevis::leaf::sd
+    set endcap $nevis::leaf::endcap
     set type [dict get $row type]
     set bulk [dict get $row bulk]
     set cell [dict get $plan cell]
@@ -428,7 +517,8 @@ proc nevis::rows::device {plan row cursor origin} {
     }
 
     set top [expr {$diffbase + ([llength $diffnets] - 1) * $pitch + 130 + $margin}]
-    return [list $plan $channels $top [list [expr {$origin - $well}] [expr {$width + $well}]]]
+    set band [list [expr {$origin - $well}] [expr {$y - 560}] [expr {$width + $well}] [expr {$y + $height + $endcap}] {}]
+    return [list $plan $channels $top [list [expr {$origin - $well}] [expr {$width + $well}]] [list $band]]
 }
 
 proc nevis::rows::macro {plan row cursor origin} {
@@ -439,11 +529,13 @@ proc nevis::rows::macro {plan row cursor origin} {
     set x $origin
     set height 0
     set terms {}
+    set blocks {}
     foreach macro [dict get $row macros] {
         set sub [dict get $macro plan]
         lassign [dict get $sub bbox] bx0 by0 bx1 by1
         set ox [expr {$x - $bx0}]
         set oy [expr {$bottom - $by0}]
+        lappend blocks [list $x $bottom [expr {$x + $bx1 - $bx0}] [expr {$bottom + $by1 - $by0}] {}]
         dict lappend plan instances [dict create cell [dict get $sub cell] x $ox y $oy name [dict get $macro name]]
         set nets [dict get $macro nets]
         set ordered {}
@@ -464,7 +556,14 @@ proc nevis::rows::macro {plan row cursor origin} {
     set nets [unique [lmap term $terms { lindex $term 0 }]]
     set channels [list [dict create id "$cursor.macro" nets $nets base $base step $pitch terms $terms]]
     set top [expr {$base + ([llength $nets] - 1) * $pitch + 130 + $margin}]
-    return [list $plan $channels $top [list $origin [expr {$x - $macrogap}]]]
+
+    # pin stubs stand in the way of other nets' columns
+    foreach term $terms {
+        lassign $term net px layer from
+        set y [expr {$base + [lsearch -exact $nets $net] * $pitch}]
+        lappend blocks [list [expr {$px - 130}] $from [expr {$px + 130}] [expr {$y + 230}] $net]
+    }
+    return [list $plan $channels $top [list $origin [expr {$x - $macrogap}]] $blocks]
 }
 
 # one met1 track for each net of a channel, with stubs from every terminal;
