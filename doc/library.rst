@@ -34,7 +34,9 @@ Rows and routing
 
 All tilers place their devices with ``nevis::rows::build``. A cell is a stack of rows. A device row holds fingers of one type that share diffusion, with a tie at its left end. A macro row holds cells made by other tilers. Each device row has a channel below for its gates and a channel above for its diffusions, and each macro row has a channel above for its pins.
 
-Every net of a channel gets one horizontal met1 track, 0.26 um wide on a 0.46 um pitch. Diffusion and gate terminals reach their track with a vertical li1 stub and an mcon, and macro pins with a met2 stub and a via. A net that appears in two channels, and every port, gets a vertical met2 column at the right of the rows, with a via at each of its tracks. Port columns run to the top edge of the cell, where the port is labelled on met2. Stubs of different terminals never share an x position within a channel, so tracks, stubs and columns cross without contact except at their own net.
+Every net of a channel gets one horizontal met1 track, 0.26 um wide on a 0.46 um pitch. Diffusion and gate terminals reach their track with a vertical li1 stub and an mcon, and macro pins with a met2 stub and a via. A net that appears in two channels, and every port, gets a vertical met2 column with a via at each of its tracks. A column is placed as near the mean position of its net's terminals as it can be while it keeps clear of every device band, macro and other net's pin stub that its span crosses, and a pitch away from every other column beside it. Port columns run to the top edge of the cell, where the port is labelled on met2; the other columns are labelled too, so benches can probe inner nets in a layout copy. Stubs of different terminals never share an x position within a channel, so tracks, stubs and columns cross without contact except at their own net.
+
+Mirror mode builds a cell that is symmetric about a vertical axis. Its rows describe the right half, and the left half is their mirror image with the nets renamed by a map (x to y, INP to REFP and so on). A row marked as a center row is drawn once across the axis and may hold only nets that the map keeps. Tracks of mirrored channels are split at the axis and carry a net on the right and its image on the left, and every column has its image. A net that both halves use gets a bridge track at the top joining its two columns. Bridges come in pairs of a net and its image, separated by tracks of the ring net, so the two nets of a pair see the same wiring.
 
 nevis::diffpair
 ---------------

@@ -181,7 +181,7 @@ proc mirrorplan {{center 1}} {
     nevis::rows::build mirrored $rows {inp inn clk VDD VSS} {} {x y y x inp inn inn inp}
 }
 
-test mirror-1 {every shape off the centre row has its mirror image} -body {
+test mirror-1 {every shape off the center row has its mirror image} -body {
     set plan [mirrorplan 0]
     set shapes [lmap rect [dict get $plan rects] { lrange $rect 0 end }]
     set missing 0
@@ -199,10 +199,10 @@ test mirror-2 {left half holds the renamed devices} -body {
     lsort [lmap device [dict get $plan devices] { list [dict get $device d] [dict get $device g] [dict get $device s] }]
 } -result {{VSS clk tail} {x clk VDD} {x inp tail} {y clk VDD} {y inn tail}}
 
-test mirror-3 {a centre row may not hold a net that the map changes} -body {
+test mirror-3 {a center row may not hold a net that the map changes} -body {
     set rows [list [dict create kind device type nmos bulk VSS tap 1 center 1 segments [list {leaf nmos_w1_l0p15 nets {x clk tail}}]]]
     tilererror { nevis::rows::build bad $rows {clk} {} {x y y x} }
-} -result [list 1 "bad: centre row holds 'x', which the mirror map changes"]
+} -result [list 1 "bad: center row holds 'x', which the mirror map changes"]
 
 test mirror-4 {only the tracks of the nets that the map keeps cross the axis} -body {
     set plan [mirrorplan]
@@ -213,7 +213,7 @@ test mirror-4 {only the tracks of the nets that the map keeps cross the axis} -b
             lappend crossing $y0
         }
     }
-    # clk, VSS and tail of the centre row, then VSS, tail, clk and VDD of the mirrored rows
+    # clk, VSS and tail of the center row, then VSS, tail, clk and VDD of the mirrored rows
     llength $crossing
 } -result 7
 

@@ -5,7 +5,7 @@ proc nevis::box {x0 y0 x1 y1} {
 }
 
 variable nevis::layers {ndiff pdiff psd nsd ndiffc pdiffc psc nsc nfet pfet pfetlvt poly polycont
-    locali mcon metal1 via1 metal2 via2 metal3 via3 metal4 mimcap mimcapcontact nwell uhrpoly xpc}
+    locali mcon metal1 via1 metal2 nwell}
 
 proc nevis::draw {plan} {
     variable out

@@ -10,21 +10,11 @@ namespace eval nevis::rows {
     variable axis 400
 }
 
-# A row is a dict. A device row has kind device, type (nmos, pmos or
-# pmoslvt), bulk, tap (1 for a tie at its inner end) and segments, each
-# {leaf NAME nets {d g d g d ...}}: diffusion and gate nets alternate and
-# neighbouring fingers share a diffusion. A macro row has kind macro and
-# macros, each {plan PLAN nets {port net ...} name INSTANCE}.
-#
-# With a mirror map (net -> net, both ways), rows describe the right half
-# of the cell and the left half is their mirror image with the nets
-# renamed by the map; a macro may name its image with mirrorname. A row
-# with center 1 is drawn once across the axis and may hold only nets that
-# the map leaves alone. Tracks of a mirrored channel are split at the axis
-# and carry a net on the right and its image on the left.
-#
-# The plan that build returns holds instances, rects, labels, devices,
-# macros, pins (port -> {x y} at the top edge) and bbox, all in nm.
+# a device row: kind device, type, bulk, tap and segments of
+# {leaf NAME nets {d g d g d ...}}; a macro row: kind macro and macros of
+# {plan PLAN nets {port net ...} name INSTANCE ?mirrorname IMAGE?}.
+# With a mirror map the rows are the right half and the left half is their
+# image with the nets renamed; a row with center 1 is drawn once on the axis.
 
 proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
     variable wire
@@ -72,7 +62,7 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
             foreach channel $rowchannels {
                 foreach net [dict get $channel nets] {
                     if {[image $mirror $net] ne $net} {
-                        error "$cell: centre row holds '$net', which the mirror map changes"
+                        error "$cell: center row holds '$net', which the mirror map changes"
                     }
                 }
             }
@@ -152,9 +142,9 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         set left [expr {-$edge}]
     }
 
-    # bridges join the two columns of a net that both halves use
-    # in pairs of a net and its image, with the ring net between pairs so
-    # that both nets of a pair see the same neighbours
+    # bridges join the two columns of a net that both halves use; they come
+    # in pairs of a net and its image with the ring net between pairs, so
+    # both nets of a pair see the same neighbours
     set bridges {}
     set bridgey {}
     if {$mirrored} {
