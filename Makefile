@@ -33,6 +33,7 @@ build/spice/nevis.spice: build/.blocks
 	cat $(filter-out $@,$(wildcard build/spice/*.spice)) > $@
 
 leaves:
+	mkdir -p build
 	$(MAGIC) leaf/make_leaves.tcl > build/leaves.log 2>&1
 
 test: all unit signoff

@@ -264,4 +264,16 @@ test netlist-3 {a device with no finger leaf fails} -body {
     tilererror { nevis::segment {nets {a b c d} target sky130_fd_pr__nfet_g5v0d10v5 params {w 1 l 0.5 m 1}} }
 } -result [list 1 "no finger leaf for model 'sky130_fd_pr__nfet_g5v0d10v5'"]
 
+test netlist-4 {an instance named twice fails} -body {
+    set path [file join $out twice.spice]
+    set channel [open $path w]
+    puts $channel "* test\n.subckt top a b VSS\nXn a b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nXn b a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends"
+    close $channel
+    tilererror { nevis::netlist $path top }
+} -result [list 1 "[file join $out twice.spice]: top holds 'Xn' twice"]
+
+test parse-1 {pair options come back from the cell name} {
+    nevis::diffpair::parse diffpair_nmos_w3_l0p8_f6_r2
+} {prefix diffpair type nmos w 3 l 0.8 fingers 6 rows 2}
+
 cleanupTests

@@ -96,12 +96,13 @@ proc nevis::diffpair {prefix args} {
 # from a schematic
 
 proc nevis::diffpair::parse {name} {
-    if {![regexp {^(.+)_([a-z]+)_w([0-9p]+)_l([0-9p]+)_f([0-9]+)(?:_r([0-9]+))?$} $name -> prefix type w l fingers rows]} {
+    if {![regexp {^(.+)_([a-z]+_w[0-9p]+_l[0-9p]+)_f([0-9]+)(?:_r([0-9]+))?$} $name -> prefix leaf fingers rows]} {
         error "'$name' is not a pair cell name"
     }
     if {$rows eq ""} {
         set rows 1
     }
-    return [dict create prefix $prefix type $type w [string map {p .} $w] l [string map {p .} $l] \
+    set info [nevis::leaf::parse $leaf]
+    return [dict create prefix $prefix type [dict get $info type] w [dict get $info w] l [dict get $info l] \
         fingers $fingers rows $rows]
 }

@@ -38,6 +38,9 @@ proc nevis::netlist {path cell} {
             }
         }
         set target [lindex $nets end]
+        if {[dict exists $found [lindex $words 0]]} {
+            error "$path: $cell holds '[lindex $words 0]' twice"
+        }
         dict set found [lindex $words 0] [dict create nets [lrange $nets 0 end-1] target $target params $params]
     }
     if {[dict size $found] == 0} {
@@ -52,12 +55,17 @@ proc nevis::netlist {path cell} {
 proc nevis::segment {instance} {
     lassign [dict get $instance nets] d g s b
     set model [dict get $instance target]
-    set types {sky130_fd_pr__nfet_01v8 nmos sky130_fd_pr__pfet_01v8 pmos sky130_fd_pr__pfet_01v8_lvt pmoslvt}
-    if {![dict exists $types $model]} {
+    set type {}
+    dict for {name layers} $nevis::leaf::devices {
+        if {[dict get $layers model] eq $model} {
+            set type $name
+        }
+    }
+    if {$type eq ""} {
         error "no finger leaf for model '$model'"
     }
     set params [dict get $instance params]
-    set leaf [nevis::leaf::mosname [dict get $types $model] [dict get $params w] [dict get $params l]]
+    set leaf [nevis::leaf::mosname $type [dict get $params w] [dict get $params l]]
     set nets {}
     for {set k 0} {$k < [dict get $params m]} {incr k} {
         lappend nets [expr {$k % 2 ? $s : $d}] $g
