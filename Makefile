@@ -9,7 +9,11 @@ PYTHON := $(VENV)/bin/python
 BLOCKS := comparator
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
-.PHONY: all test venv leaves unit rings signoff extract clean
+# one thread for every numerical run, as for ngspice
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: all test venv leaves unit rings signoff extract coefficients study clean
 
 all: build/spice/nevis.spice $(BLOCKS:%=build/gds/%.gds)
 	$(PYTHON) blocks/summary.py build $(foreach block,$(BLOCKS),blocks/$(block)/$(block).spice)
@@ -42,6 +46,13 @@ test: all unit signoff
 unit: venv
 	$(MAGIC) tests/run.tcl > build/tcltest.log 2>&1; status=$$?; grep -E "FAILED|^tcltest:|^----|^====" build/tcltest.log; exit $$status
 	$(PYTHON) -m pytest -q -m "not sim" tests
+
+coefficients: venv
+	$(PYTHON) -m system.coefficients
+
+study: venv
+	mkdir -p build
+	$(PYTHON) -m system.study all > build/study.txt; status=$$?; cat build/study.txt; exit $$status
 
 rings: venv
 	$(PYTHON) checks/ringcheck.py $(BLOCKS:%=build/gds/%.gds)

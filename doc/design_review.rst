@@ -24,22 +24,22 @@ First review
      - Unscaled, the third integrator peaks between samples at 7.5 DAC units at -6 dBFS and 8.7 at -3 dBFS, past both rails, and the outer quantizer thresholds fall where no input pair can compare.
      - high
      - Every weight into the third integrator and every ladder threshold is scaled by g, set by the loop study against the op-amp's measured range. The loop model clips each integrator.
-     - The loop study, the stable_tran row and the loop bench with clipping. Not built yet. The comparator's offset bench already measures at the outermost threshold for g = 0.5 (see N3).
+     - The loop study (``make study``, section swing, and ``system/coefficients.toml``) sets g = 0.21875 and scales a1 and c2 from the peaks at RC 0.72 and -3 dBFS, and its behavioural loop clips every integrator at 500 mV per side (doc/system.rst, Scaling). The stable_tran row and the loop bench are not built yet. The comparator's offset bench measures at the outermost threshold for g = 0.5 (see N3), which lies beyond the chosen design's 0.34 V.
    * - R3
      - ngspice drops the temperature coefficient of res_xhigh_po, so the simulated RC spread is 0.74 to 1.32, not the silicon spread of 0.60 to 1.49.
      - high
      - The corner table uses the simulated factors, the study covers RC 0.72 to 1.34, and the silicon spread is stated apart. A capacitor trim is the planned remedy for silicon.
-     - A resistor unit test at -40, 27 and 125 C and the study over RC 0.72 to 1.34. Not built yet.
+     - ``tests/test_kit.py`` measures a 0.35 x 13.5 um unit in ngspice at -40, 27 and 125 C (99.36 kOhm, spread 0.04 %, all of it from the heads' own tempco). The study's corners section covers RC 0.60 to 1.49 (doc/system.rst, Corners).
    * - R4
      - A 0.25 % mismatch of the first DAC's elements without shuffling leaves many parts below 68 dB at -6 dBFS.
      - high
      - A data-weighted averaging block rotates the first DAC's elements. The mismatch row is binding.
-     - The sndr_loop_mismatch row and the study with and without shuffling over 300 draws. Not built yet.
+     - The study's mismatch section, 300 draws with and without DWA (doc/system.rst, First DAC mismatch). The sndr_loop_mismatch row waits for the loop bench.
    * - R5
      - Resistor body, DAC current and area budgets do not close together at the plan's first figures.
      - medium
      - About 300 MOhm of res_xhigh_po at about 110 um2/MOhm, C3 chosen against current and area, the current budget closed at ss.
-     - The study's budget tables and the core_area and supply_current rows. Not built yet.
+     - ``system/coefficients.toml`` gives the body, DAC and ladder currents and the array areas from the unit counts (doc/system.rst, Sizing). The core_area and supply_current rows wait for the layout and the tran bench.
    * - R6
      - The plan's two-core CI estimate was over 60 minutes.
      - high
@@ -49,7 +49,7 @@ First review
      - A feedforward string one unit short raises SNDR at tt and diverges only at ff, and a diverging loop that exits with an error is no catch.
      - high
      - A self-contained loop bench that prints a figure when the loop diverges, and two fault entries.
-     - The two feedforward fault entries. Not built yet.
+     - The study's feedforward section predicts both entries at every corner (doc/system.rst, Feedforward strings one unit short). The two fault entries wait for the modulator layout.
    * - R8
      - Magic writes sa = sb = 0, so a missing dummy changes the simulated offset only through a little wiring capacitance, below the spread from redrawn mismatch.
      - medium
@@ -73,16 +73,16 @@ Second review
      - Rule for the dwa block and the tran bench: every D[6:0] word of the transistor-level run is compared with the element sequence that the loop model gives for the same codes, and any difference fails the run.
    * - N2
      - A 7 MOhm res_xhigh_po element has about 0.14 pF to substrate, so its current lags by about 0.1 T and the excess loop delay is no longer exactly T/2.
-     - not built yet
-     - Rule for the loop study and the loop bench: each DAC string's distributed RC delay enters the model, and coefficients and element values are fitted with it before layout.
+     - study done, loop bench not built yet
+     - Rule for the loop study and the loop bench: each DAC string's distributed RC delay enters the model, and coefficients and element values are fitted with it before layout. The study gives every string a first-order lag at its first moment, with the capacitance that the kit's model hangs on each unit, refits the loop products with the lags and sizes again until the unit counts settle (doc/system.rst, String delay). With the model's capacitance the longest lag is 0.037 clock periods. A test checks the first moment against an ngspice AC run of a 24-unit string.
    * - N3
      - With g = 0.5 the outermost threshold is 0.77 V differential, where each input pair is steered almost fully to one side. An offset measured at zero reference understates the offset there.
      - fixed
      - The case held. On the extracted comparator over 50 samples at tt, sigma is 2.44 mV at zero threshold and 4.00 and 3.95 mV at plus and minus 0.771 V. The offset bench now searches the flip point at zero and at both outermost thresholds for g = 0.5, and its post script reports the worst of the three with its sign as offset_mv, which the comparator_offset row judges. The comparator datasheet gives all three.
    * - N4
      - A loop model that clips every integrator never diverges, so a sweep that looks only for divergence reports 0 dBFS for a loop that overloads.
-     - not built yet
-     - Rule for the loop bench: an amplitude is stable when SNDR over all 2^15 clocks is at least 68 dB. The sweep rises from -6 dBFS and reports the last amplitude before the first failure.
+     - study done, loop bench not built yet
+     - Rule for the loop bench: an amplitude is stable when SNDR over all 2^15 clocks is at least 68 dB. The sweep rises from -6 dBFS and reports the last amplitude before the first failure. ``system/loop.py`` (``stable_amplitude``) applies the rule, with tests in both orders and at 67.99 and 68.0 dB, and the study's stability figures use it.
    * - N5
      - A 10 us VDD ramp injects enough current through the bias lines' capacitance to start a self-biased reference whose start-up circuit is too weak or miswired.
      - not built yet

@@ -1,0 +1,560 @@
+Loop-filter study
+=================
+
+The modulator is a third-order continuous-time feedforward loop with a 3-bit quantizer, clocked at 640 kHz with an oversampling ratio of 32. The study in ``system/`` starts from the NTF of the adder-free quadrature modulator reference, recomputes its published coefficients, chooses the implementation NTF against the simulated RC range, and sizes every resistor string and integrating capacitor. Its design inputs are in ``system/design.toml``, and ``make coefficients`` turns them into ``system/coefficients.toml``, which the op-amp, quantizer and integrator blocks take their figures from.
+
+Every figure below was made by ``make study`` (``python -m system.study all``) in this checkout on the design of ``system/design.toml``. The section of the command that prints each table is named with it, so a single table can be made again with, for example, ``.venv/bin/python -m system.study corners``. The sweeps take about 15 minutes on one core and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
+
+Structure
+---------
+
+Time is in clock periods and every state is in units of the DAC's full scale, VREFP - VREFN differential. The state equations are
+
+.. code-block:: text
+
+    x1' = a1 (u - v0)
+    x2' = c2 x1
+    x3' = g (c3 x2 + f2 x1 + k1 u - (k1 + 2 kd) v0 + 2 kd v1)
+    y   = x3 / g
+
+where v0 is the DAC word from half a clock after the sampling edge and v1 the same word one clock after it. The loop products are k3 = a1 c2 c3, k2 = a1 f2, k1 and kd. Every weight is a resistor into a virtual ground, k = 1/(R C fs), so a change of the RC product scales the three integrators alike and changes the loop's time scale, not only its gain. This is why RC 0.72 raises the effective out-of-band gain of the loop far more than a gain change of 1/0.72 would.
+
+The quantizer compares y with (2k - 8)/7 for k = 1 to 7, and the ladder gives these thresholds scaled by g. The three DACs are the first DAC (weight a1 on v0), the v0 DAC of the third integrator (weight g (k1 + 2 kd)) and its v1 DAC (weight g 2 kd).
+
+Recomputed coefficients
+-----------------------
+
+The NTF (z-1)^3 / ((z-0.337)(z^2-0.5898z+0.2801)) of the reference's eq. 1 was recomputed in ``system/loopfilter.py``. H(z) = 1/NTF - 1 is expanded as polynomials. The continuous-time weights of 1/s, 1/s^2 and 1/s^3, and the direct feedback for a DAC pulse that starts half a clock late, are the least-squares solution over 24 samples of the pulse responses computed through the matrix exponential of the integrator chain. Their residual is below 1e-11, so the match is exact.
+
+Made by ``python -m system.study published``. Differences are of the published value against the recomputed one, and a difference above 0.1 % is flagged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Reference (Continuous-Time Feedforward Quadrature Delta-Sigma Modulator Design Omitting the Power-Hungry Adders for Low-IF Receivers)
+     - Published
+     - Recomputed
+     - Difference (%)
+     - Flagged
+   * - H(z) gain
+     - eq. 2
+     - 2.0732
+     - 2.0732
+     - 0
+     - no
+   * - H(z) zero polynomial, z coefficient
+     - eq. 2
+     - -1.216
+     - -1.21606
+     - -0.005
+     - no
+   * - H(z) zero polynomial, constant
+     - eq. 2
+     - 0.4368
+     - 0.43682
+     - -0.004
+     - no
+   * - plain NRZ DAC, 1/s
+     - eq. 3, eq. 4 (a3)
+     - 1.4131
+     - 1.41313
+     - -0.002
+     - no
+   * - plain NRZ DAC, 1/s^2
+     - eq. 3, eq. 4 (a2)
+     - 1.167
+     - 1.16759
+     - -0.051
+     - no
+   * - plain NRZ DAC, 1/s^3
+     - eq. 3, eq. 4 (a1)
+     - 0.4576
+     - 0.45767
+     - -0.015
+     - no
+   * - factored H(s), s coefficient
+     - eq. 3
+     - 0.8262
+     - 0.82625
+     - -0.006
+     - no
+   * - factored H(s), constant
+     - eq. 3
+     - 0.3239
+     - 0.32387
+     - 0.009
+     - no
+   * - half-clock delay, 1/s (b3)
+     - eq. 5 and the list after it
+     - 2.0537
+     - 2.05413
+     - -0.021
+     - no
+   * - half-clock delay, 1/s^2 (b2)
+     - eq. 5 and the list after it
+     - 1.3958
+     - 1.39643
+     - -0.045
+     - no
+   * - half-clock delay, 1/s^3 (b1)
+     - eq. 5 and the list after it
+     - 0.4576
+     - 0.45767
+     - -0.015
+     - no
+   * - direct feedback
+     - eq. 5
+     - 0.862
+     - 0.86205
+     - -0.005
+     - no
+   * - direct feedback (NRZ_CAC)
+     - list after eq. 5
+     - 0.1862
+     - 0.86205
+     - -78.4
+     - yes
+
+The coefficient list's NRZ_CAC = 0.1862 disagrees with eq. 5 and with the recomputation, which agree with each other. It is taken as a misprint of 0.862.
+
+As a second computation, pydsm's ``synthesizeNTF(3, 32, 0, 3.2)`` gives poles within 3.2e-5 of eq. 1. The continuous-time loop with ideal integrators, simulated by ``system/loop.py``, and pydsm's ``simulateDSM`` on the same NTF give the following SQNR at -6 dBFS over 2^15 clocks (``python -m system.study pydsm``). The means over the three input frequencies differ by 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal bin (of 2^15)
+     - Continuous-time loop (dB)
+     - simulateDSM (dB)
+   * - 101
+     - 90.29
+     - 90.07
+   * - 113
+     - 90.06
+     - 89.73
+   * - 127
+     - 89.10
+     - 89.94
+
+Behavioural loop
+----------------
+
+``system/loop.py`` simulates the continuous-time loop exactly between events. Each clock is split into 16 sub-steps, and each half clock is solved at once through the matrix exponential of the loop, with the input sine held over each sub-step. The model holds:
+
+- the state equations above with the g scaling and the two DACs into x3, whose v0 and v1 words switch at the clock's falling and rising edges
+- per-element DAC errors, and data-weighted averaging of the element selection, which drives all three DACs as the flip-flops do
+- per-comparator threshold offsets
+- an op-amp per integrator with finite DC gain and single-pole gain-bandwidth, whose virtual ground is loaded by the conductance of every resistor into it
+- clipping of each integrator's output, with the capacitor charge still moving, as when an op-amp saturates
+- input-referred white noise whose share in the 10 kHz band is given
+- a first-order lag on every resistor string (see String delay)
+
+SNDR is taken from a Hann-windowed coherent record of 2^15 output words after 512 settling clocks, over bins 3 to 512 (10 kHz), with the signal in its bin and one bin on either side (``system/spectrum.py``). A quantized sine of 6, 8, 10 and 12 bits gives the textbook 6.02 N + 1.76 dB within 1 dB in the tests.
+
+An amplitude is stable when its SNDR is at least 68 dB over the whole record and no integrator has run away. The sweep starts at -6 dBFS, rises in 0.5 dB steps to 0 dBFS and reports the last amplitude before the first failure (review case N4). A run that diverges is held at its bound and still gives a figure. The input sine starts at zero phase at the first clock. An earlier version started it mid-cycle, and the step made ideal, unclipped loops at RC 0.72 run away from the first clock, so that the sweep reported a stability limit that belonged to the start-up and not to the loop.
+
+Implementation NTF
+------------------
+
+The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesizeNTF(3, 32, 0, H)``. The loop here has ideal integrators, no clipping, lags or noise, so the figures are SQNR (``python -m system.study obg``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Out-of-band gain
+     - Stable at RC 0.72 (dBFS)
+     - SQNR at -6 dBFS, RC 0.72 (dB)
+     - RC 1.00 (dB)
+     - RC 1.34 (dB)
+   * - 3.2
+     - -6.0
+     - 98.6
+     - 90.1
+     - 80.8
+   * - 3.0
+     - -4.5
+     - 96.5
+     - 88.9
+     - 81.2
+   * - 2.8
+     - -4.5
+     - 97.2
+     - 88.7
+     - 80.8
+   * - 2.6
+     - -3.5
+     - 94.8
+     - 86.8
+     - 79.2
+   * - 2.5
+     - -3.0
+     - 93.9
+     - 85.9
+     - 78.0
+   * - 2.4
+     - -2.5
+     - 94.0
+     - 85.5
+     - 76.7
+   * - 2.3
+     - -2.5
+     - 92.8
+     - 84.1
+     - 77.7
+   * - 2.2
+     - -2.0
+     - 91.9
+     - 82.6
+     - 76.2
+   * - 2.1
+     - -2.0
+     - 90.9
+     - 81.1
+     - 75.4
+   * - 2.0
+     - -2.0
+     - 90.0
+     - 80.4
+     - 74.0
+   * - 1.9
+     - -1.5
+     - 88.5
+     - 79.9
+     - 72.6
+   * - 1.8
+     - -1.0
+     - 85.8
+     - 77.7
+     - 71.3
+   * - 1.7
+     - -1.0
+     - 83.6
+     - 76.2
+     - 68.2
+   * - 1.6
+     - -0.5
+     - 81.0
+     - 73.8
+     - 64.6
+
+An out-of-band gain of 2.2 is chosen. It is the largest gain that keeps 1 dB of margin above -3 dBFS at RC 0.72, and it leaves 76.2 dB of SQNR at RC 1.34. Every lower gain costs SQNR at RC 1.34 without more stable range. The margin is thin at both ends, as the plan expected.
+
+Scaling
+-------
+
+a1, c2 and g are set from the greatest peak of x1, x2 and x3, over the whole clock period, in four runs at RC 0.72 and -3 dBFS (signal bins 89, 101, 113 and 127), so that each peak is 0.5 V per side divided by a headroom of 1.35. g is then lowered to the nearest value that a ladder of whole units gives, g = 7 n/(2 e + 6 n) with n units between neighbouring taps and e units at each end. The design has n = 1 and e = 13, so g = 0.21875 (7/32).
+
+x3 peaks at T/2, just before the v0 DAC updates, because x3 integrates k1 (u - v0) and the feedforward paths over the first half clock. Unscaled it reaches 1.8 times the DAC's full scale at RC 0.72 and -3 dBFS, more than the plan's 8.7 DAC units that were read at the sampling instants.
+
+Peak per side of the as-built loop with clipping at 500 mV per side and the input noise below, greatest over three input frequencies (``python -m system.study swing``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - x1 (mV)
+     - x2 (mV)
+     - x3 (mV)
+   * - RC 0.72, -3 dBFS
+     - 387
+     - 382
+     - 366
+   * - RC 1.00, -6 dBFS
+     - 196
+     - 270
+     - 216
+
+The op-amps must therefore hold at least 465 mV (ota1), 459 mV (ota2) and 440 mV (ota3) per side, the peak plus 20 %, until their measured ranges replace the 500 mV assumed here.
+
+String delay
+------------
+
+The kit's res_xhigh_po model hangs 106 aF/um2 of body capacitance, half at each end of a unit, so a string of n units into a virtual ground is an RC ladder. Its current lags by the first moment R_unit C_unit (n^2 - 1)/6, which ``system/design.py`` gives every path as a first-order lag (review case N2). The loop products are then fitted again by least squares to the target impulse response, with the lags in the loop, and the strings are sized again, until the unit counts settle. The fit's largest residual is 0.026 against first samples near 1.5. An ngspice AC run of 24 units of 34 um at 20 kHz gives the same delay as the first moment, 27.0 ns, within 5 % (``tests/test_design.py``).
+
+With the model's capacitance the longest lag is 0.030 clock periods (dac3b), and the first DAC's is 0.024. Magic's poly figures with the perimeter term would give about four times the capacitance, and the review's 0.1 T for a 7 MOhm element. Whether the extracted strings carry that extra capacitance is for the loop bench to measure.
+
+Sizing
+------
+
+Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings and the ladder use 34 um units (250.6 kOhm), so that a first-DAC element of 28 units has 0.25 % mismatch. The second and third integrators' strings use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Unit
+     - Units per side
+     - Resistance per side
+     - As-built weight
+   * - input to x1 (a1)
+     - 34 um
+     - 4
+     - 1.002 MOhm
+     - a1 = 0.6305
+   * - first DAC, per element
+     - 34 um
+     - 28
+     - 7.016 MOhm
+     - a1 = 0.6305
+   * - x1 to x2 (c2)
+     - 8.5 um
+     - 30
+     - 1.874 MOhm
+     - c2 = 1.0114
+   * - x2 to x3 (c3)
+     - 8.5 um
+     - 66
+     - 4.124 MOhm
+     - g c3, c3 = 0.3363
+   * - x1 to x3 (f2)
+     - 8.5 um
+     - 17
+     - 1.062 MOhm
+     - g f2, f2 = 1.3055
+   * - input to x3 (k1)
+     - 8.5 um
+     - 15
+     - 0.937 MOhm
+     - g k1, k1 = 1.4795
+   * - v0 DAC into x3, per element
+     - 8.5 um
+     - 55
+     - 3.437 MOhm
+     - g (k1 + 2 kd) = g 2.8245
+   * - v1 DAC into x3, per element
+     - 8.5 um
+     - 116
+     - 7.248 MOhm
+     - g 2 kd, kd = 0.6696
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - Units per side
+     - Capacitance per side
+   * - C1
+     - 12
+     - 2.47 pF
+   * - C2
+     - 4
+     - 0.82 pF
+   * - C3
+     - 25
+     - 5.15 pF
+
+The rounding of the third integrator's weights to whole units is below 0.7 % on every path. The quantizer's LSB is 112.5 mV differential and its taps sit 0, 56.25, 112.5 and 168.75 mV either side of VCM.
+
+Budgets, from ``system/coefficients.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Design
+     - Plan
+   * - DAC current from VREFP at ss (three DACs)
+     - 2.82 uA (0.70, 1.43, 0.68)
+     - 4 uA
+   * - DAC current from VREFP at tt, ff
+     - 3.60 uA, 4.66 uA
+     -
+   * - ladder current at ss, ff
+     - 0.18 uA, 0.29 uA
+     - 1 uA
+   * - resistor body, both sides
+     - 274 MOhm
+     - about 300 MOhm
+   * - resistor area, both sides, without dummies
+     - 43,700 um2 (estimate)
+     - 35,000 um2 with dummies
+   * - integrating capacitors, both sides
+     - 16.9 pF, 11,800 um2
+     - about 15 pF, 15,000 um2 with dummies
+   * - input-referred noise at 27 C
+     - 47.6 uV rms
+     -
+
+The resistor area counts 2.5 um for each head on a 0.83 um pitch, an estimate until the resarray leaves are drawn, and is over the plan's share by about a quarter. The short 8.5 um units spend a quarter of their length in heads.
+
+The noise is the input and first-DAC resistors of both sides (25.8 uV rms in 10 kHz at 27 C) and ota1's budget of 20 uV rms input-referred over 20 Hz to 10 kHz, flicker included, which appears at the modulator input doubled by the noise gain of the first integrator.
+
+Corners
+-------
+
+The as-built loop at the sign-off corners (RC and input noise of each corner, from the kit's unit figures), at the study's ends of the simulated range and at the silicon range, with clipping at 500 mV per side and ideal op-amp gain (``python -m system.study corners``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - RC
+     - Noise (uV rms)
+     - SNDR at -6 dBFS (dB)
+     - Stable to (dBFS)
+   * - tt
+     - 1.000
+     - 47.6
+     - 80.1
+     - -0.5
+   * - ss
+     - 1.306
+     - 51.1
+     - 76.0
+     - -0.5
+   * - ff
+     - 0.742
+     - 45.2
+     - 81.9
+     - -1.5
+   * - RC 0.72
+     - 0.72
+     - 47.6
+     - 81.6
+     - -2.0
+   * - RC 1.34
+     - 1.34
+     - 47.6
+     - 75.4
+     - -0.5
+   * - silicon, RC 0.60
+     - 0.60
+     - 47.6
+     - 76.0
+     - -4.5
+   * - silicon, RC 1.49
+     - 1.49
+     - 47.6
+     - 72.6
+     - -0.5
+
+The simulated corners meet sndr_loop (68 dB) and stable_loop (-3 dBFS) with margin, and the stretch of 75 dB by 1 dB at ss. Over the silicon range the loop is stable only to -4.5 dBFS at RC 0.60 and gives 72.6 dB at RC 1.49, which the capacitor trim of the plan's later steps is meant to recover.
+
+First DAC mismatch
+------------------
+
+300 draws at tt and -6 dBFS with input noise, each with its own first-DAC element errors of 0.25 % (one sigma per differential element), v0 and v1 DAC errors from the unit area (0.26 % and 0.18 %), and comparator threshold offsets of 5.08 mV sigma, the comparator's worst-of-three figure. Seed 20261219 (``python -m system.study mismatch``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element selection
+     - Median (dB)
+     - Least (dB)
+     - 5th percentile (dB)
+     - Below 68 dB
+     - Below 75 dB
+   * - thermometer code
+     - 67.2
+     - 56.8
+     - 59.7
+     - 175 of 300
+     - 288 of 300
+   * - data-weighted averaging
+     - 79.5
+     - 78.1
+     - 78.7
+     - 0 of 300
+     - 0 of 300
+
+Without shuffling more than half of the parts fail 68 dB, as review finding R4 found. With data-weighted averaging every draw is within 1.5 dB of the matched loop.
+
+Feedforward strings one unit short
+----------------------------------
+
+Each string into the third integrator built one unit short, at the sign-off corners with their noise (``python -m system.study feedforward``). This predicts whether the planted fault of the specification can be caught, and changes no sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - String
+     - Weight factor
+     - SNDR tt / ss / ff (dB)
+     - Stable tt / ss / ff (dBFS)
+   * - none (honest)
+     - 1
+     - 79.9 / 75.1 / 81.8
+     - -0.5 / -0.5 / -1.5
+   * - c3, 66 to 65 units
+     - 1.0154
+     - 79.7 / 75.1 / 82.4
+     - -0.5 / -0.5 / -1.5
+   * - f2, 17 to 16 units
+     - 1.0625
+     - 79.5 / 76.0 / 82.4
+     - -0.5 / -0.5 / -2.0
+   * - k1, 15 to 14 units
+     - 1.0714
+     - 80.2 / 75.7 / 81.9
+     - -1.0 / -0.5 / -2.0
+
+No string one unit short moves SNDR by more than 1 dB or the stable amplitude below -3 dBFS at any corner, so neither fault entry (sndr_loop, stable_loop) is expected to fail on the honest design. With 17 units in f2, one unit is a 6 % change, where the review's three-unit string was 50 %. The misses are listed in ``signoff/pending``.
+
+Clock duty cycle
+----------------
+
+The v0 DACs switch on the falling clock edge, so the duty cycle sets the excess loop delay. 32 sub-steps per clock, SNDR as the mean over three input frequencies at tt, and the stable amplitude at ff, where the loop is closest to its limit (``python -m system.study duty``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Duty cycle (%)
+     - SNDR at -6 dBFS, tt (dB)
+     - Stable at ff (dBFS)
+   * - 37.5
+     - 79.5
+     - below -6
+   * - 40.6
+     - 79.6
+     - -4.0
+   * - 43.75
+     - 79.4
+     - -1.0
+   * - 46.9
+     - 79.6
+     - -1.5
+   * - 50
+     - 79.5
+     - -1.5
+   * - 53.1
+     - 79.6
+     - -3.0
+   * - 56.25
+     - 79.4
+     - below -6
+   * - 59.4
+     - 79.7
+     - below -6
+   * - 62.5
+     - 80.0
+     - below -6
+
+SNDR at tt does not move over 37.5 to 62.5 %, but stability at ff holds -3 dBFS only from 43.75 to 53.1 %. The clock must therefore hold its duty cycle within about -6 and +3 percentage points of 50 %, a tighter tolerance than the review's runs found.
+
+Op-amp gain and bandwidth
+-------------------------
+
+One integrator at a time is given a finite op-amp, the others staying ideal, and the SNDR at -6 dBFS and tt without noise is averaged over three input frequencies. The gain sweep uses a gain-bandwidth of 100 fs, the bandwidth sweep a DC gain of 80 dB (``python -m system.study opamp``). The matched loop gives 82.2 dB. The figure is the least swept value from which every larger one stays within 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - DC gain for 1 dB loss
+     - Gain-bandwidth for 1 dB loss
+   * - 1 (ota1)
+     - 35 dB
+     - 3 fs (1.9 MHz)
+   * - 2 (ota2)
+     - 30 dB or less (lowest swept)
+     - 1 fs (640 kHz)
+   * - 3 (ota3)
+     - 35 dB
+     - 1.5 fs (960 kHz)
+
+The SNDR of a single record scatters by about 0.5 dB, so these are figures to within one sweep step. The locked ota1_gain row of 60 dB is well above what the loop needs.
+
+Resistor temperature
+--------------------
+
+ngspice drops the body temperature coefficient of res_xhigh_po (review finding R3). ``tests/test_kit.py`` measures one 0.35 x 13.5 um unit at -40, 27 and 125 C and finds 99.36 kOhm within 0.04 %, where silicon would move by +17 % and -22 %. The 0.04 % that remains is the heads' own coefficient, which the model keeps. The same tests compare the hand formulas of ``system/kit.py`` with ngspice for a resistor and a MiM unit at the nominal, high and low corners, and find the corner factors 1.150 and 0.850 for resistance and 1.136 and 0.873 for a 10 x 10 um capacitor.

@@ -2,13 +2,13 @@
 
 Nevis is a Tcl library for Magic that builds matched structures for SKY130 analog blocks from hand-drawn leaf cells. A tiler computes a placement plan (a Tcl dict of leaf instances, dummies, wires and ring segments with their nets), a backend paints the plan into Magic, and a writer turns the same plan into a SPICE subcircuit with the kit's device names. Layout and subcircuit therefore hold the same devices, dummies included, and LVS compares like with like.
 
-The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library core (finger and tap leaves, `nevis::diffpair`, `nevis::guardring`, the logic leaves and the writer) and the quantizer's comparator, laid out whole and signed off against its offset row. The blocks still to come are listed in `signoff/pending`.
+The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library core (finger and tap leaves, `nevis::diffpair`, `nevis::guardring`, the logic leaves and the writer), the quantizer's comparator, laid out whole and signed off against its offset row, and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
 
 ## Set-up
 
 The project runs on a Debian machine with Magic, Netgen, ngspice, KLayout and the sky130A PDK installed, `PDK_ROOT` naming the folder that holds `sky130A`. It also needs the `signoff` command, the project's sign-off tool, on the PATH.
 
-Debian packages `make`, `python3-venv` and `rsync` are installed by `.ci/run`. Python packages (`klayout`, `pytest`) go into a project venv in `.venv`, made from `requirements.txt` by `make venv`.
+Debian packages `make`, `python3-venv`, `rsync`, `gcc` and `libopenblas-dev` are installed by `.ci/run`. Python packages (`klayout`, `pytest`, `numpy`, `scipy` and `pydsm`) go into a project venv in `.venv`, made from `requirements.txt` by `make venv`. pydsm, the Python port of the delta-sigma toolbox, builds its simulator against Debian's `libopenblas-dev` with `gcc`, so on a new machine install those two before `make venv`.
 
 ## Commands
 
@@ -18,6 +18,8 @@ Debian packages `make`, `python3-venv` and `rsync` are installed by `.ci/run`. P
 | `make test` | everything CI runs: the build, the Tcl and Python unit tests, the ring check, the offset cross-check on the extracted comparator, and `signoff run signoff/ctdsm3.toml` |
 | `make leaves` | redraws the committed leaf cells in `leaf/` from `leaf/make_leaves.tcl` |
 | `make rings` | the guard-ring closure check on the built GDS |
+| `make coefficients` | regenerates `system/coefficients.toml` from `system/design.toml` (about 30 s) |
+| `make study` | runs every sweep of the loop-filter study into `build/study.txt` (about 15 minutes on one core; not part of CI) |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
 
@@ -30,13 +32,14 @@ Debian packages `make`, `python3-venv` and `rsync` are installed by `.ci/run`. P
 | Folder | Contents |
 | --- | --- |
 | `lib/nevis/` | the Tcl package: options, leaves, the row router, tilers, drawing backend and SPICE writer |
+| `system/` | the loop-filter study: NTF recomputation, behavioural loop, spectrum, kit figures, sizing, the design inputs and the generated coefficients |
 | `leaf/` | committed leaf cells and the paint script that draws them |
 | `blocks/NAME/` | layout script and hand-written schematic of each block |
 | `benches/` | ngspice decks and their post scripts |
 | `checks/` | the project's own layout checks |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | tcltest and pytest suites, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | reference manual: library, comparator datasheet, design review |
+| `doc/` | reference manual: library, loop-filter study, comparator datasheet, design review |
 
 ## References
 
