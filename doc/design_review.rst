@@ -74,7 +74,7 @@ Second review
    * - N2
      - A 7 MOhm res_xhigh_po element has about 0.14 pF to substrate, so its current lags by about 0.1 T and the excess loop delay is no longer exactly T/2.
      - study done, loop bench not built yet
-     - Rule for the loop study and the loop bench: each DAC string's distributed RC delay enters the model, and coefficients and element values are fitted with it before layout. The study gives every string a first-order lag at its first moment, with the capacitance that the kit's model hangs on each unit, refits the loop products with the lags and sizes again until the unit counts settle (doc/system.rst, String delay). With the model's capacitance the longest lag is 0.037 clock periods. A test checks the first moment against an ngspice AC run of a 24-unit string.
+     - Rule for the loop study and the loop bench: each DAC string's distributed RC delay enters the model, and coefficients and element values are fitted with it before layout. The study gives every string a first-order lag at its first moment, with the capacitance that the kit's model hangs on each unit, refits the loop products with the lags and sizes again until the unit counts settle (doc/system.rst, String delay). With the model's capacitance the longest lag is 0.030 clock periods, and with Magic's poly figures, about four times larger, the loop keeps its figures. A test checks the first moment against an ngspice AC run of a 24-unit string.
    * - N3
      - With g = 0.5 the outermost threshold is 0.77 V differential, where each input pair is steered almost fully to one side. An offset measured at zero reference understates the offset there.
      - fixed

@@ -3,7 +3,7 @@ Loop-filter study
 
 The modulator is a third-order continuous-time feedforward loop with a 3-bit quantizer, clocked at 640 kHz with an oversampling ratio of 32. The study in ``system/`` starts from the NTF of the adder-free quadrature modulator reference, recomputes its published coefficients, chooses the implementation NTF against the simulated RC range, and sizes every resistor string and integrating capacitor. Its design inputs are in ``system/design.toml``, and ``make coefficients`` turns them into ``system/coefficients.toml``, which the op-amp, quantizer and integrator blocks take their figures from.
 
-Every figure below was made by ``make study`` (``python -m system.study all``) in this checkout on the design of ``system/design.toml``. The section of the command that prints each table is named with it, so a single table can be made again with, for example, ``.venv/bin/python -m system.study corners``. The sweeps take about 15 minutes on one core and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
+Every figure below was made by ``python -m system.study SECTION`` on the design of ``system/design.toml``, with the section named beside each table, and ``make study`` runs every section in one go into ``build/study.txt``. Seeds are fixed, so a section prints the same figures each time. The sweeps take about 25 minutes on one core and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
 
 Structure
 ---------
@@ -237,14 +237,14 @@ The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesi
      - 73.8
      - 64.6
 
-An out-of-band gain of 2.2 is chosen. It is the largest gain that keeps 1 dB of margin above -3 dBFS at RC 0.72, and it leaves 76.2 dB of SQNR at RC 1.34. Every lower gain costs SQNR at RC 1.34 without more stable range. The margin is thin at both ends, as the plan expected.
+An out-of-band gain of 2.2 is chosen. It is the largest gain that keeps 1 dB of margin above -3 dBFS at RC 0.72, and it leaves 76.2 dB of SQNR at RC 1.34. A lower gain buys stable range that the specification does not ask for at the cost of SQNR at RC 1.34. The margin is thin at both ends, as the plan expected.
 
 Scaling
 -------
 
 a1, c2 and g are set from the greatest peak of x1, x2 and x3, over the whole clock period, in four runs at RC 0.72 and -3 dBFS (signal bins 89, 101, 113 and 127), so that each peak is 0.5 V per side divided by a headroom of 1.35. g is then lowered to the nearest value that a ladder of whole units gives, g = 7 n/(2 e + 6 n) with n units between neighbouring taps and e units at each end. The design has n = 1 and e = 13, so g = 0.21875 (7/32).
 
-x3 peaks at T/2, just before the v0 DAC updates, because x3 integrates k1 (u - v0) and the feedforward paths over the first half clock. Unscaled it reaches 1.8 times the DAC's full scale at RC 0.72 and -3 dBFS, more than the plan's 8.7 DAC units that were read at the sampling instants.
+x3 peaks at T/2, just before the v0 DAC updates, because x3 integrates k1 (u - v0) and the feedforward paths over the first half clock. Unscaled it reaches 1.84 times the DAC's full scale (12.9 units of a seventh) at RC 0.72 and -3 dBFS, more than the plan's 8.7 units, so g = 0.21875 is below the plan's expected 0.25 to 0.5.
 
 Peak per side of the as-built loop with clipping at 500 mV per side and the input noise below, greatest over three input frequencies (``python -m system.study swing``):
 
@@ -256,22 +256,40 @@ Peak per side of the as-built loop with clipping at 500 mV per side and the inpu
      - x2 (mV)
      - x3 (mV)
    * - RC 0.72, -3 dBFS
-     - 387
-     - 382
-     - 366
+     - 400
+     - 399
+     - 361
    * - RC 1.00, -6 dBFS
-     - 196
-     - 270
-     - 216
+     - 195
+     - 255
+     - 219
 
-The op-amps must therefore hold at least 465 mV (ota1), 459 mV (ota2) and 440 mV (ota3) per side, the peak plus 20 %, until their measured ranges replace the 500 mV assumed here.
+The op-amps must therefore hold at least 480 mV (ota1), 478 mV (ota2) and 433 mV (ota3) per side, the peak plus 20 %, until their measured ranges replace the 500 mV assumed here.
 
 String delay
 ------------
 
 The kit's res_xhigh_po model hangs 106 aF/um2 of body capacitance, half at each end of a unit, so a string of n units into a virtual ground is an RC ladder. Its current lags by the first moment R_unit C_unit (n^2 - 1)/6, which ``system/design.py`` gives every path as a first-order lag (review case N2). The loop products are then fitted again by least squares to the target impulse response, with the lags in the loop, and the strings are sized again, until the unit counts settle. The fit's largest residual is 0.026 against first samples near 1.5. An ngspice AC run of 24 units of 34 um at 20 kHz gives the same delay as the first moment, 27.0 ns, within 5 % (``tests/test_design.py``).
 
-With the model's capacitance the longest lag is 0.030 clock periods (dac3b), and the first DAC's is 0.024. Magic's poly figures with the perimeter term would give about four times the capacitance, and the review's 0.1 T for a 7 MOhm element. Whether the extracted strings carry that extra capacitance is for the loop bench to measure.
+With the model's capacitance the longest lag is 0.030 clock periods (dac3b), and the first DAC's is 0.024. Magic's poly figures with the perimeter term give the same bodies about four times the capacitance, and the review's 0.1 T for a 7 MOhm element. The loop keeps its figures with those larger lags and no refit (``python -m system.study strings``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - String capacitance
+     - Longest lag (clocks)
+     - SNDR tt / ss / ff (dB)
+     - Stable tt / ss / ff (dBFS)
+   * - kit model, as fitted
+     - 0.030
+     - 80.1 / 75.7 / 82.1
+     - -0.5 / -0.5 / -2.0
+   * - Magic's poly figures
+     - 0.113
+     - 79.0 / 75.8 / 82.0
+     - -0.5 / -0.5 / -2.0
+
+Whether the extracted strings carry the larger capacitance is for the loop bench to measure.
 
 Sizing
 ------
@@ -400,13 +418,13 @@ The as-built loop at the sign-off corners (RC and input noise of each corner, fr
    * - ss
      - 1.306
      - 51.1
-     - 76.0
+     - 75.7
      - -0.5
    * - ff
      - 0.742
      - 45.2
-     - 81.9
-     - -1.5
+     - 82.1
+     - -2.0
    * - RC 0.72
      - 0.72
      - 47.6
@@ -420,15 +438,15 @@ The as-built loop at the sign-off corners (RC and input noise of each corner, fr
    * - silicon, RC 0.60
      - 0.60
      - 47.6
-     - 76.0
+     - 72.6
      - -4.5
    * - silicon, RC 1.49
      - 1.49
      - 47.6
-     - 72.6
+     - 73.5
      - -0.5
 
-The simulated corners meet sndr_loop (68 dB) and stable_loop (-3 dBFS) with margin, and the stretch of 75 dB by 1 dB at ss. Over the silicon range the loop is stable only to -4.5 dBFS at RC 0.60 and gives 72.6 dB at RC 1.49, which the capacitor trim of the plan's later steps is meant to recover.
+The simulated corners meet sndr_loop (68 dB) and stable_loop (-3 dBFS) with margin, and the stretch of 75 dB by 0.7 dB at ss. Over the silicon range the loop is stable only to -4.5 dBFS at RC 0.60 and gives 73.5 dB at RC 1.49, which the capacitor trim of the plan's later steps is meant to recover.
 
 First DAC mismatch
 ------------------
@@ -445,19 +463,19 @@ First DAC mismatch
      - Below 68 dB
      - Below 75 dB
    * - thermometer code
-     - 67.2
+     - 67.1
      - 56.8
-     - 59.7
-     - 175 of 300
-     - 288 of 300
+     - 59.6
+     - 174 of 300
+     - 289 of 300
    * - data-weighted averaging
      - 79.5
-     - 78.1
-     - 78.7
+     - 78.0
+     - 78.6
      - 0 of 300
      - 0 of 300
 
-Without shuffling more than half of the parts fail 68 dB, as review finding R4 found. With data-weighted averaging every draw is within 1.5 dB of the matched loop.
+Without shuffling more than half of the parts fail 68 dB, as review finding R4 found. With data-weighted averaging the least draw is 2.1 dB below the matched loop's 80.1 dB.
 
 Feedforward strings one unit short
 ----------------------------------
@@ -473,22 +491,22 @@ Each string into the third integrator built one unit short, at the sign-off corn
      - Stable tt / ss / ff (dBFS)
    * - none (honest)
      - 1
-     - 79.9 / 75.1 / 81.8
-     - -0.5 / -0.5 / -1.5
+     - 80.1 / 75.7 / 82.1
+     - -0.5 / -0.5 / -2.0
    * - c3, 66 to 65 units
      - 1.0154
-     - 79.7 / 75.1 / 82.4
-     - -0.5 / -0.5 / -1.5
+     - 79.8 / 75.3 / 81.8
+     - -0.5 / -0.5 / -2.0
    * - f2, 17 to 16 units
      - 1.0625
-     - 79.5 / 76.0 / 82.4
+     - 79.7 / 75.4 / 82.1
      - -0.5 / -0.5 / -2.0
    * - k1, 15 to 14 units
      - 1.0714
-     - 80.2 / 75.7 / 81.9
+     - 79.9 / 75.6 / 81.9
      - -1.0 / -0.5 / -2.0
 
-No string one unit short moves SNDR by more than 1 dB or the stable amplitude below -3 dBFS at any corner, so neither fault entry (sndr_loop, stable_loop) is expected to fail on the honest design. With 17 units in f2, one unit is a 6 % change, where the review's three-unit string was 50 %. The misses are listed in ``signoff/pending``.
+No string one unit short moves SNDR by more than 0.5 dB or the stable amplitude below -2.0 dBFS at any corner, so neither fault entry (sndr_loop, stable_loop) is expected to fail on the honest design. With 17 units in f2, one unit is a 6 % change, where the review's three-unit string was 50 %. The misses are listed in ``signoff/pending``.
 
 Clock duty cycle
 ----------------
@@ -502,31 +520,31 @@ The v0 DACs switch on the falling clock edge, so the duty cycle sets the excess 
      - SNDR at -6 dBFS, tt (dB)
      - Stable at ff (dBFS)
    * - 37.5
-     - 79.5
+     - 79.3
      - below -6
    * - 40.6
-     - 79.6
-     - -4.0
+     - 79.8
+     - below -6
    * - 43.75
-     - 79.4
-     - -1.0
+     - 79.2
+     - -1.5
    * - 46.9
-     - 79.6
+     - 78.9
      - -1.5
    * - 50
-     - 79.5
-     - -1.5
+     - 79.3
+     - -2.0
    * - 53.1
-     - 79.6
-     - -3.0
+     - 79.3
+     - -2.0
    * - 56.25
-     - 79.4
-     - below -6
+     - 79.3
+     - -4.5
    * - 59.4
-     - 79.7
+     - 79.6
      - below -6
    * - 62.5
-     - 80.0
+     - 79.5
      - below -6
 
 SNDR at tt does not move over 37.5 to 62.5 %, but stability at ff holds -3 dBFS only from 43.75 to 53.1 %. The clock must therefore hold its duty cycle within about -6 and +3 percentage points of 50 %, a tighter tolerance than the review's runs found.
@@ -553,6 +571,45 @@ One integrator at a time is given a finite op-amp, the others staying ideal, and
      - 1.5 fs (960 kHz)
 
 The SNDR of a single record scatters by about 0.5 dB, so these are figures to within one sweep step. The locked ota1_gain row of 60 dB is well above what the loop needs.
+
+Quantizer thresholds
+--------------------
+
+Each comparator's threshold is moved by a random error, referred to the comparator's differential input, in 16 draws at tt with input noise and no DAC mismatch. The stable amplitude is swept at ff with the draw that holds the largest error (``python -m system.study thresholds``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold error sigma (mV)
+     - Median SNDR at tt (dB)
+     - Least SNDR at tt (dB)
+     - Stable at ff (dBFS)
+   * - 0
+     - 79.7
+     - 79.0
+     - -1.5
+   * - 5
+     - 79.4
+     - 78.7
+     - -1.5
+   * - 10
+     - 79.1
+     - 77.2
+     - -2.0
+   * - 15
+     - 78.4
+     - 77.2
+     - -2.0
+   * - 20
+     - 77.8
+     - 76.3
+     - -2.5
+   * - 30
+     - 76.7
+     - 74.2
+     - -3.0
+
+The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB. This is the figure the quantizer's mismatch row holds. The comparator's own 5.08 mV sigma uses half of it.
 
 Resistor temperature
 --------------------

@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -227,7 +228,7 @@ def feedforward_rows(built):
                 changed = {field: getattr(design, field) * factor}
                 if field == 'k1':
                     changed['dac3a'] = design.dac3a_weight()
-                return loop.replace(design, **changed)
+                return replace(design, **changed)
             runs += sweep_runs(make, noise_rms=noise)
     results = loop.simulate(runs)
     rows = []

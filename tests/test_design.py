@@ -149,3 +149,40 @@ def test_string_lag_against_ngspice(committed, tmp_path):
     expected = design.string_lag(committed, 'integrator1', units) / 640e3
     print("string lag: ngspice %.5g s, first moment %.5g s" % (simulated, expected))
     assert simulated == pytest.approx(expected, rel=0.05)
+
+
+class Fake:
+    def __init__(self, rounding):
+        self.rounding = rounding
+
+
+@pytest.mark.parametrize('errors, chosen', [
+    ({20: 0.02, 21: 0.005, 22: 0.011}, 21),
+    ({20: 0.011, 21: 0.005, 22: 0.02}, 21),
+    ({20: 0.004, 21: 0.005, 22: 0.02}, 20),
+    ({20: 0.02, 21: 0.005, 22: 0.004}, 22),
+])
+def test_size_takes_the_capacitor_count_that_rounds_best(committed, monkeypatch, errors, chosen):
+    limited = dict(committed, integrator3=dict(committed['integrator3'], capacitor_units=[20, 22]))
+    monkeypatch.setattr(design, 'size_with', lambda *arguments: Fake(errors[arguments[3]]))
+    assert design.size(limited, {}, []).rounding == errors[chosen]
+
+
+class Result:
+    def __init__(self, peaks, diverged=False):
+        self.peaks = np.array(peaks)
+        self.diverged = diverged
+
+
+@pytest.mark.parametrize('order', [1, -1])
+def test_peaks_take_the_greatest_of_each_state_in_either_order(monkeypatch, order):
+    results = [Result([0.5, 0.2, 1.0]), Result([0.3, 0.6, 1.2]), Result([0.4, 0.1, 1.1])][::order]
+    monkeypatch.setattr(design.loop, 'simulate', lambda runs: results)
+    products = {'k3': 0.2, 'k2': 0.8, 'k1': 1.5, 'kd': 0.7}
+    assert design.peaks(products, (), 0.72, -3.0).tolist() == [0.5, 0.6, 1.2]
+
+
+def test_peaks_refuse_a_diverging_loop(monkeypatch):
+    monkeypatch.setattr(design.loop, 'simulate', lambda runs: [Result([1.0, 1.0, 1.0], True)])
+    with pytest.raises(ValueError, match='diverges'):
+        design.peaks({'k3': 0.2, 'k2': 0.8, 'k1': 1.5, 'kd': 0.7}, (), 0.72, -3.0)
