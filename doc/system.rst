@@ -3,7 +3,7 @@ Loop-filter study
 
 The modulator is a third-order continuous-time feedforward loop with a 3-bit quantizer, clocked at 640 kHz with an oversampling ratio of 32. The study in ``system/`` starts from the NTF of the adder-free quadrature modulator reference, recomputes its published coefficients, chooses the implementation NTF against the simulated RC range, and sizes every resistor string and integrating capacitor. Its design inputs are in ``system/design.toml``, and ``make coefficients`` turns them into ``system/coefficients.toml``, which the op-amp, quantizer and integrator blocks take their figures from.
 
-Every figure below was made by ``python -m system.study SECTION`` on the design of ``system/design.toml``, with the section named beside each table, and ``make study`` runs every section in one go into ``build/study.txt``. Seeds are fixed, so a section prints the same figures each time. The sweeps take about 25 minutes on one core and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
+Every figure below was made by ``python -m system.study SECTION`` on the design of ``system/design.toml``, with the section named beside each table, and ``make study`` runs every section in one go into ``build/study.txt``. Seeds are fixed, so a section prints the same figures each time. The sweeps take about 15 minutes on one core and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
 
 Structure
 ---------
@@ -156,82 +156,97 @@ An amplitude is stable when its SNDR is at least 68 dB over the whole record and
 Implementation NTF
 ------------------
 
-The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesizeNTF(3, 32, 0, H)``. The loop here has ideal integrators, no clipping, lags or noise, so the figures are SQNR (``python -m system.study obg``).
+The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesizeNTF(3, 32, 0, H)``. The loop here has ideal integrators, no clipping, lags or noise, so the figures are SQNR (``python -m system.study obg``). The documented NTF gives 90.1 dB at -6 dBFS and is stable to -1.5 dBFS at nominal RC, where the plan's first run had it overload at -3 dBFS, but at RC 0.72 it holds nothing above -6 dBFS.
 
 .. list-table::
    :header-rows: 1
 
    * - Out-of-band gain
      - Stable at RC 0.72 (dBFS)
+     - Stable at RC 1.00 (dBFS)
      - SQNR at -6 dBFS, RC 0.72 (dB)
      - RC 1.00 (dB)
      - RC 1.34 (dB)
    * - 3.2
      - -6.0
+     - -1.5
      - 98.6
      - 90.1
      - 80.8
-   * - 3.0
+   * - 3
      - -4.5
+     - -1.5
      - 96.5
      - 88.9
      - 81.2
    * - 2.8
      - -4.5
+     - -1.0
      - 97.2
      - 88.7
      - 80.8
    * - 2.6
      - -3.5
+     - -1.0
      - 94.8
      - 86.8
      - 79.2
    * - 2.5
      - -3.0
+     - -1.0
      - 93.9
      - 85.9
      - 78.0
    * - 2.4
      - -2.5
+     - -1.0
      - 94.0
      - 85.5
      - 76.7
    * - 2.3
      - -2.5
+     - -0.5
      - 92.8
      - 84.1
      - 77.7
    * - 2.2
      - -2.0
+     - -0.5
      - 91.9
      - 82.6
      - 76.2
    * - 2.1
      - -2.0
+     - -0.5
      - 90.9
      - 81.1
      - 75.4
-   * - 2.0
+   * - 2
      - -2.0
+     - -0.5
      - 90.0
      - 80.4
      - 74.0
    * - 1.9
      - -1.5
+     - -0.5
      - 88.5
      - 79.9
      - 72.6
    * - 1.8
      - -1.0
+     - -0.5
      - 85.8
      - 77.7
      - 71.3
    * - 1.7
      - -1.0
+     - -0.5
      - 83.6
      - 76.2
      - 68.2
    * - 1.6
+     - -0.5
      - -0.5
      - 81.0
      - 73.8
@@ -294,7 +309,7 @@ Whether the extracted strings carry the larger capacitance is for the loop bench
 Sizing
 ------
 
-Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings and the ladder use 34 um units (250.6 kOhm), so that a first-DAC element of 28 units has 0.25 % mismatch. The second and third integrators' strings use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best.
+Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings and the ladder use 34 um units (250.6 kOhm), so that a first-DAC element of 28 units has 0.25 % mismatch. The second and third integrators' strings use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best. The tables below are read from ``system/coefficients.toml`` (``make coefficients``).
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +378,7 @@ Each string is a series of res_xhigh_po units of 0.35 um width. The first integr
 
 The rounding of the third integrator's weights to whole units is below 0.7 % on every path. The quantizer's LSB is 112.5 mV differential and its taps sit 0, 56.25, 112.5 and 168.75 mV either side of VCM.
 
-Budgets, from ``system/coefficients.toml``:
+Budgets:
 
 .. list-table::
    :header-rows: 1

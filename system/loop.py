@@ -210,7 +210,8 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
     a time with its outputs held at the clip. Returns a Result for each run;
     the output words are the quantizer codes (0 to 7). A run whose integrator
     reaches BOUND is marked diverged and is held there, so its record still
-    gives a figure.
+    gives a figure. With stop, the run ends after that many clocks without a
+    figure, for looking at the first codes.
     """
     if not runs:
         raise ValueError('no runs given')

@@ -115,12 +115,13 @@ def pydsm_check():
 
 def out_of_band_rows(gains=OUT_OF_BAND_GAINS):
     rows = []
+    size = len(AMPLITUDES)
     for gain in gains:
-        runs = sweep_runs(lambda: ideal_loop(gain, rc=0.72))
-        runs += [loop.Run(ideal_loop(gain, rc=rc), amplitude_dbfs=-6.0) for rc in (0.72, 1.0, 1.34)]
+        runs = sweep_runs(lambda: ideal_loop(gain, rc=0.72)) + sweep_runs(lambda: ideal_loop(gain))
+        runs += [loop.Run(ideal_loop(gain, rc=1.34), amplitude_dbfs=-6.0)]
         results = loop.simulate(runs)
-        stable = stable_of(results[:len(AMPLITUDES)])
-        rows.append((gain, stable) + tuple(result.sndr_db for result in results[-3:]))
+        stable = (stable_of(results[:size]), stable_of(results[size:2 * size]))
+        rows.append((gain,) + stable + (results[0].sndr_db, results[size].sndr_db, results[-1].sndr_db))
     return rows
 
 
@@ -371,8 +372,8 @@ def report(section, built=None):
         print('largest pole difference of synthesizeNTF(3, 32, 0, 3.2) from eq. 1: %.2e' % pole_error)
         print_table(('signal bin', 'continuous loop SQNR dB', 'simulateDSM SQNR dB'), rows)
     elif section == 'obg':
-        print_table(('out-of-band gain', 'stable dBFS at RC 0.72', 'SQNR dB at RC 0.72',
-                     'at RC 1.00', 'at RC 1.34'), out_of_band_rows())
+        print_table(('out-of-band gain', 'stable dBFS at RC 0.72', 'at RC 1.00',
+                     'SQNR dB at -6 dBFS, RC 0.72', 'at RC 1.00', 'at RC 1.34'), out_of_band_rows())
     elif section == 'corners':
         print_table(('point', 'RC', 'noise uV', 'SNDR dB at -6 dBFS', 'stable dBFS'),
                     corner_rows(built))
