@@ -1,7 +1,11 @@
-import math
 import os
-import re
 import sys
+from pathlib import Path
+
+# python puts only benches/ on the path; the figure reader lives in system/
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from system import files
 
 FIGURES = ('offset_zero_mv', 'offset_top_mv', 'offset_bottom_mv')
 
@@ -21,22 +25,10 @@ def log_path():
 
 
 def read_figures(text):
-    values = {}
-    for name in FIGURES:
-        found = re.findall(r'^\s*' + name + r'\s*=(.*)$', text, re.M)
-        if not found:
-            fail(name + ' is missing')
-        if len(found) > 1:
-            fail(name + ' appears %d times' % len(found))
-        field = found[0].strip()
-        try:
-            value = float(field)
-        except ValueError:
-            fail('%s is not a number: %r' % (name, field))
-        if not math.isfinite(value):
-            fail('%s is not a finite number: %r' % (name, field))
-        values[name] = value
-    return values
+    try:
+        return files.read_figures(text, FIGURES)
+    except ValueError as error:
+        fail(str(error))
 
 
 def main():

@@ -134,6 +134,16 @@ def unit_farads(design, corner='nom'):
     return kit.capacitor_farads(side, side, corner)
 
 
+def corner_rc(design, corner):
+    """RC product against nominal at a resistor and capacitor corner, from
+    the first integrator's resistor unit and the capacitor unit."""
+    length = design['integrator1']['unit_um']
+    side = design['capacitor']['side_um']
+    resistance = kit.resistor_ohms(length, corner=corner) / kit.resistor_ohms(length)
+    capacitance = kit.capacitor_farads(side, side, corner) / kit.capacitor_farads(side, side)
+    return resistance * capacitance
+
+
 def string_lag(design, section, units):
     """First moment of the current out of a string of units into a virtual
     ground, in clock periods, with the model's capacitance at each joint."""

@@ -1,9 +1,10 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from system import files
 
 CORNER_LIBS = {'nom': 'tt', 'high': 'hh', 'low': 'll'}
 
@@ -88,25 +89,6 @@ def capacitor_farads(width_um, length_um, corner='nom'):
     return area * (width * length + bias * (width + length) + bias * bias)
 
 
-def read_figures(text, names):
-    figures = {}
-    for name in names:
-        found = re.findall(r'^\s*' + re.escape(name) + r'\s*=(.*)$', text, re.M)
-        if not found:
-            raise ValueError('figure %s is missing' % name)
-        if len(found) > 1:
-            raise ValueError('figure %s appears %d times' % (name, len(found)))
-        field = found[0].strip()
-        try:
-            value = float(field)
-        except ValueError:
-            raise ValueError('figure %s is not a number: %r' % (name, field)) from None
-        if not math.isfinite(value):
-            raise ValueError('figure %s is not a finite number: %r' % (name, field))
-        figures[name] = value
-    return figures
-
-
 def model_library():
     root = os.environ.get('PDK_ROOT')
     if not root:
@@ -172,7 +154,7 @@ def measure_resistor(folder, length_um, width_um=0.35, corner='nom', temperature
     lines += ['.endc', '.end', '']
 
     output = run_deck(folder, '\n'.join(lines))
-    figures = read_figures(output, names)
+    figures = files.read_figures(output, names)
     return {temperature: figures[name] for temperature, name in zip(temperatures, names)}
 
 
@@ -199,4 +181,4 @@ def measure_capacitor(folder, width_um, length_um, corner='nom'):
     ]
 
     output = run_deck(folder, '\n'.join(lines))
-    return read_figures(output, ['farads'])['farads']
+    return files.read_figures(output, ['farads'])['farads']

@@ -141,11 +141,7 @@ class Built:
         return designs.noise_rms(self.design, self.sizing, corner, temperature)
 
     def corner_rc(self, corner):
-        length = self.design['integrator1']['unit_um']
-        side = self.design['capacitor']['side_um']
-        resistance = kit.resistor_ohms(length, corner=corner) / kit.resistor_ohms(length)
-        capacitance = kit.capacitor_farads(side, side, corner) / kit.capacitor_farads(side, side)
-        return resistance * capacitance
+        return designs.corner_rc(self.design, corner)
 
 
 SIGNOFF_CORNERS = (('tt', 'nom', 300.15), ('ss', 'high', 398.15), ('ff', 'low', 233.15))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from system import design, kit, loopfilter
+from system import design, files, kit, loopfilter
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / 'tests' / 'cases' / 'system'
@@ -145,7 +145,7 @@ def test_string_lag_against_ngspice(committed, tmp_path):
               'let delay = -cph(i(vground)) / (2 * pi * frequency)',
               'let seconds = real(delay)', 'print seconds', '.endc', '.end', '']
     output = kit.run_deck(tmp_path / 'lag', '\n'.join(lines))
-    simulated = kit.read_figures(output, ['seconds'])['seconds']
+    simulated = files.read_figures(output, ['seconds'])['seconds']
     expected = design.string_lag(committed, 'integrator1', units) / 640e3
     print("string lag: ngspice %.5g s, first moment %.5g s" % (simulated, expected))
     assert simulated == pytest.approx(expected, rel=0.05)

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from system import kit
+from system import files, kit
 
 CORNERS = ('nom', 'high', 'low')
 R3_TEMPERATURES = (-40, 27, 125)
@@ -114,24 +114,24 @@ def test_body_capacitance_uses_magic_poly_figures():
 
 
 def test_read_figures_reads_a_good_log():
-    figures = kit.read_figures(GOOD_LOG, ['ohms_0', 'farads'])
+    figures = files.read_figures(GOOD_LOG, ['ohms_0', 'farads'])
     assert figures == {'ohms_0': pytest.approx(99362.17868671), 'farads': pytest.approx(2.06045e-13)}
 
 
 def test_read_figures_rejects_a_missing_figure():
     with pytest.raises(ValueError, match='ohms_1 is missing'):
-        kit.read_figures(GOOD_LOG, ['ohms_0', 'ohms_1'])
+        files.read_figures(GOOD_LOG, ['ohms_0', 'ohms_1'])
 
 
 def test_read_figures_rejects_a_repeated_figure():
     with pytest.raises(ValueError, match='farads appears 2 times'):
-        kit.read_figures(GOOD_LOG + 'farads = 1e-13\n', ['farads'])
+        files.read_figures(GOOD_LOG + 'farads = 1e-13\n', ['farads'])
 
 
 @pytest.mark.parametrize('field', ['nan', '', '1.2.3', '5 mV', 'inf'])
 def test_read_figures_rejects_a_garbled_value(field):
     with pytest.raises(ValueError, match='figure farads is not'):
-        kit.read_figures('farads = %s\n' % field, ['farads'])
+        files.read_figures('farads = %s\n' % field, ['farads'])
 
 
 @pytest.mark.parametrize('width', [0.5, 1.0, 0.7])
