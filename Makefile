@@ -6,17 +6,20 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BLOCKS := comparator
+BLOCKS := comparator tiles
+TILES := tile_diffpair tile_diffpair_small tile_ring_n
+CELLS := comparator $(TILES)
+SCHEMATICS := blocks/comparator/comparator.spice $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
 # one thread for every numerical run, as for ngspice
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv leaves unit rings signoff extract coefficients study clean
+.PHONY: all test venv leaves unit rings signoff tiles extract coefficients study clean
 
-all: build/spice/nevis.spice $(BLOCKS:%=build/gds/%.gds)
-	$(PYTHON) blocks/summary.py build $(foreach block,$(BLOCKS),blocks/$(block)/$(block).spice)
+all: build/spice/nevis.spice $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) blocks/summary.py build $(SCHEMATICS)
 
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
@@ -25,13 +28,13 @@ $(VENV)/bin/python: requirements.txt
 
 venv: $(VENV)/bin/python
 
-build/.blocks: $(LIBRARY) $(foreach block,$(BLOCKS),blocks/$(block)/layout.tcl blocks/$(block)/$(block).spice) blocks/build.tcl | venv
+build/.blocks: $(LIBRARY) $(foreach block,$(BLOCKS),$(wildcard blocks/$(block)/*)) blocks/build.tcl | venv
 	rm -rf build/mag build/gds build/spice
 	mkdir -p build
 	$(MAGIC) blocks/build.tcl $(BLOCKS) > build/blocks.log 2>&1 || (tail -20 build/blocks.log; exit 1)
 	touch $@
 
-$(BLOCKS:%=build/gds/%.gds): build/.blocks
+$(CELLS:%=build/gds/%.gds): build/.blocks
 
 build/spice/nevis.spice: build/.blocks
 	cat $(filter-out $@,$(wildcard build/spice/*.spice)) > $@
@@ -40,7 +43,7 @@ leaves:
 	mkdir -p build
 	$(MAGIC) leaf/make_leaves.tcl > build/leaves.log 2>&1
 
-test: all unit signoff
+test: all unit tiles signoff
 	cat signoff/pending
 
 unit: venv
@@ -55,7 +58,7 @@ study: venv
 	$(PYTHON) -m system.study all > build/study.txt; status=$$?; cat build/study.txt; exit $$status
 
 rings: venv
-	$(PYTHON) checks/ringcheck.py $(BLOCKS:%=build/gds/%.gds)
+	$(PYTHON) checks/ringcheck.py $(CELLS:%=build/gds/%.gds)
 
 extract: all
 	signoff extract signoff/ctdsm3.toml comparator
@@ -63,6 +66,9 @@ extract: all
 signoff: all rings extract
 	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -m sim tests
 	signoff run signoff/ctdsm3.toml
+
+tiles: all
+	signoff run signoff/tiles.toml
 
 clean:
 	rm -rf build

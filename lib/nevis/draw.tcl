@@ -5,7 +5,7 @@ proc nevis::box {x0 y0 x1 y1} {
 }
 
 variable nevis::layers {ndiff pdiff psd nsd ndiffc pdiffc psc nsc nfet pfet pfetlvt poly polycont
-    locali mcon metal1 via1 metal2 nwell}
+    uhrpoly xpc locali mcon metal1 via1 metal2 via2 metal3 mimcap mimcc via3 metal4 nwell}
 
 proc nevis::draw {plan} {
     variable out
@@ -91,4 +91,22 @@ proc nevis::emit {plan} {
         discard $cell
         error $problem
     }
+}
+
+# a top cell that holds one tiled cell and repeats its port labels, so a
+# test structure has its ports labelled in the top cell
+
+proc nevis::wrap {cell plan} {
+    set labels {}
+    foreach port [dict get $plan ports] {
+        set found [lsearch -exact -index 0 -inline [dict get $plan labels] $port]
+        if {$found eq ""} {
+            error "$cell: [dict get $plan cell] has no label for port '$port'"
+        }
+        lappend labels $found
+    }
+    return [dict create cell $cell ports [dict get $plan ports] \
+        instances [list [dict create cell [dict get $plan cell] x 0 y 0 name tile]] \
+        rects {} labels $labels devices {} macros {} pins [dict get $plan pins] subplans {} \
+        bbox [dict get $plan bbox]]
 }

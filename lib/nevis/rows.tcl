@@ -183,7 +183,14 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         }
         set around [list [expr {$left - $clearance}] [expr {-$clearance}] \
             [expr {$edge + $clearance}] [expr {$top + $clearance}]]
-        set ringplan [nevis::guardring::plan ${cell}_ring $around [dict get $ring type] $net]
+        # an n ring around p rows alone shares their well
+        set fill [expr {[dict get $ring type] eq "n"}]
+        foreach row $rows {
+            if {[dict get $row kind] ne "device" || [dict get $row type] eq "nmos"} {
+                set fill 0
+            }
+        }
+        set ringplan [nevis::guardring::plan ${cell}_ring $around [dict get $ring type] $net $fill]
         dict lappend plan subplans $ringplan
         dict lappend plan instances [dict create cell ${cell}_ring x 0 y 0]
         lassign [dict get $ringplan bbox] left bottom edge ringtop

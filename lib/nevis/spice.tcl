@@ -1,5 +1,8 @@
 # SPICE writer: the subcircuit of a plan, device for device
 
+# a device is a transistor {model w l d g s b} or any other kit device
+# {model terminals {NET ...} params {NAME VALUE ...} prefix R}
+
 proc nevis::spice {plan} {
     variable out
     set cell [dict get $plan cell]
@@ -8,6 +11,12 @@ proc nevis::spice {plan} {
     set index 0
     foreach device [dict get $plan devices] {
         incr index
+        if {[dict exists $device terminals]} {
+            set params [join [lmap {name value} [dict get $device params] { string cat $name = $value }]]
+            lappend lines [format "X%s%d %s %s %s" [dict get $device prefix] $index \
+                [join [dict get $device terminals]] [dict get $device model] $params]
+            continue
+        }
         lappend lines [format "XM%d %s %s %s %s %s w=%s l=%s" $index \
             [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
             [dict get $device model] [dict get $device w] [dict get $device l]]

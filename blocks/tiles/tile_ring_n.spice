@@ -1,0 +1,6 @@
+* small p pair inside an n guard ring that shares its well
+.include ../../build/spice/nevis.spice
+
+.subckt tile_ring_n da db ga gb s b
+Xpair da db ga gb s b tile_ringed_pmos_w1_l0p15_f2
+.ends
