@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BLOCKS := comparator tiles
-TILES := tile_diffpair tile_diffpair_small tile_ring_n
+TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large
 CELLS := comparator $(TILES)
 SCHEMATICS := blocks/comparator/comparator.spice $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)

@@ -7,10 +7,14 @@ foreach {type w l} {
     nmos 0.5 0.15
     nmos 1 0.15
     nmos 1 0.3
+    nmos 2 1
     nmos 3 0.8
     pmos 0.5 0.15
     pmos 1 0.15
     pmos 1 0.3
+    pmos 2 1
+    pmoslvt 1 0.5
+    pmoslvt 2 1
 } {
     nevis::leaf::drawmos $type $w $l
 }
@@ -23,6 +27,8 @@ foreach {type w} {
     ptap 3
     ntap 0.5
     ntap 1
+    ptap 2
+    ntap 2
 } {
     nevis::leaf::drawtap $type $w
 }

@@ -1,6 +1,6 @@
-* large cross-coupled common-centroid test pair in its own ring
+* large cross-coupled common-centroid pair of low-threshold p fingers in its own ring
 .include ../../build/spice/nevis.spice
 
 .subckt tile_diffpair da db ga gb s b
-Xpair da db ga gb s b tile_pair_nmos_w3_l0p8_f8_r2
+Xpair da db ga gb s b tile_pair_pmoslvt_w2_l1_f8_r2
 .ends

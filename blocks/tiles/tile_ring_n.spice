@@ -2,5 +2,5 @@
 .include ../../build/spice/nevis.spice
 
 .subckt tile_ring_n da db ga gb s b
-Xpair da db ga gb s b tile_ringed_pmos_w1_l0p15_f2
+Xpair da db ga gb s b tile_ringed_pmoslvt_w1_l0p5_f2
 .ends

@@ -1,0 +1,186 @@
+namespace eval nevis::mirror {
+    variable patterns {centroid interdigitated}
+}
+
+# order of n items spread by their ideal positions: item k of count c
+# wants slots (i + 1/2) n / c, ties going to the lower index
+
+proc nevis::mirror::spread {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set wanted {}
+    set index 0
+    foreach count $counts {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend wanted [list [expr {($i + 0.5) * $total / $count}] $index]
+        }
+        incr index
+    }
+    return [lmap item [lsort -real -index 0 [lsort -integer -index 1 $wanted]] { lindex $item 1 }]
+}
+
+# device index of every unit in each row: a centroid row is a palindrome
+# with the one odd count in the middle, an interdigitated row is spread
+# whole and every second row runs the other way
+
+proc nevis::mirror::rowpattern {pattern ratios rows} {
+    set command nevis::mirror
+    set counts [lmap ratio $ratios { expr {$ratio / $rows} }]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$pattern eq "interdigitated"} {
+            set units [spread $counts]
+            if {$row % 2} {
+                set units [lreverse $units]
+            }
+        } else {
+            set middle [lsearch -all [lmap count $counts { expr {$count % 2} }] 1]
+            if {[llength $middle] > 1} {
+                error "$command: option '-ratios' leaves [llength $middle] devices with an odd count of units in a row, and a centroid row can centre only one"
+            }
+            set half [spread [lmap count $counts { expr {$count / 2} }]]
+            set units [concat $half $middle [lreverse $half]]
+        }
+        lappend result $units
+    }
+    return $result
+}
+
+# diffusion and gate nets of a row: each unit is fingers/2 pairs of
+# fingers around its own drain, with the common source between units
+
+proc nevis::mirror::sequence {units drains fingers gate} {
+    set nets [list s]
+    foreach unit $units {
+        for {set pair 0} {$pair < $fingers / 2} {incr pair} {
+            lappend nets $gate [lindex $drains $unit] $gate s
+        }
+    }
+    return $nets
+}
+
+proc nevis::mirror::name {prefix type w l ratios fingers rows pattern diode} {
+    set name "${prefix}_[nevis::leaf::mosname $type $w $l]_m[join $ratios _]_f$fingers"
+    if {!$diode} {
+        append name _g
+    }
+    if {$pattern eq "interdigitated"} {
+        append name _i
+    }
+    if {$rows > 1} {
+        append name _r$rows
+    }
+    return $name
+}
+
+proc nevis::mirror::plan {prefix options} {
+    set command nevis::mirror
+    dict with options {}
+    nevis::choose $command type $type {nmos pmos pmoslvt}
+    nevis::choose $command pattern $pattern $nevis::mirror::patterns
+    nevis::choose $command ring $ring {0 1}
+    nevis::choose $command diode $diode {0 1}
+    nevis::positive $command w $w
+    nevis::positive $command l $l
+    nevis::positive $command fingers $fingers 1
+    nevis::positive $command rows $rows 1
+    if {$fingers % 2} {
+        error "$command: option '-fingers' must be even, as each unit's fingers pair around its drain, not $fingers"
+    }
+    if {[llength $ratios] < 2} {
+        error "$command: option '-ratios' needs the reference and at least one output, not '$ratios'"
+    }
+    foreach ratio $ratios {
+        if {![string is integer -strict $ratio] || $ratio <= 0} {
+            error "$command: option '-ratios' must hold positive integers, not '$ratio'"
+        }
+        if {$ratio % $rows} {
+            error "$command: option '-ratios' {$ratios} does not tile $rows rows: $ratio units"
+        }
+    }
+    if {[catch {nevis::nm $w; nevis::nm $l} problem]} {
+        error "$command: option '-w' or '-l': $problem"
+    }
+    set leaf [nevis::leaf::mosname $type $w $l]
+    nevis::leaf::require $command w $leaf
+    set tap [nevis::leaf::tapname [expr {$type eq "nmos" ? "ptap" : "ntap"}] $w]
+    nevis::leaf::require $command w $tap
+
+    set drains [list ref]
+    for {set k 1} {$k < [llength $ratios]} {incr k} {
+        lappend drains out$k
+    }
+    # a diode-connected reference has its drain for the common gate
+    set gate [expr {$diode ? "ref" : "g"}]
+    set cell [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode]
+    set layout {}
+    foreach units [rowpattern $pattern $ratios $rows] {
+        set nets [concat {b b} [sequence $units $drains $fingers $gate] {b b}]
+        lappend layout [dict create kind device type $type bulk b tap 1 \
+            segments [list [dict create leaf $leaf nets $nets]]]
+    }
+    set ringspec {}
+    if {$ring} {
+        set ringspec [dict create type [expr {$type eq "nmos" ? "p" : "n"}] net b]
+    }
+    set ports [concat [expr {$diode ? {} : "g"}] $drains s b]
+    set plan [nevis::rows::build $cell $layout $ports $ringspec]
+    dict set plan elements $drains
+    return $plan
+}
+
+# centroid of each device's gates relative to the centre of all active
+# gates, in nm, and the count of dummy fingers
+
+proc nevis::mirror::centroids {plan} {
+    set pads {}
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "polycont"} {
+            lappend pads [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        }
+    }
+    set sums [dict create]
+    set active {}
+    set dummies 0
+    foreach device [dict get $plan devices] pad $pads {
+        if {[dict get $device g] eq "b"} {
+            incr dummies
+            continue
+        }
+        set drain [expr {[dict get $device d] eq "s" ? [dict get $device s] : [dict get $device d]}]
+        dict lappend sums $drain $pad
+        lappend active $pad
+    }
+    set xs [lmap pad $active { lindex $pad 0 }]
+    set ys [lmap pad $active { lindex $pad 1 }]
+    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set result [dict create]
+    foreach drain [dict get $plan elements] {
+        set points [dict get $sums $drain]
+        set count [llength $points]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 0 }]] / $count - $cx}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 1 }]] / $count - $cy}]
+        dict set result $drain [list $x $y $count]
+    }
+    return [list $result $dummies]
+}
+
+proc nevis::mirror::report {plan} {
+    lassign [centroids $plan] result dummies
+    set cell [dict get $plan cell]
+    dict for {drain item} $result {
+        lassign $item x y count
+        puts [format "%s: %s centroid %.3f %.3f um, %d fingers" $cell $drain [expr {$x / 1000}] [expr {$y / 1000}] $count]
+    }
+    puts "$cell: $dummies dummies"
+}
+
+proc nevis::mirror {prefix args} {
+    set options [nevis::options nevis::mirror \
+        {type nmos w -required- l -required- ratios -required- fingers 2 pattern centroid rows 1 diode 1 ring 0} $args]
+    set plan [mirror::plan $prefix $options]
+    emit $plan
+    mirror::report $plan
+    return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
+}
