@@ -38,3 +38,28 @@ def read_figures(text, names):
             raise ValueError('figure %s is not a finite number: %r' % (name, field))
         figures[name] = value
     return figures
+
+
+def read_series(text, pattern):
+    """Every figure whose name matches pattern (one group, the item), by item."""
+    figures = {}
+    for match in re.finditer(r'^\s*(' + pattern + r')\s*=(.*)$', text, re.M):
+        name, item, field = match.group(1), match.group(2), match.group(3).strip()
+        if item in figures:
+            raise ValueError('figure %s appears more than once' % name)
+        try:
+            value = float(field)
+        except ValueError:
+            raise ValueError('figure %s is not a number: %r' % (name, field)) from None
+        if not math.isfinite(value):
+            raise ValueError('figure %s is not a finite number: %r' % (name, field))
+        figures[item] = value
+    if not figures:
+        raise ValueError('no figure matches %s' % pattern)
+    return figures
+
+
+def worst(figures):
+    """The item and value of greatest magnitude; the first such item on a tie."""
+    item = max(figures, key=lambda name: abs(figures[name]))
+    return item, figures[item]

@@ -168,6 +168,23 @@ test ring-2 {ring tiler writes its cell} -body {
     written test_ring
 } -result {1 1 1}
 
+test ring-3 {an n ring's own well band is as wide as the well rules ask} -body {
+    set plan [nevis::guardring::plan r {0 0 5000 4000} n VDD]
+    set widths {}
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "nwell"} {
+            lappend widths [expr {min($x1 - $x0, $y1 - $y0)}]
+        }
+    }
+    list [llength $widths] [tcl::mathfunc::min {*}$widths]
+} -result {4 840}
+
+test ring-4 {an n ring around p devices fills the inside with its well} -body {
+    set plan [nevis::guardring::plan r {0 0 5000 4000} n VDD 1]
+    lsearch -all -inline -index 0 [dict get $plan rects] nwell
+} -result {{nwell -635 -635 5635 4635}}
+
 # mirrored rows
 
 proc mirrorplan {{center 1}} {

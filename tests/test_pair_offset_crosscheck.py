@@ -1,0 +1,77 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from system import files
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / 'benches' / 'pair_offset.sp'
+SCHEMATIC = ROOT / 'blocks' / 'tiles' / 'tile_diffpair.spice'
+FINGER = '@m.xdut.xpair.xm2.msky130_fd_pr__pfet_01v8_lvt'
+LOAD_STEP = 0.01
+
+
+def models():
+    pdk = os.environ.get('PDK_ROOT')
+    assert pdk, 'PDK_ROOT is not set'
+    path = Path(pdk) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
+    assert path.is_file(), 'models not found: %s' % path
+    return path
+
+
+def runnable(text):
+    title, body = text.split('\n', 1)
+    include = '.include blocks/tiles/tile_diffpair.spice'
+    assert body.count(include) == 1
+    body = body.replace(include, '.include %s' % SCHEMATIC)
+    return '%s\n.lib %s tt\n.param vdd=1.8\n%s' % (title, models(), body)
+
+
+def unbalanced(text):
+    # deliberate test change: load a 1 % larger than load b
+    text, count = re.subn(r'^(Rloada la 0) \{rload\}$', r'\1 {rload*%g}' % (1 + LOAD_STEP), text, flags=re.M)
+    assert count == 1
+    return text
+
+
+def operating_point(text):
+    # the finger's gm and gds at zero input, in place of the sweep
+    control = '.control\nset num_threads=1\nop\nlet ratio = %s[gds]/%s[gm]\necho "ratio = $&ratio"\n' \
+        'let current = i(vsensea)\necho "current = $&current"\n.endc' % (FINGER, FINGER)
+    text, count = re.subn(r'^\.control$.*?^\.endc$', control, text, flags=re.M | re.S)
+    assert count == 1
+    return text
+
+
+def run(folder, name, text):
+    assert shutil.which('ngspice'), 'ngspice not found'
+    folder.mkdir()
+    deck = folder / (name + '.sp')
+    deck.write_text(text)
+    result = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    return log
+
+
+@pytest.mark.sim
+def test_one_percent_load_moves_the_offset_by_the_hand_figure(tmp_path):
+    assert SCHEMATIC.is_file() and (ROOT / 'build' / 'spice' / 'nevis.spice').is_file(), 'run make first'
+    text = runnable(BENCH.read_text())
+    honest = files.read_figures(run(tmp_path / 'honest', 'honest', text), ['offset_uv'])['offset_uv']
+    shifted = files.read_figures(run(tmp_path / 'load', 'load', unbalanced(text)), ['offset_uv'])['offset_uv']
+    point = files.read_figures(run(tmp_path / 'op', 'op', operating_point(text)), ['ratio', 'current'])
+
+    # a larger load a lowers a's source-drain voltage by 1 % of its drop, so a
+    # loses gds dV of current, and its gate must go gds dV / gm lower
+    load = float(re.search(r'^\.param .*rload=(\d+)k', text, re.M).group(1)) * 1e3
+    drop = LOAD_STEP * load * abs(point['current'])
+    hand = -point['ratio'] * drop * 1e6
+    print('offset shift %.2f uV, hand %.2f uV (gds/gm %.4g, drop %.3g mV)'
+          % (shifted - honest, hand, point['ratio'], drop * 1e3))
+    assert hand < 0
+    assert abs((shifted - honest) - hand) < 0.1 * abs(hand)
