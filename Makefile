@@ -67,8 +67,10 @@ signoff: all rings extract
 	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -m sim tests
 	signoff run signoff/ctdsm3.toml
 
+# the tile structures must be signed off whole, with nothing left open
 tiles: all
-	signoff run signoff/tiles.toml
+	signoff run signoff/tiles.toml > build/tiles.txt; status=$$?; cat build/tiles.txt; \
+	test $$status = 0 && tail -n 1 build/tiles.txt | grep -q '^SIGNOFF PASS'
 
 clean:
 	rm -rf build

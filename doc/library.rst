@@ -22,8 +22,8 @@ Leaf cells are committed under ``leaf/`` and redrawn by ``make leaves`` from ``l
 
    * - Leaf
      - Contents
-   * - ``nmos_wW_lL``, ``pmos_wW_lL``
-     - one nfet_01v8 or pfet_01v8 finger of width W and length L (um, with ``p`` for the point), a 0.43 um source or drain region on each side with a contact column and li1, poly end caps of 0.13 um; the pmos leaf carries its n-well
+   * - ``nmos_wW_lL``, ``pmos_wW_lL``, ``pmoslvt_wW_lL``
+     - one nfet_01v8, pfet_01v8 or pfet_01v8_lvt finger of width W and length L (um, with ``p`` for the point), a 0.43 um source or drain region on each side with a contact column and li1, poly end caps of 0.13 um; the p leaves carry their n-well
    * - ``ptap_wW``, ``ntap_wW``
      - a 0.43 um wide substrate or well tie of height W with its contact column and li1, used at the left end of every transistor row
 
@@ -86,16 +86,83 @@ Draws two matched transistors A and B with a common source, and returns a dict w
    * - ``b``
      - bulk, dummy gates and the outer diffusion of the dummies
 
-A row of abba fingers starts and ends on a drain of the same device. One dummy finger at each row end shares that drain region, and its gate and outer diffusion are on ``b``. A dummy is therefore no shorted device, and LVS compares it. Both devices have the same centroid in every row, which the tests check from the plan.
+A row of abba fingers starts and ends on a drain of the same device. One dummy finger at each row end shares that drain region, and its gate and outer diffusion are on ``b``. A dummy is therefore no shorted device, and LVS compares it. Both devices have the same centroid in every row, which the tests check from the plan. The tiler prints the centroid of A and B relative to the centre of the active fingers, and the count of dummies, in the form shown for ``nevis::mirror``.
+
+nevis::mirror
+-------------
+
+::
+
+    nevis::mirror PREFIX -type nmos -w W -l L -ratios {R0 R1 ...} ?-fingers 2? ?-pattern centroid? ?-rows 1? ?-diode 1? ?-ring 0?
+
+Draws a reference device and one output device for each further ratio, all on one gate and one source, and returns a dict with the cell name, the pin locations and the plan. Device k has ``Rk`` units of ``-fingers`` fingers each, so the output currents stand to the reference current as ``Rk / R0``. The cell is named ``PREFIX_TYPE_wW_lL_mR0_R1_..._fF``, with ``_g`` for a free gate, ``_i`` for the interdigitated pattern and ``_rN`` for N rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-type``
+     - nmos
+     - nmos, pmos or pmoslvt
+   * - ``-w``, ``-l``
+     - required
+     - finger width and length in um; a leaf of that size must exist
+   * - ``-ratios``
+     - required
+     - units of the reference and of each output, positive integers, each a multiple of the row count
+   * - ``-fingers``
+     - 2
+     - fingers of one unit, even
+   * - ``-pattern``
+     - centroid
+     - centroid or interdigitated
+   * - ``-rows``
+     - 1
+     - rows of fingers; every device has the same number of units in each row
+   * - ``-diode``
+     - 1
+     - 1 joins the common gate to the reference drain inside the cell; 0 makes the gate a port
+   * - ``-ring``
+     - 0
+     - 1 places the mirror in its own guard ring on its bulk net
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``g``
+     - common gate, only with ``-diode 0``
+   * - ``ref``
+     - reference drain, and the common gate with ``-diode 1``
+   * - ``out1`` ... ``outN``
+     - output drains in the order of ``-ratios``
+   * - ``s``
+     - common source
+   * - ``b``
+     - bulk, dummy gates and the outer diffusion of the dummies
+
+A unit is ``-fingers / 2`` pairs of fingers around a drain region of its device, and neighbouring units share a source region, so every finger of a row shares diffusion. Units are ordered by their ideal positions: unit i of a device with c units in a row of n wants the place (i + 1/2) n / c, and ties go to the device named first. A centroid row places half of each device's units this way and mirrors them, with the one odd count in the middle, so every device is centred in every row. Two devices with odd counts in one row cannot share that centre, and the tiler stops. An interdigitated row is spread whole, and every second row runs the other way. One dummy finger at each row end shares the outer source region, with its gate and outer diffusion on ``b``.
+
+The tiler prints each device's centroid relative to the centre of the active fingers, and the count of dummies::
+
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: out1 centroid 0.000 0.000 um, 4 fingers
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: out2 centroid 0.000 0.000 um, 8 fingers
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: ref centroid 0.000 0.000 um, 2 fingers
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: 2 dummies
+
+Note that a finger next to a dummy has its source region to itself, while every other source region carries the current of two fingers. After rc extraction the device at the row ends therefore sees less source resistance and carries slightly more current (out2 of the 1:2:4 test mirror, +0.23 % at tt).
 
 nevis::guardring
 ----------------
 
 ::
 
-    nevis::guardring CELL -around {X0 Y0 X1 Y1} ?-type p? ?-net VSS?
+    nevis::guardring CELL -around {X0 Y0 X1 Y1} ?-type p? ?-net VSS? ?-fill 0?
 
-Draws one closed band of tap, li1 and met1, 0.43 um wide, whose inner edge is the given box, with contact strips along the middle of the band. A p ring is p+ tap on the substrate, an n ring is n+ tap in its own closed n-well band. The ring cell is named ``CELL`` and labels its net on met1. A cell made by ``nevis::rows::build`` with a ring places a ring cell named ``CELL_ring`` around everything and joins it to the ring net's column, so the ring is a port of the cell it guards.
+Draws one closed band of tap, li1 and met1, 0.43 um wide, whose inner edge is the given box, with contact strips along the middle of the band. A p ring is p+ tap on the substrate. An n ring is n+ tap in its own closed n-well band, 0.84 um wide (the least n-well width), or with ``-fill 1`` in one n-well that also fills the inside, for p devices. The ring cell is named ``CELL`` and labels its net on met1. A cell made by ``nevis::rows::build`` with a ring places a ring cell named ``CELL_ring`` around everything and joins it to the ring net's column, so the ring is a port of the cell it guards. An n ring around rows that are all p rows fills its inside.
 
 LVS sees the ring's connection but not a gap in it. ``checks/ringcheck.py`` checks every ``*_ring`` cell in a GDS: each of its tap, li1 and met1 layers, merged, must be one polygon with one hole. An open ring is reported with its layer and the gap's location in the top cell, and the check exits with 1.
 
@@ -121,6 +188,67 @@ Draws the logic leaves from finger leaves: an n row below and a p row above, eac
    * - ``nand2``
      - A B Y VDD VSS
      - two series nfet 1/0.15, two parallel pfet 1/0.15
+
+Test structures
+---------------
+
+``blocks/tiles/`` holds a layout script for each tiler and a hand-written schematic for each test structure, which instantiates the tiler's subcircuit by name. ``nevis::wrap CELL PLAN`` makes the top cell: one instance of the tiled cell and a copy of its port labels, so the ports are labelled in the top cell. ``signoff run signoff/tiles.toml`` takes every structure through DRC, LVS and extraction and simulates the matching rows of the tiles specification on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Structure
+     - Contents
+     - Extraction
+   * - ``tile_diffpair_small``
+     - ``nevis::diffpair`` nmos 1/0.15, 2 fingers each, p ring
+     - c
+   * - ``tile_diffpair``
+     - ``nevis::diffpair`` pmoslvt 2/1, 8 fingers each, two cross-coupled rows, n ring
+     - rc
+   * - ``tile_ring_n``
+     - ``nevis::diffpair`` pmoslvt 1/0.5, 2 fingers each, in an n ring that fills its well
+     - c
+   * - ``tile_mirror``
+     - ``nevis::mirror`` nmos 2/1, ratios 1:2:4, diode-connected, p ring
+     - rc
+   * - ``tile_mirror_large``
+     - ``nevis::mirror`` pmos 2/1, ratios 2:2:4:4, two interdigitated rows, free gate, n ring
+     - c
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Structure
+     - Method
+   * - ``pair_offset``
+     - ``tile_diffpair``
+     - bench-only 20 uA tail source and 50 kOhm loads, inputs about VDD/2; a DC sweep of the differential input in 10 uV steps and the input at which the two drain currents are equal, ``offset_uv``
+   * - ``mirror_ratio``
+     - ``tile_mirror``
+     - a 10 uA reference into ``ref``, both outputs held at the reference drain voltage; each output current against its ratio times the reference, and the worst error with its sign, ``error_pct``
+
+``tests/test_pair_offset_crosscheck.py`` runs the offset bench on the schematic twice, once with load a 1 % larger. The offset moves by -gds/gm times the 5 mV change of the drain voltage, with gm and gds of one finger from the operating point (-62.2 uV simulated against -62.2 uV by hand).
+
+.. list-table:: Results at tt, ss and ff after extraction (``signoff sim signoff/tiles.toml BENCH --corner C``)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``pair_offset.offset_uv``
+     - -100 to 100 uV
+     - 0.04
+     - 0.04
+     - 0.04
+   * - ``mirror_ratio.error_pct``
+     - -0.5 to 0.5 %
+     - 0.228
+     - 0.191
+     - 0.270
 
 Schematic-driven blocks
 -----------------------

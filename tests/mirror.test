@@ -50,12 +50,12 @@ test sequence-1 {a unit's fingers pair around its drain, units share the source}
 # plans
 
 test mirror-1 {every device's centroid on the array centre, two dummies in a row} -body {
-    lassign [nevis::mirror::centroids [mirrorplan]] result dummies
+    lassign [nevis::rows::centroids [mirrorplan] nevis::mirror::element] result dummies
     list $result $dummies
-} -result {{ref {0.0 0.0 2} out1 {0.0 0.0 4} out2 {0.0 0.0 8}} 2}
+} -result {{out1 {0.0 0.0 4} out2 {0.0 0.0 8} ref {0.0 0.0 2}} 2}
 
 test mirror-2 {an interdigitated pattern off centre is reported as it is} -body {
-    lassign [nevis::mirror::centroids [mirrorplan ratios {1 3} pattern interdigitated]] result dummies
+    lassign [nevis::rows::centroids [mirrorplan ratios {1 3} pattern interdigitated] nevis::mirror::element] result dummies
     set pitch [expr {430 + 150}]
     # units of two fingers at -1.5, -0.5, 0.5 and 1.5 unit pitches: ref at the second, out1 at the rest
     list [format %.3f [expr {[lindex [dict get $result ref] 0] / $pitch}]] \
@@ -63,7 +63,7 @@ test mirror-2 {an interdigitated pattern off centre is reported as it is} -body 
 } -result {-1.000 0.333 2}
 
 test mirror-3 {two rows: every centroid within one finger pitch, four dummies} -body {
-    lassign [nevis::mirror::centroids [mirrorplan ratios {2 2 4 4} rows 2 pattern interdigitated]] result dummies
+    lassign [nevis::rows::centroids [mirrorplan ratios {2 2 4 4} rows 2 pattern interdigitated] nevis::mirror::element] result dummies
     set far 0
     dict for {drain item} $result {
         lassign $item x y
@@ -134,6 +134,11 @@ test mirrorbad-6 {size with no leaf} -body {
 test mirrorbad-7 {unknown pattern} -body {
     tilererror { nevis::mirror bad -w 1 -l 0.15 -ratios {1 2} -pattern spiral }
 } -result [list 1 "nevis::mirror: option '-pattern' must be one of centroid, interdigitated, not 'spiral'"]
+
+test diffpair-centroid-1 {a cross-coupled pair centres both devices, four dummies} -body {
+    set plan [nevis::diffpair::plan p {type nmos w 1 l 0.15 fingers 4 pattern abba rows 2 ring 0}]
+    nevis::rows::centroids $plan nevis::diffpair::element
+} -result {{A {0.0 0.0 4} B {0.0 0.0 4}} 4}
 
 # wrapping a tiled cell
 

@@ -41,6 +41,12 @@ proc nevis::diffpair::rowpattern {pattern fingers rows} {
     return $result
 }
 
+# the device of a finger by its gate, or nothing for a dummy
+
+proc nevis::diffpair::element {device} {
+    return [dict get {ga A gb B b {}} [dict get $device g]]
+}
+
 proc nevis::diffpair::name {prefix type w l fingers rows} {
     set name "${prefix}_[nevis::leaf::mosname $type $w $l]_f$fingers"
     if {$rows > 1} {
@@ -89,6 +95,7 @@ proc nevis::diffpair {prefix args} {
         {type nmos w -required- l -required- fingers 2 pattern abba rows 1 ring 0} $args]
     set plan [diffpair::plan $prefix $options]
     emit $plan
+    rows::report $plan nevis::diffpair::element
     return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
 }
 

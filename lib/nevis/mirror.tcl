@@ -128,52 +128,13 @@ proc nevis::mirror::plan {prefix options} {
     return $plan
 }
 
-# centroid of each device's gates relative to the centre of all active
-# gates, in nm, and the count of dummy fingers
+# the device of a finger by its drain, or nothing for a dummy
 
-proc nevis::mirror::centroids {plan} {
-    set pads {}
-    foreach rect [dict get $plan rects] {
-        lassign $rect layer x0 y0 x1 y1
-        if {$layer eq "polycont"} {
-            lappend pads [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
-        }
+proc nevis::mirror::element {device} {
+    if {[dict get $device g] eq "b"} {
+        return ""
     }
-    set sums [dict create]
-    set active {}
-    set dummies 0
-    foreach device [dict get $plan devices] pad $pads {
-        if {[dict get $device g] eq "b"} {
-            incr dummies
-            continue
-        }
-        set drain [expr {[dict get $device d] eq "s" ? [dict get $device s] : [dict get $device d]}]
-        dict lappend sums $drain $pad
-        lappend active $pad
-    }
-    set xs [lmap pad $active { lindex $pad 0 }]
-    set ys [lmap pad $active { lindex $pad 1 }]
-    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-    set result [dict create]
-    foreach drain [dict get $plan elements] {
-        set points [dict get $sums $drain]
-        set count [llength $points]
-        set x [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 0 }]] / $count - $cx}]
-        set y [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 1 }]] / $count - $cy}]
-        dict set result $drain [list $x $y $count]
-    }
-    return [list $result $dummies]
-}
-
-proc nevis::mirror::report {plan} {
-    lassign [centroids $plan] result dummies
-    set cell [dict get $plan cell]
-    dict for {drain item} $result {
-        lassign $item x y count
-        puts [format "%s: %s centroid %.3f %.3f um, %d fingers" $cell $drain [expr {$x / 1000}] [expr {$y / 1000}] $count]
-    }
-    puts "$cell: $dummies dummies"
+    return [expr {[dict get $device d] eq "s" ? [dict get $device s] : [dict get $device d]}]
 }
 
 proc nevis::mirror {prefix args} {
@@ -181,6 +142,6 @@ proc nevis::mirror {prefix args} {
         {type nmos w -required- l -required- ratios -required- fingers 2 pattern centroid rows 1 diode 1 ring 0} $args]
     set plan [mirror::plan $prefix $options]
     emit $plan
-    mirror::report $plan
+    rows::report $plan nevis::mirror::element
     return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
 }

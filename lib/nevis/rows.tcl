@@ -633,6 +633,55 @@ proc nevis::rows::tracks {plan channel columnx mirror spansname} {
     return $plan
 }
 
+# centroid of each element's gates relative to the centre of all active
+# gates, in nm, and the count of dummy fingers; classify names the element
+# of a device, or nothing for a dummy
+
+proc nevis::rows::centroids {plan classify} {
+    set pads {}
+    foreach rect [dict get $plan rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "polycont"} {
+            lappend pads [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        }
+    }
+    set sums [dict create]
+    set active {}
+    set dummies 0
+    foreach device [dict get $plan devices] pad $pads {
+        set element [{*}$classify $device]
+        if {$element eq ""} {
+            incr dummies
+            continue
+        }
+        dict lappend sums $element $pad
+        lappend active $pad
+    }
+    set xs [lmap pad $active { lindex $pad 0 }]
+    set ys [lmap pad $active { lindex $pad 1 }]
+    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set cy [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    set result [dict create]
+    foreach element [lsort [dict keys $sums]] {
+        set points [dict get $sums $element]
+        set count [llength $points]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 0 }]] / $count - $cx}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points { lindex $point 1 }]] / $count - $cy}]
+        dict set result $element [list $x $y $count]
+    }
+    return [list $result $dummies]
+}
+
+proc nevis::rows::report {plan classify} {
+    lassign [centroids $plan $classify] result dummies
+    set cell [dict get $plan cell]
+    dict for {element item} $result {
+        lassign $item x y count
+        puts [format "%s: %s centroid %.3f %.3f um, %d fingers" $cell $element [expr {$x / 1000}] [expr {$y / 1000}] $count]
+    }
+    puts "$cell: $dummies dummies"
+}
+
 proc nevis::rows::unique {items} {
     set result {}
     foreach item $items {
