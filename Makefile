@@ -16,7 +16,7 @@ LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv leaves unit rings signoff tiles extract coefficients study clean
+.PHONY: all test venv leaves unit rings signoff tiles extract pictures coefficients study clean
 
 all: build/spice/nevis.spice $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) blocks/summary.py build $(SCHEMATICS)
@@ -49,6 +49,9 @@ test: all unit tiles signoff
 unit: venv
 	$(MAGIC) tests/run.tcl > build/tcltest.log 2>&1; status=$$?; grep -E "FAILED|^tcltest:|^----|^====" build/tcltest.log; exit $$status
 	$(PYTHON) -m pytest -q -m "not sim" tests
+
+pictures: all
+	$(PYTHON) doc/pictures.py
 
 coefficients: venv
 	$(PYTHON) -m system.coefficients
