@@ -26,8 +26,12 @@ Leaf cells are committed under ``leaf/`` and redrawn by ``make leaves`` from ``l
      - one nfet_01v8 or pfet_01v8 finger of width W and length L (um, with ``p`` for the point), a 0.43 um source or drain region on each side with a contact column and li1, poly end caps of 0.13 um; the pmos leaf carries its n-well
    * - ``ptap_wW``, ``ntap_wW``
      - a 0.43 um wide substrate or well tie of height W with its contact column and li1, used at the left end of every transistor row
+   * - ``res_wW_lL``
+     - one res_xhigh_po unit of body width W (0.35, 0.69 or 1.41 um), a uhrpoly body between two xpc heads of 2.16 um, each head holding one 0.19 x 2.0 um licon slot under li1; L is the length that Magic extracts and the model takes, the drawn body plus 0.16 um
 
 Fingers abut at a pitch of 0.43 um plus L, so neighbouring fingers share one source or drain region. A tiler that needs a size with no leaf stops with a message that names the leaf.
+
+Resistor units are placed side by side at a pitch of W plus 0.21 um (0.56 um for W 0.35) and rows of units one 0.21 um gap apart. The 0.21 um poly spacing (poly.2 in the kit's KLayout deck and Magic's rules) is the least legal gap in both directions, and the heads are the least length that holds the 2.0 um slot. The committed units are ``res_w0p35_l8p5`` (62.5 kOhm at tt) and ``res_w0p35_l34`` (250.6 kOhm).
 
 Rows and routing
 ----------------
@@ -121,6 +125,80 @@ Draws the logic leaves from finger leaves: an n row below and a p row above, eac
    * - ``nand2``
      - A B Y VDD VSS
      - two series nfet 1/0.15, two parallel pfet 1/0.15
+
+nevis::resarray
+---------------
+
+::
+
+    nevis::resarray PREFIX -strings {NAME COUNT ...} -w W -l L ?-rows 1? ?-dummy dummy? ?-ring 0?
+
+Draws named strings of res_xhigh_po units in series in one array, and returns a dict with the cell name, the pin locations and the plan. The cell is named ``PREFIX_wW_lL_COUNT_COUNT...`` with the counts in the order of ``-strings`` (``_rN`` is added for N rows), so a schematic that asks for another size or count does not match in LVS. The tiler prints the centroid of every string relative to the array centre and the number of dummy units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-strings``
+     - required
+     - pairs of a string name (a letter, then letters or digits) and its unit count
+   * - ``-w``, ``-l``
+     - required
+     - unit width (0.35, 0.69 or 1.41 um) and model length in um; a leaf of that size must exist
+   * - ``-rows``
+     - 1
+     - rows of active units; the total count must be a multiple of it
+   * - ``-dummy``
+     - dummy
+     - net of the dummy units
+   * - ``-ring``
+     - 0
+     - 1 places the array in a p guard ring on ``b``
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``NAME_a``, ``NAME_b``
+     - the two ends of each string, in the order of ``-strings``
+   * - dummy net
+     - both heads of every dummy unit
+   * - ``b``
+     - the third terminal of every unit, the substrate under the bodies
+
+Every unit is one subcircuit line ``sky130_fd_pr__res_xhigh_po_W r0 r1 b l=L``, dummies included, which is what Magic extracts from the layout. The inner nodes of string NAME are ``NAME_1`` to ``NAME_n-1``.
+
+The array is point symmetric about its centre. Each string's units in the lower half are shared out over the rows of that half in proportion to the count, as one block of neighbouring units per row, and the upper half is the image of the lower half through the centre. Every string therefore has its centroid at the array centre, and a linear gradient in any direction changes every string by the same ratio. An array with an odd number of rows and columns has a centre unit, which the one string with an odd count takes. Any other odd count stops with a message.
+
+Neighbouring units of one string in a row form a run, joined head to head by li1 in a serpentine. Runs are joined in series by met1 and met2, one wire or column for each join of two runs. Contacts sit at the outer end of the heads, where Magic's resistance extraction gives the least resistance from a contact to the unit (about 18 Ohm, against about 37 Ohm at the middle of a head). A join of two heads by li1 alone extracts at 105 Ohm, so a join of two units in a run also has a met1 strap between contacts on its two heads, which brings it to 25 Ohm. Every join of two units then has the same contacts, and the strings' resistance per unit differs only by their wires and ports. Each band of heads carries five met1 tracks. The outer track holds the contacts and straps, and the other four carry wires, so a pattern that needs more than four wires over one band stops with a message. Ports leave on met2 columns, to the bottom edge from the lower half of the array and to the top edge from the upper half, and are labelled there. The dummy net is labelled at the top edge and ``b`` on the ring.
+
+Dummy units form a ring around the active units, one at each end of every row and a full row below and above. Their heads are joined by li1 strips over the end columns and bars over the heads of the end rows. With ``-ring 1`` a p guard ring on ``b`` is placed 0.6 um outside the dummies. With ``-ring 0``, ``b`` has no pin, and the substrate is taken from the taps of the cell that holds the array.
+
+Test structures are ``tile_resarray``, strings of 4, 8 and 12 units of 8.5 um in one row, and ``tile_resarray_large``, the first DAC's seven elements of 28 units of 34 um in four rows.
+
+.. list-table:: Test structures
+   :header-rows: 1
+
+   * - Cell
+     - Units, dummies
+     - Size (um)
+     - Resistance
+     - Area per MOhm
+   * - ``tile_resarray``
+     - 24, 54
+     - 16.66 x 41.06
+     - 1.50 MOhm
+     - 456 um2
+   * - ``tile_resarray_large``
+     - 196, 110
+     - 30.66 x 232.67
+     - 49.1 MOhm
+     - 145 um2
+
+One unit of 34 um on its pitch takes 86 um2/MOhm, and one of 8.5 um takes 115 um2/MOhm. The rest is dummies, ring and the routing margin at the edges.
 
 Schematic-driven blocks
 -----------------------

@@ -27,4 +27,12 @@ foreach {type w} {
     nevis::leaf::drawtap $type $w
 }
 
+# res_xhigh_po units, named by the length that the model sees
+foreach {w l} {
+    0.35 8.5
+    0.35 34
+} {
+    nevis::leaf::drawres $w $l
+}
+
 quit -noprompt

@@ -73,6 +73,14 @@ proc nevis::draw {plan} {
     magic::select clear
     magic::cellname filepath $cell [file join $out mag]
     magic::save
+
+    # Magic 8.3.629 loses the URPM implant of a resistor leaf that it writes a
+    # second time in one session, so every leaf is read again before a write.
+    foreach name [magic::cellname list allcells] {
+        if {[file exists [file join $leafdir $name.mag]]} {
+            magic::flush $name
+        }
+    }
     magic::gds write [file join $out gds $cell.gds]
 }
 

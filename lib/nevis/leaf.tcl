@@ -15,6 +15,16 @@ namespace eval nevis::leaf {
         ptap {diff psd contact psc well {}}
         ntap {diff nsd contact nsc well nwell}
     }
+
+    # res_xhigh_po units in nm: an xpc head at each end holds one licon slot
+    # of 0.19 x 2.0 um, and units sit one poly spacing apart in both directions
+    variable head 2160
+    variable resgap 210
+    variable reswidths {0.35 0.69 1.41}
+
+    # Magic extracts l as the drawn body plus 0.16 um, and the kit model
+    # takes that l, so leaves are named by it
+    variable headextra 160
 }
 
 proc nevis::leaf::mosname {type w l} {
@@ -23,6 +33,10 @@ proc nevis::leaf::mosname {type w l} {
 
 proc nevis::leaf::tapname {type w} {
     return "${type}_w[nevis::spell $w]"
+}
+
+proc nevis::leaf::resname {w l} {
+    return "res_w[nevis::spell $w]_l[nevis::spell $l]"
 }
 
 # name -> dict of type, model, w and l (um), or an error for a name that
@@ -37,6 +51,13 @@ proc nevis::leaf::parse {name} {
     set w [string map {p .} $w]
     set l [string map {p .} $l]
     return [dict create type $type model [dict get $devices $type model] w $w l $l]
+}
+
+proc nevis::leaf::resparse {name} {
+    if {![regexp {^res_w([0-9p]+)_l([0-9p]+)$} $name -> w l]} {
+        error "'$name' is not a resistor leaf name"
+    }
+    return [dict create model sky130_fd_pr__res_xhigh_po_$w w [string map {p .} $w] l [string map {p .} $l]]
 }
 
 proc nevis::leaf::path {name} {
@@ -132,6 +153,46 @@ proc nevis::leaf::drawtap {type w} {
     if {[dict get $layers well] ne ""} {
         rect [dict get $layers well] -$well -$well [expr {$sd + $well}] [expr {$w + $well}]
     }
+
+    magic::property generator "leaf/make_leaves.tcl"
+    magic::cellname filepath $name $nevis::leafdir
+    magic::save
+    return $name
+}
+
+# unit outline: bottom head, body and top head stacked from the origin
+
+proc nevis::leaf::resheight {l} {
+    variable head
+    variable headextra
+    return [expr {2 * $head + [nevis::nm $l] - $headextra}]
+}
+
+proc nevis::leaf::respitch {w} {
+    variable resgap
+    return [expr {[nevis::nm $w] + $resgap}]
+}
+
+proc nevis::leaf::drawres {w l} {
+    variable head
+    variable reswidths
+    if {$w ni $reswidths} {
+        error "res_xhigh_po has no $w um width; use one of [join $reswidths {, }]"
+    }
+    set name [resname $w $l]
+    set width [nevis::nm $w]
+    set height [resheight $l]
+    if {$height <= 2 * $head} {
+        error "res_xhigh_po unit of $l um has no body"
+    }
+
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+
+    rect xpc 0 0 $width $head
+    rect uhrpoly 0 $head $width [expr {$height - $head}]
+    rect xpc 0 [expr {$height - $head}] $width $height
 
     magic::property generator "leaf/make_leaves.tcl"
     magic::cellname filepath $name $nevis::leafdir
