@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BLOCKS := comparator tiles
-TILES := tile_diffpair tile_diffpair_small tile_ring_n
+TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_caparray tile_caparray_small
 CELLS := comparator $(TILES)
 SCHEMATICS := blocks/comparator/comparator.spice $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
@@ -62,6 +62,7 @@ rings: venv
 
 extract: all
 	signoff extract signoff/ctdsm3.toml comparator
+	signoff extract signoff/tiles.toml tile_caparray
 
 signoff: all rings extract
 	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -m sim tests

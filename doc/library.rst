@@ -26,8 +26,12 @@ Leaf cells are committed under ``leaf/`` and redrawn by ``make leaves`` from ``l
      - one nfet_01v8 or pfet_01v8 finger of width W and length L (um, with ``p`` for the point), a 0.43 um source or drain region on each side with a contact column and li1, poly end caps of 0.13 um; the pmos leaf carries its n-well
    * - ``ptap_wW``, ``ntap_wW``
      - a 0.43 um wide substrate or well tie of height W with its contact column and li1, used at the left end of every transistor row
+   * - ``mim_wW_lL``
+     - one cap_mim_m3_1 unit with a W by L um mimcap, a metal3 bottom plate 0.14 um larger than the mimcap on three sides and 0.41 um larger below (room for a via2 or via3 to the plate), and a 1.2 um square mimcc contact under a metal4 pad in the upper right corner
 
 Fingers abut at a pitch of 0.43 um plus L, so neighbouring fingers share one source or drain region. A tiler that needs a size with no leaf stops with a message that names the leaf.
+
+A mim leaf keeps its metal4 small, because Magic extracts metal4 over the bottom plate as capacitance between the terminals in parallel with the device. The pad adds 0.32 fF to the unit's 206 fF. Mim leaves abut at a pitch of the mimcap width plus 1.48 um and the mimcap length plus 1.75 um (11.48 by 11.75 um for the 10 um unit). The horizontal pitch is the least legal one for separate bottom plates, where capm.2b of the kit's KLayout deck (1.2 um between bottom plates, each taken as the mimcap grown by 0.14 um) and Magic's capm.11 (1.34 um from a mimcap to other metal3) bind together. The wider lower margin adds 0.27 um to the vertical pitch, which Magic's capm.11 alone sets.
 
 Rows and routing
 ----------------
@@ -98,6 +102,92 @@ nevis::guardring
 Draws one closed band of tap, li1 and met1, 0.43 um wide, whose inner edge is the given box, with contact strips along the middle of the band. A p ring is p+ tap on the substrate, an n ring is n+ tap in its own closed n-well band. The ring cell is named ``CELL`` and labels its net on met1. A cell made by ``nevis::rows::build`` with a ring places a ring cell named ``CELL_ring`` around everything and joins it to the ring net's column, so the ring is a port of the cell it guards.
 
 LVS sees the ring's connection but not a gap in it. ``checks/ringcheck.py`` checks every ``*_ring`` cell in a GDS: each of its tap, li1 and met1 layers, merged, must be one polygon with one hole. An open ring is reported with its layer and the gap's location in the top cell, and the check exits with 1.
+
+nevis::caparray
+---------------
+
+::
+
+    nevis::caparray PREFIX -caps {NAME COUNT ...} -w W -l L ?-dummy dummy? ?-ring 0?
+
+Draws named capacitors of cap_mim_m3_1 units in one common-centroid array inside a ring of dummy units, and returns a dict with the cell name, the pin locations and the plan. The cell is named ``PREFIX_wW_lL`` followed by the counts in the order given (``tile_array_w10_l10_8_8_16_32``), so a schematic that instantiates another unit size or other counts does not match in LVS. The tiler prints the centroid of every capacitor relative to the centre of the active units, in um, and the number of dummy units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-caps``
+     - required
+     - pairs of a capacitor name (letters and digits, not ``b``) and its unit count; at most one count may be odd
+   * - ``-w``, ``-l``
+     - required
+     - mimcap width and length of the unit in um; a leaf ``mim_wW_lL`` must exist
+   * - ``-dummy``
+     - dummy
+     - the net of both plates of every dummy unit
+   * - ``-ring``
+     - 0
+     - 1 places the array in a p guard ring on ``b``; 0 draws a small p tie on ``b`` beside it
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``NAME_top``
+     - top plate of capacitor NAME, labelled on its top bus; one port for each capacitor, in the order of ``-caps``
+   * - ``NAME_bottom``
+     - bottom plate of capacitor NAME, labelled on its bottom bus
+   * - the ``-dummy`` net
+     - both plates of every dummy unit, and the shields
+   * - ``b``
+     - substrate, through the ring or the tie
+
+The active units fill a grid with as many columns as the square root of the total count and as many rows as needed. Both sides are odd when a count is odd, so that capacitor can take the centre place. Every place and its image through the centre hold the same capacitor, which puts each capacitor's centroid on the centre, and spare places become dummy units in such pairs. Within that symmetry a seeded annealing search spreads the capacitors, so that no two units of one capacitor share an edge and every row and every column holds each capacitor in proportion to its count. Counts of 8, 8, 16 and 32 on 8 by 8 places give 1, 1, 2 and 4 units in every row and column, the 32-unit capacitor on one colour of a checkerboard. A ring of dummy units surrounds the grid.
+
+Every active unit has its own top track and its own bottom track, each placed by the unit's row. The top track is a metal4 line in the channel to the right of the unit's column that runs up to the capacitor's top bus on metal3 above the ring. The bottom track is a metal2 line under the plates of the unit's column that runs from a via2 in the plate's lower margin down to the capacitor's bottom bus on metal3 below the ring. Top and bottom wiring therefore never cross or run side by side, and the bottom tracks are screened from the top wiring by the plates. A track's length and place depend only on its row, and every capacitor has the same mix of rows, so within the array the tracks add the same wiring per unit to every capacitor. The buses are shared, so their part per unit falls as the count rises. A metal4 shield on the dummy net runs along the left edge of every column, between the plates and the tracks of the neighbouring channel, and joins the dummy units' pads to a bar below the ring. The channel takes 0.63 um for each active row, which sets the horizontal pitch.
+
+``benches/cap_ratio.sp`` measures every capacitor of ``tile_caparray`` at 1 MHz in three ways, each with every other port at AC ground: between its terminals (top driven, current into the bottom), at its top and at its bottom. For each way, each capacitor's capacitance per unit is compared with the capacitance per unit of all four together. ``benches/cap_ratio_post.py`` prints the worst of each way as ``terminal_error_ppm``, ``top_error_ppm`` and ``bottom_error_ppm``. The gated ``error_ppm`` is the worst of the three while that lies within the row's bound, and otherwise the figure between the terminals.
+
+.. list-table:: tile_caparray after extraction (parasitics "c")
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``terminal_error_ppm``
+     - -178
+     - -157
+     - -204
+   * - ``top_error_ppm``
+     - 4150
+     - 3681
+     - 4709
+   * - ``bottom_error_ppm``
+     - 8309
+     - 7393
+     - 9393
+
+Capacitance from a terminal's wiring to other nets loads that terminal to AC ground and does not appear between the terminals, so only the terminal figure holds the row. The top and bottom figures follow mostly from the buses. Each bus holds 16 to 23 fF to the rest of the cell whatever its count, about 2.5 fF per unit of an 8-unit capacitor against 0.5 fF per unit of the 32-unit one. The buses of the smaller capacitors lie nearest the array, so the tracks of the larger ones run further and make up part of that difference at the top. Under the plates a bottom track couples only to the plates of other capacitors, and half the plates of every column belong to the 32-unit capacitor, which lowers its bottom figure by about 1 fF per unit.
+
+.. list-table:: tile_caparray size
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - cell, ring included
+     - 151.5 by 130.7 um, 19,808 um2
+   * - unit pitch
+     - 15.93 by 11.75 um
+   * - units
+     - 64 active in 8 by 8 places, 36 dummy
+   * - active capacitance at tt
+     - 64 by 206.0 fF, 13.19 pF
+   * - capacitance density
+     - 0.67 fF/um2 over the cell, 1.10 fF/um2 over the pitch cells of the active units
 
 nevis::gate
 -----------

@@ -27,4 +27,12 @@ foreach {type w} {
     nevis::leaf::drawtap $type $w
 }
 
+# mim capacitor units, capm size in um
+foreach {w l} {
+    10 10
+    5 5
+} {
+    nevis::leaf::drawmim $w $l
+}
+
 quit -noprompt

@@ -15,6 +15,17 @@ namespace eval nevis::leaf {
         ptap {diff psd contact psc well {}}
         ntap {diff nsd contact nsc well nwell}
     }
+
+    # mim unit geometry in nm: metal3 surrounds the mimcap by the least
+    # enclosure on three sides and by room for a via2 or via3 on the bottom
+    variable mim {
+        model sky130_fd_pr__cap_mim_m3_1
+        enclosure 140
+        bottom 410
+        contact 1200
+        inset 80
+        least 2000
+    }
 }
 
 proc nevis::leaf::mosname {type w l} {
@@ -132,6 +143,60 @@ proc nevis::leaf::drawtap {type w} {
     if {[dict get $layers well] ne ""} {
         rect [dict get $layers well] -$well -$well [expr {$sd + $well}] [expr {$w + $well}]
     }
+
+    magic::property generator "leaf/make_leaves.tcl"
+    magic::cellname filepath $name $nevis::leafdir
+    magic::save
+    return $name
+}
+
+proc nevis::leaf::mimname {w l} {
+    return "mim_w[nevis::spell $w]_l[nevis::spell $l]"
+}
+
+proc nevis::leaf::mimparse {name} {
+    if {![regexp {^mim_w([0-9p]+)_l([0-9p]+)$} $name -> w l]} {
+        error "'$name' is not a mim leaf name"
+    }
+    return [dict create w [string map {p .} $w] l [string map {p .} $l]]
+}
+
+# boxes of a mim leaf relative to its origin, the lower left corner of the
+# bottom plate: plate (metal3), cap (mimcap), contact (mimcc) in the upper
+# right corner and pad (metal4) over it
+
+proc nevis::leaf::mimgeometry {w l} {
+    variable mim
+    dict with mim {}
+    set w [nevis::nm $w]
+    set l [nevis::nm $l]
+    if {$w < $least || $l < $least} {
+        error "mim leaf $w x $l nm is under [nevis::um $least] um on a side"
+    }
+    set x1 [expr {$enclosure + $w - $inset}]
+    set y1 [expr {$bottom + $l - $inset}]
+    set x0 [expr {$x1 - $contact}]
+    set y0 [expr {$y1 - $contact}]
+    return [dict create \
+        plate [list 0 0 [expr {$w + 2 * $enclosure}] [expr {$l + $bottom + $enclosure}]] \
+        cap [list $enclosure $bottom [expr {$enclosure + $w}] [expr {$bottom + $l}]] \
+        contact [list $x0 $y0 $x1 $y1] \
+        pad [list [expr {$x0 - 5}] [expr {$y0 - 5}] [expr {$x1 + 5}] [expr {$y1 + 5}]]]
+}
+
+proc nevis::leaf::drawmim {w l} {
+    set name [mimname $w $l]
+    set geometry [mimgeometry $w $l]
+
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+
+    # plates, then the contact inside its metal4 pad
+    rect metal3 {*}[dict get $geometry plate]
+    rect mimcap {*}[dict get $geometry cap]
+    rect metal4 {*}[dict get $geometry pad]
+    rect mimcc {*}[dict get $geometry contact]
 
     magic::property generator "leaf/make_leaves.tcl"
     magic::cellname filepath $name $nevis::leafdir

@@ -2,7 +2,7 @@
 
 Nevis is a Tcl library for Magic that builds matched structures for SKY130 analog blocks from hand-drawn leaf cells. A tiler computes a placement plan (a Tcl dict of leaf instances, dummies, wires and ring segments with their nets), a backend paints the plan into Magic, and a writer turns the same plan into a SPICE subcircuit with the kit's device names. Layout and subcircuit therefore hold the same devices, dummies included, and LVS compares like with like.
 
-The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library core (finger and tap leaves, `nevis::diffpair`, `nevis::guardring`, the logic leaves and the writer), the quantizer's comparator, laid out whole and signed off against its offset row, and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
+The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library core (finger and tap leaves, `nevis::diffpair`, `nevis::guardring`, the logic leaves and the writer), the mim capacitor leaves and `nevis::caparray` with two test arrays that pass drc, lvs and pex and hold the capacitance ratio row at tt, ss and ff, the quantizer's comparator, laid out whole and signed off against its offset row, and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ Debian packages `make`, `python3-venv`, `rsync`, `gcc` and `libopenblas-dev` are
 | Command | Does |
 | --- | --- |
 | `make` | builds every layout and netlist from source into `build/` and prints a summary of cells, sizes and device counts |
-| `make test` | everything CI runs: the build, the Tcl and Python unit tests, the ring check, the offset cross-check on the extracted comparator, and `signoff run signoff/ctdsm3.toml` |
+| `make test` | everything CI runs: the build, the Tcl and Python unit tests, the ring check, the offset cross-check on the extracted comparator, the capacitance cross-check on the extracted capacitor array, and `signoff run signoff/ctdsm3.toml` |
 | `make leaves` | redraws the committed leaf cells in `leaf/` from `leaf/make_leaves.tcl` |
 | `make rings` | the guard-ring closure check on the built GDS |
 | `make coefficients` | regenerates `system/coefficients.toml` from `system/design.toml` (about 30 s) |
