@@ -41,4 +41,12 @@ foreach {w l} {
     nevis::leaf::drawres $w $l
 }
 
+# mim capacitor units, capm size in um
+foreach {w l} {
+    10 10
+    5 5
+} {
+    nevis::leaf::drawmim $w $l
+}
+
 quit -noprompt
