@@ -3,16 +3,13 @@ import sys
 from pathlib import Path
 
 # python puts only benches/ on the path; the figure reader lives in system/
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from system import files
 
 # capacitors of tile_caparray and their unit counts (blocks/tiles/caparray.tcl)
 CAPACITORS = (('c1', 8), ('c2', 8), ('c3', 16), ('c4', 32))
 VIEWS = ('terminal', 'top', 'bottom')
-LIMITS = ROOT / 'signoff' / 'tiles.limits.toml'
-ROW = 'cap_ratio'
 
 
 def fail(message):
@@ -27,21 +24,6 @@ def log_path():
     if not folder:
         fail('no log given and SIGNOFF_DIR is not set')
     return os.path.join(folder, 'run.log')
-
-
-def bounds(path=LIMITS):
-    try:
-        data = files.read_toml(path)
-    except ValueError as error:
-        fail(str(error))
-    rows = [row for row in data.get('spec', []) if row.get('name') == ROW]
-    if len(rows) != 1:
-        fail('%s holds %d rows named %s' % (path, len(rows), ROW))
-    try:
-        row = {'spec': rows[0]}
-        return files.number(row, 'spec', 'min', path), files.number(row, 'spec', 'max', path)
-    except ValueError as error:
-        fail(str(error))
 
 
 def read_capacitances(text):
@@ -70,18 +52,13 @@ def main():
     path = log_path()
     if not os.path.isfile(path):
         fail('log not found: ' + path)
-    low, high = bounds()
     with open(path, errors='replace') as handle:
         values = read_capacitances(handle.read())
     worst = {view: worst_error(values, view) for view in VIEWS}
 
-    # the gated figure is the worst view while that holds the row, else the
-    # terminal-to-terminal figure alone
-    gated = max(worst.values(), key=abs)
-    if not low <= gated <= high:
-        gated = worst['terminal']
-    print('error_ppm = %.1f' % gated)
-    print('terminal_error_ppm = %.1f' % worst['terminal'])
+    # the capacitance between the terminals is what an integrator sees; the
+    # terminal views add each plate's wiring to the other nets
+    print('error_ppm = %.1f' % worst['terminal'])
     print('top_error_ppm = %.1f' % worst['top'])
     print('bottom_error_ppm = %.1f' % worst['bottom'])
 

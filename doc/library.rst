@@ -283,7 +283,7 @@ The active units fill a grid with as many columns as the square root of the tota
 
 Every active unit has its own top track and its own bottom track, each placed by the unit's row. The top track is a metal4 line in the channel to the right of the unit's column that runs up to the capacitor's top bus on metal3 above the ring. The bottom track is a metal2 line under the plates of the unit's column that runs from a via2 in the plate's lower margin down to the capacitor's bottom bus on metal3 below the ring. Top and bottom wiring therefore never cross or run side by side, and the bottom tracks are screened from the top wiring by the plates. A track's length and place depend only on its row, and every capacitor has the same mix of rows, so within the array the tracks add the same wiring per unit to every capacitor. The buses are shared, so their part per unit falls as the count rises. A metal4 shield on the dummy net runs along the left edge of every column, between the plates and the tracks of the neighbouring channel, and joins the dummy units' pads to a bar below the ring. The channel takes 0.63 um for each active row, which sets the horizontal pitch.
 
-``benches/cap_ratio.sp`` measures every capacitor of ``tile_caparray`` at 1 MHz in three ways, each with every other port at AC ground: between its terminals (top driven, current into the bottom), at its top and at its bottom. For each way, each capacitor's capacitance per unit is compared with the capacitance per unit of all four together. ``benches/cap_ratio_post.py`` prints the worst of each way as ``terminal_error_ppm``, ``top_error_ppm`` and ``bottom_error_ppm``. The gated ``error_ppm`` is the worst of the three while that lies within the row's bound, and otherwise the figure between the terminals.
+``benches/cap_ratio.sp`` measures every capacitor of ``tile_caparray`` at 1 MHz in three ways, each with every other port at AC ground: between its terminals (top driven, current into the bottom), at its top and at its bottom. For each way, each capacitor's capacitance per unit is compared with the capacitance per unit of all four together. ``benches/cap_ratio_post.py`` prints the worst of each way as ``error_ppm`` (between the terminals, the figure of the cap_ratio row), ``top_error_ppm`` and ``bottom_error_ppm``.
 
 .. list-table:: tile_caparray after extraction (parasitics "c")
    :header-rows: 1
@@ -292,7 +292,7 @@ Every active unit has its own top track and its own bottom track, each placed by
      - tt
      - ss
      - ff
-   * - ``terminal_error_ppm``
+   * - ``error_ppm``
      - -178
      - -157
      - -204
@@ -305,7 +305,7 @@ Every active unit has its own top track and its own bottom track, each placed by
      - 7393
      - 9393
 
-Capacitance from a terminal's wiring to other nets loads that terminal to AC ground and does not appear between the terminals, so only the terminal figure holds the row. The top and bottom figures follow mostly from the buses. Each bus holds 16 to 23 fF to the rest of the cell whatever its count, about 2.5 fF per unit of an 8-unit capacitor against 0.5 fF per unit of the 32-unit one. The buses of the smaller capacitors lie nearest the array, so the tracks of the larger ones run further and make up part of that difference at the top. Under the plates a bottom track couples only to the plates of other capacitors, and half the plates of every column belong to the 32-unit capacitor, which lowers its bottom figure by about 1 fF per unit.
+Capacitance from a terminal's wiring to other nets loads that terminal to AC ground and does not appear between the terminals. An integrator's gain depends only on the capacitance between the terminals, so that figure holds the row, and the other two are listed in ``signoff/pending`` as a weakness. The top and bottom figures follow mostly from the buses. Each bus holds 16 to 23 fF to the rest of the cell whatever its count, about 2.5 fF per unit of an 8-unit capacitor against 0.5 fF per unit of the 32-unit one. The buses of the smaller capacitors lie nearest the array, so the tracks of the larger ones run further and make up part of that difference at the top. Under the plates a bottom track couples only to the plates of other capacitors, and half the plates of every column belong to the 32-unit capacitor, which lowers its bottom figure by about 1 fF per unit.
 
 .. list-table:: tile_caparray size
    :header-rows: 1
@@ -383,6 +383,18 @@ Test structures
    * - ``tile_mirror_large``
      - ``nevis::mirror`` pmos 2/1, ratios 2:2:4:4, two interdigitated rows, free gate, n ring
      - c
+   * - ``tile_resarray``
+     - ``nevis::resarray`` strings of 4, 8 and 12 units of res_w0p35_l8p5 in one row, p ring
+     - rc
+   * - ``tile_resarray_large``
+     - ``nevis::resarray`` seven strings of 28 units of res_w0p35_l34 in four rows, p ring
+     - c
+   * - ``tile_caparray_small``
+     - ``nevis::caparray`` two capacitors of 2 units of mim_w5_l5, p ring
+     - c
+   * - ``tile_caparray``
+     - ``nevis::caparray`` capacitors of 8, 8, 16 and 32 units of mim_w10_l10, p ring
+     - c
 
 .. list-table:: Benches
    :header-rows: 1
@@ -396,10 +408,32 @@ Test structures
    * - ``mirror_ratio``
      - ``tile_mirror``
      - a 10 uA reference into ``ref``, both outputs held at the reference drain voltage; each output current against its ratio times the reference, and the worst error with its sign, ``error_pct``
+   * - ``string_ratio``
+     - ``tile_resarray``
+     - every string driven with the same voltage per unit about the 0 V body; each string's resistance per unit against that of all strings together, and the worst error with its sign, ``error_ppm``
+   * - ``cap_ratio``
+     - ``tile_caparray``
+     - an AC run at 1 MHz with every other port at AC ground; each capacitor's capacitance between its terminals per unit against that of all capacitors together, and the worst error with its sign, ``error_ppm``
 
-``tests/test_pair_offset_crosscheck.py`` runs the offset bench on the schematic twice, once with load a 1 % larger. The offset moves by -gds/gm times the 5 mV change of the drain voltage, with gm and gds of one finger from the operating point (-62.2 uV simulated against -62.2 uV by hand).
+Three tests marked ``sim`` compare a figure with a hand calculation at tt (``make signoff``):
 
-.. list-table:: Results at tt, ss and ff after extraction (``signoff sim signoff/tiles.toml BENCH --corner C``)
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Simulated
+     - By hand
+   * - ``tests/test_pair_offset_crosscheck.py``: the offset bench on the schematic, once with load a 1 % larger; the offset moves by -gds/gm times the 5 mV change of the drain voltage, gm and gds of one finger from the operating point
+     - -62.19 uV
+     - -62.15 uV
+   * - ``tests/test_resarray_crosscheck.py``: string r12 of the extracted ``tile_resarray`` against 12 units from sheet resistance, width bias and head resistance (``system/kit.py``)
+     - 750,126 Ohm
+     - 749,792 Ohm (+0.044 %)
+   * - ``tests/test_caparray_crosscheck.py``: capacitor c1 of the extracted ``tile_caparray`` against 8 units from the model's area capacitance and width bias
+     - 1.6514 pF
+     - 1.6484 pF (+0.18 %)
+
+.. list-table:: Results at tt, ss and ff after extraction (``signoff run signoff/tiles.toml``, spec/values.csv)
    :header-rows: 1
 
    * - Figure
@@ -417,6 +451,16 @@ Test structures
      - 0.228
      - 0.191
      - 0.270
+   * - ``string_ratio.error_ppm``
+     - -1000 to 1000 ppm
+     - 150.1
+     - 130.6
+     - 176.6
+   * - ``cap_ratio.error_ppm``
+     - -2000 to 2000 ppm
+     - -178.3
+     - -157.0
+     - -204.0
 
 Schematic-driven blocks
 -----------------------

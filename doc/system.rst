@@ -398,17 +398,17 @@ Budgets:
    * - resistor body, both sides
      - 274 MOhm
      - about 300 MOhm
-   * - resistor area, both sides, without dummies
-     - 43,700 um2 (estimate)
+   * - resistor area, both sides, units alone
+     - 28,300 um2
      - 35,000 um2 with dummies
-   * - integrating capacitors, both sides
-     - 16.9 pF, 11,800 um2
+   * - integrating capacitors, both sides, units alone
+     - 16.9 pF, 15,300 um2
      - about 15 pF, 15,000 um2 with dummies
    * - input-referred noise at 27 C
      - 47.6 uV rms
      -
 
-The resistor area counts 2.5 um for each head on a 0.83 um pitch, an estimate until the resarray leaves are drawn, and is over the plan's share by about a quarter. The short 8.5 um units spend a quarter of their length in heads.
+The areas count the units alone at the pitches of the drawn arrays: res_xhigh_po units with 2.16 um heads on a 0.56 um pitch, and mim units in the 15.93 by 11.75 um places of ``tile_caparray``. Dummies, rings and port wiring come on top. In the test structures they take 70 % more than the resistor units alone (``tile_resarray_large``, 7,130 um2 for 196 units of 34 um) and 65 % more than the capacitor units (``tile_caparray``, 19,800 um2 for 64 units), which would put both arrays over the plan's shares. The short 8.5 um units spend a third of their length in heads.
 
 The noise is the input and first-DAC resistors of both sides (25.8 uV rms in 10 kHz at 27 C) and ota1's budget of 20 uV rms input-referred over 20 Hz to 10 kHz, flicker included, which appears at the modulator input doubled by the noise gain of the first integrator.
 

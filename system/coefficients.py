@@ -126,7 +126,7 @@ def render(design, built):
         ('resistor_area_um2', budget['resistor_area_um2']),
         ('capacitor_pf', budget['capacitor_pf']),
         ('capacitor_area_um2', budget['capacitor_area_um2']),
-    ], 'both sides, without dummies; areas are estimates until the array leaves are drawn')
+    ], "both sides, units at the drawn arrays' pitches, without dummies, rings or ports")
     return '\n'.join(lines) + '\n'
 
 

@@ -33,7 +33,7 @@ REQUIRED = {
     'loop': ('clock_hz', 'osr', 'out_of_band_gain', 'vref', 'temperature_k'),
     'scaling': ('rc', 'amplitude_dbfs', 'output_range_mv', 'headroom'),
     'resistor': ('width_um', 'pitch_um', 'head_um'),
-    'capacitor': ('side_um', 'pitch_um'),
+    'capacitor': ('side_um', 'pitch_x_um', 'pitch_y_um'),
     'integrator1': ('unit_um', 'input_units', 'dac_units'),
     'integrator2': ('unit_um', 'capacitor_units'),
     'integrator3': ('unit_um',),
@@ -281,7 +281,7 @@ def budgets(design, sizing):
         body += count * kit.resistor_ohms(length, resistor['width_um'])
         resistor_area += count * (length + 2 * resistor['head_um']) * resistor['pitch_um']
     capacitor_units = 2 * sum(sizing.capacitors.values())
-    capacitor_area = capacitor_units * capacitor['pitch_um'] ** 2
+    capacitor_area = capacitor_units * capacitor['pitch_x_um'] * capacitor['pitch_y_um']
     return {
         'resistor_mohm': body / 1e6,
         'resistor_area_um2': resistor_area,

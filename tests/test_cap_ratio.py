@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ CASES = ROOT / 'tests' / 'cases' / 'cap_ratio'
 COUNTS = {'c1': 8, 'c2': 8, 'c3': 16, 'c4': 32}
 UNIT_FARADS = 206.045e-15
 QUIET = (0.0, 0.0, 0.0, 0.0)
-FIGURES = ('error_ppm', 'terminal_error_ppm', 'top_error_ppm', 'bottom_error_ppm')
+FIGURES = ('error_ppm', 'top_error_ppm', 'bottom_error_ppm')
 
 
 def run_post(*arguments, environment=None, post=POST):
@@ -55,26 +54,16 @@ def figures(result):
 ])
 def test_worst_capacitor(tmp_path, terminal, worst):
     found = figures(run_post(str(write_log(tmp_path, terminal))))
-    assert found['terminal_error_ppm'] == pytest.approx(worst, abs=0.1)
     assert found['error_ppm'] == pytest.approx(worst, abs=0.1)
-
-
-@pytest.mark.parametrize('top, bottom, worst', [
-    ((900, -100, -200, -100), (-1200, 200, 300, 100), -1200),
-    ((-1200, 200, 300, 100), (900, -100, -200, -100), -1200),
-    ((400, -300, 0, -25), (-80, 40, 0, 10), 400),
-])
-def test_worst_view_within_the_row(tmp_path, top, bottom, worst):
-    found = figures(run_post(str(write_log(tmp_path, (150, -50, -25, -12.5), top, bottom))))
-    assert found['error_ppm'] == pytest.approx(worst, abs=0.1)
-    assert found['terminal_error_ppm'] == pytest.approx(150, abs=0.1)
 
 
 @pytest.mark.parametrize('top, bottom', [
+    ((900, -100, -200, -100), (-1200, 200, 300, 100)),
+    ((-1200, 200, 300, 100), (900, -100, -200, -100)),
     ((2500, -500, -500, -250), QUIET),
     (QUIET, (-2001, 0, 500.25, 250.125)),
 ])
-def test_view_past_the_row_leaves_the_terminal_figure(tmp_path, top, bottom):
+def test_terminal_views_are_printed_apart(tmp_path, top, bottom):
     found = figures(run_post(str(write_log(tmp_path, (150, -50, -25, -12.5), top, bottom))))
     assert found['error_ppm'] == pytest.approx(150, abs=0.1)
     assert found['top_error_ppm'] == pytest.approx(max(top, key=abs), abs=0.1)
@@ -146,17 +135,3 @@ def test_repeated_figure_fails(tmp_path):
     result = run_post(str(log))
     assert result.returncode != 0
     assert 'appears 2 times' in result.stderr
-
-
-def test_missing_limits_fail(tmp_path):
-    # a copy of the post script in a tree without the limits file
-    (tmp_path / 'benches').mkdir()
-    (tmp_path / 'system').mkdir()
-    shutil.copy(POST, tmp_path / 'benches')
-    shutil.copy(ROOT / 'system' / 'files.py', tmp_path / 'system')
-    (tmp_path / 'system' / '__init__.py').write_text('')
-    log = write_log(tmp_path, (300, -100, -50, -25))
-    result = run_post(str(log), post=tmp_path / 'benches' / POST.name)
-    assert result.returncode != 0
-    assert 'tiles.limits.toml' in result.stderr
-    assert 'error_ppm' not in result.stdout
