@@ -96,6 +96,15 @@ Draws two matched transistors A and B with a common source, and returns a dict w
 
 A row of abba fingers starts and ends on a drain of the same device. One dummy finger at each row end shares that drain region, and its gate and outer diffusion are on ``b``. A dummy is therefore no shorted device, and LVS compares it. Both devices have the same centroid in every row, which the tests check from the plan. The tiler prints the centroid of A and B relative to the centre of the active fingers, and the count of dummies, in the form shown for ``nevis::mirror``.
 
+.. figure:: pictures/tile_diffpair_small.png
+
+   ``tile_diffpair_small``: nmos 1/0.15, two fingers each, in a p ring (``make pictures``)
+
+.. figure:: pictures/tile_diffpair.png
+
+   ``tile_diffpair``: pmoslvt 2/1, eight fingers each in two cross-coupled rows, in an n ring (``make pictures``)
+
+
 nevis::mirror
 -------------
 
@@ -162,6 +171,15 @@ The tiler prints each device's centroid relative to the centre of the active fin
     tile_mirror_nmos_w2_l1_m1_2_4_f2: 2 dummies
 
 Note that a finger next to a dummy has its source region to itself, while every other source region carries the current of two fingers. After rc extraction the device at the row ends therefore sees less source resistance and carries slightly more current (out2 of the 1:2:4 test mirror, +0.23 % at tt).
+
+.. figure:: pictures/tile_mirror.png
+
+   ``tile_mirror``: nmos 2/1, ratios 1:2:4, one centroid row, in a p ring (``make pictures``)
+
+.. figure:: pictures/tile_mirror_large.png
+
+   ``tile_mirror_large``: pmos 2/1, ratios 2:2:4:4, two interdigitated rows, in an n ring (``make pictures``)
+
 
 nevis::resarray
 ---------------
@@ -236,6 +254,15 @@ Test structures are ``tile_resarray``, strings of 4, 8 and 12 units of 8.5 um in
      - 145 um2
 
 One unit of 34 um on its pitch takes 86 um2/MOhm, and one of 8.5 um takes 115 um2/MOhm. The rest is dummies, ring and the routing margin at the edges.
+
+.. figure:: pictures/tile_resarray.png
+
+   ``tile_resarray``: strings of 4, 8 and 12 units of 8.5 um in one row, dummy ring and p ring (``make pictures``)
+
+.. figure:: pictures/tile_resarray_large.png
+
+   ``tile_resarray_large``: seven strings of 28 units of 34 um in four rows (``make pictures``)
+
 
 nevis::caparray
 ---------------
@@ -323,6 +350,15 @@ Capacitance from a terminal's wiring to other nets loads that terminal to AC gro
    * - capacitance density
      - 0.67 fF/um2 over the cell, 1.10 fF/um2 over the pitch cells of the active units
 
+.. figure:: pictures/tile_caparray_small.png
+
+   ``tile_caparray_small``: two capacitors of 2 units of mim_w5_l5 (``make pictures``)
+
+.. figure:: pictures/tile_caparray.png
+
+   ``tile_caparray``: capacitors of 8, 8, 16 and 32 units of mim_w10_l10 with a ring of 36 dummy units (``make pictures``)
+
+
 nevis::guardring
 ----------------
 
@@ -333,6 +369,11 @@ nevis::guardring
 Draws one closed band of tap, li1 and met1, 0.43 um wide, whose inner edge is the given box, with contact strips along the middle of the band. A p ring is p+ tap on the substrate. An n ring is n+ tap in its own closed n-well band, 0.84 um wide (the least n-well width), or with ``-fill 1`` in one n-well that also fills the inside, for p devices. The ring cell is named ``CELL`` and labels its net on met1. A cell made by ``nevis::rows::build`` with a ring places a ring cell named ``CELL_ring`` around everything and joins it to the ring net's column, so the ring is a port of the cell it guards. An n ring around rows that are all p rows fills its inside.
 
 LVS sees the ring's connection but not a gap in it. ``checks/ringcheck.py`` checks every ``*_ring`` cell in a GDS: each of its tap, li1 and met1 layers, merged, must be one polygon with one hole. An open ring is reported with its layer and the gap's location in the top cell, and the check exits with 1.
+
+.. figure:: pictures/tile_ring_n.png
+
+   ``tile_ring_n``: an n ring that shares the well of the pmoslvt pair inside it (``make pictures``)
+
 
 nevis::gate
 -----------

@@ -6,6 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
+# the longer side of a picture
 PIXELS = 900
 
 # test structures drawn in doc/library.rst, small and large of each tiler
@@ -32,10 +33,11 @@ def draw(gds, png, properties):
     view.load_layer_props(str(properties))
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
-    height = round(PIXELS * box.height() / box.width())
-    view.resize(PIXELS, height)
+    scale = PIXELS / max(box.width(), box.height())
+    width, height = round(scale * box.width()), round(scale * box.height())
+    view.resize(width, height)
     view.zoom_box(box)
-    view.save_image(str(png), PIXELS, height)
+    view.save_image(str(png), width, height)
 
 
 def main(names):
