@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -10,35 +9,12 @@ from system import files
 OUTPUTS = ('out1', 'out2')
 
 
-def fail(message):
-    print('mirror_ratio_post: ' + message, file=sys.stderr)
-    sys.exit(1)
-
-
-def log_path():
-    if len(sys.argv) > 1:
-        return sys.argv[1]
-    folder = os.environ.get('SIGNOFF_DIR')
-    if not folder:
-        fail('no log given and SIGNOFF_DIR is not set')
-    return os.path.join(folder, 'run.log')
-
-
-def main():
-    path = log_path()
-    if not os.path.isfile(path):
-        fail('log not found: ' + path)
-    with open(path, errors='replace') as handle:
-        text = handle.read()
-    try:
-        errors = files.read_series(text, r'error_(\w+)_pct')
-    except ValueError as error:
-        fail(str(error))
+def figures(text):
+    errors = files.read_series(text, r'error_(\w+)_pct')
     if sorted(errors) != sorted(OUTPUTS):
-        fail('outputs %s in the log, expected %s' % (', '.join(sorted(errors)), ', '.join(OUTPUTS)))
-    value = files.worst(errors)[1]
-    print('error_pct = %.5f' % value)
+        raise ValueError('outputs %s in the log, expected %s' % (', '.join(sorted(errors)), ', '.join(OUTPUTS)))
+    return ['error_pct = %.5f' % files.worst(errors)[1]]
 
 
 if __name__ == '__main__':
-    main()
+    files.post('mirror_ratio_post', figures)

@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import sys
 import tomllib
 
 
@@ -21,6 +23,16 @@ def number(data, table, key, path):
     return float(value)
 
 
+def figure_value(name, field):
+    try:
+        result = float(field)
+    except ValueError:
+        raise ValueError('figure %s is not a number: %r' % (name, field)) from None
+    if not math.isfinite(result):
+        raise ValueError('figure %s is not a finite number: %r' % (name, field))
+    return result
+
+
 def read_figures(text, names):
     figures = {}
     for name in names:
@@ -29,14 +41,7 @@ def read_figures(text, names):
             raise ValueError('figure %s is missing' % name)
         if len(found) > 1:
             raise ValueError('figure %s appears %d times' % (name, len(found)))
-        field = found[0].strip()
-        try:
-            value = float(field)
-        except ValueError:
-            raise ValueError('figure %s is not a number: %r' % (name, field)) from None
-        if not math.isfinite(value):
-            raise ValueError('figure %s is not a finite number: %r' % (name, field))
-        figures[name] = value
+        figures[name] = figure_value(name, found[0].strip())
     return figures
 
 
@@ -47,13 +52,7 @@ def read_series(text, pattern):
         name, item, field = match.group(1), match.group(2), match.group(3).strip()
         if item in figures:
             raise ValueError('figure %s appears more than once' % name)
-        try:
-            value = float(field)
-        except ValueError:
-            raise ValueError('figure %s is not a number: %r' % (name, field)) from None
-        if not math.isfinite(value):
-            raise ValueError('figure %s is not a finite number: %r' % (name, field))
-        figures[item] = value
+        figures[item] = figure_value(name, field)
     if not figures:
         raise ValueError('no figure matches %s' % pattern)
     return figures
@@ -63,3 +62,40 @@ def worst(figures):
     """The item and value of greatest magnitude; the first such item on a tie."""
     item = max(figures, key=lambda name: abs(figures[name]))
     return item, figures[item]
+
+
+def ratio_errors(values, counts):
+    """Each item's value per unit against the value per unit of all items
+    together, in ppm; values must be positive."""
+    for item, amount in values.items():
+        if amount <= 0:
+            raise ValueError('%s is not a positive quantity: %r' % (item, amount))
+    pooled = sum(values.values()) / sum(counts.values())
+    return {item: (values[item] / counts[item] / pooled - 1) * 1e6 for item in counts}
+
+
+def bench_log(arguments):
+    """Text of a bench run's log: the path given, or run.log in SIGNOFF_DIR."""
+    if len(arguments) > 1:
+        path = arguments[1]
+    else:
+        folder = os.environ.get('SIGNOFF_DIR')
+        if not folder:
+            raise ValueError('no log given and SIGNOFF_DIR is not set')
+        path = os.path.join(folder, 'run.log')
+    if not os.path.isfile(path):
+        raise ValueError('log not found: ' + path)
+    with open(path, errors='replace') as handle:
+        return handle.read()
+
+
+def post(program, figures):
+    """Run a post script: figures(text) gives the lines to print, or raises
+    ValueError, which prints nothing on stdout and exits with 1."""
+    try:
+        lines = figures(bench_log(sys.argv))
+    except ValueError as error:
+        print('%s: %s' % (program, error), file=sys.stderr)
+        sys.exit(1)
+    for line in lines:
+        print(line)

@@ -58,23 +58,14 @@ proc nevis::diffpair::name {prefix type w l fingers rows} {
 proc nevis::diffpair::plan {prefix options} {
     set command nevis::diffpair
     dict with options {}
-    nevis::choose $command type $type {nmos pmos pmoslvt}
     nevis::choose $command pattern $pattern $nevis::diffpair::patterns
     nevis::choose $command rows $rows {1 2}
     nevis::choose $command ring $ring {0 1}
-    nevis::positive $command w $w
-    nevis::positive $command l $l
     nevis::positive $command fingers $fingers 1
     if {$fingers % (2 * $rows) != 0} {
         error "$command: option '-fingers' must be a multiple of [expr {2 * $rows}] for $rows row(s) of $pattern, not $fingers"
     }
-    if {[catch {nevis::nm $w; nevis::nm $l} problem]} {
-        error "$command: option '-w' or '-l': $problem"
-    }
-    set leaf [nevis::leaf::mosname $type $w $l]
-    nevis::leaf::require $command w $leaf
-    set tap [nevis::leaf::tapname [expr {$type eq "nmos" ? "ptap" : "ntap"}] $w]
-    nevis::leaf::require $command w $tap
+    set leaf [nevis::leaf::finger $command $type $w $l]
 
     set cell [name $prefix $type $w $l $fingers $rows]
     set layout {}

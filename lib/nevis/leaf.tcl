@@ -81,6 +81,22 @@ proc nevis::leaf::require {command option name} {
     }
 }
 
+# the finger leaf of a tiler's -type, -w and -l, which must exist with the
+# row tie of its width
+
+proc nevis::leaf::finger {command type w l} {
+    nevis::choose $command type $type [dict keys $nevis::leaf::devices]
+    nevis::positive $command w $w
+    nevis::positive $command l $l
+    if {[catch {nevis::nm $w; nevis::nm $l} problem]} {
+        error "$command: option '-w' or '-l': $problem"
+    }
+    set leaf [mosname $type $w $l]
+    require $command w $leaf
+    require $command w [tapname [expr {$type eq "nmos" ? "ptap" : "ntap"}] $w]
+    return $leaf
+}
+
 proc nevis::leaf::pitch {l} {
     variable sd
     return [expr {$sd + [nevis::nm $l]}]

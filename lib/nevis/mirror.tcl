@@ -75,12 +75,9 @@ proc nevis::mirror::name {prefix type w l ratios fingers rows pattern diode} {
 proc nevis::mirror::plan {prefix options} {
     set command nevis::mirror
     dict with options {}
-    nevis::choose $command type $type {nmos pmos pmoslvt}
     nevis::choose $command pattern $pattern $nevis::mirror::patterns
     nevis::choose $command ring $ring {0 1}
     nevis::choose $command diode $diode {0 1}
-    nevis::positive $command w $w
-    nevis::positive $command l $l
     nevis::positive $command fingers $fingers 1
     nevis::positive $command rows $rows 1
     if {$fingers % 2} {
@@ -97,13 +94,7 @@ proc nevis::mirror::plan {prefix options} {
             error "$command: option '-ratios' {$ratios} does not tile $rows rows: $ratio units"
         }
     }
-    if {[catch {nevis::nm $w; nevis::nm $l} problem]} {
-        error "$command: option '-w' or '-l': $problem"
-    }
-    set leaf [nevis::leaf::mosname $type $w $l]
-    nevis::leaf::require $command w $leaf
-    set tap [nevis::leaf::tapname [expr {$type eq "nmos" ? "ptap" : "ntap"}] $w]
-    nevis::leaf::require $command w $tap
+    set leaf [nevis::leaf::finger $command $type $w $l]
 
     set drains [list ref]
     for {set k 1} {$k < [llength $ratios]} {incr k} {
