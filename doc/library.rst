@@ -456,6 +456,8 @@ Test structures
      - ``tile_caparray``
      - an AC run at 1 MHz with every other port at AC ground; each capacitor's capacitance between its terminals per unit against that of all capacitors together, and the worst error with its sign, ``error_ppm``
 
+signoff's LVS merges series resistors and does not compare resistor bodies, so a string one unit short is seen by the string_ratio row alone. The planted fault ``string_unit_shorted`` in ``signoff/tiles.toml`` (``tests/faults/short_unit.py``) covers the unit nearest the centre of the built ``tile_resarray`` with li1, and the row must fail on it. It reads 43,345 ppm at tt, the 12-unit string measuring 11 units.
+
 Three tests marked ``sim`` compare a figure with a hand calculation at tt (``make signoff``):
 
 .. list-table::
