@@ -7,8 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BLOCKS := comparator tiles
-TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_caparray tile_caparray_small
+TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small
 CELLS := comparator $(TILES)
+RINGED := $(filter-out tile_resarray_tie,$(CELLS))
 SCHEMATICS := blocks/comparator/comparator.spice $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
@@ -61,7 +62,7 @@ study: venv
 	$(PYTHON) -m system.study all > build/study.txt; status=$$?; cat build/study.txt; exit $$status
 
 rings: venv
-	$(PYTHON) checks/ringcheck.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) checks/ringcheck.py $(RINGED:%=build/gds/%.gds)
 
 extract: all
 	signoff extract signoff/ctdsm3.toml comparator

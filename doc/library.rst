@@ -230,7 +230,7 @@ The array is point symmetric about its centre. Each string's units in the lower 
 
 Neighbouring units of one string in a row form a run, joined head to head by li1 in a serpentine. Runs are joined in series by met1 and met2, one wire or column for each join of two runs. Contacts sit at the outer end of the heads, where Magic's resistance extraction gives the least resistance from a contact to the unit (about 18 Ohm, against about 37 Ohm at the middle of a head). A join of two heads by li1 alone extracts at 105 Ohm, so a join of two units in a run also has a met1 strap between contacts on its two heads, which brings it to 25 Ohm. Every join of two units then has the same contacts, and the strings' resistance per unit differs only by their wires and ports. Each band of heads carries five met1 tracks. The outer track holds the contacts and straps, and the other four carry wires, so a pattern that needs more than four wires over one band stops with a message. Ports leave on met2 columns, to the bottom edge from the lower half of the array and to the top edge from the upper half, and are labelled there. The dummy net is labelled at the top edge and ``b`` on the ring.
 
-Dummy units form a ring around the active units, one at each end of every row and a full row below and above. Their heads are joined by li1 strips over the end columns and bars over the heads of the end rows. With ``-ring 1`` a p guard ring on ``b`` is placed 0.6 um outside the dummies. With ``-ring 0``, ``b`` has no pin, and the substrate is taken from the taps of the cell that holds the array.
+Dummy units form a ring around the active units, one at each end of every row and a full row below and above. Their heads are joined by li1 strips over the end columns and bars over the heads of the end rows. With ``-ring 1`` a p guard ring on ``b`` is placed 0.6 um outside the dummies. With ``-ring 0`` a small p tie on ``b`` (a closed ring around a 1 um square) is placed left of the bottom dummy row, 1.17 um from the units, and ``b`` is labelled on it (``tile_resarray_tie``).
 
 Test structures are ``tile_resarray``, strings of 4, 8 and 12 units of 8.5 um in one row, and ``tile_resarray_large``, the first DAC's seven elements of 28 units of 34 um in four rows.
 
@@ -429,6 +429,9 @@ Test structures
      - rc
    * - ``tile_resarray_large``
      - ``nevis::resarray`` seven strings of 28 units of res_w0p35_l34 in four rows, p ring
+     - c
+   * - ``tile_resarray_tie``
+     - ``nevis::resarray`` two strings of 2 units of res_w0p35_l8p5, a tie in place of the ring
      - c
    * - ``tile_caparray_small``
      - ``nevis::caparray`` two capacitors of 2 units of mim_w5_l5, p ring

@@ -236,6 +236,13 @@ test restiler-5 {ports in the order of the strings, then the dummy net and the b
         [lsort -unique [lmap label [dict get $plan labels] { lindex $label 0 }]]
 } -result {{x_a x_b y_a y_b quiet b} {b quiet x_a x_b y_a y_b} {b quiet x_a x_b y_a y_b}}
 
+test restiler-6 {without a ring the body has a tie of its own with the pin} -body {
+    set result [nevis::resarray tied -strings {x 2 y 2} -w 0.35 -l 8.5 -ring 0]
+    set plan [dict get $result plan]
+    list [lmap sub [dict get $plan subplans] { dict get $sub cell }] [dict exists $plan pins b] \
+        [expr {[lindex [dict get $plan pins b] 0] < 0}]
+} -result {tied_w0p35_l8p5_2_2_tie 1 1}
+
 # bad options leave nothing behind
 
 test resbad-1 {an odd count in an even array} -body {

@@ -488,15 +488,23 @@ proc nevis::resarray::plan {prefix options} {
         set edgeright [expr {max($edgeright, $cx + $wire / 2 + $margin)}]
     }
 
-    # body label on the ring's top band
-    if {$ring} {
-        set y [dict get $ringplan side]
-        set x [expr {-$clearance}]
-        set patch [list $x [expr {$y - 100}] [expr {$x + 400}] [expr {$y + 100}]]
-        dict lappend plan rects [list metal1 {*}$patch]
-        dict lappend plan labels [list b metal1 {*}$patch]
-        dict set plan pins b [list [expr {$x + 200}] $y]
+    # body label on the ring's top band, or a small tie left of the array,
+    # clear of the units by the resistor to diffusion spacing
+    if {!$ring} {
+        set tiex [expr {-$clearance - 1000}]
+        set ringplan [nevis::guardring::plan ${cell}_tie [list [expr {$tiex - 1000}] 0 $tiex 1000] p b]
+        dict lappend plan subplans $ringplan
+        dict lappend plan instances [dict create cell ${cell}_tie x 0 y 0 name tie]
+        lassign [dict get $ringplan bbox] tiex0 tiey0
+        set edgeleft [expr {min($edgeleft, $tiex0 - $margin)}]
+        set bottom [expr {min($bottom, $tiey0 - $margin)}]
     }
+    set y [dict get $ringplan side]
+    set x [expr {[lindex [dict get $ringplan bbox] 0] + 430}]
+    set patch [list $x [expr {$y - 100}] [expr {$x + 400}] [expr {$y + 100}]]
+    dict lappend plan rects [list metal1 {*}$patch]
+    dict lappend plan labels [list b metal1 {*}$patch]
+    dict set plan pins b [list [expr {$x + 200}] $y]
 
     dict set plan bbox [list $edgeleft $bottom $edgeright $top]
     dict set plan dummies $dummies
