@@ -18,7 +18,7 @@ First review
    * - R1
      - A pfet_01v8 input pair at 2 to 2.5 uA needs about 1 V of source-gate voltage, so with the virtual grounds at VDD/2 its common source would sit above VDD at every corner.
      - high
-     - Op-amp input pairs are pfet_01v8_lvt or nfet_01v8, chosen by headroom at ss and ff. A pfet_01v8_lvt leaf is planned for the op-amps.
+     - Op-amp input pairs are pfet_01v8_lvt or nfet_01v8, chosen by headroom at ss and ff. pfet_01v8_lvt finger leaves (1/0.5 and 2/1) are drawn, and ``tile_diffpair``, a pair of 2/1 lvt fingers, passes DRC, LVS and its offset row after rc extraction.
      - The ota1_ac bench (tail margin and output range at tt, ss and ff) and the ota1_gain row. Not built yet.
    * - R2
      - Unscaled, the third integrator peaks between samples at 7.5 DAC units at -6 dBFS and 8.7 at -3 dBFS, past both rails, and the outer quantizer thresholds fall where no input pair can compare.
@@ -39,7 +39,7 @@ First review
      - Resistor body, DAC current and area budgets do not close together at the plan's first figures.
      - medium
      - About 300 MOhm of res_xhigh_po at about 110 um2/MOhm, C3 chosen against current and area, the current budget closed at ss.
-     - ``system/coefficients.toml`` gives the body, DAC and ladder currents and the array areas from the unit counts (doc/system.rst, Sizing). The core_area and supply_current rows wait for the layout and the tran bench.
+     - ``system/coefficients.toml`` gives the body, DAC and ladder currents and the array areas from the unit counts at the drawn arrays' pitches (doc/system.rst, Sizing). The drawn res_xhigh_po leaves sit on a 0.56 um pitch, but dummies, rings and ports bring ``tile_resarray_large`` to 145 um2/MOhm, so the resistor and capacitor areas stand in ``signoff/pending`` as budget items. The core_area and supply_current rows wait for the layout and the tran bench.
    * - R6
      - The plan's two-core CI estimate was over 60 minutes.
      - high
