@@ -468,7 +468,7 @@ Three tests marked ``sim`` compare a figure with a hand calculation at tt (``mak
 
    * - Test
      - Simulated
-     - By hand
+     - Hand formula
    * - ``tests/test_pair_offset_crosscheck.py``: the offset bench on the schematic, once with load a 1 % larger; the offset moves by -gds/gm times the 5 mV change of the drain voltage, gm and gds of one finger from the operating point
      - -62.19 uV
      - -62.15 uV

@@ -49,5 +49,5 @@ def test_capacitor_against_unit_count(tmp_path):
     output = kit.run_deck(tmp_path, deck(netlist()))
     measured = files.read_figures(output, ['farads'])['farads']
     hand = UNITS * kit.capacitor_farads(SIDE_UM, SIDE_UM, 'nom')
-    print('%s: extracted %.6e F, %d units by hand %.6e F' % (CAPACITOR, measured, UNITS, hand))
+    print('%s: extracted %.6e F, %d units from the hand formula %.6e F' % (CAPACITOR, measured, UNITS, hand))
     assert measured == pytest.approx(hand, rel=0.02)
