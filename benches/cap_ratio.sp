@@ -23,10 +23,12 @@ let omega = 2*pi*1e6
 
 foreach cap c1 c2 c3 c4
   * top driven: current into the bottom and out of the top
+  * The signs are kept, so a current of the wrong sense reads as a negative
+  * capacitance, which the post script refuses.
   alter @v{$cap}top[acmag] = 1
   ac lin 1 1e6 1e6
-  let {$cap}_terminal_farads = abs(imag(i(v{$cap}bottom)))/omega
-  let {$cap}_top_farads = abs(imag(i(v{$cap}top)))/omega
+  let {$cap}_terminal_farads = imag(i(v{$cap}bottom))/omega
+  let {$cap}_top_farads = -imag(i(v{$cap}top))/omega
   print {$cap}_terminal_farads
   print {$cap}_top_farads
   alter @v{$cap}top[acmag] = 0
@@ -34,7 +36,7 @@ foreach cap c1 c2 c3 c4
   * bottom driven
   alter @v{$cap}bottom[acmag] = 1
   ac lin 1 1e6 1e6
-  let {$cap}_bottom_farads = abs(imag(i(v{$cap}bottom)))/omega
+  let {$cap}_bottom_farads = -imag(i(v{$cap}bottom))/omega
   print {$cap}_bottom_farads
   alter @v{$cap}bottom[acmag] = 0
 end

@@ -165,9 +165,9 @@ A unit is ``-fingers / 2`` pairs of fingers around a drain region of its device,
 
 The tiler prints each device's centroid relative to the centre of the active fingers, and the count of dummies::
 
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: out1 centroid 0.000 0.000 um, 4 fingers
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: out2 centroid 0.000 0.000 um, 8 fingers
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: ref centroid 0.000 0.000 um, 2 fingers
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: out1 centroid 0.000 0.000 um
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: out2 centroid 0.000 0.000 um
+    tile_mirror_nmos_w2_l1_m1_2_4_f2: ref centroid 0.000 0.000 um
     tile_mirror_nmos_w2_l1_m1_2_4_f2: 2 dummies
 
 Note that a finger next to a dummy has its source region to itself, while every other source region carries the current of two fingers. After rc extraction the device at the row ends therefore sees less source resistance and carries slightly more current (out2 of the 1:2:4 test mirror, +0.23 % at tt).

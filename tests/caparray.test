@@ -145,7 +145,7 @@ test capspice-1 {device lines of the subcircuit follow the plan} -body {
 test capprint-1 {centroids and the dummy count are printed} -body {
     nevis::caparray printed -caps {c1 2 c2 2} -w 5 -l 5
     return
-} -match glob -output "printed_w5_l5_2_2: c1 centroid 0.000 0.000 um\nprinted_w5_l5_2_2: c2 centroid 0.000 0.000 um\nprinted_w5_l5_2_2: 12 dummy units\n*"
+} -match glob -output "*printed_w5_l5_2_2: c1 centroid 0.000 0.000 um\nprinted_w5_l5_2_2: c2 centroid 0.000 0.000 um\nprinted_w5_l5_2_2: 12 dummies\n"
 
 test capports-1 {ports: each capacitor's top and bottom in order, the dummy net, then b} -body {
     set plan [capplan {x 2 y 2} w 5 l 5 dummy quiet ring 1]

@@ -168,9 +168,9 @@ test resdummy-2 {dummy units have both heads on the dummy net} -body {
 test restiler-1 {the tiler prints each string's centroid and the dummy count} -body {
     nevis::resarray printed -strings {a 2 b 4} -w 0.35 -l 8.5
     return
-} -match regexp -output {printed_w0p35_l8p5_2_4: string a centroid 0\.000 0\.000 um
-printed_w0p35_l8p5_2_4: string b centroid 0\.000 0\.000 um
-printed_w0p35_l8p5_2_4: 18 dummy units
+} -match regexp -output {printed_w0p35_l8p5_2_4: a centroid 0\.000 0\.000 um
+printed_w0p35_l8p5_2_4: b centroid 0\.000 0\.000 um
+printed_w0p35_l8p5_2_4: 18 dummies
 $} -result {}
 
 test restiler-2 {subcircuit lines follow the plan's devices} -body {

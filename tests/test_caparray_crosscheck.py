@@ -35,7 +35,7 @@ def deck(path):
         '.control',
         'set numdgt=12',
         'ac lin 1 1e6 1e6',
-        'let farads = abs(imag(i(v%s_bottom)))/(2*pi*1e6)' % CAPACITOR,
+        'let farads = imag(i(v%s_bottom))/(2*pi*1e6)' % CAPACITOR,
         'print farads',
         '.endc',
         '.end',

@@ -1,12 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from system import files
+from system import files, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / 'benches' / 'pair_offset.sp'
@@ -15,20 +12,12 @@ FINGER = '@m.xdut.xpair.xm2.msky130_fd_pr__pfet_01v8_lvt'
 LOAD_STEP = 0.01
 
 
-def models():
-    pdk = os.environ.get('PDK_ROOT')
-    assert pdk, 'PDK_ROOT is not set'
-    path = Path(pdk) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
-    assert path.is_file(), 'models not found: %s' % path
-    return path
-
-
 def runnable(text):
     title, body = text.split('\n', 1)
     include = '.include blocks/tiles/tile_diffpair.spice'
     assert body.count(include) == 1
     body = body.replace(include, '.include %s' % SCHEMATIC)
-    return '%s\n.lib %s tt\n.param vdd=1.8\n%s' % (title, models(), body)
+    return '%s\n.lib %s tt\n.param vdd=1.8\n%s' % (title, kit.model_library(), body)
 
 
 def unbalanced(text):
@@ -47,24 +36,13 @@ def operating_point(text):
     return text
 
 
-def run(folder, name, text):
-    assert shutil.which('ngspice'), 'ngspice not found'
-    folder.mkdir()
-    deck = folder / (name + '.sp')
-    deck.write_text(text)
-    result = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    return log
-
-
 @pytest.mark.sim
 def test_one_percent_load_moves_the_offset_by_the_hand_figure(tmp_path):
     assert SCHEMATIC.is_file() and (ROOT / 'build' / 'spice' / 'nevis.spice').is_file(), 'run make first'
     text = runnable(BENCH.read_text())
-    honest = files.read_figures(run(tmp_path / 'honest', 'honest', text), ['offset_uv'])['offset_uv']
-    shifted = files.read_figures(run(tmp_path / 'load', 'load', unbalanced(text)), ['offset_uv'])['offset_uv']
-    point = files.read_figures(run(tmp_path / 'op', 'op', operating_point(text)), ['ratio', 'current'])
+    honest = files.read_figures(kit.run_deck(tmp_path / 'honest', text), ['offset_uv'])['offset_uv']
+    shifted = files.read_figures(kit.run_deck(tmp_path / 'load', unbalanced(text)), ['offset_uv'])['offset_uv']
+    point = files.read_figures(kit.run_deck(tmp_path / 'op', operating_point(text)), ['ratio', 'current'])
 
     # a larger load a lowers a's source-drain voltage by 1 % of its drop, so a
     # loses gds dV of current, and its gate must go gds dV / gm lower

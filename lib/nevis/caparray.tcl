@@ -493,7 +493,7 @@ proc nevis::caparray::plan {prefix options} {
         dict set plan pins $net [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
     }
 
-    # centroids against the centre of the active places, in um
+    # centroids against the centre of the active places, in nm
     set middlex [expr {([dict get $xs 0] + [dict get $xs [expr {$cols - 1}]] + $capx0 + $capx1) / 2.0}]
     set middley [expr {([dict get $ys 0] + [dict get $ys [expr {$rows - 1}]] + $capy0 + $capy1) / 2.0}]
     set report {}
@@ -506,7 +506,7 @@ proc nevis::caparray::plan {prefix options} {
             set sy [expr {$sy + [lindex $point 1]}]
         }
         set n [llength $points]
-        lappend report $name [list [expr {($sx / $n - $middlex) / 1000.0}] [expr {($sy / $n - $middley) / 1000.0}]]
+        lappend report $name [list [expr {$sx / $n - $middlex}] [expr {$sy / $n - $middley}]]
     }
     dict set plan centroids $report
     dict set plan dummies $dummies
@@ -519,10 +519,7 @@ proc nevis::caparray {prefix args} {
     set options [nevis::options nevis::caparray {caps -required- w -required- l -required- dummy dummy ring 0} $args]
     set plan [caparray::plan $prefix $options]
     set cell [dict get $plan cell]
-    foreach {name centroid} [dict get $plan centroids] {
-        puts [format "%s: %s centroid %.3f %.3f um" $cell $name {*}$centroid]
-    }
-    puts "$cell: [dict get $plan dummies] dummy units"
     emit $plan
+    report $cell [dict get $plan centroids] [dict get $plan dummies]
     return [dict create cell $cell pins [dict get $plan pins] plan $plan]
 }

@@ -86,7 +86,7 @@ proc nevis::diffpair {prefix args} {
         {type nmos w -required- l -required- fingers 2 pattern abba rows 1 ring 0} $args]
     set plan [diffpair::plan $prefix $options]
     emit $plan
-    rows::report $plan nevis::diffpair::element
+    report [dict get $plan cell] {*}[rows::centroids $plan nevis::diffpair::element]
     return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
 }
 

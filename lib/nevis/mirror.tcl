@@ -133,6 +133,6 @@ proc nevis::mirror {prefix args} {
         {type nmos w -required- l -required- ratios -required- fingers 2 pattern centroid rows 1 diode 1 ring 0} $args]
     set plan [mirror::plan $prefix $options]
     emit $plan
-    rows::report $plan nevis::mirror::element
+    report [dict get $plan cell] {*}[rows::centroids $plan nevis::mirror::element]
     return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
 }

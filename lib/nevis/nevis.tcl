@@ -82,6 +82,19 @@ proc nevis::positive {command option value {integer 0}} {
     }
 }
 
+# what a tiler prints of its pattern: each element's centroid, {x y} in nm
+# from the array centre, and the count of dummies
+
+proc nevis::report {cell centroids dummies} {
+    dict for {element offset} $centroids {
+        lassign $offset x y
+
+        # adding zero prints -0.0 as 0.000
+        puts [format "%s: %s centroid %.3f %.3f um" $cell $element [expr {$x / 1000.0 + 0.0}] [expr {$y / 1000.0 + 0.0}]]
+    }
+    puts "$cell: $dummies dummies"
+}
+
 # files written for a cell, so a failed call can take them back
 
 proc nevis::outputs {cell} {

@@ -23,12 +23,6 @@ proc nevis::resarray::name {prefix w l counts rows} {
     return $name
 }
 
-# l as Magic writes it: 8.5, 34
-
-proc nevis::resarray::lengthword {l} {
-    return [string trimright [string trimright [format %.3f $l] 0] .]
-}
-
 # string index of every place, bottom row first; each string's units in
 # the lower half are shared out over the rows of that half, and the upper
 # half is their image through the array centre
@@ -251,7 +245,8 @@ proc nevis::resarray::plan {prefix options} {
     set cell [name $prefix $w $l $counts $rows]
     set leaf [nevis::leaf::resname $w $l]
     set model sky130_fd_pr__res_xhigh_po_[nevis::spell $w]
-    set params [list l [lengthword $l]]
+    # l as Magic writes it: 8.5, 34
+    set params [list l [string map {p .} [nevis::spell $l]]]
     set width [nevis::nm $w]
     set unitpitch [nevis::leaf::respitch $w]
     set height [nevis::leaf::resheight $l]
@@ -633,11 +628,7 @@ proc nevis::resarray {prefix args} {
     set plan [resarray::plan $prefix $options]
     emit $plan
     set cell [dict get $plan cell]
-    dict for {string offset} [resarray::centroids $plan] {
-        lassign $offset dx dy
-        puts "$cell: string $string centroid [um $dx] [um $dy] um"
-    }
-    puts "$cell: [dict get $plan dummies] dummy units"
+    report $cell [resarray::centroids $plan] [dict get $plan dummies]
     return [dict create cell $cell pins [dict get $plan pins] plan $plan]
 }
 
@@ -670,8 +661,7 @@ proc nevis::resarray::centroids {plan} {
             set sx [expr {$sx + $x}]
             set sy [expr {$sy + $y}]
         }
-        # adding zero turns -0.0 into 0.0 for printing
-        dict set result $string [list [expr {$sx / [llength $places] - $cx + 0.0}] [expr {$sy / [llength $places] - $cy + 0.0}]]
+        dict set result $string [list [expr {$sx / [llength $places] - $cx}] [expr {$sy / [llength $places] - $cy}]]
     }
     return $result
 }

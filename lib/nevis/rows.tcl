@@ -672,16 +672,6 @@ proc nevis::rows::centroids {plan classify} {
     return [list $result $dummies]
 }
 
-proc nevis::rows::report {plan classify} {
-    lassign [centroids $plan $classify] result dummies
-    set cell [dict get $plan cell]
-    dict for {element item} $result {
-        lassign $item x y count
-        puts [format "%s: %s centroid %.3f %.3f um, %d fingers" $cell $element [expr {$x / 1000}] [expr {$y / 1000}] $count]
-    }
-    puts "$cell: $dummies dummies"
-}
-
 proc nevis::rows::unique {items} {
     set result {}
     foreach item $items {
