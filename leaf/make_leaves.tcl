@@ -4,6 +4,7 @@ package require nevis
 # transistor fingers
 foreach {type w l} {
     nmos 0.42 1
+    nmos 1 16
     nmos 0.5 0.15
     nmos 1 0.15
     nmos 1 0.3
@@ -15,6 +16,7 @@ foreach {type w l} {
     pmos 2 1
     pmoslvt 1 0.5
     pmoslvt 2 1
+    pmoslvt 4 2
 } {
     nevis::leaf::drawmos $type $w $l
 }
@@ -29,6 +31,7 @@ foreach {type w} {
     ntap 1
     ptap 2
     ntap 2
+    ntap 4
 } {
     nevis::leaf::drawtap $type $w
 }

@@ -1,0 +1,101 @@
+* shared part of the op-amp benches: each deck sets the integrator's strings, its
+* capacitor count (ncap units of 10 um), rfeedback, drivestep (about 20 mV of output a
+* step), the next stage and the tail replica
+
+.csparam drivestep={drivestep}
+
+* supplies: the op-amp's, the bias reference's and the replica's apart
+Vsupply vdd 0 {vdd}
+Vbias vddb 0 {vdd}
+Vreplica vddr 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Vref ref 0 {vdd/2} ac 0
+
+* input drive either side of VCM for the output range
+Vdrive drive 0 dc 0
+Edrivep drivep vcm drive 0 0.5
+Edriven driven vcm drive 0 -0.5
+
+* integrating capacitors and dc feedback, crossed
+Xcapp vgp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={ncap}
+Xcapn vgn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={ncap}
+Rfeedp vgp outn {rfeedback}
+Rfeedn vgn outp {rfeedback}
+
+* loop broken at the gates: dc through the inductors, the test signal through the capacitors
+Lbreakp vgp inp 1e12
+Lbreakn vgn inn 1e12
+Ctestp inp testp 1
+Ctestn inn testn 1
+Etestp testp 0 test 0 0.5
+Etestn testn 0 test 0 -0.5
+Vtest test 0 dc 0 ac 1
+
+* the tail replica's drain at the tail's voltage
+Ereplica replica 0 xdut.tail 0 1
+
+.control
+set num_threads=1
+
+* operating point
+op
+let supply_ua = -i(vsupply)*1e6
+let tail_vds = v(vdd) - v(xdut.tail)
+let tail_vdsat = abs(@m.xreplica.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_mv = (tail_vds - tail_vdsat)*1000
+let output_cm_mv = (v(outp) + v(outn))/2*1000
+echo "supply_ua = $&supply_ua"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "output_cm_mv = $&output_cm_mv"
+destroy all
+
+* differential loop
+ac dec 20 1 100meg
+let gain = db((v(outp) - v(outn))/v(test))
+let loop = -(v(vgp) - v(vgn))/v(test)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac gain_db find gain at=1
+meas ac ugf_hz when loop_db=0 fall=last
+meas ac loop_phase_deg find loop_phase when loop_db=0 fall=last
+let phase_margin_deg = 180 + loop_phase_deg
+echo "phase_margin_deg = $&phase_margin_deg"
+destroy all
+
+* common-mode loop: the sense node follows VCM as h = t/(1 + t)
+alter @vtest[acmag] = 0
+alter @vref[acmag] = 1
+ac dec 20 1 100meg
+let follow = v(xdut.sense)/v(ref)
+let cm_loop = follow/(1 - follow)
+let cm_loop_db = db(cm_loop)
+let cm_loop_phase = 180/pi*cph(cm_loop)
+meas ac cm_ugf_hz when cm_loop_db=0 fall=last
+meas ac cm_loop_phase_deg find cm_loop_phase when cm_loop_db=0 fall=last
+let cm_phase_margin_deg = 180 + cm_loop_phase_deg
+echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
+destroy all
+
+* input-referred noise over the band
+alter @vref[acmag] = 0
+alter @vtest[acmag] = 1
+noise v(outp,outn) vtest dec 20 20 10k
+setplot noise2
+let noise_uv = inoise_total*1e6
+echo "noise_uv = $&noise_uv"
+destroy all
+
+* output range: where the incremental gain, output over gate voltage along a dc sweep of
+* the drive, has fallen to half its value at zero drive
+alter @vtest[acmag] = 0
+let drivelimit = 100*drivestep
+dc vdrive $&drivelimit -$&drivelimit -$&drivestep
+let out = v(outp) - v(outn)
+let slope = deriv(out)/deriv(v(inp) - v(inn))
+meas dc centre_gain find slope at=0
+let halved = centre_gain/2
+meas dc range_high_v find out when slope=halved rise=1
+meas dc range_low_v find out when slope=halved fall=last
+let out_range_mv = min(abs(range_high_v), abs(range_low_v))*1000
+echo "out_range_mv = $&out_range_mv"
+.endc
