@@ -1,0 +1,45 @@
+from pathlib import Path
+
+from system import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the bias reference as ideal sinks of its designed currents at tt
+BIAS = '''
+.subckt bias IB1 IB2 IB3 VDD VSS
+Ione IB1 VSS 0.5u
+Itwo IB2 VSS 0.25u
+Ithree IB3 VSS 0.25u
+.ends
+'''
+
+
+def schematic(ota):
+    """The op-amp's hand-written subcircuit with the tilers' subcircuits, for decks
+    that name its devices."""
+    library = ROOT / 'build' / 'spice' / 'nevis.spice'
+    assert library.is_file(), 'tiler subcircuits not built: %s' % library
+    text = (ROOT / 'blocks' / 'ota' / (ota + '.spice')).read_text()
+    lines = [line for line in text.splitlines() if not line.startswith('.include')]
+    assert len(lines) == len(text.splitlines()) - 1, 'expected one .include in %s' % ota
+    return '.include "%s"\n%s\n' % (library, '\n'.join(lines[1:]))
+
+
+def bench(ota, cell, control=None, corner='tt', vdd=1.8):
+    """benches/OTA_ac.sp made runnable: cell holds the op-amp's subcircuit, the bias
+    is ideal, and control, if given, replaces the shared control block."""
+    text = (ROOT / 'benches' / (ota + '_ac.sp')).read_text()
+    title, body = text.split('\n', 1)
+    for include in ('.include blocks/ota/%s.spice\n' % ota, '.include blocks/bias/bias.spice\n'):
+        assert body.count(include) == 1, include
+        body = body.replace(include, '')
+    shared = (ROOT / 'benches' / 'ota_ac.inc').read_text()
+    if control is not None:
+        start = shared.index('.control')
+        end = shared.index('.endc') + len('.endc')
+        shared = shared[:start] + control.strip() + shared[end:]
+    include = '.include benches/ota_ac.inc\n'
+    assert body.count(include) == 1
+    body = body.replace(include, shared)
+    return '\n'.join([title, '.lib "%s" %s' % (kit.model_library(), corner), '.param vdd=%r' % vdd,
+                      cell, BIAS, body])
