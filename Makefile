@@ -6,11 +6,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BLOCKS := comparator tiles
+BLOCKS := comparator bias tiles
 TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small
-CELLS := comparator $(TILES)
+CELLS := comparator bias $(TILES)
 RINGED := $(filter-out tile_resarray_tie,$(CELLS))
-SCHEMATICS := blocks/comparator/comparator.spice $(TILES:%=blocks/tiles/%.spice)
+SCHEMATICS := blocks/comparator/comparator.spice blocks/bias/bias.spice $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
 # one thread for every numerical run, as for ngspice
@@ -65,7 +65,7 @@ rings: venv
 	$(PYTHON) checks/ringcheck.py $(RINGED:%=build/gds/%.gds)
 
 extract: all
-	signoff extract signoff/ctdsm3.toml comparator
+	signoff extract signoff/ctdsm3.toml comparator bias
 	signoff extract signoff/tiles.toml tile_resarray tile_caparray
 
 signoff: all rings extract

@@ -85,5 +85,5 @@ Second review
      - Rule for the loop bench: an amplitude is stable when SNDR over all 2^15 clocks is at least 68 dB. The sweep rises from -6 dBFS and reports the last amplitude before the first failure. ``system/loop.py`` (``stable_amplitude``) applies the rule, with tests in both orders and at 67.99 and 68.0 dB, and the study's stability figures use it.
    * - N5
      - A 10 us VDD ramp injects enough current through the bias lines' capacitance to start a self-biased reference whose start-up circuit is too weak or miswired.
-     - not built yet
-     - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value.
+     - bench built, weakness listed
+     - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value. ``benches/bias_startup.sp`` does this, and its rows bias_unit_current (0.20 to 0.30 uA) and bias_start (within the ramp) pass at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``, figures in the bias datasheet). The case holds only in part. The slow ramp takes the capacitive kick away, but in ngspice the core also starts on it without its start-up device, because the loop amplifies the leakage of the off p mirror, so no bench of this kind sees a start-up device that is missing or miswired. That weakness stands in ``signoff/pending``.

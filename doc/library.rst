@@ -511,4 +511,4 @@ Three tests marked ``sim`` compare a figure with a hand calculation at tt (``mak
 Schematic-driven blocks
 -----------------------
 
-``nevis::netlist PATH CELL`` reads the instances of one subcircuit from a hand-written schematic, and ``nevis::segment`` turns a kit transistor line (``w``, ``l`` and ``m`` fingers) into a row segment. A block's layout script takes its device sizes from its schematic this way, so the two cannot drift apart.
+``nevis::netlist PATH CELL`` reads the instances of one subcircuit from a hand-written schematic, and ``nevis::segment`` turns a kit transistor line (``w``, ``l`` and ``m`` fingers) into a row segment. A block's layout script takes its device sizes from its schematic this way, so the two cannot drift apart. ``nevis::diffpair::parse``, ``nevis::mirror::parse`` and ``nevis::resarray::parse`` give back a tiler's options from the cell name that the schematic instantiates, so the script can call the tiler with them. A resistor array's name holds no string names, so the script chooses them, and they only name the ports.

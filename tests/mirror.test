@@ -154,4 +154,26 @@ test wrap-2 {a port without a label fails} -body {
     tilererror { nevis::wrap top $plan }
 } -result [list 1 "top: m_nmos_w1_l0p15_m1_2_4_f2 has no label for port 'ref'"]
 
+test parse-1 {mirror options come back from the cell name} {
+    nevis::mirror::parse bias_nmos_w2_l1_m2_4_2_2_f2_g_i_r2
+} {prefix bias type nmos w 2 l 1 ratios {2 4 2 2} fingers 2 pattern interdigitated rows 2 diode 0}
+
+test parse-2 {a diode-connected centroid mirror of one row} {
+    nevis::mirror::parse tile_mirror_pmos_w2_l1_m1_2_4_f4
+} {prefix tile_mirror type pmos w 2 l 1 ratios {1 2 4} fingers 4 pattern centroid rows 1 diode 1}
+
+test parse-3 {every option survives a round trip through the name} {
+    set options [dict create type pmoslvt w 1 l 0.5 ratios {3 1 2} fingers 2 pattern interdigitated rows 1 diode 0]
+    set parsed [nevis::mirror::parse [nevis::mirror::name p_q pmoslvt 1 0.5 {3 1 2} 2 1 interdigitated 0]]
+    expr {[dict remove $parsed prefix] eq $options && [dict get $parsed prefix] eq "p_q"}
+} 1
+
+test parsebad-1 {a pair name is no mirror name} {
+    tilererror { nevis::mirror::parse diffpair_nmos_w3_l0p8_f6 }
+} {1 {'diffpair_nmos_w3_l0p8_f6' is not a mirror cell name}}
+
+test parsebad-2 {a reference alone is no mirror name} {
+    tilererror { nevis::mirror::parse m_nmos_w2_l1_m2_f2 }
+} {1 {'m_nmos_w2_l1_m2_f2' is not a mirror cell name}}
+
 cleanupTests

@@ -307,4 +307,24 @@ test resbad-14 {a pattern that needs more wires over a band than fit} -body {
         [resfiles bad_w0p35_l34_28_28_28_28_28_28_28_r7]
 } -result [list [list 1 "nevis::resarray: option '-strings' needs more than 4 met1 wires over the bottom heads of row 4; give fewer strings or more -rows"] {0 0 0}]
 
+test parse-1 {array options come back from the cell name} {
+    nevis::resarray::parse tile_dac_w0p35_l34_28_28_28_28_28_28_28_r4
+} {prefix tile_dac w 0.35 l 34 counts {28 28 28 28 28 28 28} rows 4}
+
+test parse-2 {one string in one row} {
+    nevis::resarray::parse bias_w0p35_l8p5_5
+} {prefix bias w 0.35 l 8.5 counts 5 rows 1}
+
+test parse-3 {the name that the tiler gives parses back} {
+    nevis::resarray::parse [nevis::resarray::name t_r 1.41 12.5 {4 8 12} 2]
+} {prefix t_r w 1.41 l 12.5 counts {4 8 12} rows 2}
+
+test parsebad-1 {a mirror name is no array name} {
+    refused { nevis::resarray::parse bias_nmos_w2_l1_m2_4_f2 }
+} {1 {'bias_nmos_w2_l1_m2_4_f2' is not a resistor array cell name}}
+
+test parsebad-2 {an array name without counts} {
+    refused { nevis::resarray::parse tile_res_w0p35_l8p5 }
+} {1 {'tile_res_w0p35_l8p5' is not a resistor array cell name}}
+
 cleanupTests

@@ -665,3 +665,17 @@ proc nevis::resarray::centroids {plan} {
     }
     return $result
 }
+
+# the options back from an array's cell name, for block scripts that start
+# from a schematic; the string names are not in the name
+
+proc nevis::resarray::parse {name} {
+    if {![regexp {^(.+)_w([0-9p]+)_l([0-9p]+)((?:_[0-9]+)+?)(?:_r([0-9]+))?$} $name -> prefix w l counts rows]} {
+        error "'$name' is not a resistor array cell name"
+    }
+    if {$rows eq ""} {
+        set rows 1
+    }
+    return [dict create prefix $prefix w [string map {p .} $w] l [string map {p .} $l] \
+        counts [lrange [split $counts _] 1 end] rows $rows]
+}

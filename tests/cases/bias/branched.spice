@@ -1,0 +1,6 @@
+* a second unit leaves the inner node, so the string is no plain series path
+.subckt bias top VSS
+X1 top n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+X2 n1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+X3 n1 n2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=8.5
+.ends
