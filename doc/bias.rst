@@ -105,7 +105,7 @@ The cell is 41.79 x 68.28 um (2854 um2) inside a p+ guard ring on VSS. It is bui
 Figures
 -------
 
-Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` on the extracted layout (parasitics "c"). The schematic gives the same figures within 0.3 %.
+Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` on the extracted layout (parasitics "c"). The whole run ``signoff run signoff/ctdsm3.toml`` gave the same values in its spec/values.csv, and the schematic (``--schematic``) gives them within 0.3 %.
 
 .. list-table::
    :header-rows: 1
