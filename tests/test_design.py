@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -120,7 +121,34 @@ def test_committed_coefficients_are_the_generator_output(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     committed_text = (ROOT / 'system' / 'coefficients.toml').read_text()
-    assert output.read_text() == committed_text, 'run make coefficients and commit the result'
+    assert same_to_last_digit(output.read_text(), committed_text), 'run make coefficients and commit the result'
+
+
+NUMBER = re.compile(r'(?<![\w.])-?\d+(?:\.(\d+))?(?:e([-+]?\d+))?')
+
+
+def same_to_last_digit(generated, committed):
+    """Equal text, each number within one unit of the committed file's last
+    printed digit, since a value on a rounding edge prints either way on
+    different floating-point hardware."""
+    if NUMBER.sub('#', generated) != NUMBER.sub('#', committed):
+        return False
+    for new, old in zip(NUMBER.finditer(generated), NUMBER.finditer(committed)):
+        decimals = len(old.group(1) or '') - int(old.group(2) or 0)
+        if abs(float(new.group(0)) - float(old.group(0))) > 1.0001 * 10.0 ** -decimals:
+            return False
+    return True
+
+
+def test_last_digit_comparison():
+    assert same_to_last_digit('peak = [367.445]\n', 'peak = [367.446]\n')
+    assert same_to_last_digit('peak = [367.446]\n', 'peak = [367.445]\n')
+    assert not same_to_last_digit('peak = [367.444]\n', 'peak = [367.446]\n')
+    assert not same_to_last_digit('g = 0.21876\n', 'g = 0.21874\n')
+    assert same_to_last_digit('c = 2.06045e-13\n', 'c = 2.06046e-13\n')
+    assert not same_to_last_digit('c = 2.06043e-13\n', 'c = 2.06046e-13\n')
+    assert not same_to_last_digit('k1 = 1.5\n', 'k2 = 1.5\n')
+    assert not same_to_last_digit('k1 = 1.5\n', '')
 
 
 def test_generator_refuses_a_bad_design(tmp_path):
