@@ -11,6 +11,11 @@ TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_l
 CELLS := comparator $(TILES)
 RINGED := $(filter-out tile_resarray_tie,$(CELLS))
 SCHEMATICS := blocks/comparator/comparator.spice $(TILES:%=blocks/tiles/%.spice)
+OTAS := ota1 ota2 ota3
+BLOCKS += ota
+CELLS += $(OTAS)
+RINGED += $(OTAS)
+SCHEMATICS += $(OTAS:%=blocks/ota/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
 # one thread for every numerical run, as for ngspice
@@ -66,6 +71,7 @@ rings: venv
 
 extract: all
 	signoff extract signoff/ctdsm3.toml comparator
+	signoff extract signoff/ctdsm3.toml $(OTAS)
 	signoff extract signoff/tiles.toml tile_resarray tile_caparray
 
 signoff: all rings extract

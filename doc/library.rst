@@ -44,6 +44,8 @@ The transistor tilers and the block scripts place their devices with ``nevis::ro
 
 Every net of a channel gets one horizontal met1 track, 0.26 um wide on a 0.46 um pitch. Diffusion and gate terminals reach their track with a vertical li1 stub and an mcon, and macro pins with a met2 stub and a via. A net that appears in two channels, and every port, gets a vertical met2 column with a via at each of its tracks. A column is placed as near the mean position of its net's terminals as it can be while it keeps clear of every device band, macro and other net's pin stub that its span crosses, and a pitch away from every other column beside it. Port columns run to the top edge of the cell, where the port is labelled on met2; the other columns are labelled too, so benches can probe inner nets in a layout copy. Stubs of different terminals never share an x position within a channel, so tracks, stubs and columns cross without contact except at their own net.
 
+A macro's pins need not all lie on its top edge on met2. A pin in the upper half of the macro's outline is taken up to the channel above the row, and a pin in the lower half down to a channel that the row then has below its macros. A pin on met1 or met3 gets a via to its met2 stub at the pin. A met4 pin, such as the dummy net of ``nevis::caparray``, is carried on met4 straight out of the macro and dropped to met2 0.45 um beyond its edge, because met3 near the MiM units would break capm.11. A macro can also be placed turned by 90, 180 or 270 degrees clockwise (``orient``, as in Magic). A half turn swaps the pins above and below. A quarter turn puts the pins on a side, where each pin climbs its own met2 lane to the channel above, the highest pin on the lane nearest the macro. Mirror mode does not turn macros.
+
 Mirror mode builds a cell that is symmetric about a vertical axis. Its rows describe the right half, and the left half is their mirror image with the nets renamed by a map (x to y, INP to REFP and so on). A row marked as a center row is drawn once across the axis and may hold only nets that the map keeps. Tracks of mirrored channels are split at the axis and carry a net on the right and its image on the left, and every column has its image. A net that both halves use gets a bridge track at the top joining its two columns. Bridges come in pairs of a net and its image, separated by tracks of the ring net, so the two nets of a pair see the same wiring.
 
 nevis::diffpair
@@ -512,3 +514,5 @@ Schematic-driven blocks
 -----------------------
 
 ``nevis::netlist PATH CELL`` reads the instances of one subcircuit from a hand-written schematic, and ``nevis::segment`` turns a kit transistor line (``w``, ``l`` and ``m`` fingers) into a row segment. A block's layout script takes its device sizes from its schematic this way, so the two cannot drift apart.
+
+The tiled structures of a schematic are read back from their cell names. ``nevis::diffpair::parse``, ``nevis::mirror::parse``, ``nevis::resarray::parse`` and ``nevis::caparray::parse`` each take a cell name and return the tiler's options as a dict (``prefix``, the sizes, and ``fingers``, ``ratios``, ``pattern``, ``rows``, ``diode`` or ``counts`` as the tiler takes them). A name that does not parse fails with a message that names it. The mirror and array procedures also rebuild the name from the options and fail when it differs, so a name that the tiler would spell otherwise (``w1p0`` for ``w1``, or ``_r1``) is refused as well. The names of resistor arrays and capacitor arrays hold the unit counts but not the names of the strings or capacitors, which the script chooses and which only name the ports. The op-amps' script ``blocks/ota/layout.tcl`` builds ``ota1``, ``ota2`` and ``ota3`` from their schematics this way.

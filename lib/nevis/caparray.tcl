@@ -523,3 +523,20 @@ proc nevis::caparray {prefix args} {
     report $cell [dict get $plan centroids] [dict get $plan dummies]
     return [dict create cell $cell pins [dict get $plan pins] plan $plan]
 }
+
+# the options back from an array's cell name, for block scripts that start
+# from a schematic; the name holds the unit counts but not the capacitor names
+
+proc nevis::caparray::parse {name} {
+    if {![regexp {^(.+)_w([0-9p]+)_l([0-9p]+)_([0-9]+(?:_[0-9]+)*)$} $name -> prefix w l counts]} {
+        error "'$name' is not a capacitor array cell name"
+    }
+    set options [dict create prefix $prefix w [string map {p .} $w] l [string map {p .} $l] counts [split $counts _]]
+    dict with options {
+        set again [name $prefix $w $l $counts]
+    }
+    if {$again ne $name} {
+        error "'$name' is not a capacitor array cell name; the tiler would call it '$again'"
+    }
+    return $options
+}

@@ -44,6 +44,8 @@ proc nevis::draw {plan} {
         magic::box values $x $y $x $y
         if {[dict exists $instance flip] && [dict get $instance flip]} {
             magic::getcell [dict get $instance cell] h child 0 0 parent $x $y
+        } elseif {[dict exists $instance orient]} {
+            magic::getcell [dict get $instance cell] [dict get $instance orient] child 0 0 parent $x $y
         } else {
             magic::getcell [dict get $instance cell] child 0 0 parent $x $y
         }

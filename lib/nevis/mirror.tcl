@@ -136,3 +136,25 @@ proc nevis::mirror {prefix args} {
     report [dict get $plan cell] {*}[rows::centroids $plan nevis::mirror::element]
     return [dict create cell [dict get $plan cell] pins [dict get $plan pins] plan $plan]
 }
+
+# the options back from a mirror's cell name, for block scripts that start
+# from a schematic
+
+proc nevis::mirror::parse {name} {
+    if {![regexp {^(.+)_([a-z]+_w[0-9p]+_l[0-9p]+)_m([0-9]+(?:_[0-9]+)+)_f([0-9]+)(_g)?(_i)?(?:_r([0-9]+))?$} \
+            $name -> prefix leaf ratios fingers free interdigitated rows]
+            || [catch {nevis::leaf::parse $leaf} info]} {
+        error "'$name' is not a mirror cell name"
+    }
+    set options [dict create prefix $prefix type [dict get $info type] w [dict get $info w] l [dict get $info l] \
+        ratios [split $ratios _] fingers $fingers \
+        pattern [expr {$interdigitated eq "" ? "centroid" : "interdigitated"}] \
+        rows [expr {$rows eq "" ? 1 : $rows}] diode [expr {$free eq ""}]]
+    dict with options {
+        set again [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode]
+    }
+    if {$again ne $name} {
+        error "'$name' is not a mirror cell name; the tiler would call it '$again'"
+    }
+    return $options
+}

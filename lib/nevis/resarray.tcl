@@ -665,3 +665,21 @@ proc nevis::resarray::centroids {plan} {
     }
     return $result
 }
+
+# the options back from an array's cell name, for block scripts that start
+# from a schematic; the name holds the unit counts but not the string names
+
+proc nevis::resarray::parse {name} {
+    if {![regexp {^(.+)_w([0-9p]+)_l([0-9p]+)_([0-9]+(?:_[0-9]+)*)(?:_r([0-9]+))?$} $name -> prefix w l counts rows]} {
+        error "'$name' is not a resistor array cell name"
+    }
+    set options [dict create prefix $prefix w [string map {p .} $w] l [string map {p .} $l] \
+        counts [split $counts _] rows [expr {$rows eq "" ? 1 : $rows}]]
+    dict with options {
+        set again [name $prefix $w $l $counts $rows]
+    }
+    if {$again ne $name} {
+        error "'$name' is not a resistor array cell name; the tiler would call it '$again'"
+    }
+    return $options
+}

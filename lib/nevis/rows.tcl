@@ -8,11 +8,16 @@ namespace eval nevis::rows {
     variable macrogap 1400
     variable clearance 600
     variable axis 400
+
+    # a turned macro's side pins climb lanes from lanegap out; a met4 pin
+    # drops to met2 this far out of its macro
+    variable lanegap 430
+    variable drop 450
 }
 
 # a device row: kind device, type, bulk, tap and segments of
 # {leaf NAME nets {d g d g d ...}}; a macro row: kind macro and macros of
-# {plan PLAN nets {port net ...} name INSTANCE ?mirrorname IMAGE?}.
+# {plan PLAN nets {port net ...} name INSTANCE ?mirrorname IMAGE? ?orient DEGREES?}.
 # With a mirror map the rows are the right half and the left half is their
 # image with the nets renamed; a row with center 1 is drawn once on the axis.
 
@@ -40,6 +45,13 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         if {$mirrored && !$center} {
             # mirrored macros keep their wells a whole macro gap apart
             set origin [expr {[dict get $row kind] eq "macro" ? $macrogap / 2 : $axis}]
+        }
+        if {$mirrored && [dict get $row kind] eq "macro"} {
+            foreach macro [dict get $row macros] {
+                if {[dict exists $macro orient] && [dict get $macro orient] != 0} {
+                    error "$cell: macro '[dict get $macro name]' cannot be turned in a mirrored cell"
+                }
+            }
         }
         set before [counts $plan]
         switch -- [dict get $row kind] {
@@ -518,40 +530,171 @@ proc nevis::rows::device {plan row cursor origin} {
     return [list $plan $channels $top [list [expr {$origin - $well}] [expr {$width + $well}]] [list $band]]
 }
 
+# pins in the upper half of a macro go up to the channel above the row and
+# the others down to a channel below it; a turned macro (orient 90, 180 or
+# 270, clockwise as in Magic) carries its pins along, and a pin turned to a
+# side climbs its own met2 lane to the channel above
+
 proc nevis::rows::macro {plan row cursor origin} {
     variable macrogap
     variable margin
     variable pitch
-    set bottom [expr {$cursor + $margin}]
-    set x $origin
-    set height 0
-    set terms {}
-    set blocks {}
+    variable wire
+    variable lanegap
+    variable drop
+    set cell [dict get $plan cell]
+
+    # pins of each macro relative to its turned outline, and the nets below
+    set items {}
+    set lower {}
+    set deep {top 0 bottom 0}
     foreach macro [dict get $row macros] {
         set sub [dict get $macro plan]
+        set orient [expr {[dict exists $macro orient] ? [dict get $macro orient] : 0}]
         lassign [dict get $sub bbox] bx0 by0 bx1 by1
-        set ox [expr {$x - $bx0}]
-        set oy [expr {$bottom - $by0}]
-        lappend blocks [list $x $bottom [expr {$x + $bx1 - $bx0}] [expr {$bottom + $by1 - $by0}] {}]
-        dict lappend plan instances [dict create cell [dict get $sub cell] x $ox y $oy name [dict get $macro name]]
+        lassign [turn $orient $bx0 $by0] ax ay
+        lassign [turn $orient $bx1 $by1] cx cy
+        set box [list [expr {min($ax, $cx)}] [expr {min($ay, $cy)}] [expr {max($ax, $cx)}] [expr {max($ay, $cy)}]]
         set nets [dict get $macro nets]
+        set pins {}
         set ordered {}
         foreach port [dict get $sub ports] {
             if {![dict exists $nets $port]} {
-                error "[dict get $plan cell]: macro '[dict get $macro name]' leaves port '$port' unconnected"
+                error "$cell: macro '[dict get $macro name]' leaves port '$port' unconnected"
             }
             set net [dict get $nets $port]
             lappend ordered $net
             lassign [dict get $sub pins $port] px py
-            lappend terms [list $net [expr {$px + $ox}] m2 [expr {$py + $oy}]]
+            set layer metal2
+            set label [lsearch -exact -index 0 -inline [dict get $sub labels] $port]
+            if {$label ne ""} {
+                set layer [lindex $label 1]
+            }
+            if {$layer ni {metal1 metal2 metal3 metal4}} {
+                error "$cell: macro '[dict get $macro name]' has port '$port' on $layer, which no stub reaches"
+            }
+            set side [expr {2 * $py >= $by0 + $by1 ? "top" : "bottom"}]
+            set side [dict get [dict get {0 {top top bottom bottom} 90 {top right bottom left}
+                180 {top bottom bottom top} 270 {top left bottom right}} $orient] $side]
+            lassign [turn $orient $px $py] qx qy
+            lappend pins [list $net $layer $side [expr {$qx - [lindex $box 0]}] [expr {$qy - [lindex $box 1]}]]
+            if {$side eq "bottom" && $net ni $lower} {
+                lappend lower $net
+            }
+            if {$layer eq "metal4"} {
+                if {$side ni {top bottom}} {
+                    error "$cell: macro '[dict get $macro name]' turns its met4 port '$port' to a side, where no lane reaches it"
+                }
+                dict set deep $side 1
+            }
         }
-        dict lappend plan macros [list [dict get $macro name] [dict get $sub cell] $ordered]
-        set height [expr {max($height, $by1 - $by0)}]
-        set x [expr {$x + $bx1 - $bx0 + $macrogap}]
+        lappend items [list $macro $sub $orient $box $pins $ordered]
     }
-    set base [expr {$bottom + $height + 430}]
+
+    # a channel below the macros when any pin points down; a met4 drop
+    # keeps its via stack clear of the first track
+    set gaps [lmap side {top bottom} { expr {[dict get $deep $side] ? $drop + 450 : 430} }]
+    lassign $gaps topgap lowgap
+    set bottom [expr {$cursor + $margin}]
+    if {[llength $lower]} {
+        set bottom [expr {$bottom + 130 + ([llength $lower] - 1) * $pitch + $lowgap}]
+    }
+    set height 0
+    foreach item $items {
+        lassign [lindex $item 3] x0 y0 x1 y1
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+    set base [expr {$bottom + $height + $topgap}]
+    set lowbase [expr {$bottom - $lowgap}]
+
+    set x $origin
+    set terms {}
+    set lowterms {}
+    set blocks {}
+    foreach item $items {
+        lassign $item macro sub orient box pins ordered
+        lassign $box tx0 ty0 tx1 ty1
+        set width [expr {$tx1 - $tx0}]
+
+        # lanes of the side pins, the highest pin nearest the macro
+        set lanes {left {} right {}}
+        foreach pin [lsort -integer -decreasing -index 4 $pins] {
+            set side [lindex $pin 2]
+            if {$side in {left right}} {
+                dict lappend lanes $side $pin
+            }
+        }
+        set count [llength [dict get $lanes left]]
+        if {$count} {
+            set x [expr {$x + $lanegap + ($count - 1) * $pitch + $wire / 2 + $margin}]
+        }
+        set ox [expr {$x - $tx0}]
+        set oy [expr {$bottom - $ty0}]
+        set instance [dict create cell [dict get $sub cell] x $ox y $oy name [dict get $macro name]]
+        if {$orient != 0} {
+            dict set instance orient $orient
+        }
+        dict lappend plan instances $instance
+        lappend blocks [list $x $bottom [expr {$x + $width}] [expr {$bottom + $ty1 - $ty0}] {}]
+        dict lappend plan macros [list [dict get $macro name] [dict get $sub cell] $ordered]
+
+        foreach pin $pins {
+            lassign $pin net layer side px py
+            set px [expr {$px + $x}]
+            set py [expr {$py + $bottom}]
+            set up [expr {$side ne "bottom"}]
+            set from $py
+            switch -- $layer {
+                metal1 - metal3 {
+                    set via [dict get {metal1 via1 metal3 via2} $layer]
+                    set half [dict get {via1 130 via2 140} $via]
+                    dict lappend plan rects [list $via [expr {$px - $half}] [expr {$py - $half}] [expr {$px + $half}] [expr {$py + $half}]]
+                    if {$via eq "via2"} {
+                        dict lappend plan rects [list metal2 [expr {$px - 150}] [expr {$py - 230}] [expr {$px + 150}] [expr {$py + 230}]]
+                    }
+                    set from [expr {$up ? $py - 230 : $py + 230}]
+                }
+                metal4 {
+                    set edge [expr {$up ? $bottom + $ty1 - $ty0 : $bottom}]
+                    set dy [expr {$up ? $edge + $drop : $edge - $drop}]
+                    dict lappend plan rects \
+                        [list metal4 [expr {$px - 150}] [expr {min($py, $dy)}] [expr {$px + 150}] [expr {max($py, $dy)}]] \
+                        [list metal4 [expr {$px - 200}] [expr {$dy - 200}] [expr {$px + 200}] [expr {$dy + 200}]] \
+                        [list via3 [expr {$px - 160}] [expr {$dy - 160}] [expr {$px + 160}] [expr {$dy + 160}]] \
+                        [list metal3 [expr {$px - 250}] [expr {$dy - 250}] [expr {$px + 250}] [expr {$dy + 250}]] \
+                        [list via2 [expr {$px - 140}] [expr {$dy - 140}] [expr {$px + 140}] [expr {$dy + 140}]] \
+                        [list metal2 [expr {$px - 150}] [expr {$dy - 230}] [expr {$px + 150}] [expr {$dy + 230}]]
+                    set from [expr {$up ? $dy - 230 : $dy + 230}]
+                }
+            }
+            switch -- $side {
+                top { lappend terms [list $net $px m2 $from] }
+                bottom { lappend lowterms [list $net $px m2 $from] }
+                default {
+                    set k [lsearch -exact [dict get $lanes $side] $pin]
+                    set reach [expr {$lanegap + $k * $pitch}]
+                    set lanex [expr {$side eq "right" ? $px + $reach : $px - $reach}]
+                    set piece [list [expr {min($px, $lanex - $wire / 2)}] [expr {$py - $wire / 2}] \
+                        [expr {max($px, $lanex + $wire / 2)}] [expr {$py + $wire / 2}]]
+                    dict lappend plan rects [list metal2 {*}$piece]
+                    lappend blocks [list {*}$piece $net]
+                    lappend terms [list $net $lanex m2 [expr {$py - $wire / 2}]]
+                }
+            }
+        }
+        set x [expr {$x + $width}]
+        set count [llength [dict get $lanes right]]
+        if {$count} {
+            set x [expr {$x + $lanegap + ($count - 1) * $pitch + $wire / 2 + $margin}]
+        }
+        set x [expr {$x + $macrogap}]
+    }
+
     set nets [unique [lmap term $terms { lindex $term 0 }]]
     set channels [list [dict create id "$cursor.macro" nets $nets base $base step $pitch terms $terms]]
+    if {[llength $lower]} {
+        lappend channels [dict create id "$cursor.below" nets $lower base $lowbase step -$pitch terms $lowterms]
+    }
     set top [expr {$base + ([llength $nets] - 1) * $pitch + 130 + $margin}]
 
     # pin stubs stand in the way of other nets' columns
@@ -560,7 +703,24 @@ proc nevis::rows::macro {plan row cursor origin} {
         set y [expr {$base + [lsearch -exact $nets $net] * $pitch}]
         lappend blocks [list [expr {$px - 130}] $from [expr {$px + 130}] [expr {$y + 230}] $net]
     }
+    foreach term $lowterms {
+        lassign $term net px layer from
+        set y [expr {$lowbase - [lsearch -exact $lower $net] * $pitch}]
+        lappend blocks [list [expr {$px - 130}] [expr {$y - 230}] [expr {$px + 130}] $from $net]
+    }
     return [list $plan $channels $top [list $origin [expr {$x - $macrogap}]] $blocks]
+}
+
+# a point of a cell turned clockwise by orient degrees about its origin
+
+proc nevis::rows::turn {orient x y} {
+    switch -- $orient {
+        0 { return [list $x $y] }
+        90 { return [list $y [expr {-$x}]] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
+        270 { return [list [expr {-$y}] $x] }
+        default { error "orientation '$orient' must be 0, 90, 180 or 270" }
+    }
 }
 
 # one met1 track for each net of a channel, with stubs from every terminal;
@@ -588,7 +748,7 @@ proc nevis::rows::tracks {plan channel columnx mirror spansname} {
                 dict lappend plan rects [list locali [expr {$tx - 85}] [expr {min($from, $y - 85)}] [expr {$tx + 85}] [expr {max($from, $y + 85)}]]
                 dict lappend plan rects [list mcon [expr {$tx - 85}] [expr {$y - 85}] [expr {$tx + 85}] [expr {$y + 85}]]
             } else {
-                dict lappend plan rects [list metal2 [expr {$tx - $wire / 2}] $from [expr {$tx + $wire / 2}] [expr {$y + 230}]]
+                dict lappend plan rects [list metal2 [expr {$tx - $wire / 2}] [expr {min($from, $y - 230)}] [expr {$tx + $wire / 2}] [expr {max($from, $y + 230)}]]
                 dict lappend plan rects [list via1 [expr {$tx - 130}] [expr {$y - 130}] [expr {$tx + 130}] [expr {$y + 130}]]
             }
         }
