@@ -142,14 +142,19 @@ proc nevis::mirror {prefix args} {
 
 proc nevis::mirror::parse {name} {
     if {![regexp {^(.+)_([a-z]+_w[0-9p]+_l[0-9p]+)_m([0-9]+(?:_[0-9]+)+)_f([0-9]+)(_g)?(_i)?(?:_r([0-9]+))?$} \
-            $name -> prefix leaf ratios fingers free interdigitated rows]} {
+            $name -> prefix leaf ratios fingers free interdigitated rows]
+            || [catch {nevis::leaf::parse $leaf} info]} {
         error "'$name' is not a mirror cell name"
     }
-    if {$rows eq ""} {
-        set rows 1
+    set options [dict create prefix $prefix type [dict get $info type] w [dict get $info w] l [dict get $info l] \
+        ratios [split $ratios _] fingers $fingers \
+        pattern [expr {$interdigitated eq "" ? "centroid" : "interdigitated"}] \
+        rows [expr {$rows eq "" ? 1 : $rows}] diode [expr {$free eq ""}]]
+    dict with options {
+        set again [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode]
     }
-    set info [nevis::leaf::parse $leaf]
-    return [dict create prefix $prefix type [dict get $info type] w [dict get $info w] l [dict get $info l] \
-        ratios [split $ratios _] fingers $fingers pattern [expr {$interdigitated eq "" ? "centroid" : "interdigitated"}] \
-        rows $rows diode [expr {$free eq ""}]]
+    if {$again ne $name} {
+        error "'$name' is not a mirror cell name; the tiler would call it '$again'"
+    }
+    return $options
 }
