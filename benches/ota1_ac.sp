@@ -3,17 +3,18 @@ ota1 in its integrator: open-loop gain, loop margins, tail margin, output range,
 .include blocks/bias/bias.spice
 
 * from system/coefficients.toml: in1 4 and dac1 7 x 28 units of 34 um, c1 12 units of 10 um,
-* next stage c2 30 and f2 17 units of 8.5 um; dc feedback ten times the input resistance.
+* next stage c2 30 and f2 17 units of 8.5 um; dc feedback ten
+* times the input resistance; teststep gives about 20 mV of output a step.
 * Seven parallel elements are drawn as one body of a seventh of their length, because the
 * kit's resistor subcircuit takes no multiplier.
-.param ncap=12 drivestep=4m rfeedback=5e6
+.param ncap=12 teststep=12u rfeedback=5e6
 
 Xbias ibias vddb vddb vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota1
 
-* input strings driven either side of VCM, dac strings held at VCM
-Xinp vgp drivep 0 sky130_fd_pr__res_xhigh_po_0p35 l=136
-Xinn vgn driven 0 sky130_fd_pr__res_xhigh_po_0p35 l=136
+* input strings vcm either side of VCM, dac strings held at VCM
+Xinp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=136
+Xinn vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=136
 Xdacp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=136
 Xdacn vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=136
 

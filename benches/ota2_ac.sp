@@ -3,15 +3,16 @@ ota2 in its integrator: open-loop gain, loop margins, tail margin, output range,
 .include blocks/bias/bias.spice
 
 * from system/coefficients.toml: c2 30 units of 8.5 um, c2 4 units of 10 um, next stage
-* c3 66 units of 8.5 um; dc feedback ten times the input resistance
-.param ncap=4 drivestep=2m rfeedback=18.7e6
+* c3 66 units of 8.5 um; dc feedback ten
+* times the input resistance; teststep gives about 20 mV of output a step
+.param ncap=4 teststep=22u rfeedback=18.7e6
 
 Xbias vddb ibias vddb vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota2
 
-* input strings driven either side of VCM
-Xinp vgp drivep 0 sky130_fd_pr__res_xhigh_po_0p35 l=255
-Xinn vgn driven 0 sky130_fd_pr__res_xhigh_po_0p35 l=255
+* input strings vcm either side of VCM
+Xinp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=255
+Xinn vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=255
 
 * next stage's strings into a virtual ground at VCM
 Xnextp outp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=561

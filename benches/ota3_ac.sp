@@ -3,17 +3,18 @@ ota3 in its integrator: open-loop gain, loop margins, tail margin, output range,
 .include blocks/bias/bias.spice
 
 * from system/coefficients.toml, units of 8.5 um: c3 66, f2 17, in3 15, dac3a 7 x 55 and
-* dac3b 7 x 116, c3 25 units of 10 um; dc feedback ten times the input resistance.
+* dac3b 7 x 116, c3 25 units of 10 um; dc feedback ten
+* times the input resistance; teststep gives about 20 mV of output a step.
 * Seven parallel elements are drawn as one body of a seventh of their length, because the
 * kit's resistor subcircuit takes no multiplier.
-.param ncap=25 drivestep=10m rfeedback=1.9e6
+.param ncap=25 teststep=22u rfeedback=1.9e6
 
 Xbias vddb vddb ibias vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota3
 
-* input strings: in3 driven either side of VCM, the others held at VCM
-Xinp vgp drivep 0 sky130_fd_pr__res_xhigh_po_0p35 l=127.5
-Xinn vgn driven 0 sky130_fd_pr__res_xhigh_po_0p35 l=127.5
+* input strings: in3 vcm either side of VCM, the others held at VCM
+Xinp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=127.5
+Xinn vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=127.5
 Xsecondp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=561
 Xsecondn vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=561
 Xforwardp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=144.5

@@ -1,8 +1,10 @@
 * shared part of the op-amp benches: each deck sets the integrator's strings, its
-* capacitor count (ncap units of 10 um), rfeedback, drivestep (about 20 mV of output a
+* capacitor count (ncap units of 10 um), rfeedback, teststep (about 20 mV of output a
 * step), the next stage and the tail replica
 
-.csparam drivestep={drivestep}
+.param plateau=300u
+.csparam plateau={plateau}
+.csparam teststep={teststep}
 
 * supplies: the op-amp's, the bias reference's and the replica's apart
 Vsupply vdd 0 {vdd}
@@ -11,12 +13,7 @@ Vreplica vddr 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Vref ref 0 {vdd/2} ac 0
 
-* input drive either side of VCM for the output range
-Vdrive drive 0 dc 0
-Edrivep drivep vcm drive 0 0.5
-Edriven driven vcm drive 0 -0.5
-
-* integrating capacitors and dc feedback, crossed
+* integrating capacitors, and dc feedback that sets the operating point, crossed
 Xcapp vgp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={ncap}
 Xcapn vgn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={ncap}
 Rfeedp vgp outn {rfeedback}
@@ -29,7 +26,9 @@ Ctestp inp testp 1
 Ctestn inn testn 1
 Etestp testp 0 test 0 0.5
 Etestn testn 0 test 0 -0.5
-Vtest test 0 dc 0 ac 1
+Vtest test stair dc 0 ac 1
+Bstair stair 0 V = v(direction)*teststep*floor(time/plateau)
+Vdirection direction 0 dc 0
 
 * the tail replica's drain at the tail's voltage
 Ereplica replica 0 xdut.tail 0 1
@@ -85,17 +84,25 @@ let noise_uv = inoise_total*1e6
 echo "noise_uv = $&noise_uv"
 destroy all
 
-* output range: where the incremental gain, output over gate voltage along a dc sweep of
-* the drive, has fallen to half its value at zero drive
+* output range: the test source climbs a staircase of teststep a plateau from the operating
+* point; the gates follow it through the capacitors that hold their dc, so the outputs step
+* open loop, and benches/ota_range_post.py finds where the gain per step has halved.
+* A dc sweep would solve every point afresh in the kit's compatibility mode, which the
+* self-biased reference makes slow.
 alter @vtest[acmag] = 0
-let drivelimit = 100*drivestep
-dc vdrive $&drivelimit -$&drivelimit -$&drivestep
-let out = v(outp) - v(outn)
-let slope = deriv(out)/deriv(v(inp) - v(inn))
-meas dc centre_gain find slope at=0
-let halved = centre_gain/2
-meas dc range_high_v find out when slope=halved rise=1
-meas dc range_low_v find out when slope=halved fall=last
-let out_range_mv = min(abs(range_high_v), abs(range_low_v))*1000
-echo "out_range_mv = $&out_range_mv"
+echo "range_plateau_s = $&plateau"
+echo "range_step_v = $&teststep"
+let tstep = plateau/10
+let tstop = 120*plateau
+foreach direction 1 -1
+  alter vdirection dc = $direction
+  set side = down
+  if $direction gt 0
+    set side = up
+  end
+  tran $&tstep $&tstop 0 $&tstep
+  let range_out = v(outp) - v(outn)
+  wrdata range_$side range_out
+  destroy all
+end
 .endc

@@ -1,8 +1,12 @@
+import sys
 from pathlib import Path
 
 from system import kit
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# the benches' post scripts import as modules
+sys.path.insert(0, str(ROOT / 'benches'))
 
 # the bias reference as ideal sinks of its designed currents at tt
 BIAS = '''

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 import benchdecks
+import ota_range_post
 from system import files, kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,7 +48,9 @@ FIGURES = ['supply_ua', 'tail_margin_mv', 'gain_db', 'ugf_hz', 'phase_margin_deg
 
 
 def run(folder, standin):
-    return kit.run_deck(folder, benchdecks.bench('ota1', standin))
+    """The bench's log with the range post script's figures added."""
+    output = kit.run_deck(folder, benchdecks.bench('ota1', standin))
+    return output + '\n'.join(ota_range_post.figures(output, folder)) + '\n'
 
 
 def parameters(text, name):

@@ -65,13 +65,6 @@ def test_feedback_is_ten_times_the_input_resistance(ota):
 
 
 @pytest.mark.parametrize('ota', sorted(DECKS))
-def test_drive_steps_the_output_by_about_20_mv(ota):
-    text = deck(ota)
-    gain = parameter(text, 'rfeedback') / kit.resistor_ohms(length(text, 'Xinp'))
-    assert 15e-3 <= gain * parameter(text, 'drivestep') <= 25e-3
-
-
-@pytest.mark.parametrize('ota', sorted(DECKS))
 def test_replica_is_the_tail(ota):
     schematic = (ROOT / 'blocks' / 'ota' / (ota + '.spice')).read_text()
     found = re.findall(r'^Xsources\s.*\ssources_pmos_w([0-9p]+)_l([0-9p]+)_m([0-9_]+)_f([0-9]+)', schematic, re.M)
