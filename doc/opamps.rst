@@ -1,0 +1,361 @@
+Op-amp datasheet
+================
+
+The three integrator op-amps ``ota1``, ``ota2`` and ``ota3`` share one schematic, a fully differential two-stage amplifier with Miller compensation and a continuous-time common-mode loop. They differ only in their currents, the size of the input pair and the second stage, and in the first-stage loads. Each is drawn by the same layout script, ``blocks/ota/layout.tcl``, which takes every size from the op-amp's own schematic (``blocks/ota/ota1.spice``, ``ota2.spice``, ``ota3.spice``).
+
+The input pair is pfet_01v8_lvt in its own well, tied to the common source, so the virtual grounds can sit at VDD/2 with at least 0.4 V left across the tail at every corner (review finding R1). The first stage drives the gates of an nfet common-source second stage, loaded by pfet current sources, and each output is fed back to its first-stage node through a MiM capacitor. The output common mode is sensed by two res_xhigh_po strings between the outputs and compared with VCM by a second lvt pair. That pair's VCM side adds its current to the input pair's tail, so a high output common mode raises the first-stage outputs and pulls the outputs down. Its well is on VDD, which raises its threshold by the body effect, so the device that feeds the tail keeps its drain-source voltage above saturation. Injecting the correction at the tail, a low-impedance node, leaves the common-mode loop with one dominant pole, set by the Miller capacitors. Steering the first-stage loads instead would put the long loads' gate capacitance, about 1.3 pF, on the steering node. A sizing run of that version on the schematic, not kept in the project, gave 20 degrees of common-mode phase margin.
+
+All currents are mirrored from the IBIAS input, into which the bias reference sinks its output current. The first-stage loads are mirrored from a fixed reference branch, and the common-mode loop supplies the balance between the loads and the fixed part of the tail.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - virtual grounds of the integrator, near VCM; OUTP follows INP
+   * - OUTP, OUTN
+     - output
+     - integrator outputs, common mode held at VCM
+   * - VCM
+     - input
+     - common-mode reference, VDD/2, a gate only
+   * - IBIAS
+     - input
+     - bias current, sunk by the bias reference: 0.5 uA (IB1) for ota1, 0.25 uA (IB2, IB3) for ota2 and ota3 at tt
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal; every structure sits in its own guard ring
+
+Devices
+-------
+
+Every structure is a tile of the library, named by its parameters. Finger counts are per device, without dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Tile
+     - Device, W x L per finger (um)
+     - ota1
+     - ota2
+     - ota3
+   * - Xsources
+     - ``nevis::mirror``, interdigitated
+     - pfet_01v8, 2 x 1
+     - 1:1:2:1:5:5 units of 2 fingers
+     - 1:1:2:1:3:3
+     - 1:1:2:1:4:4
+   * - Xinput
+     - ``nevis::diffpair``, two cross-coupled rows
+     - pfet_01v8_lvt, 4 x 2
+     - 8 fingers
+     - 4
+     - 4
+   * - Xloads
+     - ``nevis::mirror``, interdigitated
+     - nfet_01v8, 1 x 16 (ota1), 2 x 1 (ota2, ota3)
+     - 1:1:1 units of 2 fingers
+     - 1:1:1
+     - 1:1:1
+   * - Xsecond
+     - ``nevis::diffpair``
+     - nfet_01v8, 2 x 1
+     - 4 fingers
+     - 2
+     - 2
+   * - Xcmfb
+     - ``nevis::diffpair``
+     - pfet_01v8_lvt, 4 x 2
+     - 2 fingers
+     - 2
+     - 2
+   * - Xsense
+     - ``nevis::resarray``
+     - res_xhigh_po 0.35 x 34
+     - 2 strings of 8 units (2.0 MOhm)
+     - the same
+     - the same
+   * - Xmiller
+     - ``nevis::caparray``
+     - cap_mim_m3_1 5 x 5
+     - 2 capacitors of 8 units (0.42 pF)
+     - the same
+     - the same
+
+The mirror's units are, in order, the bias reference, the fixed part of the tail, the common-mode pair's tail, the load reference and the two output sources. With IBIAS as one unit, ota1 draws 15 units (7.5 uA at tt), ota2 11 units and ota3 13 units of 0.25 uA (2.75 and 3.25 uA).
+
+The first-stage loads of ota1 are 16 um long because their flicker noise, referred to the input through their transconductance, falls with the square of their length in strong inversion. In the sizing runs on the schematic, 1 x 8 um loads gave 21 uV of input noise, over the 20 uV budget. The loads of ota2 and ota3 have no noise budget and are 2 x 1 um.
+
+Layout
+------
+
+``blocks/ota/layout.tcl`` builds all three op-amps. Each structure is tiled with its own guard ring from the options that its subcircuit name gives back (``nevis::diffpair::parse`` and the mirror, resistor-array and capacitor-array equivalents). A core cell, built by ``nevis::rows::build`` from macro rows, holds the second stage and the common-mode pair, the input pair, the current sources and the Miller array. The sense strings stand beside the core, and in ota1 the 137 um long loads stand on the other side. Every port is labelled on metal2 in the top cell in the order of the ports table, and the inner nets tail, ctail, nref, firstp, firstn and sense are labelled too, so benches can probe them on the extracted netlist.
+
+.. list-table:: Size from ``make`` (``blocks/summary.py``)
+   :header-rows: 1
+
+   * - Cell or structure
+     - Width x height (um)
+     - Area (um2)
+   * - ota1
+     - 82.69 x 142.92
+     - 11,817
+   * - ota2, ota3
+     - 66.38 x 122.76
+     - 8,148 each
+   * - Miller array ``miller_w5_l5_8_8``, in every op-amp
+     - 47.71 x 47.74
+     - 2,278
+   * - sense strings ``sense_w0p35_l34_8_8``, in every op-amp
+     - 12.18 x 117.56
+     - 1,432
+   * - loads of ota1 ``loads_nmos_w1_l16_m1_1_1_f2_i``
+     - 136.59 x 7.97
+     - 1,088
+
+The three op-amps take 28,114 um2 against the plan's 9,000 um2. The Miller and sense arrays take 40 % of it with their dummies and rings, and routing and empty space between the structures 37 to 46 %. The shortfall stands in ``signoff/pending``.
+
+The two halves are not drawn as mirror images. In the extracted ota1, firstp has 14.3 fF to the sense node against 0.6 fF for firstn, and OUTP has 20.1 fF to VDD against 4.1 fF for OUTN, and firstp's track from the loads is about 33 um longer than firstn's. These differences move the common-mode rejection and the systematic offset, which no row measures yet.
+
+Benches
+-------
+
+Each op-amp has its own deck, ``benches/ota1_ac.sp``, ``ota2_ac.sp`` and ``ota3_ac.sp``, which sets the integrator around it from ``system/coefficients.toml`` and includes the shared part, ``benches/ota_ac.inc``. The op-amp is closed as its integrator: the input, feedforward and DAC strings from the virtual grounds to VCM, the integrating capacitor from each output to the opposite virtual ground, and the next stage's strings from the outputs to VCM (the next capacitor sits between two ac grounds). For ota3 the next stage is seven comparator inputs, 0.7 pF a side. A resistor of ten times the input resistance across each capacitor sets the operating point. The bias reference feeds IBIAS from its own supply. Strings and capacitors are kit devices, so they follow the corner.
+
+The loop is broken at the gates. Each gate takes its dc from its virtual ground through a 1e12 H inductor and the test signal through a 1 F capacitor, so the operating point is that of the closed integrator while every ac run sees the open loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+   * - gain_db
+     - differential output over gate voltage at 1 Hz
+   * - ugf_hz, phase_margin_deg
+     - the loop gain, the returned virtual-ground voltage over the test voltage with its sign turned, where its magnitude last falls through 1, and 180 degrees plus its phase there
+   * - cm_phase_margin_deg
+     - the sense node follows the VCM pin as h = t / (1 + t), so the common-mode loop gain is t = h / (1 - h), read as for the differential loop
+   * - tail_margin_mv
+     - VDD minus the tail node, less the saturation voltage of a replica of the tail's fingers at the same gate and drain voltages
+   * - out_range_mv
+     - the test source climbs a staircase of 120 plateaus of 300 us from the operating point; the gates follow it open loop, and ``benches/ota_range_post.py`` reports the differential output at which the gain per step has fallen to half its greatest value, the lesser of the two directions
+   * - supply_ua
+     - current from the op-amp's VDD, which includes the bias reference's branch through the IBIAS diode
+   * - noise_uv
+     - input-referred noise from 20 Hz to 10 kHz from ``.noise`` with the test source as input
+
+The output range is not taken from a dc sweep because the kit runs in ngspice's HSPICE compatibility mode (``ngbehavior=hsa``), and in that mode each point of a dc sweep over a circuit holding the bias reference needed gmin stepping. A 180-point sweep took about 4 minutes and at ff ended in an error from a resistor body in the sense strings. The staircase settles for about three time constants of the open loop's dominant pole on each plateau. On ota2 at tt it gives 1295 mV where the dc sweep gave 1288 mV (``signoff sim signoff/ctdsm3.toml ota2_ac --corner tt`` with each version of the bench).
+
+Results
+-------
+
+Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the extracted layouts, without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %.
+
+.. list-table:: ota1
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss
+     - ff
+   * - gain_db
+     - at least 60
+     - 65.33
+     - 65.35
+     - 65.22
+   * - ugf_hz
+     - at least 1.92 MHz
+     - 2.90 MHz
+     - 2.47 MHz
+     - 3.79 MHz
+   * - phase_margin_deg
+     - at least 60
+     - 71.9
+     - 71.1
+     - 70.8
+   * - cm_phase_margin_deg
+     - at least 60
+     - 68.6
+     - 69.8
+     - 65.6
+   * - tail_margin_mv
+     - at least 100
+     - 433
+     - 417
+     - 483
+   * - out_range_mv
+     - at least 960
+     - 1432
+     - 1288
+     - 1390
+   * - supply_ua
+     - at most 9
+     - 7.50
+     - 8.32
+     - 7.54
+   * - noise_uv
+     - at most 20
+     - 14.0
+     - 14.8
+     - 12.9
+   * - output common mode (mV)
+     - VCM is 900, 810, 990
+     - 918
+     - 826
+     - 1009
+
+.. list-table:: ota2
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss
+     - ff
+   * - gain_db
+     - at least 30
+     - 59.12
+     - 59.21
+     - 58.94
+   * - ugf_hz
+     - at least 640 kHz
+     - 1.53 MHz
+     - 1.30 MHz
+     - 1.99 MHz
+   * - phase_margin_deg
+     - at least 60
+     - 66.7
+     - 65.5
+     - 65.5
+   * - cm_phase_margin_deg
+     - at least 60
+     - 76.7
+     - 77.8
+     - 74.1
+   * - tail_margin_mv
+     - at least 100
+     - 445
+     - 431
+     - 494
+   * - out_range_mv
+     - at least 956
+     - 1295
+     - 1283
+     - 1166
+   * - supply_ua
+     - at most 3.5
+     - 2.75
+     - 3.06
+     - 2.77
+   * - noise_uv
+     - no row
+     - 69.4
+     - 70.0
+     - 68.0
+   * - output common mode (mV)
+     - VCM is 900, 810, 990
+     - 924
+     - 834
+     - 1014
+
+.. list-table:: ota3
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss
+     - ff
+   * - gain_db
+     - at least 35
+     - 59.48
+     - 59.18
+     - 59.77
+   * - ugf_hz
+     - at least 960 kHz
+     - 1.16 MHz
+     - 1.00 MHz
+     - 1.48 MHz
+   * - phase_margin_deg
+     - at least 60
+     - 68.5
+     - 67.6
+     - 66.9
+   * - cm_phase_margin_deg
+     - at least 60
+     - 72.2
+     - 74.0
+     - 69.3
+   * - tail_margin_mv
+     - at least 100
+     - 445
+     - 431
+     - 493
+   * - out_range_mv
+     - at least 866
+     - 1359
+     - 1283
+     - 1313
+   * - supply_ua
+     - at most 4
+     - 3.25
+     - 3.61
+     - 3.27
+   * - noise_uv
+     - no row
+     - 69.4
+     - 69.9
+     - 68.1
+   * - output common mode (mV)
+     - VCM is 900, 810, 990
+     - 925
+     - 834
+     - 1014
+
+ota3's unity-gain frequency at ss is 4 % above its row, the closest margin of the three. The output common mode sits 16 to 25 mV above VCM: the common-mode pair must carry an unequal share to make up the mirror errors of the fixed tail and the loads, whose drain voltages differ from their references'. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
+
+Cross-checks
+------------
+
+Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 428.9 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The same tests show that the range takes the lesser side in both orders, and that a missing sense node or a loop gain that never falls through unity leaves its figure missing, which fails.
+
+On the op-amp itself, at tt on the schematic (``tests/test_ota_crosscheck.py``, run in ``make signoff``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bench
+     - Second figure
+     - Bound
+   * - DC gain against an open-loop dc sweep of the gates, with the bench's loads
+     - 65.28 dB
+     - 65.28 dB
+     - 1 dB
+   * - unity-gain frequency against gm1 / (2 pi Cc), gm1 of one side's input fingers at the operating point, Cc of 8 units from the kit's formula
+     - 3.08 MHz
+     - 3.35 MHz
+     - 20 %
+   * - input pair's noise contribution against 2 q Id / gm1^2 and the flicker term of the model's NOIA in weak inversion
+     - 6.51 uV
+     - 9.09 uV
+     - factor 1.5
+   * - supply current against the sum of the mirror's units (15 x 0.5 uA)
+     - 7.02 uA
+     - 7.5 uA
+     - 10 %
+
+The supply check also reads every pin: VDD delivers 7.02 uA, VSS takes back 6.52 uA, the 0.50 uA of the bias input leaves by IBIAS, and VCM and the gates carry none. The noise check uses a slope factor n of 2.16 from the pair's gm and Id. The pair is in moderate inversion, where the weak-inversion forms overstate both terms, so the ratio of 0.72 sits near the bound.
+
+Bias reference
+--------------
+
+The op-amps take their IBIAS from the bias reference, ``bias``, described in its own datasheet (``doc/bias.rst``).
