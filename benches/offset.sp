@@ -47,6 +47,8 @@ set level = "$&level"
 
 * flip point search
 * Alter on the sources avoids a reset, which would expand the model parameters again at every step.
+* Eleven halvings of the 120 mV window leave 0.06 mV, so the reported midpoint lies within 0.03 mV
+* of the flip point, small against the 20 mV bar and the 2 to 5 mV sigma over the samples.
 set index = 1
 foreach threshold 0 $level -$level
   set broken = 0
@@ -60,27 +62,44 @@ foreach threshold 0 $level -$level
   set high = "$&high"
   set first = "$low"
   set last = "$high"
-  repeat 14
+  repeat 11
     let middle = (($low) + ($high))/2
     set middle = "$&middle"
     let plus = $half + ($middle)/2
     let minus = $half - ($middle)/2
     alter vinp dc = $&plus
     alter vinn dc = $&minus
-    tran 0.1n 100n 0 0.1n
-    let decision = v(outp)[length(v(outp))-1]
-    let sidex = v(xdut.latx)[length(v(outp))-1]
-    let sidey = v(xdut.laty)[length(v(outp))-1]
-    * a step whose latch has not settled by the end of the window decides nothing
-    if (sidex gt 0.2*supply) and (sidey gt 0.2*supply)
+
+    * short window first
+    * The latch settles by 21 ns at tt and by 34 ns at ss within 0.01 mV of the flip point.
+    * A step still open at 30 ns is run again to 100 ns, on the same time steps up to 30 ns.
+    foreach window 30n 100n
+      tran 0.1n $window 0 0.1n
+      let lastpoint = length(v(outp)) - 1
+      let sidex = v(xdut.latx)[lastpoint]
+      let sidey = v(xdut.laty)[lastpoint]
+      let finalp = v(outp)[lastpoint]
+      let finaln = v(outn)[lastpoint]
+      let won = (sidex lt 0.2*supply) and (sidey gt 0.8*supply) and (finalp gt 0.8*supply) and (finaln lt 0.2*supply)
+      let lost = (sidey lt 0.2*supply) and (sidex gt 0.8*supply) and (finaln gt 0.8*supply) and (finalp lt 0.2*supply)
+      let settled = won or lost
+      set won = "$&won"
+      set settled = "$&settled"
+      destroy all
+      if $settled
+        break
+      end
+    end
+
+    * a step whose latch has not settled by 100 ns decides nothing
+    if $settled eq 0
       set broken = 1
     end
-    if decision gt $half
+    if $won
       set high = $middle
     else
       set low = $middle
     end
-    destroy all
   end
   let offset = ((($low) + ($high))/2 - ($threshold))*1000
   set offset$index = "$&offset"
@@ -106,7 +125,7 @@ let plus = $half + ($offset1*1e-3 + 1e-3)/2
 let minus = $half - ($offset1*1e-3 + 1e-3)/2
 alter vinp dc = $&plus
 alter vinn dc = $&minus
-tran 0.1n 100n 0 0.02n
+tran 0.1n 50n 0 0.02n
 let tdec = -1
 let tup = -1
 let tdown = -1

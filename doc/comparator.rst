@@ -82,7 +82,9 @@ The cell is 48.71 x 41.51 um (2022 um2) inside a p+ guard ring on VSS. It is bui
 Offset
 ------
 
-The bench ``benches/offset.sp`` searches the flip point by bisection, 14 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. Each step is a 100 ns transient from a held state with OUTP low. A step whose latch has not settled by the end of the window, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
+The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Each step is a transient from a held state with OUTP low, with a 0.1 ns step limit, and ends at 30 ns. A step has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels. A step that is still open at 30 ns, which happens only very near the flip point at the slow corner, is run again to 100 ns on the same time steps. In ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` three of the 33 steps at ss ran again and none at tt or ff, and none of the 50 samples at tt needed it in ``signoff run signoff/ctdsm3.toml --only spec``. A step that has not settled by 100 ns, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
+
+The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic`` and ``signoff run signoff/ctdsm3.toml --only spec``, on the same seeds.
 
 .. list-table:: Offset at tt over 50 mismatch samples, mean and population sigma in mV
    :header-rows: 1
@@ -96,7 +98,7 @@ The bench ``benches/offset.sp`` searches the flip point by bisection, 14 steps o
      - 0.55
      - 2.25
      - -0.21
-     - 2.44
+     - 2.43
    * - +0.771 V
      - 0.23
      - 2.80
@@ -108,16 +110,16 @@ The bench ``benches/offset.sp`` searches the flip point by bisection, 14 steps o
      - -0.28
      - 3.95
    * - worst of the three (offset_mv)
-     - 1.00
-     - 3.92
+     - 0.96
+     - 3.89
      - -0.60
      - 5.08
 
-The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.98 to +14.78 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml``. The schematic reads -10.74 to +12.75 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.6 over the zero threshold on the layout.
+The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.98 to +14.78 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml --only spec``. The schematic reads -10.82 to +12.73 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.6 over the zero threshold on the layout.
 
-A planted fault deletes one dummy finger from the reference pair. LVS catches it. The offset row still passes with it, at -10.85 to +18.54 mV against -15.98 to +14.78 mV with both dummies, because Magic writes sa = sb = 0 and the dummy acts only through a little wiring capacitance, below the spread from redrawn mismatch. The miss is listed in ``signoff/pending``.
+A planted fault deletes one dummy finger from the reference pair. LVS catches it. The offset row still passes with it, at -10.86 to +18.55 mV against -15.98 to +14.78 mV with both dummies (``signoff run signoff/ctdsm3.toml --only faults``), because Magic writes sa = sb = 0 and the dummy acts only through a little wiring capacitance, below the spread from redrawn mismatch. The miss is listed in ``signoff/pending``.
 
-The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``).
+The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``). The same tests shift INP by 55 mV and by 65 mV, which must give a zero-threshold offset near -55 mV and nan, and cut every step short before the clock edge, which must give nan at all three thresholds.
 
 Timing and supply
 -----------------
@@ -134,22 +136,22 @@ Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --sample
      - VDD current, CLK high (nA)
      - Nominal offset_mv
    * - tt
-     - 11.06
+     - 11.05
      - 471
      - 5.09
      - 0.78
      - -0.32
    * - ss
-     - 20.42
+     - 20.44
      - 480
      - 17.58
      - 14.43
      - -0.38
    * - ff
-     - 6.09
+     - 6.10
      - 508
      - 3.56
      - 0.17
-     - -0.30
+     - -0.32
 
 On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add about 65 % to the charge. Seven comparators at 640 kHz draw 2.1 uA at tt, against the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -31,12 +32,20 @@ def runnable(text, comparator):
     return '%s\n.lib %s tt\n.param vdd=1.8\n%s' % (title, models, body)
 
 
-def shifted(text):
-    # the comparator's INP sits 5 mV above the bench's INP
+def shifted(text, shift_mv=SHIFT_MV):
+    # the comparator's INP sits shift_mv above the bench's INP
     pattern = re.compile(r'^Xdut\s+inp\s+(.*comparator)\s*$', re.M | re.I)
-    replacement = 'Xdut inpshift \\1\nVshift inpshift inp %gm' % SHIFT_MV
+    replacement = 'Xdut inpshift \\1\nVshift inpshift inp %gm' % shift_mv
     text, count = pattern.subn(replacement, text)
     assert count == 1, 'Xdut line replaced %d times' % count
+    return text
+
+
+def clipped(text):
+    # every step ends before the clock edge at 5 ns, so no latch settles
+    pattern = re.compile(r'^(\s*foreach window) 30n 100n\s*$', re.M)
+    text, count = pattern.subn(r'\1 3n 4n', text)
+    assert count == 1, 'window line replaced %d times' % count
     return text
 
 
@@ -49,12 +58,19 @@ def start(folder, deck):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
-def offset_zero(process):
+def offsets(process):
     output, _ = process.communicate(timeout=600)
     assert process.returncode == 0, output[-2000:]
-    found = re.findall(r'^offset_zero_mv = (\S+)\s*$', output, re.M)
-    assert len(found) == 1, output[-2000:]
-    return float(found[0])
+    figures = {}
+    for name in ('offset_zero_mv', 'offset_top_mv', 'offset_bottom_mv'):
+        found = re.findall(r'^%s = (\S+)\s*$' % name, output, re.M)
+        assert len(found) == 1, output[-2000:]
+        figures[name] = float(found[0])
+    return figures
+
+
+def offset_zero(process):
+    return offsets(process)['offset_zero_mv']
 
 
 @pytest.mark.sim
@@ -66,3 +82,23 @@ def test_input_shift_moves_flip_point(tmp_path):
     reference = offset_zero(plain)
     shifted_offset = offset_zero(moved)
     assert shifted_offset - reference == pytest.approx(-SHIFT_MV, abs=0.3)
+
+
+@pytest.mark.sim
+def test_flip_point_past_window_edge(tmp_path):
+    assert shutil.which('ngspice'), 'ngspice not found'
+    base = runnable(BENCH.read_text(), netlist())
+    inside = start(tmp_path / 'inside', shifted(base, 55))
+    outside = start(tmp_path / 'outside', shifted(base, 65))
+    inside_offset = offset_zero(inside)
+    outside_offset = offset_zero(outside)
+    assert inside_offset == pytest.approx(-55, abs=1)
+    assert math.isnan(outside_offset)
+
+
+@pytest.mark.sim
+def test_unsettled_steps_void_search(tmp_path):
+    assert shutil.which('ngspice'), 'ngspice not found'
+    base = runnable(BENCH.read_text(), netlist())
+    figures = offsets(start(tmp_path / 'clipped', clipped(base)))
+    assert all(math.isnan(value) for value in figures.values()), figures
