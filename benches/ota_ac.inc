@@ -87,8 +87,8 @@ destroy all
 * output range: the test source climbs a staircase of teststep a plateau from the operating
 * point; the gates follow it through the capacitors that hold their dc, so the outputs step
 * open loop, and benches/ota_range_post.py finds where the gain per step has halved.
-* A dc sweep would solve every point afresh in the kit's compatibility mode, which the
-* self-biased reference makes slow.
+* A dc sweep is not used: in the kit's compatibility mode every sweep point over a circuit
+* holding the self-biased reference needed gmin stepping, about a second a point.
 alter @vtest[acmag] = 0
 echo "range_plateau_s = $&plateau"
 echo "range_step_v = $&teststep"

@@ -72,17 +72,6 @@ def figures(text, folder):
             'out_range_mv = %.2f' % (min(ranges.values()) * 1000)]
 
 
-def main(arguments):
-    try:
-        text = files.bench_log(arguments)
-        folder = os.path.dirname(arguments[1]) if len(arguments) > 1 else os.environ['SIGNOFF_DIR']
-        lines = figures(text, folder)
-    except ValueError as error:
-        print('ota_range_post: %s' % error, file=sys.stderr)
-        sys.exit(1)
-    for line in lines:
-        print(line)
-
-
 if __name__ == '__main__':
-    main(sys.argv)
+    # the waveforms lie beside the log
+    files.post('ota_range_post', lambda text: figures(text, os.path.dirname(files.bench_path(sys.argv))))

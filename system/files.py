@@ -74,15 +74,19 @@ def ratio_errors(values, counts):
     return {item: (values[item] / counts[item] / pooled - 1) * 1e6 for item in counts}
 
 
-def bench_log(arguments):
-    """Text of a bench run's log: the path given, or run.log in SIGNOFF_DIR."""
+def bench_path(arguments):
+    """Path of a bench run's log: the one given, or run.log in SIGNOFF_DIR."""
     if len(arguments) > 1:
-        path = arguments[1]
-    else:
-        folder = os.environ.get('SIGNOFF_DIR')
-        if not folder:
-            raise ValueError('no log given and SIGNOFF_DIR is not set')
-        path = os.path.join(folder, 'run.log')
+        return arguments[1]
+    folder = os.environ.get('SIGNOFF_DIR')
+    if not folder:
+        raise ValueError('no log given and SIGNOFF_DIR is not set')
+    return os.path.join(folder, 'run.log')
+
+
+def bench_log(arguments):
+    """Text of a bench run's log."""
+    path = bench_path(arguments)
     if not os.path.isfile(path):
         raise ValueError('log not found: ' + path)
     with open(path, errors='replace') as handle:

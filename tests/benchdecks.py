@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,28 @@ Itwo IB2 VSS 0.25u
 Ithree IB3 VSS 0.25u
 .ends
 '''
+
+
+SCALES = {'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'p': 1e-12}
+
+
+def parameter(text, name):
+    """A deck's .param value as a number, with SPICE's scale suffix."""
+    found = re.findall(r'^\.param\s.*\b%s=(\S+)' % name, text, re.M)
+    assert len(found) == 1, 'no single .param %s' % name
+    value = found[0]
+    for suffix, scale in SCALES.items():
+        if value.endswith(suffix):
+            return float(value[:-len(suffix)]) * scale
+    return float(value)
+
+
+def cell_of(ota, instance):
+    """The subcircuit that an op-amp's schematic instantiates as instance."""
+    text = (ROOT / 'blocks' / 'ota' / (ota + '.spice')).read_text()
+    found = re.findall(r'^%s\s.*\s(\S+)\s*$' % instance, text, re.M)
+    assert len(found) == 1, 'no single %s in %s' % (instance, ota)
+    return found[0]
 
 
 def schematic(ota):

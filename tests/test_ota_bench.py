@@ -53,31 +53,13 @@ def run(folder, standin):
     return output + '\n'.join(ota_range_post.figures(output, folder)) + '\n'
 
 
-def parameters(text, name):
-    for line in text.splitlines():
-        if line.startswith('.param ') and ' %s=' % name in line + ' ':
-            for word in line.split()[1:]:
-                key, value = word.split('=')
-                if key == name:
-                    return value
-    raise AssertionError('no .param %s' % name)
-
-
-def number(text):
-    scale = {'k': 1e3, 'meg': 1e6, 'm': 1e-3, 'u': 1e-6, 'p': 1e-12}
-    for suffix in sorted(scale, key=len, reverse=True):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * scale[suffix]
-    return float(text)
-
-
 def hand_loop():
     """UGF and phase margin of a0/((1 + s/p1)(1 + s/p2)) times the feedback
     factor of ota1's integrator, from the kit's resistor and capacitor."""
     bench = (ROOT / 'benches' / 'ota1_ac.sp').read_text()
     gain, first, second = 2000.0, 1e3, 20e6
-    feedback = number(parameters(bench, 'rfeedback'))
-    capacitor = int(parameters(bench, 'ncap')) * kit.capacitor_farads(10, 10)
+    feedback = benchdecks.parameter(bench, 'rfeedback')
+    capacitor = benchdecks.parameter(bench, 'ncap') * kit.capacitor_farads(10, 10)
     inputs = kit.resistor_ohms(136) / 2
 
     def loop(frequency):

@@ -15,13 +15,6 @@ LOW_HZ, HIGH_HZ = 20.0, 10e3
 PAIR_DEVICE = 'msky130_fd_pr__pfet_01v8_lvt'
 
 
-def cell_of(instance):
-    text = (benchdecks.ROOT / 'blocks' / 'ota' / (OTA + '.spice')).read_text()
-    found = re.findall(r'^%s\s.*\s(\S+)\s*$' % instance, text, re.M)
-    assert len(found) == 1, 'no single %s in %s' % (instance, OTA)
-    return found[0]
-
-
 def fingers(subckt, gate):
     """Devices of a tiler subcircuit whose gate is the given port."""
     text = (benchdecks.ROOT / 'build' / 'spice' / 'nevis.spice').read_text()
@@ -34,7 +27,7 @@ def fingers(subckt, gate):
 
 
 def pair_fingers():
-    subckt = cell_of('Xinput')
+    subckt = benchdecks.cell_of(OTA, 'Xinput')
     return fingers(subckt, 'ga'), fingers(subckt, 'gb')
 
 
@@ -43,14 +36,14 @@ def probe(name, value):
 
 
 def miller_farads():
-    counts = re.fullmatch(r'miller_w5_l5_(\d+)_(\d+)', cell_of('Xmiller'))
-    assert counts and counts.group(1) == counts.group(2), cell_of('Xmiller')
+    counts = re.fullmatch(r'miller_w5_l5_(\d+)_(\d+)', benchdecks.cell_of(OTA, 'Xmiller'))
+    assert counts and counts.group(1) == counts.group(2), benchdecks.cell_of(OTA, 'Xmiller')
     return int(counts.group(1)) * kit.capacitor_farads(5, 5)
 
 
 def sources_units():
-    ratios = re.fullmatch(r'sources_pmos_w2_l1_m([0-9_]+)_f2_i', cell_of('Xsources'))
-    assert ratios, cell_of('Xsources')
+    ratios = re.fullmatch(r'sources_pmos_w2_l1_m([0-9_]+)_f2_i', benchdecks.cell_of(OTA, 'Xsources'))
+    assert ratios, benchdecks.cell_of(OTA, 'Xsources')
     return [int(ratio) for ratio in ratios.group(1).split('_')]
 
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import benchdecks
 from system import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,12 +35,6 @@ def deck(ota):
     return (ROOT / 'benches' / (ota + '_ac.sp')).read_text()
 
 
-def parameter(text, name):
-    found = re.findall(r'^\.param\s.*\b%s=(\S+)' % name, text, re.M)
-    assert len(found) == 1, 'no single .param %s' % name
-    return float(found[0].replace('meg', 'e6').replace('m', 'e-3'))
-
-
 def length(text, instance):
     found = re.findall(r'^%s\s.*\bl=(\S+)' % instance, text, re.M)
     assert len(found) == 1, 'no single %s with l=' % instance
@@ -50,7 +45,7 @@ def length(text, instance):
 def test_strings_and_capacitor_follow_the_coefficients(ota):
     text = deck(ota)
     plan = DECKS[ota]
-    assert parameter(text, 'ncap') == CAPACITORS[plan['capacitor']]
+    assert benchdecks.parameter(text, 'ncap') == CAPACITORS[plan['capacitor']]
     for instance, string, unit, parallel in plan['strings']:
         wanted = STRINGS[string] * UNITS[unit] / parallel
         assert length(text, instance) == pytest.approx(wanted, abs=0.01), instance
@@ -61,15 +56,15 @@ def test_strings_and_capacitor_follow_the_coefficients(ota):
 def test_feedback_is_ten_times_the_input_resistance(ota):
     text = deck(ota)
     conductance = sum(1 / kit.resistor_ohms(length(text, name)) for name in DECKS[ota]['inputs'])
-    assert parameter(text, 'rfeedback') * conductance == pytest.approx(10, rel=0.03)
+    assert benchdecks.parameter(text, 'rfeedback') * conductance == pytest.approx(10, rel=0.03)
 
 
 @pytest.mark.parametrize('ota', sorted(DECKS))
 def test_replica_is_the_tail(ota):
-    schematic = (ROOT / 'blocks' / 'ota' / (ota + '.spice')).read_text()
-    found = re.findall(r'^Xsources\s.*\ssources_pmos_w([0-9p]+)_l([0-9p]+)_m([0-9_]+)_f([0-9]+)', schematic, re.M)
-    assert len(found) == 1, 'no single Xsources'
-    width, size, ratios, fingers = found[0]
+    found = re.fullmatch(r'sources_pmos_w([0-9p]+)_l([0-9p]+)_m([0-9_]+)_f([0-9]+)_i',
+                         benchdecks.cell_of(ota, 'Xsources'))
+    assert found, benchdecks.cell_of(ota, 'Xsources')
+    width, size, ratios, fingers = found.groups()
     tail = int(ratios.split('_')[1]) * int(fingers)
     replica = re.findall(r'^Xreplica\s.*sky130_fd_pr__pfet_01v8 w=(\S+) l=(\S+) m=(\d+)$', deck(ota), re.M)
     assert replica == [(width.replace('p', '.'), size.replace('p', '.'), str(tail))]
