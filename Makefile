@@ -14,7 +14,7 @@ RINGED := $(filter-out tile_resarray_tie,$(CELLS))
 SCHEMATICS := blocks/comparator/comparator.spice blocks/bias/bias.spice $(OTAS:%=blocks/ota/%.spice) $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
-# one thread for every numerical run, as for ngspice
+# one thread for every numerical run, as for ngspice, and two test workers, one a core
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
@@ -50,7 +50,7 @@ test: all unit tiles signoff
 
 unit: venv
 	$(MAGIC) tests/run.tcl > build/tcltest.log 2>&1; status=$$?; grep -E "FAILED|^tcltest:|^----|^====" build/tcltest.log; exit $$status
-	$(PYTHON) -m pytest -q -m "not sim" tests
+	$(PYTHON) -m pytest -q -n 2 --dist load -m "not sim" tests
 
 pictures: all
 	$(PYTHON) doc/pictures.py
@@ -70,7 +70,7 @@ extract: all
 	signoff extract signoff/tiles.toml tile_resarray tile_caparray
 
 signoff: all rings extract
-	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -m sim tests
+	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -n 2 --dist loadfile -m sim tests
 	signoff run signoff/ctdsm3.toml
 
 # the tile structures must be signed off whole, with nothing left open

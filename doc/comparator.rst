@@ -117,6 +117,39 @@ The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic
 
 The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.98 to +14.78 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml --only spec``. The schematic reads -10.82 to +12.73 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.6 over the zero threshold on the layout.
 
+The comparator_offset_corners row holds the same figure and limit over 20 samples at ss and at ff. It reads -17.53 to +18.66 mV at ss and -15.52 to +15.61 mV at ff on the extracted layout, in ``signoff sim signoff/ctdsm3.toml offset --corner ss,ff --samples 20``. The ss figure is within 1.4 mV of the limit, the least margin of the three corners. Sigma over 20 samples has a relative spread of about 16 %, so a different draw of seeds could move the ss figure past 20 mV.
+
+.. list-table:: Offset at ss and ff over 20 mismatch samples each, extracted layout, mean and population sigma in mV
+   :header-rows: 1
+
+   * - Threshold
+     - ss mean
+     - ss sigma
+     - ff mean
+     - ff sigma
+   * - zero
+     - -0.08
+     - 2.82
+     - -0.22
+     - 2.43
+   * - +0.694 V (ss), +0.849 V (ff)
+     - 0.50
+     - 4.82
+     - 0.17
+     - 4.05
+   * - -0.694 V (ss), -0.849 V (ff)
+     - 0.73
+     - 4.86
+     - 0.38
+     - 4.04
+   * - worst of the three (offset_mv)
+     - 0.56
+     - 5.88
+     - 0.05
+     - 5.06
+
+The outer thresholds scale with VDD, so they sit at 6/7 x 0.81 V at ss and 6/7 x 0.99 V at ff. Sigma at the outer thresholds is 4.8 mV at ss against 4.0 mV at tt and ff. The means and sigmas were computed from the 40 runs' logs of the same command.
+
 A planted fault deletes one dummy finger from the reference pair. LVS catches it. The offset row still passes with it, at -10.86 to +18.55 mV against -15.98 to +14.78 mV with both dummies (``signoff run signoff/ctdsm3.toml --only faults``), because Magic writes sa = sb = 0 and the dummy acts only through a little wiring capacitance, below the spread from redrawn mismatch. The miss is listed in ``signoff/pending``.
 
 The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``). The same tests shift INP by 55 mV and by 65 mV, which must give a zero-threshold offset near -55 mV and nan, and cut every step short before the clock edge, which must give nan at all three thresholds.

@@ -8,7 +8,7 @@ The library is proven on a third-order continuous-time feedforward delta-sigma m
 
 The project runs on a Debian machine with Magic, Netgen, ngspice, KLayout and the sky130A PDK installed, `PDK_ROOT` naming the folder that holds `sky130A`. It also needs the `signoff` command, the project's sign-off tool, on the PATH.
 
-Debian packages `make`, `python3-venv`, `rsync`, `gcc` and `libopenblas-dev` are installed by `.ci/run`. Python packages (`klayout`, `pytest`, `numpy`, `scipy` and `pydsm`) go into a project venv in `.venv`, made from `requirements.txt` by `make venv`. pydsm, the Python port of the delta-sigma toolbox, builds its simulator against Debian's `libopenblas-dev` with `gcc`, so on a new machine install those two before `make venv`.
+Debian packages `make`, `python3-venv`, `rsync`, `gcc` and `libopenblas-dev` are installed by `.ci/run`. Python packages (`klayout`, `pytest`, `pytest-xdist`, `numpy`, `scipy` and `pydsm`) go into a project venv in `.venv`, made from `requirements.txt` by `make venv`. pydsm, the Python port of the delta-sigma toolbox, builds its simulator against Debian's `libopenblas-dev` with `gcc`, so on a new machine install those two before `make venv`.
 
 ## Commands
 
