@@ -36,12 +36,23 @@ set tiles [nevis::rows::build bias_mirrors [list \
 nevis::draw $tiles
 set mirrors [dict create plan $tiles name Xmirrors nets [join [lmap net $nets { list $net $net }]]]
 
-# the multiplier at the bottom, then the outputs' cascodes, the start-up and the tiles
+# the multiplier at the bottom, then the outputs' cascodes, the start-up and the tiles;
+# the start-up row holds the schematic's Xstart devices and is left out when it has none
 set rows [list \
     [row nmos VSS {Xwide1 Xunit Xwide2}] \
-    [row nmos VSS {Xcascode0 Xcascode1 Xcascode2 Xcascode3 Xcasbias}] \
-    [row pmos VDD {Xstart}] \
-    [dict create kind macro macros [list [macro Xresistor $resistor] $mirrors]]]
+    [row nmos VSS {Xcascode0 Xcascode1 Xcascode2 Xcascode3 Xcasbias}]]
+set startup [lsearch -all -inline -glob [dict keys $devices] Xstart*]
+if {[llength $startup]} {
+    lappend rows [row pmos VDD $startup]
+}
+lappend rows [dict create kind macro macros [list [macro Xresistor $resistor] $mirrors]]
 
 set plan [nevis::rows::build bias $rows {IB1 IB2 IB3 VDD VSS} [dict create type p net VSS]]
+
+# nets that benches hold or probe keep their names on a layout copy only through a label in the top cell
+foreach net {pgate ngate} {
+    if {[lsearch -exact -index 0 [dict get $plan labels] $net] < 0} {
+        error "bias: no label for net '$net' in the top cell"
+    }
+}
 nevis::draw $plan
