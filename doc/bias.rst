@@ -95,17 +95,32 @@ The bench ``benches/bias_startup.sp`` ramps VDD from 0 V to its corner value ove
 
 The reference reaches 90 % of its current at VDD = 1.14 V at tt, 0.96 V at ss and 1.18 V at ff, well within the ramp.
 
-Note that the core also starts on this ramp with Xstart removed, at tt, ss and ff (runs of the schematic deck from ``signoff sim signoff/ctdsm3.toml bias_startup --schematic`` with the Xstart line commented out). The off p mirror's leakage into ngate is enough for the loop, whose gain is K at low currents, to lift itself. At ff the start moved from 5.92 to 6.38 ms, and at tt and ss by less than 0.04 ms. The bench therefore shows that the reference starts, but not that Xstart is sound. This weakness is listed in ``signoff/pending``.
+Note that the core also starts on this ramp with Xstart removed, at tt, ss and ff (runs of the schematic deck from ``signoff sim signoff/ctdsm3.toml bias_startup --schematic`` with the Xstart line commented out). The off p mirror's leakage into ngate is enough for the loop, whose gain is K at low currents, to lift itself. At ff the start moved from 5.92 to 6.38 ms, and at tt and ss by less than 0.04 ms. The ramp bench therefore shows that the reference starts, but not that Xstart is sound. The zero-state bench below does.
+
+Start from the zero-current state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``benches/bias_zero.sp`` holds the reference in its zero-current state with VDD already at its corner value, releases it and times the start. Two switches hold pgate on VDD and ngate on VSS until 1 us, and then open. The outputs are loaded as in bias_startup. The run lasts 40 us after the release, and the post script ``benches/bias_zero_post.py`` reads the unit current at IB2 from it. It prints the time from the release until that current stays at or above 90 % of its final value (``start_us``), the final value itself (``iref_ua``) and the current at the release (``held_pa``). A final current under a tenth of the design value, or one that moves by more than 1 % over the last 4 us of the run, has not started, and ``start_us`` prints nan, which fails the row. A current at the release that is not below that tenth fails the run, because the state was not held.
+
+An open switch has 1e15 ohm and passes 2 fA at most. With Xstart removed and the two nets held, the devices on pgate carry 38 pA at tt, 537 pA at ss and 40 pA at ff, and those on ngate 7.6, 19.5 and 9.1 pA (operating points of the extracted netlist with the two nets held by sources instead of switches). A start without Xstart therefore rests on the devices' own leakage, and not on the switches.
+
+The integration is gear with a 20 ns step limit, because trapezoidal steps leave the load current alternating by about 3 % from step to step after the release. With a 5 ns limit the start comes out 2.7 to 2.9 % later at every corner (2.40, 1.02 and 5.09 us at tt, ss and ff).
+
+Within 0.1 us of the release Xstart pulls pgate from VDD to 1.39 V and ngate up to 0.39 V, and its current then falls as pgate - ngate nears its threshold (tt, the bench deck on the extracted netlist). The loop regenerates from this weak state. pgate reaches its running value of 0.90 V about 2.3 us after the release, and IB2 carries almost nothing until outgate has risen with it. Without Xstart the reference stays at its held current for the whole run. Extended to 8 ms, the same bench on the extracted netlist with the start-up device deleted reaches 90 % after 2.71 ms at tt, 0.16 ms at ss and 3.98 ms at ff.
+
+The row bias_zero_start allows 20 us. The modulator's transistor-level benches ramp VDD over 10 us and then allow 128 clocks of 640 kHz (200 us) to settle before the record, and the bias must be up early in that window, so that the op-amps and integrators settle after it. The row takes a tenth of the window. A start that rests on leakage does not count, and the fastest such start, 0.16 ms at ss, lies eight times beyond the row.
+
+The fault entry ``bias_no_startup`` in ``signoff/ctdsm3.toml`` applies ``tests/faults/no_startup.patch``, which deletes Xstart from the schematic, rebuilds the layout from the patched schematic and runs the row on its extraction. The layout script leaves the start-up row out when the schematic holds no Xstart device, so the rebuilt cell has one pfet_01v8 less. Every net that the bench holds is labelled in the top cell, and the script stops if pgate or ngate lacks its label, so both keep their names on the layout copy. ``signoff run signoff/ctdsm3.toml --only faults`` reports the fault caught at tt, ss and ff. In the fault's runs the unit current 40 us after the release is 9.80 pA at tt, 99.4 pA at ss and 9.85 pA at ff, its held value, and ``start_us`` prints nan.
 
 Layout
 ------
 
-The cell is 41.79 x 68.28 um (2854 um2) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` from four rows. The bottom device row holds the multiplier, Xwide1, Xunit and Xwide2 side by side, so the unit device sits at the centre of the wide one. The next row holds the four cascodes and the cascode bias, and above it a p row with its own n-well holds the start-up device. The top macro row holds the resistor array in its p ring beside ``bias_mirrors``, a cell of two macro rows made by ``nevis::rows::build`` that stacks the output mirror in its p ring under the p mirror in its n ring, so that the two mirrors take about the resistor's height. Every tile prints its centroids on its centre.
+The cell is 41.33 x 68.84 um (2845 um2, the summary of ``make``) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` from four rows. The bottom device row holds the multiplier, Xwide1, Xunit and Xwide2 side by side, so the unit device sits at the centre of the wide one. The next row holds the four cascodes and the cascode bias, and above it a p row with its own n-well holds the start-up device. The top macro row holds the resistor array in its p ring beside ``bias_mirrors``, a cell of two macro rows made by ``nevis::rows::build`` that stacks the output mirror in its p ring under the p mirror in its n ring, so that the two mirrors take about the resistor's height. Every tile prints its centroids on its centre.
 
 Figures
 -------
 
-Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` on the extracted layout (parasitics "c"). The whole run ``signoff run signoff/ctdsm3.toml`` gave the same values in its spec/values.csv, and the schematic (``--schematic``) gives them within 0.3 %.
+Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` on the extracted layout (parasitics "c"). The whole run ``signoff run signoff/ctdsm3.toml`` gave the same values in its spec/values.csv, and the schematic (``--schematic``) gives them within 0.3 %. The zero-state start is from ``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``, also on the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +140,11 @@ Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` 
      - 6.35
      - 5.90
      - 5.96
+   * - Zero-state start ``start_us`` (us)
+     - at most 20
+     - 2.335
+     - 0.991
+     - 4.948
    * - Bias supply ``supply_ua`` (uA)
      - at most 2
      - 0.999
@@ -180,3 +200,23 @@ Cross-check
      - 1.0066 uA (-0.7 %)
 
 The test asserts the first and third rows within 10 %. It also checks the signs: current flows into the VDD pin and into every output, and the current out of the VSS pin (2.0059 uA) equals their sum within 0.1 %.
+
+``tests/test_bias_zero_crosscheck.py`` (marked ``sim``) runs the zero-state bench on the extracted netlist at tt, and a second run that reaches the zero state another way. It drops the switches, holds pgate at VDD and ngate at VSS by an initial condition (``.ic`` without ``uic``, so the operating point is solved with both nets held), releases them at time zero, steps at 5 ns instead of 20 ns and measures with ngspice's own ``meas`` rather than the post script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bench
+     - Second run
+   * - Zero-state start, switches against an initial condition
+     - 2.335 us
+     - 2.397 us (-2.6 %)
+   * - Final unit current
+     - 0.25166 uA
+     - 0.25166 uA
+   * - Current at the release
+     - 9.79 pA
+     - 9.78 pA
+
+The test asserts the start within 10 % and the final current within 0.1 %. The 2.6 % difference is the step limit's (see Start from the zero-current state).

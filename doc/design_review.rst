@@ -85,5 +85,5 @@ Second review
      - Rule for the loop bench: an amplitude is stable when SNDR over all 2^15 clocks is at least 68 dB. The sweep rises from -6 dBFS and reports the last amplitude before the first failure. ``system/loop.py`` (``stable_amplitude``) applies the rule, with tests in both orders and at 67.99 and 68.0 dB, and the study's stability figures use it.
    * - N5
      - A 10 us VDD ramp injects enough current through the bias lines' capacitance to start a self-biased reference whose start-up circuit is too weak or miswired.
-     - bench built, weakness listed
-     - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value. ``benches/bias_startup.sp`` does this, and its rows bias_unit_current (0.20 to 0.30 uA) and bias_start (within the ramp) pass at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``, figures in the bias datasheet). The case holds only in part. The slow ramp takes the capacitive kick away, but in ngspice the core also starts on it without its start-up device, because the loop amplifies the leakage of the off p mirror, so no bench of this kind sees a start-up device that is missing or miswired. That weakness stands in ``signoff/pending``.
+     - zero-state bench built, missing start-up device caught
+     - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value. ``benches/bias_startup.sp`` does this, and its rows bias_unit_current (0.20 to 0.30 uA) and bias_start (within the ramp) pass at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``, figures in the bias datasheet). The slow ramp takes the capacitive kick away, but in ngspice the core also starts on it without its start-up device, because the loop amplifies the leakage of the off p mirror, so that bench cannot see a start-up device that is missing. A second bench, ``benches/bias_zero.sp``, holds pgate on VDD and ngate on VSS with VDD already up and times the start from their release. Its row bias_zero_start allows 20 us, a tenth of the 200 us that the modulator's transistor-level benches allow to settle after their VDD ramp. It reads 2.335, 0.991 and 4.948 us at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``). The fault entry ``bias_no_startup`` deletes Xstart from the schematic and rebuilds the layout, and the row then fails at tt, ss and ff, with no start within the 40 us run (``signoff run signoff/ctdsm3.toml --only faults``). Without Xstart the same bench, extended to 8 ms, starts after 2.71, 0.16 and 3.98 ms. Only a missing start-up device is planted, and a miswired one is not.
