@@ -4,10 +4,11 @@ ota1 in its integrator: open-loop gain, loop margins, tail margin, output range,
 
 * from system/coefficients.toml: in1 4 and dac1 7 x 28 units of 34 um, c1 12 units of 10 um,
 * next stage c2 30 and f2 17 units of 8.5 um; dc feedback ten
-* times the input resistance; teststep gives about 20 mV of output a step.
+* times the input resistance; teststep gives about 20 mV of output a step; swing is the
+* out_range row.
 * Seven parallel elements are drawn as one body of a seventh of their length, because the
 * kit's resistor subcircuit takes no multiplier.
-.param ncap=12 teststep=12u rfeedback=5e6
+.param ncap=12 teststep=12u rfeedback=5e6 swing=0.96
 
 Xbias ibias vddb vddb vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota1

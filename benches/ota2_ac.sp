@@ -4,8 +4,9 @@ ota2 in its integrator: open-loop gain, loop margins, tail margin, output range,
 
 * from system/coefficients.toml: c2 30 units of 8.5 um, c2 4 units of 10 um, next stage
 * c3 66 units of 8.5 um; dc feedback ten
-* times the input resistance; teststep gives about 20 mV of output a step
-.param ncap=4 teststep=22u rfeedback=18.7e6
+* times the input resistance; teststep gives about 20 mV of output a step; swing is the
+* out_range row
+.param ncap=4 teststep=22u rfeedback=18.7e6 swing=0.956
 
 Xbias vddb ibias vddb vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota2

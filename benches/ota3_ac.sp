@@ -4,10 +4,11 @@ ota3 in its integrator: open-loop gain, loop margins, tail margin, output range,
 
 * from system/coefficients.toml, units of 8.5 um: c3 66, f2 17, in3 15, dac3a 7 x 55 and
 * dac3b 7 x 116, c3 25 units of 10 um; dc feedback ten
-* times the input resistance; teststep gives about 20 mV of output a step.
+* times the input resistance; teststep gives about 20 mV of output a step; swing is the
+* out_range row.
 * Seven parallel elements are drawn as one body of a seventh of their length, because the
 * kit's resistor subcircuit takes no multiplier.
-.param ncap=25 teststep=22u rfeedback=1.9e6
+.param ncap=25 teststep=22u rfeedback=1.9e6 swing=0.866
 
 Xbias vddb vddb ibias vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota3

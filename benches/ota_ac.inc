@@ -1,14 +1,16 @@
 * shared part of the op-amp benches: each deck sets the integrator's strings, its
 * capacitor count (ncap units of 10 um), rfeedback, teststep (about 20 mV of output a
-* step), the next stage and the tail replica
+* step), swing (the differential output that the integrator needs), the next stage and
+* the tail replica
 
 .param plateau=300u
 .csparam plateau={plateau}
 .csparam teststep={teststep}
+.csparam swing={swing}
 
 * supplies: the op-amp's, the bias reference's and the replica's apart
-Vsupply vdd 0 {vdd}
-Vbias vddb 0 {vdd}
+Vsupply vdd 0 {vdd} ac 0
+Vbias vddb 0 {vdd} ac 0
 Vreplica vddr 0 {vdd}
 Vcm vcm 0 {vdd/2}
 Vref ref 0 {vdd/2} ac 0
@@ -75,9 +77,29 @@ let cm_phase_margin_deg = 180 + cm_loop_phase_deg
 echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
 destroy all
 
-* input-referred noise over the band
+* rejection over the band, input-referred: the differential gain from the test source
+* over the differential output per volt on the VCM pin, and per volt on both supplies
+ac dec 20 20 10k
+let vcm_transfer = mag(v(outp) - v(outn))/mag(v(ref))
+set vcmplot = "$curplot"
 alter @vref[acmag] = 0
+alter @vsupply[acmag] = 1
+alter @vbias[acmag] = 1
+ac dec 20 20 10k
+let supply_transfer = mag(v(outp) - v(outn))/mag(v(vdd))
+set supplyplot = "$curplot"
+alter @vsupply[acmag] = 0
+alter @vbias[acmag] = 0
 alter @vtest[acmag] = 1
+ac dec 20 20 10k
+let band_gain = mag(v(outp) - v(outn))/mag(v(test))
+let vcm_rejection_db = db(vecmin(band_gain/{$vcmplot}.vcm_transfer))
+let supply_rejection_db = db(vecmin(band_gain/{$supplyplot}.supply_transfer))
+echo "vcm_rejection_db = $&vcm_rejection_db"
+echo "supply_rejection_db = $&supply_rejection_db"
+destroy all
+
+* input-referred noise over the band
 noise v(outp,outn) vtest dec 20 20 10k
 setplot noise2
 let noise_uv = inoise_total*1e6
@@ -92,6 +114,7 @@ destroy all
 alter @vtest[acmag] = 0
 echo "range_plateau_s = $&plateau"
 echo "range_step_v = $&teststep"
+echo "range_swing_v = $&swing"
 let tstep = plateau/10
 let tstop = 120*plateau
 foreach direction 1 -1
@@ -102,7 +125,9 @@ foreach direction 1 -1
   end
   tran $&tstep $&tstop 0 $&tstep
   let range_out = v(outp) - v(outn)
+  let range_cm = (v(outp) + v(outn))/2
   wrdata range_$side range_out
+  wrdata cm_$side range_cm
   destroy all
 end
 .endc

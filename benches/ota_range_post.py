@@ -11,7 +11,7 @@ DIRECTIONS = {'up': 1, 'down': -1}
 
 
 def waveform(path):
-    """Time and differential output from a wrdata file of one vector."""
+    """Time and value from a wrdata file of one vector."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -23,7 +23,7 @@ def waveform(path):
             continue
         if len(fields) != 2:
             raise ValueError('%s line %d: expected a time and a value, got %r' % (path, number, line))
-        rows.append((files.figure_value('time', fields[0]), files.figure_value('output', fields[1])))
+        rows.append((files.figure_value('time', fields[0]), files.figure_value('value', fields[1])))
     if len(rows) < 2:
         raise ValueError('%s holds no waveform' % path)
     for (before, _), (after, _) in zip(rows, rows[1:]):
@@ -60,16 +60,44 @@ def amplitude(rows, plateau, step, direction):
                      % (count, min(gains), peak))
 
 
+def common_shift(output, common, plateau, swing, direction):
+    """Largest change of the output common mode from the operating point, with
+    its sign, while the differential output goes from the operating point to
+    direction times swing. Both are read at the plateau ends."""
+    count = int(output[-1][0] / plateau + 1e-9)
+    if int(common[-1][0] / plateau + 1e-9) != count:
+        raise ValueError('the common-mode run ends at %g s, the output run at %g s'
+                         % (common[-1][0], output[-1][0]))
+    times = [(k + 1) * plateau - plateau / 20 for k in range(count)]
+    levels = [direction * sample(output, time) for time in times]
+    shifts = [sample(common, time) - sample(common, times[0]) for time in times]
+    if levels[0] >= swing:
+        raise ValueError('the output starts at %g V, beyond the swing' % (direction * levels[0]))
+    for k in range(1, count):
+        if levels[k] >= swing:
+            share = (swing - levels[k - 1]) / (levels[k] - levels[k - 1])
+            reached = shifts[k - 1] + share * (shifts[k] - shifts[k - 1])
+            return files.worst(dict(enumerate(shifts[:k] + [reached])))[1]
+    raise ValueError('the output never reaches %g V over %d plateaus (last %g V)'
+                     % (direction * swing, count, direction * levels[-1]))
+
+
 def figures(text, folder):
-    found = files.read_figures(text, ['range_plateau_s', 'range_step_v'])
-    plateau, step = found['range_plateau_s'], found['range_step_v']
-    if plateau <= 0 or step <= 0:
-        raise ValueError('plateau %g s and step %g V must be positive' % (plateau, step))
-    ranges = {side: amplitude(waveform(os.path.join(folder, 'range_' + side)), plateau, step, direction)
+    found = files.read_figures(text, ['range_plateau_s', 'range_step_v', 'range_swing_v'])
+    plateau, step, swing = found['range_plateau_s'], found['range_step_v'], found['range_swing_v']
+    if plateau <= 0 or step <= 0 or swing <= 0:
+        raise ValueError('plateau %g s, step %g V and swing %g V must be positive' % (plateau, step, swing))
+    outputs = {side: waveform(os.path.join(folder, 'range_' + side)) for side in DIRECTIONS}
+    commons = {side: waveform(os.path.join(folder, 'cm_' + side)) for side in DIRECTIONS}
+    ranges = {side: amplitude(outputs[side], plateau, step, direction) for side, direction in DIRECTIONS.items()}
+    shifts = {side: common_shift(outputs[side], commons[side], plateau, swing, direction)
               for side, direction in DIRECTIONS.items()}
     return ['range_high_mv = %.2f' % (ranges['up'] * 1000),
             'range_low_mv = %.2f' % (ranges['down'] * 1000),
-            'out_range_mv = %.2f' % (min(ranges.values()) * 1000)]
+            'out_range_mv = %.2f' % (min(ranges.values()) * 1000),
+            'cm_shift_high_mv = %.2f' % (shifts['up'] * 1000),
+            'cm_shift_low_mv = %.2f' % (shifts['down'] * 1000),
+            'cm_shift_mv = %.2f' % (files.worst(shifts)[1] * 1000)]
 
 
 if __name__ == '__main__':

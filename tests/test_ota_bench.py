@@ -16,10 +16,12 @@ KELVIN = 273.15
 # tanh limits of satp and satn on the differential output, a common-mode
 # integrator of unity frequency cmunity with a pole at cmpole on the sense
 # node, resistors of rnoise in series with the gates, the tail 0.3 V under
-# VDD, the bias input 0.9 V under it and 5 uA from VDD to VSS
+# VDD, the bias input 0.9 V under it, 5 uA from VDD to VSS, and the currents
+# of cvcm from VCM and csupply from VDD into the first stage
 STANDIN = '''
 .subckt ota1 INP INN OUTP OUTN VCM IBIAS VDD VSS
 .param a0=2000 p1=1k p2=20meg satp=0.8 satn=0.6 cmunity=1meg cmpole=2meg rnoise=1meg
+.param cvcm=31.83n csupply=3.183n
 Rnoisep INP gatep {rnoise}
 Rnoisen INN gaten {rnoise}
 Gfirst 0 first gatep gaten {a0/1k}
@@ -37,6 +39,12 @@ Boutn OUTN 0 V = v(common) - v(out)/2
 Bmiddle middle 0 V = (v(OUTP) + v(OUTN))/2
 Rsense middle sense 1k
 Csense sense 0 {1/(6.283185307*cmpole*1k)}
+Cvcm VCM vcmleak {cvcm}
+Vvcm vcmleak 0 0
+Fvcm 0 first Vvcm 1
+Csupply VDD supplyleak {csupply}
+Vsupply supplyleak 0 0
+Fsupply 0 first Vsupply 1
 Vtail VDD tail 0.3
 Vreference VDD IBIAS 0.9
 Isupply VDD VSS 5u
@@ -44,12 +52,16 @@ Isupply VDD VSS 5u
 '''
 
 FIGURES = ['supply_ua', 'tail_margin_mv', 'gain_db', 'ugf_hz', 'phase_margin_deg',
-           'cm_phase_margin_deg', 'noise_uv', 'out_range_mv']
+           'cm_phase_margin_deg', 'noise_uv', 'out_range_mv', 'vcm_rejection_db', 'supply_rejection_db',
+           'cm_shift_mv']
 
 
 def run(folder, standin):
-    """The bench's log with the range post script's figures added."""
-    output = kit.run_deck(folder, benchdecks.bench('ota1', standin))
+    """The bench's log with the range post script's figures added; the swing is
+    lowered to 0.3 V, within the stand-in's limits."""
+    deck = benchdecks.bench('ota1', standin)
+    assert deck.count(' swing=0.96') == 1
+    output = kit.run_deck(folder, deck.replace(' swing=0.96', ' swing=0.3'))
     return output + '\n'.join(ota_range_post.figures(output, folder)) + '\n'
 
 
@@ -74,6 +86,10 @@ def hand_loop():
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
     return low, 180 + math.degrees(cmath.phase(loop(low)))
+
+
+def leak_rejection_db(farads, frequency=10e3):
+    return 20 * math.log10(2000 / 1e3 / (2 * math.pi * frequency * farads))
 
 
 def hand_common():
@@ -109,8 +125,9 @@ def test_standin_figures_against_hand(tmp_path):
     noise = math.sqrt(2 * 4 * BOLTZMANN * (27 + KELVIN) * 1e6 * (10e3 - 20)) * 1e6
     tail = 300 - 1000 * replica_saturation(tmp_path / 'replica')
     print('bench', figures)
-    print('hand ugf %.4g Hz, margin %.2f deg, cm margin %.2f deg, noise %.3f uV, tail %.1f mV'
-          % (ugf, margin, hand_common(), noise, tail))
+    print('hand ugf %.4g Hz, margin %.2f deg, cm margin %.2f deg, noise %.3f uV, tail %.1f mV, '
+          'rejection %.2f and %.2f dB' % (ugf, margin, hand_common(), noise, tail,
+                                          leak_rejection_db(31.83e-9), leak_rejection_db(3.183e-9)))
 
     assert figures['gain_db'] == pytest.approx(20 * math.log10(2000), abs=0.05)
     assert figures['ugf_hz'] == pytest.approx(ugf, rel=0.03)
@@ -120,6 +137,11 @@ def test_standin_figures_against_hand(tmp_path):
     assert figures['supply_ua'] == pytest.approx(5.5, rel=0.01)
     assert figures['tail_margin_mv'] == pytest.approx(tail, abs=1)
     assert figures['out_range_mv'] == pytest.approx(600 * math.tanh(math.asinh(1)), rel=0.03)
+
+    # the leaks give a0/1k over 2 pi f C, least at the band's top
+    assert figures['vcm_rejection_db'] == pytest.approx(leak_rejection_db(31.83e-9), abs=0.05)
+    assert figures['supply_rejection_db'] == pytest.approx(leak_rejection_db(3.183e-9), abs=0.05)
+    assert abs(figures['cm_shift_mv']) < 0.01
 
 
 @pytest.mark.sim

@@ -68,3 +68,11 @@ def test_replica_is_the_tail(ota):
     tail = int(ratios.split('_')[1]) * int(fingers)
     replica = re.findall(r'^Xreplica\s.*sky130_fd_pr__pfet_01v8 w=(\S+) l=(\S+) m=(\d+)$', deck(ota), re.M)
     assert replica == [(width.replace('p', '.'), size.replace('p', '.'), str(tail))]
+
+
+@pytest.mark.parametrize('ota', sorted(DECKS))
+def test_swing_is_the_output_range_row(ota):
+    config = tomllib.loads((ROOT / 'signoff' / 'ctdsm3.toml').read_text())
+    rows = [row for row in config['spec'] if row['name'] == ota + '_out_range']
+    assert len(rows) == 1
+    assert benchdecks.parameter(deck(ota), 'swing') * 1000 == pytest.approx(rows[0]['min'])
