@@ -41,20 +41,29 @@ def cell_of(ota, instance):
     return found[0]
 
 
-def schematic(ota):
+def schematic(ota, root=ROOT):
     """The op-amp's hand-written subcircuit with the tilers' subcircuits, for decks
-    that name its devices."""
-    library = ROOT / 'build' / 'spice' / 'nevis.spice'
+    that name its devices; root may name a copy of the project."""
+    library = root / 'build' / 'spice' / 'nevis.spice'
     assert library.is_file(), 'tiler subcircuits not built: %s' % library
-    text = (ROOT / 'blocks' / 'ota' / (ota + '.spice')).read_text()
+    text = (root / 'blocks' / 'ota' / (ota + '.spice')).read_text()
     lines = [line for line in text.splitlines() if not line.startswith('.include')]
     assert len(lines) == len(text.splitlines()) - 1, 'expected one .include in %s' % ota
     return '.include "%s"\n%s\n' % (library, '\n'.join(lines[1:]))
 
 
-def bench(ota, cell, control=None, corner='tt', vdd=1.8):
+def bias_schematic(root=ROOT):
+    """The bias reference's hand-written subcircuit, to follow schematic()."""
+    text = (root / 'blocks' / 'bias' / 'bias.spice').read_text()
+    lines = [line for line in text.splitlines() if not line.startswith('.include')]
+    assert len(lines) == len(text.splitlines()) - 1, 'expected one .include in bias'
+    return '\n'.join(lines[1:]) + '\n'
+
+
+def bench(ota, cell, control=None, corner='tt', vdd=1.8, bias=BIAS):
     """benches/OTA_ac.sp made runnable: cell holds the op-amp's subcircuit, the bias
-    is ideal, and control, if given, replaces the shared control block."""
+    is ideal unless bias gives its subcircuit, and control, if given, replaces the
+    shared control block."""
     text = (ROOT / 'benches' / (ota + '_ac.sp')).read_text()
     title, body = text.split('\n', 1)
     for include in ('.include blocks/ota/%s.spice\n' % ota, '.include blocks/bias/bias.spice\n'):
@@ -69,4 +78,4 @@ def bench(ota, cell, control=None, corner='tt', vdd=1.8):
     assert body.count(include) == 1
     body = body.replace(include, shared)
     return '\n'.join([title, '.lib "%s" %s' % (kit.model_library(), corner), '.param vdd=%r' % vdd,
-                      cell, BIAS, body])
+                      cell, bias, body])
