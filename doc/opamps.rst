@@ -122,7 +122,7 @@ Layout
 
 The three op-amps take 28,114 um2 against the plan's 9,000 um2. The Miller and sense arrays take 40 % of it with their dummies and rings, and routing and empty space between the structures 37 to 46 %. The shortfall stands in ``signoff/pending``.
 
-The two halves are not drawn as mirror images. In the extracted ota1, firstp has 14.3 fF to the sense node against 0.6 fF for firstn, and OUTP has 20.1 fF to VDD against 4.1 fF for OUTN, and firstp's track from the loads is about 33 um longer than firstn's. These differences move the common-mode rejection and the systematic offset, which no row measures yet.
+The two halves are not drawn as mirror images. In the extracted ota1, firstp has 14.3 fF to the sense node against 0.6 fF for firstn, and OUTP has 20.1 fF to VDD against 4.1 fF for OUTN, and firstp's track from the loads is about 33 um longer than firstn's. These differences cost common-mode and supply rejection, which the rejection rows now hold: at tt the extracted ota1 rejects VCM by 98.0 dB and VDD by 108.5 dB, where its schematic gives 153.6 and 189.4 dB (``signoff sim signoff/ctdsm3.toml ota1_ac --corner tt`` without and with ``--schematic``). They also move the systematic offset, which no row measures yet.
 
 Benches
 -------
@@ -150,13 +150,21 @@ The loop is broken at the gates. Each gate takes its dc from its virtual ground 
      - current from the op-amp's VDD, which includes the bias reference's branch through the IBIAS diode
    * - noise_uv
      - input-referred noise from 20 Hz to 10 kHz from ``.noise`` with the test source as input
+   * - vcm_rejection_db
+     - the differential gain from the test source over the differential output per volt on the VCM pin, both from ac runs at the same 54 frequencies from 20 Hz to 10 kHz, the least of the ratio
+   * - supply_rejection_db
+     - the same for a source on the op-amp's VDD and the bias reference's VDD together, as they are joined on chip
+   * - cm_shift_mv
+     - the output common mode, (OUTP + OUTN)/2, written beside the differential output of the output-range staircase; ``benches/ota_range_post.py`` reports its largest change from the operating point, read at the plateau ends, while the differential output goes to plus and minus the op-amp's swing, with its sign, the larger of the two directions
+
+The swing is each op-amp's out_range row (960, 956 and 866 mV), set by the ``swing`` parameter of its deck and printed as range_swing_v. The rejection runs, like the other ac runs, see the loop open at the gates, so the ratio is the disturbance referred to the op-amp's own input. The common-mode shift adds no run.
 
 The output range is not taken from a dc sweep because the kit runs in ngspice's HSPICE compatibility mode (``ngbehavior=hsa``), and in that mode each point of a dc sweep over a circuit holding the bias reference needed gmin stepping. A 180-point sweep took about 4 minutes and at ff ended in an error from a resistor body in the sense strings. The staircase settles for about three time constants of the open loop's dominant pole on each plateau. On ota2 at tt it gives 1295 mV where the dc sweep gave 1288 mV (``signoff sim signoff/ctdsm3.toml ota2_ac --corner tt`` with each version of the bench).
 
 Results
 -------
 
-Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the extracted layouts, without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %.
+Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the extracted layouts, without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %. The rejection and common-mode shift rows are reasoned under Rejection and common-mode shift below.
 
 .. list-table:: ota1
    :header-rows: 1
@@ -206,6 +214,21 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 14.0
      - 14.8
      - 12.9
+   * - vcm_rejection_db
+     - at least 60
+     - 97.99
+     - 98.16
+     - 98.74
+   * - supply_rejection_db
+     - at least 60
+     - 108.48
+     - 107.39
+     - 110.50
+   * - cm_shift_mv
+     - within 314
+     - -0.10
+     - -0.09
+     - -0.11
    * - output common mode (mV)
      - VCM is 900, 810, 990
      - 918
@@ -260,6 +283,21 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 69.4
      - 70.0
      - 68.0
+   * - vcm_rejection_db
+     - at least 44
+     - 101.20
+     - 101.11
+     - 102.14
+   * - supply_rejection_db
+     - at least 44
+     - 104.99
+     - 104.59
+     - 106.26
+   * - cm_shift_mv
+     - within 5857
+     - -0.38
+     - -0.31
+     - -0.44
    * - output common mode (mV)
      - VCM is 900, 810, 990
      - 924
@@ -314,6 +352,21 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 69.4
      - 69.9
      - 68.1
+   * - vcm_rejection_db
+     - at least 51
+     - 89.50
+     - 89.37
+     - 90.49
+   * - supply_rejection_db
+     - at least 51
+     - 103.61
+     - 103.30
+     - 104.72
+   * - cm_shift_mv
+     - within 9.0
+     - -0.27
+     - -0.24
+     - -0.28
    * - output common mode (mV)
      - VCM is 900, 810, 990
      - 925
@@ -322,10 +375,54 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
 
 ota3's unity-gain frequency at ss is 4 % above its row, the closest margin of the three. The output common mode sits 16 to 25 mV above VCM: the common-mode pair must carry an unequal share to make up the mirror errors of the fixed tail and the loads, whose drain voltages differ from their references'. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
 
+The rejections lie 30 dB or more above their rows, ota3's rejection of VCM (89.4 dB at ss) being the lowest. Every common-mode shift is below 0.5 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
+
+Rejection and common-mode shift
+-------------------------------
+
+The specification says nothing of disturbances on the supply or on VCM. The rejection rows assume 10 mV rms within the 10 kHz band on VCM and, separately, on VDD, and let each take a quarter of the power of ota1's noise budget, 10 uV of its 20 uV at ota1's input, so that the two together take half. ota1 must therefore reject each by 60 dB over the band.
+
+An error at the virtual ground of ota2 or ota3 reaches the modulator input divided by the gain of the integrators in front of it. With s = j 2 pi f / fs and the as-built coefficients of ``system/coefficients.toml``, an error e2 at ota2's input and e3 at ota3's input are worth
+
+.. code-block:: text
+
+    e2 |s (1 + s/c2)| / a1
+    e3 |G3/(C3 fs) + s| / (g |a1 c2 c3/s^2 + a1 f2/s + k1|)
+
+at the modulator input, where the s terms are the part of the error that reaches the integrator's output directly, and G3/(C3 fs) = 1.594 is the conductance of all five paths into the third virtual ground (c3, f2, in3 and both DACs) over C3 fs. Both grow with frequency, so the band edge sets the rows. The ota1 row is relaxed by the factor and rounded up to a whole dB. ``python -m system.needs`` prints the table, and ``tests/test_needs.py`` checks it against hand figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Op-amp
+     - Modulator input per volt at its virtual ground, 10 kHz
+     - Rejection row (dB)
+   * - ota1
+     - 1
+     - 60
+   * - ota2
+     - 0.156 (-16.11 dB)
+     - 44
+   * - ota3
+     - 0.326 (-9.74 dB)
+     - 51
+
+The noise gain of the first integrator, which doubles ota1's own error at the modulator input, is not credited to ota2 and ota3. VCM and VDD reach the three op-amps at once, so their errors add in amplitude, and with every op-amp at its row they would add up to twice ota1's share. The measured rejections lie 30 dB or more above the rows.
+
+ota1's output is the only resistive input of the second integrator, so at dc ota2's input common mode follows ota1's output common mode one for one. ota2's tail sits a source-gate voltage above its inputs, so a rise of its input common mode takes the same amount from its tail margin, whose row is 100 mV. The least room is at ss, where 431.0 mV of tail margin, less the row and the 16.4 mV by which ota1's output common mode already sits above VCM, leaves 314 mV (326.7 mV at tt, 375.1 mV at ff). The ota1_cm_shift row is 314 mV either way. A fall of the same size is not measured against the saturation of ota2's input pair.
+
+ota2 feeds ota3's virtual grounds through the c3 strings alone, 4.6 % of their conductance (f2 17.9 %, in3 20.3 %, the DACs 57.2 %). At ss ota3 has 430.7 mV of tail margin, less the row and 60.3 mV of input common mode that ota1 brings through f2 at its own row and ota2 brings with its static offset through c3 (0.179 x (16.4 + 314) + 0.046 x 23.5 mV). That leaves 270.4 mV, or 5857 mV at ota2's output. This is more than the supply, so the ota2_cm_shift row holds any op-amp whose outputs stay between the rails.
+
+ota3 drives the quantizer. A comparator's outer thresholds move with the common mode of its inputs against that of its references, which the ladder holds at VDD/2. ``tests/test_comparator_common_mode.py`` runs ``benches/offset.sp`` on the extracted comparator with its outer thresholds at the quantizer's plus and minus 337.5 mV, once as it is and once with INP and INN 10 mV above the bench's, the references left at VDD/2. At tt the outer thresholds moved by -20.16 and +20.16 mV, inward, or 2.02 mV per mV, and the test holds this to at most 2.1 mV per mV, the figure the row takes. The same runs at ss and ff, with each corner's models, supply and temperature and the thresholds scaled with VDD (303.75 and 371.25 mV), gave -20.16 and +20.10 mV and -20.10 and +20.10 mV. At tt, 3 mV, -10 mV and 25 mV of input common mode gave the same sensitivity within 0.01 mV per mV, so the move is in proportion.
+
+The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.08 mV sigma takes 15.24 mV of it at three sigma. Of the 14.76 mV left, half, 7.38 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 39.0 % of ota3's 866 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.38 / (2.1 x 0.390) = 9.0 mV either way (``system.needs.quantizer_limit_mv``).
+
+The row holds only the part of the common mode that moves with the signal. ota3's output common mode sits 24.7, 24.3 and 24.1 mV above VCM at tt, ss and ff, which by the same sensitivity moves both outer thresholds inward by about 50 mV, more than the whole threshold budget. No row holds this offset yet.
+
 Cross-checks
 ------------
 
-Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 428.9 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The same tests show that the range takes the lesser side in both orders, and that a missing sense node or a loop gain that never falls through unity leaves its figure missing, which fails.
+Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 426.8 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The stand-in also carries the current of a 31.83 nF capacitor from VCM and of a 3.183 nF capacitor from VDD into its first stage, whose transconductance is 2 S, so its rejections are 2 S / (2 pi f C), least at 10 kHz. The bench read 60.00 and 80.00 dB against 60.00 and 80.00 dB by hand, and a common-mode shift of 0.00 mV. The same tests show that the range takes the lesser side in both orders, and that a missing sense node or a loop gain that never falls through unity leaves its figure missing, which fails.
 
 On the op-amp itself, at tt on the schematic (``tests/test_ota_crosscheck.py``, run in ``make signoff``):
 
@@ -353,7 +450,63 @@ On the op-amp itself, at tt on the schematic (``tests/test_ota_crosscheck.py``, 
      - 7.5 uA
      - 10 %
 
+The new figures were checked on slipped schematics, at tt on a copy of the project with both planted slips applied and the tilers' subcircuits rebuilt (``tests/test_ota_slips.py``, run in ``make signoff``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bench
+     - Second figure
+     - Bound
+   * - ota2 with the 8 to 6 sense string: common-mode shift at plus and minus 956 mV against vd (Rp - Rn) / (2 (Rp + Rn)) = vd / 14
+     - +67.73 and -68.61 mV
+     - +68.29 and -68.29 mV
+     - 10 %
+   * - ota2 as designed: common-mode shift, same run
+     - -0.37 mV
+     - 0
+     - 2.05 mV (3 % of vd / 14)
+   * - ota1 with the 8 to 6 Miller capacitor: rejection of VCM against transients with a 100 uV sine on the test source and a 10 mV sine on VCM at 10 kHz, amplitudes fitted over the last four periods
+     - 62.46 dB
+     - 62.46 dB
+     - 1 dB
+   * - the same for a 50 mV sine on VDD and the bias VDD together
+     - 97.50 dB
+     - 97.48 dB
+     - 1 dB
+
+The ota2 runs use the bias reference's schematic and the ota1 runs ideal bias sinks, each for its run time: with the kit's binned models the slipped ota2's staircase took 220 s with ideal sinks, and the slipped ota1's 150 s with the bias reference, against 17 to 40 s otherwise. Bench and sines of one check share their bias. The comparator's sensitivity to its input common mode is checked by ``tests/test_comparator_common_mode.py`` (2.02 mV per mV at tt on the extracted comparator, at most 2.1), described under Rejection and common-mode shift.
+
 The supply check also reads every pin: VDD delivers 7.02 uA, VSS takes back 6.52 uA, the 0.50 uA of the bias input leaves by IBIAS, and VCM and the gates carry none. The noise check uses a slope factor n of 2.16 from the pair's gm and Id. The pair is in moderate inversion, where the weak-inversion forms overstate both terms, so the ratio of 0.72 sits near the bound.
+
+Planted slips
+-------------
+
+Two schematic slips are planted as faults in ``signoff/ctdsm3.toml``. Each is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, whose build step, ``make -o .venv/bin/python`` (the venv taken as it is), then draws the layout from the slipped schematic. The rebuilt ota2 holds ``sense_w0p35_l34_8_6`` (8 units on OUTP, 6 on OUTN, 34 dummies) and the rebuilt ota1 ``miller_w5_l5_8_6`` (8 units on firstp, 6 on firstn, 22 dummies), and LVS of each against its slipped schematic passes (``signoff run signoff/ctdsm3.toml --only lvs`` in the patched copy), while the unpatched schematic fails it. Only the rows can catch them.
+
+Figures from ``signoff run signoff/ctdsm3.toml --only faults``, which runs each row on the extracted slipped layout at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Row
+     - Design tt / ss / ff
+     - Slip tt / ss / ff
+     - Caught
+   * - ota2, n sense string 8 to 6 units
+     - ota2_cm_shift, within 5857 mV
+     - -0.38 / -0.31 / -0.44 mV
+     - -68.62 / -68.46 / -68.70 mV
+     - no
+   * - ota1, n Miller capacitor 8 to 6 units
+     - ota1_vcm_rejection, at least 60 dB
+     - 97.99 / 98.16 / 98.74 dB
+     - 62.28 / 60.84 / 64.64 dB
+     - no
+
+Neither row catches its slip. The sense slip moves ota2's output common mode by vd / 14, +67.7 and -68.6 mV at tt, which uses 1.2 % of the room that ota3's input range leaves it, and in the same runs its output range at ff falls from 1166 to 1008 mV, still above the 956 mV row. The Miller slip lowers ota1's rejection of VCM by 34 to 37 dB, to 0.8 dB above the row at ss. In the same runs it lowers the rejection of VDD from 107.4 to 90.7 dB at ss (93.1 and 96.6 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. Neither slip breaks a need that the rows hold, so both are misses of the fault check.
 
 Bias reference
 --------------
