@@ -167,3 +167,14 @@ def test_loop_that_never_falls_through_unity_gives_no_ugf(tmp_path):
     wide = STANDIN.replace('a0=2000 p1=1k p2=20meg', 'a0=2000 p1=1meg p2=1g')
     with pytest.raises((ValueError, RuntimeError)):
         files.read_figures(run(tmp_path, wide), ['ugf_hz'])
+
+
+@pytest.mark.sim
+def test_standin_without_leaks_gives_no_rejection(tmp_path):
+    # no differential output per volt on VCM or VDD leaves nothing to divide by
+    sealed = STANDIN.replace('cvcm=31.83n csupply=3.183n', 'cvcm=0 csupply=0')
+    assert sealed != STANDIN
+    output = run(tmp_path, sealed)
+    for name in ('vcm_rejection_db', 'supply_rejection_db'):
+        with pytest.raises(ValueError):
+            files.read_figures(output, [name])
