@@ -178,3 +178,17 @@ def test_standin_without_leaks_gives_no_rejection(tmp_path):
     for name in ('vcm_rejection_db', 'supply_rejection_db'):
         with pytest.raises(ValueError):
             files.read_figures(output, [name])
+
+
+@pytest.mark.sim
+def test_rejection_is_the_least_at_the_band_bottom_too(tmp_path):
+    # a VCM leak through a 10 Hz low-pass, 2 mS from VCM's move into the first stage,
+    # rejects 1000 |1 + j f / 10 Hz|, least at 20 Hz; the capacitive leak is least at 10 kHz
+    leak = 'Cvcm VCM vcmleak {cvcm}\nVvcm vcmleak 0 0\nFvcm 0 first Vvcm 1\n'
+    low = ('Vmiddle middlecm 0 {vdd/2}\nEvcm vcmmove 0 VCM middlecm 1\nRvcm vcmmove vcmslow 1k\n'
+           'Cvcmslow vcmslow 0 {1/(6.283185307*10*1k)}\nGvcm 0 first vcmslow 0 2m\n')
+    assert STANDIN.count(leak) == 1
+    figures = files.read_figures(run(tmp_path, STANDIN.replace(leak, low)), ['vcm_rejection_db'])
+    hand = 20 * math.log10(1000 * abs(1 + 2j))
+    print('rejection %.2f dB, hand %.2f dB at 20 Hz' % (figures['vcm_rejection_db'], hand))
+    assert figures['vcm_rejection_db'] == pytest.approx(hand, abs=0.05)
