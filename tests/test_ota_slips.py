@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
+import klayout.db
 import numpy
 import pytest
 
@@ -33,8 +34,27 @@ def slipped(tmp_path_factory):
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     assert benchdecks.cell_of('ota2', 'Xsense') == 'sense_w0p35_l34_8_8'
     assert 'Xsense OUTP sense OUTN sense VSS VSS sense_w0p35_l34_8_6' in (copy / 'blocks/ota/ota2.spice').read_text()
-    assert 'miller_w5_l5_8_6' in (copy / 'blocks/ota/ota1.spice').read_text()
+    assert 'Xmiller firstp OUTN firstn OUTP VSS VSS miller_w5_l5_8_6' in (copy / 'blocks/ota/ota1.spice').read_text()
+    assert units(copy, 'sense_w0p35_l34_8_6') == {'p': 8, 'n': 6}
+    assert units(copy, 'miller_w5_l5_8_6') == {'p': 8, 'n': 6}
+    for cell, array in (('ota2', 'sense_w0p35_l34_8_6'), ('ota1', 'miller_w5_l5_8_6')):
+        layout = klayout.db.Layout()
+        layout.read(str(copy / 'build' / 'gds' / (cell + '.gds')))
+        assert layout.cell(array) is not None and layout.cell(array + '_ring') is not None, cell
     return copy
+
+
+def units(copy, subckt):
+    """Devices of a built array on its p and n ports."""
+    text = (copy / 'build' / 'spice' / (subckt + '.spice')).read_text()
+    counts = {'p': 0, 'n': 0}
+    for line in text.splitlines():
+        if line.startswith('X'):
+            sides = {node.split('_')[0] for node in line.split()[1:3] if node.startswith(('p_', 'n_'))}
+            assert len(sides) <= 1, line
+            for side in sides:
+                counts[side] += 1
+    return counts
 
 
 def bench(folder, ota, root, bias):
