@@ -422,7 +422,7 @@ The row holds only the part of the common mode that moves with the signal. ota3'
 Cross-checks
 ------------
 
-Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 426.8 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The stand-in also carries the current of a 31.83 nF capacitor from VCM and of a 3.183 nF capacitor from VDD into its first stage, whose transconductance is 2 S, so its rejections are 2 S / (2 pi f C), least at 10 kHz. The bench read 60.00 and 80.00 dB against 60.00 and 80.00 dB by hand, and a common-mode shift of 0.00 mV. With the VCM leak replaced by 2 mS from VCM's move through a 10 Hz low-pass, which rejects least at the bottom of the band, it read 66.99 dB against 20 log(1000 |1 + 2j|) = 66.99 dB at 20 Hz. The same tests show that the range takes the lesser side in both orders, and that a missing sense node, a loop gain that never falls through unity or a stand-in without the leaks, whose outputs do not move with VCM or VDD, leaves its figure missing, which fails.
+Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 426.8 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The stand-in also carries the current of a 31.83 nF capacitor from VCM and of a 3.183 nF capacitor from VDD into its first stage, whose transconductance is 2 S, so its rejections are 2 S / (2 pi f C), least at 10 kHz. The bench read 60.00 and 80.00 dB against 60.00 and 80.00 dB by hand, and a common-mode shift of 0.00 mV. With the VCM leak replaced by 2 mS from VCM's move through a 10 Hz low-pass, which rejects least at the bottom of the band, it read 66.99 dB against 20 log(1000 x 5^0.5) = 66.99 dB at 20 Hz. The same tests show that the range takes the lesser side in both orders, and that a missing sense node, a loop gain that never falls through unity or a stand-in without the leaks, whose outputs do not move with VCM or VDD, leaves its figure missing, which fails.
 
 On the op-amp itself, at tt on the schematic (``tests/test_ota_crosscheck.py``, run in ``make signoff``):
 
