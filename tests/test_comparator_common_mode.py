@@ -8,8 +8,8 @@ import test_offset_crosscheck as offset
 
 COEFFICIENTS = offset.ROOT / 'system' / 'coefficients.toml'
 
-# outer-threshold shift per volt of input common mode that the ota3_cm_shift
-# row assumes (doc/opamps.rst, Common-mode shift)
+# outer-threshold shift per mV of input common mode that the ota3_cm_shift
+# row assumes (doc/opamps.rst, Rejection and common-mode shift)
 ASSUMED_SENSITIVITY = 2.1
 SHIFT_MV = 10.0
 
