@@ -18,28 +18,6 @@ TAIL = 0.1
 STEADY = 0.01
 
 
-def waveform(path):
-    """Time in s and unit current in uA from a wrdata file of one vector."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError('cannot read %s: %s' % (path, error.strerror))
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError('%s line %d: expected a time and a current, got %r' % (path, number, line))
-        rows.append((files.figure_value('time', fields[0]), files.figure_value('current', fields[1])))
-    if len(rows) < 2:
-        raise ValueError('%s holds no waveform' % path)
-    for (before, _), (after, _) in zip(rows, rows[1:]):
-        if after <= before:
-            raise ValueError('%s: time does not rise at %g s' % (path, after))
-    return rows
-
-
 def held(rows, release):
     """Current at the last sample at or before the release."""
     if not rows[0][0] <= release < rows[-1][0]:
@@ -76,7 +54,7 @@ def figures(text, folder):
     found = files.read_figures(text, ['release_s', 'floor_ua'])
     if found['floor_ua'] <= 0:
         raise ValueError('floor %g uA must be positive' % found['floor_ua'])
-    rows = waveform(os.path.join(folder, WAVEFORM))
+    rows = files.read_waveform(os.path.join(folder, WAVEFORM))
     seconds, final = start(rows, found['release_s'], found['floor_ua'])
     lines = ['start_us = %.4f' % (seconds * 1e6) if seconds is not None else 'start_us = nan',
              'iref_ua = %.5g' % final,

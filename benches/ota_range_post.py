@@ -10,28 +10,6 @@ from system import files
 DIRECTIONS = {'up': 1, 'down': -1}
 
 
-def waveform(path):
-    """Time and value from a wrdata file of one vector."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError('cannot read %s: %s' % (path, error.strerror))
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError('%s line %d: expected a time and a value, got %r' % (path, number, line))
-        rows.append((files.figure_value('time', fields[0]), files.figure_value('value', fields[1])))
-    if len(rows) < 2:
-        raise ValueError('%s holds no waveform' % path)
-    for (before, _), (after, _) in zip(rows, rows[1:]):
-        if after <= before:
-            raise ValueError('%s: time does not rise at %g s' % (path, after))
-    return rows
-
-
 def sample(rows, time):
     for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
         if t0 <= time <= t1:
@@ -87,8 +65,8 @@ def figures(text, folder):
     plateau, step, swing = found['range_plateau_s'], found['range_step_v'], found['range_swing_v']
     if plateau <= 0 or step <= 0 or swing <= 0:
         raise ValueError('plateau %g s, step %g V and swing %g V must be positive' % (plateau, step, swing))
-    outputs = {side: waveform(os.path.join(folder, 'range_' + side)) for side in DIRECTIONS}
-    commons = {side: waveform(os.path.join(folder, 'cm_' + side)) for side in DIRECTIONS}
+    outputs = {side: files.read_waveform(os.path.join(folder, 'range_' + side)) for side in DIRECTIONS}
+    commons = {side: files.read_waveform(os.path.join(folder, 'cm_' + side)) for side in DIRECTIONS}
     ranges = {side: amplitude(outputs[side], plateau, step, direction) for side, direction in DIRECTIONS.items()}
     shifts = {side: common_shift(outputs[side], commons[side], plateau, swing, direction)
               for side, direction in DIRECTIONS.items()}

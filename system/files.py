@@ -58,6 +58,29 @@ def read_series(text, pattern):
     return figures
 
 
+def read_waveform(path):
+    """Time and value from a wrdata file of one vector, time rising."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError('cannot read %s: %s' % (path, error.strerror))
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError('%s line %d: expected a time and a value, got %r' % (path, number, line))
+        rows.append((figure_value('time', fields[0]), figure_value('value', fields[1])))
+    if len(rows) < 2:
+        raise ValueError('%s holds no waveform' % path)
+    for (before, _), (after, _) in zip(rows, rows[1:]):
+        if after <= before:
+            raise ValueError('%s: time does not rise at %g s' % (path, after))
+    return rows
+
+
 def worst(figures):
     """The item and value of greatest magnitude; the first such item on a tie."""
     item = max(figures, key=lambda name: abs(figures[name]))

@@ -113,7 +113,7 @@ def sine_amplitude(folder, root, source, amplitude):
         assert deck.count(line + '\n') == 1, line
         deck = deck.replace(line + '\n', '%s %s\n' % (line, sine % (amplitude, FREQUENCY)))
     kit.run_deck(folder, deck)
-    rows = ota_range_post.waveform(folder / 'sine')
+    rows = files.read_waveform(folder / 'sine')
     time = numpy.array([row[0] for row in rows if row[0] >= SETTLE])
     value = numpy.array([row[1] for row in rows if row[0] >= SETTLE])
     assert len(time) > 400 and time[-1] >= STOP * 0.999
