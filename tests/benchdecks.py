@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 from pathlib import Path
@@ -79,3 +80,33 @@ def bench(ota, cell, control=None, corner='tt', vdd=1.8, bias=BIAS):
     body = body.replace(include, shared)
     return '\n'.join([title, '.lib "%s" %s' % (kit.model_library(), corner), '.param vdd=%r' % vdd,
                       cell, bias, body])
+
+
+def extracted_bias():
+    """The bias reference's extracted netlist, from make extract or the folder
+    that NEVIS_CTDSM3_EXTRACTED names."""
+    folder = Path(os.environ.get('NEVIS_CTDSM3_EXTRACTED', ROOT / 'build' / 'extracted'))
+    path = folder.resolve() / 'bias.spice'
+    assert path.is_file(), 'extracted netlist not found: %s' % path
+    return path
+
+
+def bias_bench(name, path, vdd=1.8):
+    """Title and body of benches/NAME.sp at tt, with the bias reference's netlist at
+    path in place of its schematic."""
+    title, body = (ROOT / 'benches' / (name + '.sp')).read_text().split('\n', 1)
+    include = '.include blocks/bias/bias.spice'
+    assert body.count(include) == 1
+    body = body.replace(include, '.include "%s"' % path)
+    return title, '.lib "%s" tt\n.param vdd=%r\n%s' % (kit.model_library(), vdd, body)
+
+
+def printed(result):
+    """The figures that a post script run printed, one 'name = value' a line; the
+    run must have passed."""
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split('=')
+        found[name.strip()] = float(value)
+    return found

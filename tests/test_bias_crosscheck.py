@@ -1,15 +1,13 @@
 import math
-import os
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
+import benchdecks
 from system import files, kit
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / 'benches' / 'bias_startup.sp'
+ROOT = benchdecks.ROOT
 SCHEMATIC = ROOT / 'blocks' / 'bias' / 'bias.spice'
 CASES = ROOT / 'tests' / 'cases' / 'bias'
 
@@ -98,18 +96,8 @@ def test_width_ratio_without_fingers_fails():
         width_ratio((CASES / 'widths.spice').read_text(), 'cascode', ('pgate', 'rtop'), ('ngate', 'VSS'))
 
 
-def netlist():
-    folder = Path(os.environ.get('NEVIS_CTDSM3_EXTRACTED', ROOT / 'build' / 'extracted'))
-    path = folder.resolve() / 'bias.spice'
-    assert path.is_file(), 'extracted netlist not found: %s' % path
-    return path
-
-
 def bench_deck(path):
-    title, body = BENCH.read_text().split('\n', 1)
-    include = '.include blocks/bias/bias.spice'
-    assert body.count(include) == 1
-    body = body.replace(include, '.include "%s"' % path)
+    title, body = benchdecks.bias_bench('bias_startup', path)
 
     # the VSS pin sensed as the VDD pin is, current out of the cell positive
     dut = 'Xdut ib1 ib2 ib3 vddbias 0 bias'
@@ -121,7 +109,7 @@ def bench_deck(path):
         'let groundua = ground*1e6',
         'echo "ground_ua = $&groundua"',
         '.endc']))
-    return '%s\n.lib "%s" tt\n.param vdd=1.8\n%s' % (title, kit.model_library(), body)
+    return '%s\n%s' % (title, body)
 
 
 def unit_device():
@@ -159,7 +147,7 @@ def device_deck(size, current, ratio):
 @pytest.fixture(scope='module')
 def bench(tmp_path_factory):
     assert shutil.which('ngspice'), 'ngspice not found'
-    path = netlist()
+    path = benchdecks.extracted_bias()
     output = kit.run_deck(tmp_path_factory.mktemp('bias_startup'), bench_deck(path))
     figures = files.read_figures(output, ['iref_ua', 'supply_ua', 'ib1_ua', 'ib2_ua', 'ib3_ua', 'ground_ua'])
     return path, figures

@@ -1,16 +1,14 @@
-import os
 import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
+import benchdecks
 from system import files, kit
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / 'benches' / 'bias_zero.sp'
+ROOT = benchdecks.ROOT
 POST = ROOT / 'benches' / 'bias_zero_post.py'
 VDD = 1.8
 
@@ -36,19 +34,8 @@ SWITCHES = re.compile(r'^(?:Vrelease|Spgate|Sngate|\.model hold)\s.*\n', re.M)
 CONTROL = re.compile(r'^\.control\n.*?^\.endc\n', re.M | re.S)
 
 
-def netlist():
-    folder = Path(os.environ.get('NEVIS_CTDSM3_EXTRACTED', ROOT / 'build' / 'extracted'))
-    path = folder.resolve() / 'bias.spice'
-    assert path.is_file(), 'extracted netlist not found: %s' % path
-    return path
-
-
 def bench_deck(path):
-    title, body = BENCH.read_text().split('\n', 1)
-    include = '.include blocks/bias/bias.spice'
-    assert body.count(include) == 1
-    body = body.replace(include, '.include "%s"' % path)
-    return '%s\n.lib "%s" tt\n.param vdd=%r\n%s' % (title, kit.model_library(), VDD, body)
+    return '\n'.join(benchdecks.bias_bench('bias_zero', path, VDD))
 
 
 def held_deck(path):
@@ -70,7 +57,7 @@ def test_held_deck_drops_the_switches_and_keeps_the_loads(tmp_path):
 @pytest.mark.sim
 def test_start_against_a_state_held_by_initial_condition(tmp_path):
     assert shutil.which('ngspice'), 'ngspice not found'
-    path = netlist()
+    path = benchdecks.extracted_bias()
 
     folder = tmp_path / 'bench'
     kit.run_deck(folder, bench_deck(path))

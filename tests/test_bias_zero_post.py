@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import benchdecks
+
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / 'benches' / 'bias_zero_post.py'
 CASES = ROOT / 'tests' / 'cases' / 'bias_zero'
@@ -41,17 +43,8 @@ def crossing(final, start=2e-6, width=2e-6):
     return start + width * (0.9 * final - HELD) / (final - HELD) - RELEASE
 
 
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split('=')
-        found[name.strip()] = float(value)
-    return found
-
-
 def test_good_case():
-    found = figures(run_post(str(CASES / 'good' / 'log.txt')))
+    found = benchdecks.printed(run_post(str(CASES / 'good' / 'log.txt')))
     # 0.2 uA at 3.0 us and 0.24 uA at 3.5 us put 90 % of 0.25 uA at 3.3125 us
     assert found['start_us'] == pytest.approx(2.3125, abs=1e-4)
     assert found['iref_ua'] == pytest.approx(0.25)
@@ -62,19 +55,19 @@ def test_signoff_folder(tmp_path):
     shutil.copytree(CASES / 'good', tmp_path / 'run')
     (tmp_path / 'run' / 'log.txt').rename(tmp_path / 'run' / 'run.log')
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / 'run'))
-    assert figures(run_post(environment=environment))['start_us'] == pytest.approx(2.3125, abs=1e-4)
+    assert benchdecks.printed(run_post(environment=environment))['start_us'] == pytest.approx(2.3125, abs=1e-4)
 
 
 @pytest.mark.parametrize('start', [1.5e-6, 20e-6, 30e-6])
 def test_start_time_follows_the_rise(tmp_path, start):
     log = write_case(tmp_path, rise(0.25, start=start) if start < 10e-6 else
                      [(0.0, HELD), (RELEASE, HELD), (start, HELD), (start + 2e-6, 0.25), (END, 0.25)])
-    assert figures(run_post(str(log)))['start_us'] == pytest.approx(crossing(0.25, start) * 1e6, abs=1e-4)
+    assert benchdecks.printed(run_post(str(log)))['start_us'] == pytest.approx(crossing(0.25, start) * 1e6, abs=1e-4)
 
 
 @pytest.mark.parametrize('final, started', [(FLOOR * 1.01, True), (FLOOR * 0.99, False)])
 def test_floor(tmp_path, final, started):
-    found = figures(run_post(str(write_case(tmp_path, rise(final)))))
+    found = benchdecks.printed(run_post(str(write_case(tmp_path, rise(final)))))
     assert math.isnan(found['start_us']) != started
     assert found['iref_ua'] == pytest.approx(final)
 
@@ -83,14 +76,14 @@ def test_floor(tmp_path, final, started):
 def test_steady_tail(tmp_path, spread, started):
     # the tail is the last tenth of the time after the release, from 37 us
     tail = [(20e-6, 0.25 * (1 + spread)), (37.5e-6, 0.25 * (1 + spread)), (END, 0.25)]
-    found = figures(run_post(str(write_case(tmp_path, rise(0.25, tail=tail)))))
+    found = benchdecks.printed(run_post(str(write_case(tmp_path, rise(0.25, tail=tail)))))
     assert math.isnan(found['start_us']) != started
 
 
 @pytest.mark.parametrize('first, second', [(0.26, 0.24), (0.24, 0.26)])
 def test_tail_spread_either_way(tmp_path, first, second):
     tail = [(38e-6, first), (39e-6, second), (END, 0.25)]
-    found = figures(run_post(str(write_case(tmp_path, rise(0.25, tail=tail)))))
+    found = benchdecks.printed(run_post(str(write_case(tmp_path, rise(0.25, tail=tail)))))
     assert math.isnan(found['start_us'])
 
 
@@ -99,7 +92,7 @@ def test_last_rise_through_the_level_counts(tmp_path, early, late):
     # up through the level, back below it, and up again for good
     points = [(0.0, HELD), (RELEASE, HELD), (early - 1e-6, HELD), (early, 0.25),
               (early + 0.5e-6, 0.1), (late - 1e-6, 0.1), (late, 0.25), (END, 0.25)]
-    found = figures(run_post(str(write_case(tmp_path, points))))
+    found = benchdecks.printed(run_post(str(write_case(tmp_path, points))))
     expected = late - 1e-6 + 1e-6 * (0.225 - 0.1) / (0.25 - 0.1) - RELEASE
     assert found['start_us'] == pytest.approx(expected * 1e6, abs=1e-4)
 

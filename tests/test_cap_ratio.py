@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import benchdecks
+
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / 'benches' / 'cap_ratio_post.py'
 CASES = ROOT / 'tests' / 'cases' / 'cap_ratio'
@@ -35,11 +37,7 @@ def write_log(folder, terminal, top=QUIET, bottom=QUIET):
 
 
 def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split('=')
-        found[name.strip()] = float(value)
+    found = benchdecks.printed(result)
     assert sorted(found) == sorted(FIGURES), result.stdout
     return found
 
