@@ -117,7 +117,7 @@ The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic
 
 The comparator_offset row (mean plus and minus 3 sigma within 20 mV) reads -15.98 to +14.78 mV on the extracted layout, in ``signoff run signoff/ctdsm3.toml --only spec``. The schematic reads -10.82 to +12.73 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.6 over the zero threshold on the layout.
 
-The comparator_offset_corners row holds the same figure and limit over 20 samples at ss and at ff. It reads -17.53 to +18.66 mV at ss and -15.52 to +15.61 mV at ff on the extracted layout, in ``signoff sim signoff/ctdsm3.toml offset --corner ss,ff --samples 20``. The ss figure is within 1.4 mV of the limit, the least margin of the three corners. Sigma over 20 samples has a relative spread of about 16 %, so a different draw of seeds could move the ss figure past 20 mV.
+The comparator_offset_corners row holds the same figure and limit over 20 samples at ss and at ff. It reads -17.53 to +18.66 mV at ss and -15.52 to +15.61 mV at ff on the extracted layout, in ``signoff sim signoff/ctdsm3.toml offset --corner ss,ff --samples 20``. The ss figure is within 1.3 mV of the limit, the least margin of the three corners. Sigma over 20 samples has a relative spread of about 16 %, so a different draw of seeds could move the ss figure past 20 mV.
 
 .. list-table:: Offset at ss and ff over 20 mismatch samples each, extracted layout, mean and population sigma in mV
    :header-rows: 1

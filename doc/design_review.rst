@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review gave findings R1 to R8, the second gave cases N1 to N5, found by reading the plan and the specification. The table keeps each finding in the project's words, with the fix taken and the test or run that covers it. A finding whose covering test belongs to a block that is not built yet says so, and the block's item stands in ``signoff/pending``.
+The plan was reviewed twice before design work. The first review gave findings R1 to R8, the second gave cases N1 to N5, found by reading the plan and the specification. A third review, of the next steps once the op-amps and the bias had landed, gave findings R9 to R16; the rows below hold those whose blocks exist. The table keeps each finding in the project's words, with the fix taken and the test or run that covers it. A finding whose covering test belongs to a block that is not built yet says so, and the block's item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -87,3 +87,29 @@ Second review
      - A 10 us VDD ramp injects enough current through the bias lines' capacitance to start a self-biased reference whose start-up circuit is too weak or miswired.
      - zero-state bench built, missing start-up device caught
      - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value. ``benches/bias_startup.sp`` does this, and its rows bias_unit_current (0.20 to 0.30 uA) and bias_start (within the ramp) pass at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``, figures in the bias datasheet). The slow ramp takes the capacitive kick away, but in ngspice the core also starts on it without its start-up device, because the loop amplifies the leakage of the off p mirror, so that bench cannot see a start-up device that is missing. A second bench, ``benches/bias_zero.sp``, holds pgate on VDD and ngate on VSS with VDD already up and times the start from their release. Its row bias_zero_start allows 20 us, a tenth of the 200 us that the modulator's transistor-level benches allow to settle after their VDD ramp. It reads 2.335, 0.991 and 4.948 us at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``). The fault entry ``bias_no_startup`` deletes Xstart from the schematic and rebuilds the layout, and the row then fails at tt, ss and ff, with no start within the 40 us run (``signoff run signoff/ctdsm3.toml --only faults``). Without Xstart the same bench, extended to 8 ms, starts after 2.71, 0.16 and 3.98 ms. Only a missing start-up device is planted, and a miswired one is not.
+
+Review of the next steps
+------------------------
+
+R9 to R13 belong to the integrator arrays, the digital path and the modulator's transistor-level benches, which are not built yet, and stand with those blocks in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R14
+     - The comparator's offset Monte Carlo runs at tt only, while the rows hold at tt, ss and ff. A two-sample trial read -13.5 to +13.4 mV at ss.
+     - medium
+     - The locked row comparator_offset_corners holds the same figure and limit over 20 samples at ss and at ff.
+     - ``signoff sim signoff/ctdsm3.toml offset --corner ss,ff --samples 20`` on the extracted comparator: -17.53 to +18.66 mV at ss and -15.52 to +15.61 mV at ff, within 20 mV (doc/comparator.rst, Offset). The ss figure leaves 1.3 mV of margin.
+   * - R15
+     - Schematic slips of the op-amps and the bias pass sign-off, because each layout is built from its own schematic. Of six drawn at random, four passed every row: ota2's n sense string 8 to 6 units, the bias start-up device removed, ota1's n Miller capacitor 8 to 6 units, and ota2's second-stage pair 2 to 4 fingers.
+     - high
+     - Own rows on what no row measured, with limits from the modulator's needs: start from the held zero-current state (bias_zero_start, at most 20 us), rejection of VCM and VDD referred to each op-amp's input (at least 60, 44 and 51 dB for ota1, ota2 and ota3), and the output common mode's shift over each integrator's swing (within 314, 5857 and 9.0 mV). The first three slips are planted as faults, each a patch of the schematic with the layout rebuilt from it.
+     - Fault bias_no_startup is caught at tt, ss and ff: the bias has not started 40 us after the release (doc/bias.rst). ota1_miller_vcm_rejection and ota2_sense_cm_shift are listed misses: the Miller slip takes ota1's VCM rejection from 98 dB to 60.8 to 64.6 dB against its 60 dB row, and the sense slip moves ota2's output common mode by 68.7 mV against a need of 5857 mV (doc/opamps.rst, Planted slips; ``signoff run signoff/ctdsm3.toml --only faults``). The second-stage slip changes every figure by less than 2 % and is not planted.
+
