@@ -1,7 +1,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.linalg import expm
@@ -18,6 +18,9 @@ SETTLE_CLOCKS = 512
 RECORD_CLOCKS = 2 ** 15
 OSR = 32
 STABLE_SNDR_DB = 68.0
+STABLE_PHASES_DEG = (0.0, 90.0, 180.0, 270.0)
+STABLE_BINS = (113, 127)
+SWEEP_DBFS = tuple(step / 2 for step in range(-12, 1))
 NOISE_BLOCK = 1024
 
 
@@ -156,10 +159,12 @@ def discretise(loop, step):
 
 @dataclass
 class Run:
-    """One modulator run: a loop, its stimulus and the draws that belong to it."""
+    """One modulator run: a loop, its stimulus and the draws that belong to it.
+    The input sine has start_phase_deg at the start of the first clock."""
     loop: Loop
     amplitude_dbfs: float = -6.0
     signal_bin: int = 113
+    start_phase_deg: float = 0.0
     noise_rms: float = 0.0
     seed: int = 1
     dwa: bool = False
@@ -257,6 +262,7 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
 
     amplitude = np.array([10 ** (run.amplitude_dbfs / 20) for run in runs])
     frequency = np.array([run.signal_bin / record for run in runs])
+    start = np.radians([run.start_phase_deg for run in runs])
     # white noise whose share in the signal band is noise_rms
     noise = np.array([run.noise_rms * math.sqrt(OSR * substeps) for run in runs])
     generators = [np.random.default_rng(run.seed) for run in runs]
@@ -283,7 +289,7 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
         words = ((levels * weights['dac1']).sum(axis=1), (levels * weights['dac3a']).sum(axis=1))
         previous = bits
 
-        phase = 2 * np.pi * frequency[:, None] * (clock + sub[None, :])
+        phase = 2 * np.pi * frequency[:, None] * (clock + sub[None, :]) + start[:, None]
         stimulus = amplitude[:, None] * np.sin(phase)
         # each run draws its own noise in blocks, so a run's record does not depend on its batch
         if clock % NOISE_BLOCK == 0:
@@ -347,8 +353,13 @@ def stable_amplitude(results, floor=-30.0):
     """Largest amplitude reached from -6 dBFS up in 0.5 dB steps, before the
     first that is not stable; below -6 dBFS, the largest stable one found
     going down. results maps amplitude in dBFS to (sndr_db, diverged)."""
-    stable = {round(amplitude * 2): figure >= STABLE_SNDR_DB and not diverged
-              for amplitude, (figure, diverged) in results.items()}
+    stable = {}
+    for amplitude, (figure, diverged) in results.items():
+        if not math.isfinite(figure):
+            raise ValueError('the SNDR at %g dBFS is not a number' % amplitude)
+        if amplitude * 2 != round(amplitude * 2):
+            raise ValueError('%g dBFS is not on the 0.5 dB grid of the sweep' % amplitude)
+        stable[round(amplitude * 2)] = figure >= STABLE_SNDR_DB and not diverged
     if -12 not in stable:
         raise ValueError('the sweep must hold -6 dBFS')
     if stable[-12]:
@@ -360,6 +371,44 @@ def stable_amplitude(results, floor=-30.0):
         if stable[step]:
             return step / 2
     return floor - 0.5
+
+
+def sweep_runs(run, amplitudes=SWEEP_DBFS):
+    """Copies of run at every amplitude of the sweep, for every start phase
+    and signal bin of the stability rule. The first is at the first amplitude,
+    the first phase and the first bin."""
+    return [replace(run, amplitude_dbfs=float(amplitude), signal_bin=signal_bin,
+                    start_phase_deg=phase)
+            for phase in STABLE_PHASES_DEG for signal_bin in STABLE_BINS for amplitude in amplitudes]
+
+
+def stable_dbfs(runs, results):
+    """Least stable amplitude over the start phases and signal bins of the
+    rule, from the runs of sweep_runs and their results."""
+    if len(runs) != len(results):
+        raise ValueError('%d runs but %d results' % (len(runs), len(results)))
+    sweeps = {}
+    for run, result in zip(runs, results):
+        sweep = sweeps.setdefault((run.start_phase_deg, run.signal_bin), {})
+        if run.amplitude_dbfs in sweep:
+            raise ValueError('two runs at %g dBFS, start phase %g deg and bin %d'
+                             % (run.amplitude_dbfs, run.start_phase_deg, run.signal_bin))
+        sweep[run.amplitude_dbfs] = (result.sndr_db, result.diverged)
+    return least_stable(sweeps)
+
+
+def least_stable(sweeps):
+    """Least of stable_amplitude over sweeps keyed by (start phase in degrees,
+    signal bin). Every pair of the rule must be there, and no other."""
+    wanted = [(phase, signal_bin) for phase in STABLE_PHASES_DEG for signal_bin in STABLE_BINS]
+    for phase, signal_bin in wanted:
+        if (phase, signal_bin) not in sweeps:
+            raise ValueError('no sweep at start phase %g deg and bin %d' % (phase, signal_bin))
+    for phase, signal_bin in sweeps:
+        if (phase, signal_bin) not in wanted:
+            raise ValueError('a sweep at start phase %g deg and bin %d is not part of the rule'
+                             % (phase, signal_bin))
+    return min(stable_amplitude(sweeps[key]) for key in wanted)
 
 
 COEFFICIENTS = ('a1', 'c2', 'c3', 'f2', 'k1', 'kd', 'dac3a', 'g')
@@ -397,16 +446,13 @@ def main(arguments=None):
     except ValueError as error:
         print('loop: %s' % error, file=sys.stderr)
         return 1
-    amplitudes = [options.amplitude]
+    runs = [Run(design, amplitude_dbfs=options.amplitude, noise_rms=noise)]
     if options.sweep:
-        amplitudes += [step / 2 for step in range(-12, 1) if step / 2 != options.amplitude]
-    results = simulate([Run(design, amplitude_dbfs=amplitude, noise_rms=noise)
-                        for amplitude in amplitudes])
+        runs += sweep_runs(runs[0])
+    results = simulate(runs)
     print('sndr_db = %.3f' % results[0].sndr_db)
     if options.sweep:
-        stable = stable_amplitude({amplitude: (result.sndr_db, result.diverged)
-                                   for amplitude, result in zip(amplitudes, results)})
-        print('stable_dbfs = %.1f' % stable)
+        print('stable_dbfs = %.1f' % stable_dbfs(runs[1:], results[1:]))
     return 0
 
 

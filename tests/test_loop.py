@@ -56,6 +56,106 @@ def test_sweep_without_minus_6_dbfs_fails():
         loop.stable_amplitude(sweep([(-5.0, 80.0)]))
 
 
+RULE = [(phase, signal_bin) for phase in loop.STABLE_PHASES_DEG for signal_bin in loop.STABLE_BINS]
+
+
+def rule_sweeps(special=None, figures=None):
+    """Every sweep of the rule stable to -2.0 dBFS, and special with its own figures."""
+    plain = sweep([(step / 2, 80.0 if step <= -4 else 50.0) for step in range(-12, 1)])
+    return {key: (sweep(figures) if key == special else dict(plain)) for key in RULE}
+
+
+@pytest.mark.parametrize('special', [RULE[0], RULE[-1]])
+@pytest.mark.parametrize('reverse', [False, True])
+def test_least_stable_takes_the_least_sweep_in_either_order(special, reverse):
+    sweeps = rule_sweeps(special, [(-6.0, 80.0), (-5.5, 80.0), (-5.0, 80.0), (-4.5, 80.0), (-4.0, 60.0)])
+    if reverse:
+        sweeps = dict(reversed(list(sweeps.items())))
+    assert loop.least_stable(sweeps) == -4.5
+
+
+@pytest.mark.parametrize('figure, expected', [(67.99, -6.0), (68.0, -2.0)])
+def test_least_stable_just_past_68_db(figure, expected):
+    figures = [(step / 2, 80.0 if step <= -4 else 50.0) for step in range(-12, 1)]
+    figures[1] = (-5.5, figure)
+    assert loop.least_stable(rule_sweeps((90.0, 127), figures)) == expected
+
+
+@pytest.mark.parametrize('missing', [(90.0, 113), (270.0, 127)])
+def test_least_stable_without_a_phase_or_bin_fails(missing):
+    sweeps = rule_sweeps()
+    del sweeps[missing]
+    with pytest.raises(ValueError, match='start phase %g deg and bin %d' % missing):
+        loop.least_stable(sweeps)
+
+
+def test_least_stable_refuses_a_sweep_outside_the_rule():
+    sweeps = rule_sweeps()
+    sweeps[(45.0, 113)] = sweeps[(0.0, 113)]
+    with pytest.raises(ValueError, match='not part of the rule'):
+        loop.least_stable(sweeps)
+
+
+@pytest.mark.parametrize('results, message', [
+    ({-6.0: (math.nan, False), -5.5: (80.0, False)}, 'not a number'),
+    ({-6.0: (80.0, False), -5.75: (80.0, False)}, '0.5 dB grid'),
+])
+def test_garbled_sweep_fails(results, message):
+    with pytest.raises(ValueError, match=message):
+        loop.stable_amplitude(results)
+
+
+def fake_results(runs, unstable=None, from_dbfs=-4.0):
+    """Results at 80 dB, and 50 dB from from_dbfs up for the runs at the
+    (start phase, bin) pair unstable."""
+    return [loop.Result(None, None, False,
+                        50.0 if ((run.start_phase_deg, run.signal_bin) == unstable
+                                 and run.amplitude_dbfs >= from_dbfs) else 80.0)
+            for run in runs]
+
+
+def test_sweep_runs_cover_the_rule_and_start_at_minus_6_dbfs():
+    runs = loop.sweep_runs(loop.Run(reference(), noise_rms=1e-5))
+    assert len(runs) == len(RULE) * len(loop.SWEEP_DBFS)
+    assert {(run.start_phase_deg, run.signal_bin, run.amplitude_dbfs) for run in runs} == {
+        key + (amplitude,) for key in RULE for amplitude in loop.SWEEP_DBFS}
+    assert (runs[0].amplitude_dbfs, runs[0].start_phase_deg, runs[0].signal_bin) == (-6.0, 0.0, 113)
+    assert all(run.noise_rms == 1e-5 for run in runs)
+
+
+@pytest.mark.parametrize('unstable', [RULE[0], RULE[-1]])
+def test_stable_dbfs_takes_the_least_over_runs(unstable):
+    runs = loop.sweep_runs(loop.Run(reference()))
+    results = fake_results(runs, unstable)
+    assert loop.stable_dbfs(runs, results) == -4.5
+    assert loop.stable_dbfs(runs[::-1], results[::-1]) == -4.5
+
+
+def test_stable_dbfs_refuses_a_missing_run_or_a_repeated_one():
+    runs = loop.sweep_runs(loop.Run(reference()))
+    results = fake_results(runs)
+    with pytest.raises(ValueError, match='runs but'):
+        loop.stable_dbfs(runs, results[:-1])
+    with pytest.raises(ValueError, match='two runs'):
+        loop.stable_dbfs(runs + runs[:1], results + results[:1])
+    with pytest.raises(ValueError, match='must hold -6 dBFS'):
+        loop.stable_dbfs(runs[1:], results[1:])
+
+
+def test_cli_sweep_takes_the_least_over_phases_and_bins(monkeypatch, capsys):
+    monkeypatch.setattr(loop, 'simulate', lambda runs, **options: fake_results(runs, (180.0, 127)))
+    assert loop.main([str(CASES / 'minimal.toml'), '--sweep']) == 0
+    assert 'stable_dbfs = -4.5' in capsys.readouterr().out
+
+
+def test_start_phase_moves_the_input_in_degrees():
+    runs = [loop.Run(reference(), amplitude_dbfs=-1.0, signal_bin=7, start_phase_deg=phase)
+            for phase in (0.0, 360.0, 90.0)]
+    zero, turn, quarter = [result.codes[:256] for result in loop.simulate(runs, record=2048, stop=256)]
+    assert np.array_equal(zero, turn)
+    assert not np.array_equal(zero[:16], quarter[:16])
+
+
 def test_dwa_rotates_by_the_code():
     codes = np.array([3, 5, 2])
     pointers = np.array([0, 3, 1])
