@@ -8,7 +8,8 @@ import numpy as np
 from system import design as designs
 from system import kit, loop, loopfilter, spectrum
 
-AMPLITUDES = tuple(np.arange(-6.0, 0.01, 0.5))
+AMPLITUDES = loop.SWEEP_DBFS
+WIDE_AMPLITUDES = tuple(step / 2 for step in range(-24, 1))
 BINS = (101, 113, 127)
 FLAG_PCT = 0.1
 SEED = 20261219
@@ -82,13 +83,92 @@ def ideal_loop(out_of_band_gain, **options):
     return loop.Loop(a1=1.0, c2=1.0, c3=k3, f2=k2, k1=k1, kd=continuous['direct'], **options)
 
 
+def sampled_loop(design):
+    """The loop sampled once a clock, as s[n+1] = A s[n] + b v[n] and
+    y[n] = c s[n], where s holds the integrator states and the last DAC word.
+    v drives the first DAC and the v0 DAC from the falling edge after its
+    sample, and the v1 DAC from the next clock."""
+    names = loop.state_names(design)
+    size = len(names)
+    halves = []
+    for length in (design.duty, 1.0 - design.duty):
+        transition = loop.discretise(design, length)
+        columns = {name: transition[:, size + index] for index, name in enumerate(loop.INPUTS)}
+        halves.append((transition[:, :size], columns['dac1'] + columns['dac3a'], columns['dac3b']))
+    (first, first_word, first_late), (second, second_word, second_late) = halves
+    system = np.zeros((size + 1, size + 1))
+    system[:size, :size] = second @ first
+    system[:size, size] = second @ (first_word + first_late) + second_late
+    drive = np.zeros(size + 1)
+    drive[:size] = second_word
+    drive[size] = 1.0
+    output = np.zeros(size + 1)
+    output[names.index('x2')] = 1.0 / design.g
+    return system, drive, output
+
+
+def ntf_peak(design, gain=1.0, points=4096):
+    """Largest |NTF| over the unit circle of the loop sampled once a clock,
+    with its loop filter multiplied by gain, and the largest pole radius of
+    the NTF."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError('the loop-gain factor must be positive, got %r' % gain)
+    if points < 16:
+        raise ValueError('at least 16 frequencies are needed, got %d' % points)
+    system, drive, output = sampled_loop(design)
+    eye = np.eye(system.shape[0])
+    # z = 1 is left out, where the loop filter has its poles
+    frequencies = np.pi * np.arange(1, points + 1) / points
+    filters = np.array([output @ np.linalg.solve(np.exp(1j * omega) * eye - system, drive)
+                        for omega in frequencies])
+    if not np.all(np.isfinite(filters)):
+        raise ValueError('the sampled loop filter is not finite on the unit circle')
+    ntf = 1.0 / (1.0 - gain * filters)
+    radius = np.max(np.abs(np.linalg.eigvals(system + gain * np.outer(drive, output))))
+    return float(np.max(np.abs(ntf))), float(radius)
+
+
+NTF_RC = 0.72
+
+
+def ntf_rows(built):
+    """Largest |NTF| at nominal RC, with every integrator's time constant
+    scaled by NTF_RC, and with the loop filter's gain raised by 1/NTF_RC."""
+    rows = []
+    for label, make in (('ideal, out-of-band gain %g' % built.design['loop']['out_of_band_gain'],
+                         lambda rc: ideal_loop(built.design['loop']['out_of_band_gain'], rc=rc)),
+                        ('as built', lambda rc: built.loop(rc, clips=(math.inf,) * 3))):
+        nominal = ntf_peak(make(1.0))
+        scaled = ntf_peak(make(NTF_RC))
+        raised = ntf_peak(make(1.0), gain=1 / NTF_RC)
+        rows.append((label, nominal[0], scaled[0], raised[0], nominal[1], scaled[1], raised[1]))
+    return rows
+
+
 def sweep_runs(make, amplitudes=AMPLITUDES, **run):
-    return [loop.Run(make(), amplitude_dbfs=amplitude, **run) for amplitude in amplitudes]
+    return loop.sweep_runs(loop.Run(make(), **run), amplitudes)
 
 
-def stable_of(results, amplitudes=AMPLITUDES):
-    return loop.stable_amplitude({amplitude: (result.sndr_db, result.diverged)
-                                  for amplitude, result in zip(amplitudes, results)})
+def stable_of(runs, results):
+    return loop.stable_dbfs(runs, results)
+
+
+def sweeps(runs, results, count):
+    """The runs and results of count sweeps in one batch, a pair per sweep."""
+    size = len(runs) // count
+    if size * count != len(runs) or len(results) != len(runs):
+        raise ValueError('%d runs and %d results do not split into %d sweeps'
+                         % (len(runs), len(results), count))
+    return [(runs[index * size:(index + 1) * size], results[index * size:(index + 1) * size])
+            for index in range(count)]
+
+
+def sndr_at(runs, results, amplitude=-6.0):
+    """SNDR of the run of a sweep at amplitude, zero start phase and bin 113."""
+    for run, result in zip(runs, results):
+        if (run.amplitude_dbfs, run.start_phase_deg, run.signal_bin) == (amplitude, 0.0, 113):
+            return result.sndr_db
+    raise ValueError('the sweep has no run at %g dBFS, zero start phase and bin 113' % amplitude)
 
 
 def pydsm_check():
@@ -115,13 +195,15 @@ def pydsm_check():
 
 def out_of_band_rows(gains=OUT_OF_BAND_GAINS):
     rows = []
-    size = len(AMPLITUDES)
     for gain in gains:
-        runs = sweep_runs(lambda: ideal_loop(gain, rc=0.72)) + sweep_runs(lambda: ideal_loop(gain))
+        runs = []
+        for rc in (0.72, 1.0):
+            runs += sweep_runs(lambda: ideal_loop(gain, rc=rc), WIDE_AMPLITUDES)
         runs += [loop.Run(ideal_loop(gain, rc=1.34), amplitude_dbfs=-6.0)]
         results = loop.simulate(runs)
-        stable = (stable_of(results[:size]), stable_of(results[size:2 * size]))
-        rows.append((gain,) + stable + (results[0].sndr_db, results[size].sndr_db, results[-1].sndr_db))
+        low, nominal = sweeps(runs[:-1], results[:-1], 2)
+        rows.append((gain, stable_of(*low), stable_of(*nominal), sndr_at(*low), sndr_at(*nominal),
+                     results[-1].sndr_db))
     return rows
 
 
@@ -157,10 +239,9 @@ def corner_rows(built):
         runs += sweep_runs(lambda: built.loop(rc), noise_rms=noise)
     results = loop.simulate(runs)
     rows = []
-    for index, (name, rc, noise) in enumerate(points):
-        chunk = results[index * len(AMPLITUDES):(index + 1) * len(AMPLITUDES)]
-        rows.append((name, rc, noise * built.design['loop']['vref'] * 1e6, chunk[0].sndr_db,
-                     stable_of(chunk)))
+    for (name, rc, noise), sweep in zip(points, sweeps(runs, results, len(points))):
+        rows.append((name, rc, noise * built.design['loop']['vref'] * 1e6, sndr_at(*sweep),
+                     stable_of(*sweep)))
     return rows
 
 
@@ -228,13 +309,12 @@ def feedforward_rows(built):
                 return replace(design, **changed)
             runs += sweep_runs(make, noise_rms=noise)
     results = loop.simulate(runs)
+    parts = iter(sweeps(runs, results, len(variants) * len(points)))
     rows = []
-    size = len(AMPLITUDES)
-    for variant_index, (string, _, factor) in enumerate(variants):
-        for point_index, (corner, _, _) in enumerate(points):
-            start = (variant_index * len(points) + point_index) * size
-            chunk = results[start:start + size]
-            rows.append((string, factor, corner, chunk[0].sndr_db, stable_of(chunk)))
+    for string, _, factor in variants:
+        for corner, _, _ in points:
+            sweep = next(parts)
+            rows.append((string, factor, corner, sndr_at(*sweep), stable_of(*sweep)))
     return rows
 
 
@@ -247,7 +327,7 @@ def duty_rows(built):
         runs += sweep_runs(lambda: built.loop(built.corner_rc('low'), duty=duty), noise_rms=noise)
         results = loop.simulate(runs, substeps=32)
         rows.append((duty, np.mean([result.sndr_db for result in results[:len(BINS)]]),
-                     stable_of(results[len(BINS):])))
+                     stable_of(runs[len(BINS):], results[len(BINS):])))
     return rows
 
 
@@ -294,14 +374,13 @@ def string_rows(built):
         for _, rc, noise in points:
             runs += sweep_runs(lambda: built.loop(rc, lags=lags), noise_rms=noise)
     results = loop.simulate(runs)
+    parts = iter(sweeps(runs, results, 2 * len(points)))
     rows = []
-    size = len(AMPLITUDES)
-    for variant, lags in enumerate(('model', 'magic')):
-        for index, (corner, _, _) in enumerate(points):
-            start = (variant * len(points) + index) * size
-            chunk = results[start:start + size]
-            longest = max(lag for _, lag in (built.sizing.loop.lags, heavier)[variant])
-            rows.append((lags, corner, longest, chunk[0].sndr_db, stable_of(chunk)))
+    for label, lags in (('model', built.sizing.loop.lags), ('magic', heavier)):
+        longest = max(lag for _, lag in lags)
+        for corner, _, _ in points:
+            sweep = next(parts)
+            rows.append((label, corner, longest, sndr_at(*sweep), stable_of(*sweep)))
     return rows
 
 
@@ -324,9 +403,9 @@ def threshold_rows(built):
                 for draw in range(THRESHOLD_DRAWS)]
         figures = np.array([result.sndr_db for result in loop.simulate(runs)])
         worst = int(np.argmax(np.max(np.abs(offsets), axis=1)))
-        stable = stable_of(loop.simulate(sweep_runs(
-            lambda: built.loop(built.corner_rc('low')), noise_rms=built.noise(),
-            threshold_offsets=tuple(offsets[worst]))))
+        sweep = sweep_runs(lambda: built.loop(built.corner_rc('low')), noise_rms=built.noise(),
+                           threshold_offsets=tuple(offsets[worst]))
+        stable = stable_of(sweep, loop.simulate(sweep))
         rows.append((sigma, np.median(figures), np.min(figures), stable))
     return rows
 
@@ -370,6 +449,9 @@ def report(section, built=None):
     elif section == 'obg':
         print_table(('out-of-band gain', 'stable dBFS at RC 0.72', 'at RC 1.00',
                      'SQNR dB at -6 dBFS, RC 0.72', 'at RC 1.00', 'at RC 1.34'), out_of_band_rows())
+    elif section == 'ntf':
+        print_table(('loop', 'largest |NTF| at RC 1', 'at RC %g' % NTF_RC, 'gain 1/%g' % NTF_RC,
+                     'pole radius at RC 1', 'at RC %g' % NTF_RC, 'gain 1/%g' % NTF_RC), ntf_rows(built))
     elif section == 'corners':
         print_table(('point', 'RC', 'noise uV', 'SNDR dB at -6 dBFS', 'stable dBFS'),
                     corner_rows(built))
@@ -400,8 +482,8 @@ def report(section, built=None):
         print()
 
 
-SECTIONS = ('published', 'pydsm', 'obg', 'corners', 'swing', 'mismatch', 'feedforward', 'duty',
-            'opamp', 'thresholds', 'strings')
+SECTIONS = ('published', 'pydsm', 'obg', 'ntf', 'corners', 'swing', 'mismatch', 'feedforward',
+            'duty', 'opamp', 'thresholds', 'strings')
 NEEDS_DESIGN = SECTIONS[3:]
 
 
