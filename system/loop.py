@@ -385,6 +385,12 @@ def sweep_runs(run, amplitudes=SWEEP_DBFS):
 def stable_dbfs(runs, results):
     """Least stable amplitude over the start phases and signal bins of the
     rule, from the runs of sweep_runs and their results."""
+    return least_stable(sweep_figures(runs, results))
+
+
+def sweep_figures(runs, results):
+    """Figures of the runs of sweep_runs as {(start phase, bin): {amplitude:
+    (sndr_db, diverged)}}."""
     if len(runs) != len(results):
         raise ValueError('%d runs but %d results' % (len(runs), len(results)))
     sweeps = {}
@@ -394,7 +400,7 @@ def stable_dbfs(runs, results):
             raise ValueError('two runs at %g dBFS, start phase %g deg and bin %d'
                              % (run.amplitude_dbfs, run.start_phase_deg, run.signal_bin))
         sweep[run.amplitude_dbfs] = (result.sndr_db, result.diverged)
-    return least_stable(sweeps)
+    return sweeps
 
 
 def least_stable(sweeps):

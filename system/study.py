@@ -19,6 +19,7 @@ GAINS_DB = (30, 35, 40, 45, 50, 55, 60, 70, 80)
 BANDWIDTHS = (0.5, 1, 1.5, 2, 3, 5, 10, 20, 50)
 WIDE = 100.0
 HIGH_GAIN_DB = 80
+# one side's string of a first-DAC element; the differential element has 0.18 %
 MISMATCH_PCT = 0.25
 COMPARATOR_SIGMA_MV = 5.08
 RESISTOR_MATCHING_PCT = 4.64
@@ -169,6 +170,23 @@ def sndr_at(runs, results, amplitude=-6.0):
         if (run.amplitude_dbfs, run.start_phase_deg, run.signal_bin) == (amplitude, 0.0, 113):
             return result.sndr_db
     raise ValueError('the sweep has no run at %g dBFS, zero start phase and bin 113' % amplitude)
+
+
+def phase_rows(built):
+    """Stable amplitude of each start phase and bin alone, for the ideal loop
+    at RC 0.72 and 1.00 and the as-built loop at RC 0.72."""
+    gain = built.design['loop']['out_of_band_gain']
+    cases = (('ideal, RC 0.72', lambda: ideal_loop(gain, rc=0.72), 0.0),
+             ('ideal, RC 1.00', lambda: ideal_loop(gain), 0.0),
+             ('as built, RC 0.72', lambda: built.loop(0.72), built.noise()))
+    rows = []
+    for label, make, noise in cases:
+        runs = sweep_runs(make, WIDE_AMPLITUDES, noise_rms=noise)
+        figures = loop.sweep_figures(runs, loop.simulate(runs))
+        for phase, signal_bin in sorted(figures):
+            rows.append((label, phase, signal_bin, loop.stable_amplitude(figures[(phase, signal_bin)])))
+        rows.append((label, 'least', '', loop.least_stable(figures)))
+    return rows
 
 
 def pydsm_check():
@@ -452,6 +470,8 @@ def report(section, built=None):
     elif section == 'ntf':
         print_table(('loop', 'largest |NTF| at RC 1', 'at RC %g' % NTF_RC, 'gain 1/%g' % NTF_RC,
                      'pole radius at RC 1', 'at RC %g' % NTF_RC, 'gain 1/%g' % NTF_RC), ntf_rows(built))
+    elif section == 'phases':
+        print_table(('loop', 'start phase deg', 'signal bin', 'stable dBFS'), phase_rows(built))
     elif section == 'corners':
         print_table(('point', 'RC', 'noise uV', 'SNDR dB at -6 dBFS', 'stable dBFS'),
                     corner_rows(built))
@@ -482,7 +502,7 @@ def report(section, built=None):
         print()
 
 
-SECTIONS = ('published', 'pydsm', 'obg', 'ntf', 'corners', 'swing', 'mismatch', 'feedforward',
+SECTIONS = ('published', 'pydsm', 'obg', 'ntf', 'phases', 'corners', 'swing', 'mismatch', 'feedforward',
             'duty', 'opamp', 'thresholds', 'strings')
 NEEDS_DESIGN = SECTIONS[3:]
 
