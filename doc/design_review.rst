@@ -74,7 +74,7 @@ Second review
    * - N2
      - A 7 MOhm res_xhigh_po element has about 0.14 pF to substrate, so its current lags by about 0.1 T and the excess loop delay is no longer exactly T/2.
      - study done, loop bench not built yet
-     - Rule for the loop study and the loop bench: each DAC string's distributed RC delay enters the model, and coefficients and element values are fitted with it before layout. The study gives every string a first-order lag at its first moment, with the capacitance that the kit's model hangs on each unit, refits the loop products with the lags and sizes again until the unit counts settle (doc/system.rst, String delay). With the model's capacitance the longest lag is 0.030 clock periods, and with Magic's poly figures, about four times larger, the loop keeps its figures. A test checks the first moment against an ngspice AC run of a 24-unit string.
+     - Rule for the loop study and the loop bench: each DAC string's distributed RC delay enters the model, and coefficients and element values are fitted with it before layout. The study gives every string a first-order lag at its first moment, with the capacitance that the kit's model hangs on each unit, refits the loop products with the lags and sizes again until the unit counts settle (doc/system.rst, String delay). With the model's capacitance the longest lag is 0.030 clock periods, and with Magic's poly figures, about four times larger, the loop's SNDR moves by about 1 dB at most and its stable amplitude drops by 0.5 dB at tt and ff. A test checks the first moment against an ngspice AC run of a 24-unit string.
    * - N3
      - With g = 0.5 the outermost threshold is 0.77 V differential, where each input pair is steered almost fully to one side. An offset measured at zero reference understates the offset there.
      - fixed
@@ -82,7 +82,7 @@ Second review
    * - N4
      - A loop model that clips every integrator never diverges, so a sweep that looks only for divergence reports 0 dBFS for a loop that overloads.
      - study done, loop bench not built yet
-     - Rule for the loop bench: an amplitude is stable when SNDR over all 2^15 clocks is at least 68 dB. The sweep rises from -6 dBFS and reports the last amplitude before the first failure. ``system/loop.py`` (``stable_amplitude``) applies the rule, with tests in both orders and at 67.99 and 68.0 dB, and the study's stability figures use it.
+     - Rule for the loop bench: an amplitude is stable when SNDR over all 2^15 clocks is at least 68 dB. The sweep rises from -6 dBFS and reports the last amplitude before the first failure. ``system/loop.py`` (``stable_amplitude``) applies the rule, with tests in both orders and at 67.99 and 68.0 dB. ``stable_dbfs`` applies it to eight sweeps, with the sine starting at 0, 90, 180 and 270 degrees in bins 113 and 127, and takes the least, and the study's stability figures use it.
    * - N5
      - A 10 us VDD ramp injects enough current through the bias lines' capacitance to start a self-biased reference whose start-up circuit is too weak or miswired.
      - bench built, weakness listed

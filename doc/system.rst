@@ -3,7 +3,7 @@ Loop-filter study
 
 The modulator is a third-order continuous-time feedforward loop with a 3-bit quantizer, clocked at 640 kHz with an oversampling ratio of 32. The study in ``system/`` starts from the NTF of the adder-free quadrature modulator reference, recomputes its published coefficients, chooses the implementation NTF against the simulated RC range, and sizes every resistor string and integrating capacitor. Its design inputs are in ``system/design.toml``, and ``make coefficients`` turns them into ``system/coefficients.toml``, which the op-amp, quantizer and integrator blocks take their figures from.
 
-Every figure below was made by ``python -m system.study SECTION`` on the design of ``system/design.toml``, with the section named beside each table, and ``make study`` runs every section in one go into ``build/study.txt``. Seeds are fixed, so a section prints the same figures each time. The sweeps take about 15 minutes on one core and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
+Every figure below was made by ``python -m system.study SECTION`` on the design of ``system/design.toml``, with the section named beside each table, and ``make study`` runs every section in one go into ``build/study.txt``. Seeds are fixed, so a section prints the same figures each time. The sections take about 3.3 hours on one core together, most of it in duty (1.8 hours) and obg (33 minutes), and are not part of CI. CI runs the study's tests (``tests/test_spectrum.py``, ``test_loopfilter.py``, ``test_loop.py``, ``test_design.py``, ``test_study.py`` and ``test_kit.py``), which include the regeneration of ``system/coefficients.toml`` and its comparison with the committed file.
 
 Structure
 ---------
@@ -17,7 +17,7 @@ Time is in clock periods and every state is in units of the DAC's full scale, VR
     x3' = g (c3 x2 + f2 x1 + k1 u - (k1 + 2 kd) v0 + 2 kd v1)
     y   = x3 / g
 
-where v0 is the DAC word from half a clock after the sampling edge and v1 the same word one clock after it. The loop products are k3 = a1 c2 c3, k2 = a1 f2, k1 and kd. Every weight is a resistor into a virtual ground, k = 1/(R C fs), so a change of the RC product scales the three integrators alike and changes the loop's time scale, not only its gain. This is why RC 0.72 raises the effective out-of-band gain of the loop far more than a gain change of 1/0.72 would.
+where v0 is the DAC word from half a clock after the sampling edge and v1 the same word one clock after it. The loop products are k3 = a1 c2 c3, k2 = a1 f2, k1 and kd. Every weight is a resistor into a virtual ground, k = 1/(R C fs), so a change of the RC product scales the three integrators alike and changes the loop's time scale, not only its gain. The two are not the same. Sampled once a clock, the ideal loop with an out-of-band gain of 2.2 has a largest |NTF| of 3.367 at RC 0.72, while a loop-gain change of 1/0.72 alone would give 4.125. The as-built loop, with its string lags and rounded weights, gives 2.355 at RC 1.00, 3.488 at RC 0.72 and 3.799 for the gain change (``python -m system.study ntf``). Every NTF pole stays inside the unit circle in these cases, the farthest at a radius of 0.71.
 
 The quantizer compares y with (2k - 8)/7 for k = 1 to 7, and the ladder gives these thresholds scaled by g. The three DACs are the first DAC (weight a1 on v0), the v0 DAC of the third integrator (weight g (k1 + 2 kd)) and its v1 DAC (weight g 2 kd).
 
@@ -151,12 +151,70 @@ Behavioural loop
 
 SNDR is taken from a Hann-windowed coherent record of 2^15 output words after 512 settling clocks, over bins 3 to 512 (10 kHz), with the signal in its bin and one bin on either side (``system/spectrum.py``). A quantized sine of 6, 8, 10 and 12 bits gives the textbook 6.02 N + 1.76 dB within 1 dB in the tests.
 
-An amplitude is stable when its SNDR is at least 68 dB over the whole record and no integrator has run away. The sweep starts at -6 dBFS, rises in 0.5 dB steps to 0 dBFS and reports the last amplitude before the first failure (review case N4). A run that diverges is held at its bound and still gives a figure. The input sine starts at zero phase at the first clock. An earlier version started it mid-cycle, and the step made ideal, unclipped loops at RC 0.72 run away from the first clock, so that the sweep reported a stability limit that belonged to the start-up and not to the loop.
+An amplitude is stable when its SNDR is at least 68 dB over the whole record and no integrator has run away. The sweep starts at -6 dBFS, rises in 0.5 dB steps to 0 dBFS and reports the last amplitude before the first failure (review case N4). A run that diverges is held at its bound and still gives a figure. The sweep is repeated with the input sine starting at 0, 90, 180 and 270 degrees at the first clock, each in signal bins 113 and 127, and the stable amplitude is the least of the eight sweeps. ``stable_dbfs`` in ``system/loop.py`` applies this rule, and every stable amplitude in this document and the sweep of ``python -m system.loop --sweep`` use it.
+
+The record is coherent, so the start phase does not change the SNDR of a run that stays stable. It does set the step that the loop sees at its first clock, and an ideal loop that runs away after that bounded step is not stable at that amplitude. The stable amplitude of each sweep alone, with the sweep continued down to -12 dBFS where -6 dBFS fails (``python -m system.study phases``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start phase (degrees)
+     - Signal bin
+     - Ideal loop, RC 0.72 (dBFS)
+     - Ideal loop, RC 1.00 (dBFS)
+     - As built, RC 0.72 (dBFS)
+   * - 0
+     - 113
+     - -2.0
+     - -0.5
+     - -2.0
+   * - 0
+     - 127
+     - -2.5
+     - -0.5
+     - -2.0
+   * - 90
+     - 113
+     - -7.0
+     - -3.0
+     - -2.5
+   * - 90
+     - 127
+     - -6.5
+     - -3.0
+     - -2.0
+   * - 180
+     - 113
+     - -2.0
+     - -0.5
+     - -2.0
+   * - 180
+     - 127
+     - -2.5
+     - -0.5
+     - -1.5
+   * - 270
+     - 113
+     - -4.5
+     - -2.0
+     - -2.0
+   * - 270
+     - 127
+     - -4.5
+     - -2.0
+     - -2.0
+   * - least
+     -
+     - -7.0
+     - -3.0
+     - -2.5
+
+The ideal loop (out-of-band gain 2.2, ideal integrators without clipping, lags or noise) holds -2.0 dBFS at RC 0.72 with the sine starting at zero phase, but only -7.0 dBFS when it starts at 90 degrees, at its positive peak. The as-built loop, with its input noise and its integrators clipping at the op-amps' range, varies by 1 dB over the eight sweeps at RC 0.72.
 
 Implementation NTF
 ------------------
 
-The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesizeNTF(3, 32, 0, H)``. The loop here has ideal integrators, no clipping, lags or noise, so the figures are SQNR (``python -m system.study obg``). The documented NTF gives 90.1 dB at -6 dBFS and is stable to -1.5 dBFS at nominal RC, where the plan's first run had it overload at -3 dBFS, but at RC 0.72 it holds nothing above -6 dBFS.
+The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesizeNTF(3, 32, 0, H)``. The loop here has ideal integrators, no clipping, lags or noise, so the figures are SQNR (``python -m system.study obg``). Where -6 dBFS is not stable, the sweep is continued down to -12 dBFS in the same steps. The documented NTF gives 90.1 dB at -6 dBFS and is stable to -5.0 dBFS at nominal RC, where the plan's first run had it overload at -3 dBFS, and only to -11.5 dBFS at RC 0.72.
 
 .. list-table::
    :header-rows: 1
@@ -168,91 +226,91 @@ The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesi
      - RC 1.00 (dB)
      - RC 1.34 (dB)
    * - 3.2
-     - -6.0
-     - -1.5
+     - -11.5
+     - -5.0
      - 98.6
      - 90.1
      - 80.8
    * - 3
-     - -4.5
-     - -1.5
+     - -11.0
+     - -5.0
      - 96.5
      - 88.9
      - 81.2
    * - 2.8
+     - -9.0
      - -4.5
-     - -1.0
      - 97.2
      - 88.7
      - 80.8
    * - 2.6
-     - -3.5
-     - -1.0
+     - -8.5
+     - -4.0
      - 94.8
      - 86.8
      - 79.2
    * - 2.5
-     - -3.0
-     - -1.0
+     - -8.5
+     - -4.0
      - 93.9
      - 85.9
      - 78.0
    * - 2.4
-     - -2.5
-     - -1.0
+     - -7.0
+     - -3.5
      - 94.0
      - 85.5
      - 76.7
    * - 2.3
-     - -2.5
-     - -0.5
+     - -7.0
+     - -3.5
      - 92.8
      - 84.1
      - 77.7
    * - 2.2
-     - -2.0
-     - -0.5
+     - -7.0
+     - -3.0
      - 91.9
      - 82.6
      - 76.2
    * - 2.1
-     - -2.0
-     - -0.5
+     - -6.5
+     - -3.0
      - 90.9
      - 81.1
      - 75.4
    * - 2
-     - -2.0
-     - -0.5
+     - -5.0
+     - -2.5
      - 90.0
      - 80.4
      - 74.0
    * - 1.9
-     - -1.5
-     - -0.5
+     - -5.0
+     - -2.5
      - 88.5
      - 79.9
      - 72.6
    * - 1.8
-     - -1.0
-     - -0.5
+     - -4.0
+     - -2.0
      - 85.8
      - 77.7
      - 71.3
    * - 1.7
-     - -1.0
-     - -0.5
+     - -3.5
+     - -2.0
      - 83.6
      - 76.2
      - 68.2
    * - 1.6
-     - -0.5
-     - -0.5
+     - -3.0
+     - -1.5
      - 81.0
      - 73.8
      - 64.6
 
-An out-of-band gain of 2.2 is chosen. It is the largest gain that keeps 1 dB of margin above -3 dBFS at RC 0.72, and it leaves 76.2 dB of SQNR at RC 1.34. A lower gain buys stable range that the specification does not ask for at the cost of SQNR at RC 1.34. The margin is thin at both ends, as the plan expected.
+An out-of-band gain of 2.2 is chosen, and it leaves 76.2 dB of SQNR at RC 1.34. It was chosen as the largest gain that kept 1 dB of margin above -3 dBFS at RC 0.72 when every sweep started the sine at zero phase, where it was stable to -2.0 dBFS. Over the four start phases the ideal loop at 2.2 is stable only to -7.0 dBFS at RC 0.72 and to -3.0 dBFS at RC 1.00, and no gain in the table holds -3 dBFS at RC 0.72 with 1 dB of margin. The as-built loop, whose integrators clip at the op-amps' range, holds -2.5 dBFS at RC 0.72 over the same phases (see Corners).
 
 Scaling
 -------
@@ -286,7 +344,7 @@ String delay
 
 The kit's res_xhigh_po model hangs 106 aF/um2 of body capacitance, half at each end of a unit, so a string of n units into a virtual ground is an RC ladder. Its current lags by the first moment R_unit C_unit (n^2 - 1)/6, which ``system/design.py`` gives every path as a first-order lag (review case N2). The loop products are then fitted again by least squares to the target impulse response, with the lags in the loop, and the strings are sized again, until the unit counts settle. The fit's largest residual is 0.026 against first samples near 1.5. An ngspice AC run of 24 units of 34 um at 20 kHz gives the same delay as the first moment, 27.0 ns, within 5 % (``tests/test_design.py``).
 
-With the model's capacitance the longest lag is 0.030 clock periods (dac3b), and the first DAC's is 0.024. Magic's poly figures with the perimeter term give the same bodies about four times the capacitance, and the review's 0.1 T for a 7 MOhm element. The loop keeps its figures with those larger lags and no refit (``python -m system.study strings``):
+With the model's capacitance the longest lag is 0.030 clock periods (dac3b), and the first DAC's is 0.024. Magic's poly figures with the perimeter term give the same bodies about four times the capacitance, and the review's 0.1 T for a 7 MOhm element. With those larger lags and no refit, the loop's SNDR moves by about 1 dB at most and its stable amplitude drops by 0.5 dB at tt and ff (``python -m system.study strings``):
 
 .. list-table::
    :header-rows: 1
@@ -302,14 +360,14 @@ With the model's capacitance the longest lag is 0.030 clock periods (dac3b), and
    * - Magic's poly figures
      - 0.113
      - 79.0 / 75.8 / 82.0
-     - -0.5 / -0.5 / -2.0
+     - -1.0 / -0.5 / -2.5
 
 Whether the extracted strings carry the larger capacitance is for the loop bench to measure.
 
 Sizing
 ------
 
-Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings and the ladder use 34 um units (250.6 kOhm), so that a first-DAC element of 28 units has 0.25 % mismatch. The second and third integrators' strings use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best. The tables below are read from ``system/coefficients.toml`` (``make coefficients``).
+Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings and the ladder use 34 um units (250.6 kOhm). A first-DAC element has 28 units on each side, 333 um2 of body, so by the kit's matching figure of 4.64 %/sqrt(w l), with w and l in um, each side's string has 0.25 % mismatch (one sigma) and the differential element, whose weight is the mean of its two sides, has 0.18 %. The second and third integrators' strings use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best. The tables below are read from ``system/coefficients.toml`` (``make coefficients``).
 
 .. list-table::
    :header-rows: 1
@@ -444,7 +502,7 @@ The as-built loop at the sign-off corners (RC and input noise of each corner, fr
      - 0.72
      - 47.6
      - 81.6
-     - -2.0
+     - -2.5
    * - RC 1.34
      - 1.34
      - 47.6
@@ -454,19 +512,21 @@ The as-built loop at the sign-off corners (RC and input noise of each corner, fr
      - 0.60
      - 47.6
      - 72.6
-     - -4.5
+     - below -6
    * - silicon, RC 1.49
      - 1.49
      - 47.6
      - 73.5
      - -0.5
 
-The simulated corners meet sndr_loop (68 dB) and stable_loop (-3 dBFS) with margin, and the stretch of 75 dB by 0.7 dB at ss. Over the silicon range the loop is stable only to -4.5 dBFS at RC 0.60 and gives 73.5 dB at RC 1.49, which the capacitor trim of the plan's later steps is meant to recover.
+The simulated corners meet sndr_loop (68 dB) and stable_loop (-3 dBFS) with margin, and the stretch of 75 dB by 0.7 dB at ss. Over the silicon range the loop is not stable even at -6 dBFS at RC 0.60, and it gives 73.5 dB at RC 1.49, which the capacitor trim of the plan's later steps is meant to recover.
 
 First DAC mismatch
 ------------------
 
-300 draws at tt and -6 dBFS with input noise, each with its own first-DAC element errors of 0.25 % (one sigma per differential element), v0 and v1 DAC errors from the unit area (0.26 % and 0.18 %), and comparator threshold offsets of 5.08 mV sigma, the comparator's worst-of-three figure. Seed 20261219 (``python -m system.study mismatch``).
+300 draws at tt and -6 dBFS with input noise, each with its own first-DAC element errors of 0.25 % (one sigma per differential element), v0 and v1 DAC errors per differential element from the same matching figure (0.26 % and 0.18 %), and comparator threshold offsets of 5.08 mV sigma, the comparator's worst-of-three figure. Seed 20261219 (``python -m system.study mismatch``).
+
+The first DAC's 0.25 % is the figure of one side's string, not the 0.18 % of the differential element (see Sizing). The draws therefore overstate the first DAC's mismatch by a factor of sqrt(2), and the figures below are pessimistic. They were not rerun with 0.18 %.
 
 .. list-table::
    :header-rows: 1
@@ -515,13 +575,13 @@ Each string into the third integrator built one unit short, at the sign-off corn
    * - f2, 17 to 16 units
      - 1.0625
      - 79.7 / 75.4 / 82.1
-     - -0.5 / -0.5 / -2.0
+     - -1.0 / -0.5 / -2.5
    * - k1, 15 to 14 units
      - 1.0714
      - 79.9 / 75.6 / 81.9
      - -1.0 / -0.5 / -2.0
 
-No string one unit short moves SNDR by more than 0.5 dB or the stable amplitude below -2.0 dBFS at any corner, so neither fault entry (sndr_loop, stable_loop) is expected to fail on the honest design. With 17 units in f2, one unit is a 6 % change, where the review's three-unit string was 50 %. The misses are listed in ``signoff/pending``.
+No string one unit short moves SNDR by more than 0.5 dB or the stable amplitude by more than 0.5 dB at any corner. The lowest stable amplitude is -2.5 dBFS, with f2 one short at ff, so neither fault entry (sndr_loop, stable_loop) is expected to fail on the honest design. With 17 units in f2, one unit is a 6 % change, where the review's three-unit string was 50 %. The misses are listed in ``signoff/pending``.
 
 Clock duty cycle
 ----------------
@@ -551,10 +611,10 @@ The v0 DACs switch on the falling clock edge, so the duty cycle sets the excess 
      - -2.0
    * - 53.1
      - 79.3
-     - -2.0
+     - -3.0
    * - 56.25
      - 79.3
-     - -4.5
+     - below -6
    * - 59.4
      - 79.6
      - below -6
@@ -562,7 +622,7 @@ The v0 DACs switch on the falling clock edge, so the duty cycle sets the excess 
      - 79.5
      - below -6
 
-SNDR at tt does not move over 37.5 to 62.5 %, but stability at ff holds -3 dBFS only from 43.75 to 53.1 %. The clock must therefore hold its duty cycle within about -6 and +3 percentage points of 50 %, a tighter tolerance than the review's runs found.
+SNDR at tt does not move over 37.5 to 62.5 %, but stability at ff holds -3 dBFS only from 43.75 to 53.1 %, and at 53.1 % without margin. The clock must therefore hold its duty cycle within about -6 and +3 percentage points of 50 %, a tighter tolerance than the review's runs found.
 
 Op-amp gain and bandwidth
 -------------------------
@@ -602,11 +662,11 @@ Each comparator's threshold is moved by a random error, referred to the comparat
    * - 0
      - 79.7
      - 79.0
-     - -1.5
+     - -2.0
    * - 5
      - 79.4
      - 78.7
-     - -1.5
+     - -2.0
    * - 10
      - 79.1
      - 77.2
@@ -614,7 +674,7 @@ Each comparator's threshold is moved by a random error, referred to the comparat
    * - 15
      - 78.4
      - 77.2
-     - -2.0
+     - -2.5
    * - 20
      - 77.8
      - 76.3
@@ -622,9 +682,9 @@ Each comparator's threshold is moved by a random error, referred to the comparat
    * - 30
      - 76.7
      - 74.2
-     - -3.0
+     - -3.5
 
-The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB. This is the figure the quantizer's mismatch row holds. The comparator's own 5.08 mV sigma uses half of it.
+The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB and the loop at ff stays stable to -2.0 dBFS. This is the figure the quantizer's mismatch row holds. The comparator's own 5.08 mV sigma uses half of it. At 30 mV sigma the largest draw holds only -3.5 dBFS at ff.
 
 Resistor temperature
 --------------------
