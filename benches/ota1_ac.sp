@@ -8,7 +8,7 @@ ota1 in its integrator: open-loop gain, loop margins, tail margin, output range,
 * out_range row.
 * Seven parallel elements are drawn as one body of a seventh of their length, because the
 * kit's resistor subcircuit takes no multiplier.
-.param ncap=12 teststep=12u rfeedback=5e6 swing=0.96
+.param ncap=12 teststep=12u rfeedback=5e6 swing=1.08
 
 Xbias ibias vddb vddb vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota1

@@ -6,7 +6,7 @@ ota2 in its integrator: open-loop gain, loop margins, tail margin, output range,
 * c3 66 units of 8.5 um; dc feedback ten
 * times the input resistance; teststep gives about 20 mV of output a step; swing is the
 * out_range row
-.param ncap=4 teststep=22u rfeedback=18.7e6 swing=0.956
+.param ncap=4 teststep=22u rfeedback=18.7e6 swing=1.159
 
 Xbias vddb ibias vddb vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota2

@@ -8,7 +8,7 @@ ota3 in its integrator: open-loop gain, loop margins, tail margin, output range,
 * out_range row.
 * Seven parallel elements are drawn as one body of a seventh of their length, because the
 * kit's resistor subcircuit takes no multiplier.
-.param ncap=25 teststep=22u rfeedback=1.9e6 swing=0.866
+.param ncap=25 teststep=22u rfeedback=1.9e6 swing=0.867
 
 Xbias vddb vddb ibias vddb 0 bias
 Xdut inp inn outp outn ref ibias vdd 0 ota3

@@ -157,14 +157,14 @@ The loop is broken at the gates. Each gate takes its dc from its virtual ground 
    * - cm_shift_mv
      - the output common mode, (OUTP + OUTN)/2, written beside the differential output of the output-range staircase; ``benches/ota_range_post.py`` reports its largest change from the operating point, read at the plateau ends, while the differential output goes to plus and minus the op-amp's swing, with its sign, the larger of the two directions
 
-The swing is each op-amp's out_range row (960, 956 and 866 mV), set by the ``swing`` parameter of its deck and printed as range_swing_v. The rejection runs, like the other ac runs, see the loop open at the gates, so the ratio is the disturbance referred to the op-amp's own input. The common-mode shift adds no run.
+The swing is each op-amp's out_range row (1080, 1159 and 867 mV), set by the ``swing`` parameter of its deck and printed as range_swing_v. The rejection runs, like the other ac runs, see the loop open at the gates, so the ratio is the disturbance referred to the op-amp's own input. The common-mode shift adds no run.
 
 The output range is not taken from a dc sweep because the kit runs in ngspice's HSPICE compatibility mode (``ngbehavior=hsa``), and in that mode each point of a dc sweep over a circuit holding the bias reference needed gmin stepping. A 180-point sweep took about 4 minutes and at ff ended in an error from a resistor body in the sense strings. The staircase settles for about three time constants of the open loop's dominant pole on each plateau. On ota2 at tt it gives 1295 mV where the dc sweep gave 1288 mV (``signoff sim signoff/ctdsm3.toml ota2_ac --corner tt`` with each version of the bench).
 
 Results
 -------
 
-Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the extracted layouts, without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %. The rejection and common-mode shift rows are reasoned under Rejection and common-mode shift below.
+Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the extracted layouts, without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %, over the start phases of the stability rule (``doc/system.rst``, Scaling). The rejection and common-mode shift rows are reasoned under Rejection and common-mode shift below.
 
 .. list-table:: ota1
    :header-rows: 1
@@ -200,7 +200,7 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 417
      - 483
    * - out_range_mv
-     - at least 960
+     - at least 1080
      - 1432
      - 1288
      - 1390
@@ -226,9 +226,9 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 110.50
    * - cm_shift_mv
      - within 314
-     - -0.10
-     - -0.09
-     - -0.11
+     - -0.13
+     - -0.12
+     - -0.14
    * - output common mode (mV)
      - VCM is 900, 810, 990
      - 918
@@ -269,7 +269,7 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 431
      - 494
    * - out_range_mv
-     - at least 956
+     - at least 1159
      - 1295
      - 1283
      - 1166
@@ -295,9 +295,9 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 106.26
    * - cm_shift_mv
      - within 5857
-     - -0.38
-     - -0.31
-     - -0.44
+     - -0.61
+     - -0.48
+     - -0.74
    * - output common mode (mV)
      - VCM is 900, 810, 990
      - 924
@@ -338,7 +338,7 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 431
      - 493
    * - out_range_mv
-     - at least 866
+     - at least 867
      - 1359
      - 1283
      - 1313
@@ -373,9 +373,9 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 834
      - 1014
 
-ota3's unity-gain frequency at ss is 4 % above its row, the closest margin of the three. The output common mode sits 16 to 25 mV above VCM: the common-mode pair must carry an unequal share to make up the mirror errors of the fixed tail and the loads, whose drain voltages differ from their references'. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
+ota2's output range at ff is 0.6 % above its row, the closest margin of all. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), nearly the whole of that margin, and no dc sweep was run at ff. ota3's unity-gain frequency at ss is 4 % above its row. The output common mode sits 16 to 25 mV above VCM: the common-mode pair must carry an unequal share to make up the mirror errors of the fixed tail and the loads, whose drain voltages differ from their references'. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
 
-The rejections lie 30 dB or more above their rows, ota3's rejection of VCM (89.4 dB at ss) being the lowest. Every common-mode shift is below 0.5 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
+The rejections lie 30 dB or more above their rows, ota3's rejection of VCM (89.4 dB at ss) being the lowest. Every common-mode shift is below 0.8 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
 
 Rejection and common-mode shift
 -------------------------------
@@ -415,7 +415,7 @@ ota2 feeds ota3's virtual grounds through the c3 strings alone, 4.6 % of their c
 
 ota3 drives the quantizer. A comparator's outer thresholds move with the common mode of its inputs against that of its references, which the ladder holds at VDD/2. ``tests/test_comparator_common_mode.py`` runs ``benches/offset.sp`` on the extracted comparator with its outer thresholds at the quantizer's plus and minus 337.5 mV, once as it is and once with INP and INN 10 mV above the bench's, the references left at VDD/2. At tt the outer thresholds moved by -20.16 and +20.16 mV, inward, or 2.02 mV per mV, and the test holds this to at most 2.1 mV per mV, the figure the row takes. The same runs at ss and ff, with each corner's models, supply and temperature and the thresholds scaled with VDD (303.75 and 371.25 mV), gave -20.16 and +20.10 mV and -20.10 and +20.10 mV. At tt, 3 mV, -10 mV and 25 mV of input common mode gave the same sensitivity within 0.01 mV per mV, so the move is in proportion.
 
-The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.08 mV sigma takes 15.24 mV of it at three sigma. Of the 14.76 mV left, half, 7.38 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 39.0 % of ota3's 866 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.38 / (2.1 x 0.390) = 9.0 mV either way (``system.needs.quantizer_limit_mv``).
+The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.08 mV sigma takes 15.24 mV of it at three sigma. Of the 14.76 mV left, half, 7.38 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.38 / (2.1 x 0.389) = 9.0 mV either way (``system.needs.quantizer_limit_mv``).
 
 The row holds only the part of the common mode that moves with the signal. ota3's output common mode sits 24.7, 24.3 and 24.1 mV above VCM at tt, ss and ff, which by the same sensitivity moves both outer thresholds inward by about 50 mV, more than the whole threshold budget. No row holds this offset yet.
 
@@ -459,14 +459,14 @@ The new figures were checked on slipped schematics, at tt on a copy of the proje
      - Bench
      - Second figure
      - Bound
-   * - ota2 with the 8 to 6 sense string: common-mode shift at plus and minus 956 mV against vd (Rp - Rn) / (2 (Rp + Rn)) = vd / 14
-     - +67.73 and -68.61 mV
-     - +68.29 and -68.29 mV
+   * - ota2 with the 8 to 6 sense string: common-mode shift at plus and minus 1159 mV against vd (Rp - Rn) / (2 (Rp + Rn)) = vd / 14
+     - +81.87 and -83.34 mV
+     - +82.79 and -82.79 mV
      - 10 %
    * - ota2 as designed: common-mode shift, same run
-     - -0.37 mV
+     - -0.60 mV
      - 0
-     - 2.05 mV (3 % of vd / 14)
+     - 2.48 mV (3 % of vd / 14)
    * - ota1 with the 8 to 6 Miller capacitor: rejection of VCM against transients with a 100 uV sine on the test source and a 10 mV sine on VCM at 10 kHz, amplitudes fitted over the last four periods
      - 62.46 dB
      - 62.46 dB
@@ -483,7 +483,7 @@ The supply check also reads every pin: VDD delivers 7.02 uA, VSS takes back 6.52
 Planted slips
 -------------
 
-Two schematic slips are planted as faults in ``signoff/ctdsm3.toml``. Each is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, whose build step, ``make -o .venv/bin/python`` (the venv taken as it is), then draws the layout from the slipped schematic. The rebuilt ota2 holds ``sense_w0p35_l34_8_6`` (8 units on OUTP, 6 on OUTN, 34 dummies) and the rebuilt ota1 ``miller_w5_l5_8_6`` (8 units on firstp, 6 on firstn, 22 dummies), and LVS of each against its slipped schematic passes (``signoff run signoff/ctdsm3.toml --only lvs`` in the patched copy), while the unpatched schematic fails it. Only the rows can catch them.
+Two schematic slips are planted as three faults in ``signoff/ctdsm3.toml``. Each is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, whose build step, ``make -o .venv/bin/python`` (the venv taken as it is), then draws the layout from the slipped schematic. The rebuilt ota2 holds ``sense_w0p35_l34_8_6`` (8 units on OUTP, 6 on OUTN, 34 dummies) and the rebuilt ota1 ``miller_w5_l5_8_6`` (8 units on firstp, 6 on firstn, 22 dummies), and LVS of each against its slipped schematic passes (``signoff run signoff/ctdsm3.toml --only lvs`` in the patched copy), while the unpatched schematic fails it. Only the rows can catch them.
 
 Figures from ``signoff run signoff/ctdsm3.toml --only faults``, which runs each row on the extracted slipped layout at tt, ss and ff:
 
@@ -497,16 +497,21 @@ Figures from ``signoff run signoff/ctdsm3.toml --only faults``, which runs each 
      - Caught
    * - ota2, n sense string 8 to 6 units
      - ota2_cm_shift, within 5857 mV
-     - -0.38 / -0.31 / -0.44 mV
-     - -68.62 / -68.46 / -68.70 mV
+     - -0.61 / -0.48 / -0.74 mV
+     - -83.35 / -83.10 / -83.51 mV
      - no
+   * - ota2, n sense string 8 to 6 units
+     - ota2_out_range, at least 1159 mV
+     - 1295.3 / 1283.2 / 1166.4 mV
+     - 1122.4 / 1129.2 / 1008.1 mV
+     - yes, at every corner
    * - ota1, n Miller capacitor 8 to 6 units
      - ota1_vcm_rejection, at least 60 dB
      - 97.99 / 98.16 / 98.74 dB
      - 62.28 / 60.84 / 64.64 dB
      - no
 
-Neither row catches its slip. The sense slip moves ota2's output common mode by vd / 14, +67.7 and -68.6 mV at tt, which uses 1.2 % of the room that ota3's input range leaves it, and in the same runs its output range at ff falls from 1166 to 1008 mV, still above the 956 mV row. The Miller slip lowers ota1's rejection of VCM by 34 to 37 dB, to 0.8 dB above the row at ss. In the same runs it lowers the rejection of VDD from 107.4 to 90.7 dB at ss (93.1 and 96.6 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. Neither slip breaks a need that the rows hold, so both are misses of the fault check.
+The sense slip moves ota2's output common mode by vd / 14, +81.9 and -83.4 mV at tt, which uses 1.4 % of the room that ota3's input range leaves it, so the common-mode row does not catch it. The shifted common mode takes one output towards its rail at full swing, and the output range falls below the 1159 mV that the integrator needs at every corner, which the output-range row catches. The Miller slip lowers ota1's rejection of VCM by 34 to 37 dB, to 0.8 dB above the row at ss. In the same runs it lowers the rejection of VDD from 107.4 to 90.7 dB at ss (93.1 and 96.6 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. The Miller slip breaks no need that the rows hold, and its entry is a miss of the fault check.
 
 Bias reference
 --------------

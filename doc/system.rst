@@ -209,7 +209,7 @@ The record is coherent, so the start phase does not change the SNDR of a run tha
      - -3.0
      - -2.5
 
-The ideal loop (out-of-band gain 2.2, ideal integrators without clipping, lags or noise) holds -2.0 dBFS at RC 0.72 with the sine starting at zero phase, but only -7.0 dBFS when it starts at 90 degrees, at its positive peak. The as-built loop, with its input noise and its integrators clipping at the op-amps' range, varies by 1 dB over the eight sweeps at RC 0.72.
+The ideal loop (out-of-band gain 2.2, ideal integrators without clipping, lags or noise) holds -2.0 dBFS at RC 0.72 with the sine starting at zero phase, but only -7.0 dBFS when it starts at 90 degrees, at its positive peak. The as-built loop, with its input noise and its integrators clipping at 500 mV per side, varies by 1 dB over the eight sweeps at RC 0.72.
 
 Implementation NTF
 ------------------
@@ -310,7 +310,7 @@ The out-of-band gain was lowered from the documented 3.2 with pydsm's ``synthesi
      - 73.8
      - 64.6
 
-An out-of-band gain of 2.2 is chosen, and it leaves 76.2 dB of SQNR at RC 1.34. It was chosen as the largest gain that kept 1 dB of margin above -3 dBFS at RC 0.72 when every sweep started the sine at zero phase, where it was stable to -2.0 dBFS. Over the four start phases the ideal loop at 2.2 is stable only to -7.0 dBFS at RC 0.72 and to -3.0 dBFS at RC 1.00, and no gain in the table holds -3 dBFS at RC 0.72 with 1 dB of margin. The as-built loop, whose integrators clip at the op-amps' range, holds -2.5 dBFS at RC 0.72 over the same phases (see Corners).
+An out-of-band gain of 2.2 is chosen, and it leaves 76.2 dB of SQNR at RC 1.34. It was chosen as the largest gain that kept 1 dB of margin above -3 dBFS at RC 0.72 when every sweep started the sine at zero phase, where it was stable to -2.0 dBFS. Over the four start phases the ideal loop at 2.2 is stable only to -7.0 dBFS at RC 0.72 and to -3.0 dBFS at RC 1.00, and no gain in the table holds -3 dBFS at RC 0.72 with 1 dB of margin. The as-built loop, whose integrators clip at 500 mV per side, holds -2.5 dBFS at RC 0.72 over the same phases (see Corners). Its stability at the low end of the RC range therefore rests on the op-amps' clipping, and the choice of 2.2 stands on that. The loop bench, which clips each integrator at its op-amp's measured range, will show whether the wider ranges of the drawn op-amps keep it. The gain was not chosen again, because a new NTF would change every coefficient, string and op-amp row.
 
 Scaling
 -------
@@ -336,8 +336,12 @@ Peak per side of the as-built loop with clipping at 500 mV per side and the inpu
      - 195
      - 255
      - 219
+   * - RC 0.72, -3 dBFS, four start phases in bins 113 and 127
+     - 450
+     - 483
+     - 361
 
-The op-amps must therefore hold at least 480 mV (ota1), 478 mV (ota2) and 433 mV (ota3) per side, the peak plus 20 %, until their measured ranges replace the 500 mV assumed here.
+The first two rows start the sine at zero phase, as the scaling runs do. The third takes the start phases and bins of the stability rule (see Behavioural loop), whose step at the first clock drives x1 and x2 higher. The op-amps must therefore hold at least 540 mV (ota1), 579.5 mV (ota2) and 433.5 mV (ota3) per side, the greatest peak plus 20 %, and their output range rows are twice these, rounded up (1080, 1159 and 867 mV). They held 480, 478 and 433 mV from the zero-phase peaks before the stability rule took the start phases. The scaling itself was not run again over the start phases. Against the 500 mV per side that it assumes, x2's peak leaves a headroom of 1.04, not 1.35.
 
 String delay
 ------------

@@ -269,9 +269,14 @@ def swing_rows(built):
             for bin_ in BINS]
     runs += [loop.Run(built.loop(1.0), amplitude_dbfs=-6.0, signal_bin=bin_, noise_rms=built.noise())
              for bin_ in BINS]
+    runs += [loop.Run(built.loop(0.72), amplitude_dbfs=-3.0, signal_bin=bin_, noise_rms=built.noise(),
+                      start_phase_deg=phase)
+             for phase in loop.STABLE_PHASES_DEG for bin_ in loop.STABLE_BINS]
     results = loop.simulate(runs)
     rows = []
-    for label, chunk in (('RC 0.72, -3 dBFS', results[:3]), ('RC 1.00, -6 dBFS', results[3:])):
+    cases = (('RC 0.72, -3 dBFS', results[:3]), ('RC 1.00, -6 dBFS', results[3:6]),
+             ('RC 0.72, -3 dBFS, start phases and bins of the stability rule', results[6:]))
+    for label, chunk in cases:
         peak = np.max([result.peaks for result in chunk], axis=0) * vref / 2 * 1e3
         rows.append((label,) + tuple(peak))
     return rows
