@@ -111,5 +111,10 @@ R9 to R13 belong to the integrator arrays, the digital path and the modulator's 
      - Schematic slips of the op-amps and the bias pass sign-off, because each layout is built from its own schematic. Of six drawn at random, four passed every row: ota2's n sense string 8 to 6 units, the bias start-up device removed, ota1's n Miller capacitor 8 to 6 units, and ota2's second-stage pair 2 to 4 fingers.
      - high
      - Own rows on what no row measured, with limits from the modulator's needs: start from the held zero-current state (bias_zero_start, at most 20 us), rejection of VCM and VDD referred to each op-amp's input (at least 60, 44 and 51 dB for ota1, ota2 and ota3), and the output common mode's shift over each integrator's swing (within 314, 5857 and 9.0 mV). The first three slips are planted as faults, each a patch of the schematic with the layout rebuilt from it.
-     - Fault bias_no_startup is caught at tt, ss and ff: the bias has not started 40 us after the release (doc/bias.rst). ota1_miller_vcm_rejection and ota2_sense_cm_shift are listed misses: the Miller slip takes ota1's VCM rejection from 98 dB to 60.8 to 64.6 dB against its 60 dB row, and the sense slip moves ota2's output common mode by 68.7 mV against a need of 5857 mV (doc/opamps.rst, Planted slips; ``signoff run signoff/ctdsm3.toml --only faults``). The second-stage slip changes every figure by less than 2 % and is not planted.
+     - Fault bias_no_startup is caught at tt, ss and ff: the bias has not started 40 us after the release (doc/bias.rst). The sense slip is caught by ota2_out_range at every corner (fault ota2_sense_out_range, 1008 to 1129 mV against 1159 mV), while its entry against ota2_cm_shift is a listed miss (83.5 mV against a need of 5857 mV). ota1_miller_vcm_rejection is a listed miss: the Miller slip takes ota1's VCM rejection from 98 dB to 60.8 to 64.6 dB against its 60 dB row (doc/opamps.rst, Planted slips; ``signoff run signoff/ctdsm3.toml --only faults``). The second-stage slip changes every figure by less than 2 % and is not planted.
+   * - R16
+     - The ideal loop's stable amplitude depends on the input's start phase. At RC 0.72 it held -2.0 dBFS with the sine starting at zero phase and -3.5 dBFS when it started mid-cycle.
+     - medium
+     - ``stable_dbfs`` in ``system/loop.py`` takes the least stable amplitude over the sine starting at 0, 90, 180 and 270 degrees, each in bins 113 and 127. Every stability figure of the study uses it.
+     - ``python -m system.study phases``: the ideal loop at RC 0.72 holds -2.0 and -2.5 dBFS at zero phase (bins 113 and 127) and -7.0 dBFS at 90 degrees, so the zero-phase rule overstated it by 5 dB. The as-built loop, clipping at 500 mV per side, holds -2.5 dBFS at RC 0.72 (was -2.0) and -0.5, -0.5 and -2.0 dBFS at tt, ss and ff, unchanged (``python -m system.study corners``, doc/system.rst). Its stability at RC 0.72 rests on the clipping, and the zero-phase scaling leaves x2 a headroom of 1.04, both listed in ``signoff/pending``. The review's -3.5 dBFS for a mid-cycle start was not reproduced.
 
