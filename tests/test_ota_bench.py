@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -59,9 +60,10 @@ FIGURES = ['supply_ua', 'tail_margin_mv', 'gain_db', 'ugf_hz', 'phase_margin_deg
 def run(folder, standin):
     """The bench's log with the range post script's figures added; the swing is
     lowered to 0.3 V, within the stand-in's limits."""
-    deck = benchdecks.bench('ota1', standin)
-    assert deck.count(' swing=0.96') == 1
-    output = kit.run_deck(folder, deck.replace(' swing=0.96', ' swing=0.3'))
+    deck, count = re.subn(r'^(\.param .*) swing=[0-9.]+$', r'\1 swing=0.3', benchdecks.bench('ota1', standin),
+                          flags=re.M)
+    assert count == 1
+    output = kit.run_deck(folder, deck)
     return output + '\n'.join(ota_range_post.figures(output, folder)) + '\n'
 
 
