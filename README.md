@@ -21,7 +21,7 @@ Debian packages `make`, `python3-venv`, `rsync`, `gcc` and `libopenblas-dev` are
 | `make leaves` | redraws the committed leaf cells in `leaf/` from `leaf/make_leaves.tcl` |
 | `make rings` | the guard-ring closure check on the built GDS |
 | `make coefficients` | regenerates `system/coefficients.toml` from `system/design.toml` (about 30 s) |
-| `make study` | runs every sweep of the loop-filter study into `build/study.txt` (about 15 minutes on one core; not part of CI) |
+| `make study` | runs every sweep of the loop-filter study into `build/study.txt` (about 3.3 hours on one core, most of it in the duty-cycle section; not part of CI) |
 
 `.ci/run` installs what the project uses, runs `make test` and prints `signoff/pending`.
 
