@@ -150,10 +150,6 @@ def sweep_runs(make, amplitudes=AMPLITUDES, **run):
     return loop.sweep_runs(loop.Run(make(), **run), amplitudes)
 
 
-def stable_of(runs, results):
-    return loop.stable_dbfs(runs, results)
-
-
 def sweeps(runs, results, count):
     """The runs and results of count sweeps in one batch, a pair per sweep."""
     size = len(runs) // count
@@ -220,8 +216,8 @@ def out_of_band_rows(gains=OUT_OF_BAND_GAINS):
         runs += [loop.Run(ideal_loop(gain, rc=1.34), amplitude_dbfs=-6.0)]
         results = loop.simulate(runs)
         low, nominal = sweeps(runs[:-1], results[:-1], 2)
-        rows.append((gain, stable_of(*low), stable_of(*nominal), sndr_at(*low), sndr_at(*nominal),
-                     results[-1].sndr_db))
+        rows.append((gain, loop.stable_dbfs(*low), loop.stable_dbfs(*nominal), sndr_at(*low),
+                     sndr_at(*nominal), results[-1].sndr_db))
     return rows
 
 
@@ -259,7 +255,7 @@ def corner_rows(built):
     rows = []
     for (name, rc, noise), sweep in zip(points, sweeps(runs, results, len(points))):
         rows.append((name, rc, noise * built.design['loop']['vref'] * 1e6, sndr_at(*sweep),
-                     stable_of(*sweep)))
+                     loop.stable_dbfs(*sweep)))
     return rows
 
 
@@ -337,7 +333,7 @@ def feedforward_rows(built):
     for string, _, factor in variants:
         for corner, _, _ in points:
             sweep = next(parts)
-            rows.append((string, factor, corner, sndr_at(*sweep), stable_of(*sweep)))
+            rows.append((string, factor, corner, sndr_at(*sweep), loop.stable_dbfs(*sweep)))
     return rows
 
 
@@ -350,7 +346,7 @@ def duty_rows(built):
         runs += sweep_runs(lambda: built.loop(built.corner_rc('low'), duty=duty), noise_rms=noise)
         results = loop.simulate(runs, substeps=32)
         rows.append((duty, np.mean([result.sndr_db for result in results[:len(BINS)]]),
-                     stable_of(runs[len(BINS):], results[len(BINS):])))
+                     loop.stable_dbfs(runs[len(BINS):], results[len(BINS):])))
     return rows
 
 
@@ -403,7 +399,7 @@ def string_rows(built):
         longest = max(lag for _, lag in lags)
         for corner, _, _ in points:
             sweep = next(parts)
-            rows.append((label, corner, longest, sndr_at(*sweep), stable_of(*sweep)))
+            rows.append((label, corner, longest, sndr_at(*sweep), loop.stable_dbfs(*sweep)))
     return rows
 
 
@@ -428,7 +424,7 @@ def threshold_rows(built):
         worst = int(np.argmax(np.max(np.abs(offsets), axis=1)))
         sweep = sweep_runs(lambda: built.loop(built.corner_rc('low')), noise_rms=built.noise(),
                            threshold_offsets=tuple(offsets[worst]))
-        stable = stable_of(sweep, loop.simulate(sweep))
+        stable = loop.stable_dbfs(sweep, loop.simulate(sweep))
         rows.append((sigma, np.median(figures), np.min(figures), stable))
     return rows
 

@@ -85,6 +85,7 @@ def test_input_range_with_unmatched_corners_fails():
 def test_quantizer_limit():
     # (30 - 3 x 5) / 2 = 7.5 mV at the thresholds, over 2 mV per mV and 0.5 of the swing
     assert needs.quantizer_limit_mv(30, 5, 0.5, 2, 0.5) == pytest.approx(7.5)
+    assert needs.quantizer_limit_mv(30, 9.99, 0.5, 2, 0.5) == pytest.approx(0.0)
     with pytest.raises(ValueError):
         needs.quantizer_limit_mv(30, 10.01, 0.5, 2, 0.5)
 
@@ -105,4 +106,4 @@ def test_rows_from_the_datasheet_figures():
                    for corner in ota3_margin}
     assert needs.input_range_limit_mv(ota3_margin, ota3_static, 100, shares['c3']) == 5857
 
-    assert needs.quantizer_limit_mv(30, 5.08, 0.5, 2.1, 337.5 / 866) == pytest.approx(9.0)
+    assert needs.quantizer_limit_mv(30, 5.08, 0.5, 2.1, 337.5 / 867) == pytest.approx(9.0)
