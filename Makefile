@@ -11,6 +11,7 @@ BLOCKS := comparator bias ota tiles
 TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small
 CELLS := comparator bias $(OTAS) $(TILES)
 RINGED := $(filter-out tile_resarray_tie,$(CELLS))
+STRESSED := comparator bias $(OTAS)
 SCHEMATICS := blocks/comparator/comparator.spice blocks/bias/bias.spice $(OTAS:%=blocks/ota/%.spice) $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
@@ -18,7 +19,7 @@ LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv leaves unit rings signoff tiles extract pictures coefficients study clean
+.PHONY: all test venv leaves unit rings signoff tiles extract stress pictures coefficients study clean
 
 all: build/spice/nevis.spice $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) blocks/summary.py build $(SCHEMATICS)
@@ -65,12 +66,18 @@ study: venv
 rings: venv
 	$(PYTHON) checks/ringcheck.py $(RINGED:%=build/gds/%.gds)
 
-extract: all
-	signoff extract signoff/ctdsm3.toml comparator bias $(OTAS)
+# sign-off simulates the matched cells with the stress distances of their own layout
+build/extracted/stress/%.spice: build/gds/%.gds blocks/stress.py | venv
+	signoff extract -D extracted= signoff/ctdsm3.toml $*
+	$(PYTHON) blocks/stress.py $< build/extracted/$*.spice $@
+
+stress: $(STRESSED:%=build/extracted/stress/%.spice)
+
+extract: all stress
 	signoff extract signoff/tiles.toml tile_resarray tile_caparray
 
 signoff: all rings extract
-	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/comparator.spice $(PYTHON) -m pytest -q -n 2 --dist loadfile -m sim tests
+	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/stress/comparator.spice $(PYTHON) -m pytest -q -n 2 --dist loadfile -m sim tests
 	signoff run signoff/ctdsm3.toml
 
 # the tile structures must be signed off whole, with nothing left open

@@ -3,6 +3,10 @@
 * step), swing (the differential output that the integrator needs), the next stage and
 * the tail replica
 
+* trapezoidal steps stalled 8 us into the staircase of ota3 at ss, with the stress
+* distances and the kit's compatibility mode, so the integration is gear
+.option method=gear
+
 .param plateau=300u
 .csparam plateau={plateau}
 .csparam teststep={teststep}

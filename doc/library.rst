@@ -516,3 +516,36 @@ Schematic-driven blocks
 ``nevis::netlist PATH CELL`` reads the instances of one subcircuit from a hand-written schematic, and ``nevis::segment`` turns a kit transistor line (``w``, ``l`` and ``m`` fingers) into a row segment. A block's layout script takes its device sizes from its schematic this way, so the two cannot drift apart.
 
 The tiled structures of a schematic are read back from their cell names. ``nevis::diffpair::parse``, ``nevis::mirror::parse``, ``nevis::resarray::parse`` and ``nevis::caparray::parse`` each take a cell name and return the tiler's options as a dict (``prefix``, the sizes, and ``fingers``, ``ratios``, ``pattern``, ``rows``, ``diode`` or ``counts`` as the tiler takes them). A name that does not parse fails with a message that names it. The mirror and array procedures also rebuild the name from the options and fail when it differs, so a name that the tiler would spell otherwise (``w1p0`` for ``w1``, or ``_r1``) is refused as well. The names of resistor arrays and capacitor arrays hold the unit counts but not the names of the strings or capacitors, which the script chooses and which only name the ports. The op-amps' script ``blocks/ota/layout.tcl`` builds ``ota1``, ``ota2`` and ``ota3`` from their schematics this way, and ``blocks/bias/layout.tcl`` the bias reference.
+
+Stress-aware extraction
+-----------------------
+
+Magic writes no sa, sb or sd, so the kit's layout stress parameters (saref, sbref, kvth0 and ku0 with their width and length terms, in the nfet_01v8, pfet_01v8 and lvt models) never act on an extracted netlist, and a dummy finger changes only some wiring capacitance. ``blocks/stress.py`` adds the three to every MOS line of the netlist that ``signoff extract`` writes for a cell, measured on the cell's built GDS. ``make stress`` writes ``build/extracted/stress/CELL.spice`` for the comparator, the bias reference and the three op-amps, and ``signoff/ctdsm3.toml`` names these files as the cells' extracted netlists, so every row of the specification is simulated on them. The base netlist is written with ``signoff extract -D extracted=``, which clears the configured view for that call, because ``signoff extract`` otherwise compares the old stress view with the schematic first.
+
+A gate is the overlap of poly and diffusion. Its channel runs along the side where source and drain touch it, and sa and sb are the distances from its two edges to the end of the active area (diffusion and tap) along that direction, through shared diffusion and across the other gates. sa is the side at the lower coordinate. Where the end of the active area differs along the width, the slices are combined as BSIM4 does, with 1/(sa + L/2) averaged over the width. Every finger is a device of its own (nf = 1), for which BSIM4 reads no sd, so sd is written as 0. The netlist carries sizes in um under the kit's ``.option scale=1.0u``, which ngspice applies to sa and sb as well.
+
+Devices are paired with gates by position. Magic extracts the same GDS once more, flattened with the top cell's labels only, in ``build/extracted/stress/work/CELL/``, and each device's reference point must lie in exactly one gate whose length and width agree with the device's. The layout's nets take the netlist's names where their labels agree and the others by elimination over the devices that touch them. Devices of one kind (model, size and nets) are interchangeable in the netlist, and their values are handed out over that kind's lines in order. The step fails with a message that names the device, gate or net for a device in no gate or in two, a gate with no device, a size that differs, a net or device with no counterpart, a kind whose counts differ, and an unreadable GDS, .ext or netlist. ``devices.txt`` in the work folder lists every line's position, size, sa and sb.
+
+.. list-table:: Stress views from ``make stress``
+   :header-rows: 1
+
+   * - Cell
+     - MOS devices
+     - sa and sb (um)
+   * - ``comparator``
+     - 45
+     - 0.43 to 16.42
+   * - ``bias``
+     - 78
+     - 0.43 to 16.2
+   * - ``ota1``
+     - 76
+     - 0.43 to 115
+   * - ``ota2``
+     - 56
+     - 0.43 to 33.3
+   * - ``ota3``
+     - 60
+     - 0.43 to 39
+
+``tests/test_stress.py`` draws single fingers with known diffusion on both sides, along x and along y, two fingers in one diffusion with their lines in both orders, and a diffusion whose end differs along the width, and compares sa and sb with the drawn figures. It also runs the step on the built comparator and holds the outer active fingers of both pair rows to 1.66 and 15.19 um, and, with one dummy deleted, the finger that lost it to 0.43 and 15.19 um. These are the leaf's figures (0.43 um of diffusion on either side of a 0.8 um gate, twelve fingers and two dummies in a row). Missing and garbled inputs and a device one database unit outside its gate must fail.

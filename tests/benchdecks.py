@@ -83,9 +83,9 @@ def bench(ota, cell, control=None, corner='tt', vdd=1.8, bias=BIAS):
 
 
 def extracted_bias():
-    """The bias reference's extracted netlist, from make extract or the folder
+    """The bias reference's stress-aware extracted netlist, from make extract or the folder
     that NEVIS_CTDSM3_EXTRACTED names."""
-    folder = Path(os.environ.get('NEVIS_CTDSM3_EXTRACTED', ROOT / 'build' / 'extracted'))
+    folder = Path(os.environ.get('NEVIS_CTDSM3_EXTRACTED', ROOT / 'build' / 'extracted' / 'stress'))
     path = folder.resolve() / 'bias.spice'
     assert path.is_file(), 'extracted netlist not found: %s' % path
     return path

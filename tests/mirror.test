@@ -17,7 +17,7 @@ proc tilererror {script} {
 }
 
 proc mirrorplan {args} {
-    set options [dict merge {type nmos w 1 l 0.15 ratios {1 2 4} fingers 2 pattern centroid rows 1 diode 1 ring 0} $args]
+    set options [dict merge {type nmos w 1 l 0.15 ratios {1 2 4} fingers 2 pattern centroid rows 1 diode 1 dummies 1 ring 0} $args]
     nevis::mirror::plan m $options
 }
 
@@ -81,6 +81,12 @@ test mirror-4 {dummies share the end source, gate and outer diffusion on b} -bod
     list [dict get $first d] [dict get $first g] [dict get $first s] [dict get $last d] [dict get $last g] [dict get $last s]
 } -result {b b s s b b}
 
+test mirror-4a {three dummies at each row end, the inner one on the end source} -body {
+    set devices [dict get [mirrorplan dummies 3] devices]
+    set nets [lmap device $devices { list [dict get $device d] [dict get $device g] [dict get $device s] }]
+    list [lrange $nets 0 3] [lrange $nets end-3 end] [nevis::mirror::name m nmos 1 0.15 {1 2 4} 2 1 centroid 1 3]
+} -result {{{b b b} {b b b} {b b s} {s ref out2}} {{out2 ref s} {s b b} {b b b} {b b b}} m_nmos_w1_l0p15_m1_2_4_f2_d3}
+
 test mirror-5 {a diode-connected mirror has no gate port, a free one has} -body {
     list [dict get [mirrorplan] ports] [dict get [mirrorplan diode 0] ports]
 } -result {{ref out1 out2 s b} {g ref out1 out2 s b}}
@@ -131,6 +137,10 @@ test mirrorbad-6 {size with no leaf} -body {
     list [tilererror { nevis::mirror bad -w 1.7 -l 0.15 -ratios {1 2} }] [written bad_nmos_w1p7_l0p15_m1_2_f2]
 } -result [list [list 1 "nevis::mirror: option '-w' asks for leaf 'nmos_w1p7_l0p15', which is not in leaf/"] {0 0 0}]
 
+test mirrorbad-8 {no dummies} -body {
+    tilererror { nevis::mirror bad -w 1 -l 0.15 -ratios {1 2} -dummies 0 }
+} -result [list 1 "nevis::mirror: option '-dummies' must be a positive integer, not '0'"]
+
 test mirrorbad-7 {unknown pattern} -body {
     tilererror { nevis::mirror bad -w 1 -l 0.15 -ratios {1 2} -pattern spiral }
 } -result [list 1 "nevis::mirror: option '-pattern' must be one of centroid, interdigitated, not 'spiral'"]
@@ -156,15 +166,19 @@ test wrap-2 {a port without a label fails} -body {
 
 test parse-1 {mirror options come back from the cell name} {
     nevis::mirror::parse bias_nmos_w2_l1_m2_4_2_2_f2_g_i_r2
-} {prefix bias type nmos w 2 l 1 ratios {2 4 2 2} fingers 2 pattern interdigitated rows 2 diode 0}
+} {prefix bias type nmos w 2 l 1 ratios {2 4 2 2} fingers 2 pattern interdigitated rows 2 diode 0 dummies 1}
+
+test parse-1a {dummies per row end come back from the name} {
+    dict get [nevis::mirror::parse bias_nmos_w2_l1_m2_4_2_2_f2_g_i_d3_r2] dummies
+} 3
 
 test parse-2 {a diode-connected centroid mirror of one row} {
     nevis::mirror::parse tile_mirror_pmos_w2_l1_m1_2_4_f4
-} {prefix tile_mirror type pmos w 2 l 1 ratios {1 2 4} fingers 4 pattern centroid rows 1 diode 1}
+} {prefix tile_mirror type pmos w 2 l 1 ratios {1 2 4} fingers 4 pattern centroid rows 1 diode 1 dummies 1}
 
 test parse-3 {every option survives a round trip through the name} {
-    set options [dict create type pmoslvt w 1 l 0.5 ratios {3 1 2} fingers 2 pattern interdigitated rows 1 diode 0]
-    set parsed [nevis::mirror::parse [nevis::mirror::name p_q pmoslvt 1 0.5 {3 1 2} 2 1 interdigitated 0]]
+    set options [dict create type pmoslvt w 1 l 0.5 ratios {3 1 2} fingers 2 pattern interdigitated rows 1 diode 0 dummies 3]
+    set parsed [nevis::mirror::parse [nevis::mirror::name p_q pmoslvt 1 0.5 {3 1 2} 2 1 interdigitated 0 3]]
     expr {[dict remove $parsed prefix] eq $options && [dict get $parsed prefix] eq "p_q"}
 } 1
 

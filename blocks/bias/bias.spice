@@ -21,7 +21,7 @@ Xstart ngate ngate pgate VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=1
 Xcasbias cascode cascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=1
 
 * output mirror, its reference held by a cascode whose drain is the common gate
-Xnmirror outgate mid0 mid1 mid2 mid3 VSS VSS bias_nmos_w2_l1_m2_4_2_2_f2_g_i_r2
+Xnmirror outgate mid0 mid1 mid2 mid3 VSS VSS bias_nmos_w2_l1_m2_4_2_2_f2_g_i_d3_r2
 Xcascode0 outgate cascode mid0 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
 Xcascode1 IB1 cascode mid1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4
 Xcascode2 IB2 cascode mid2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2

@@ -21,7 +21,8 @@ proc mirror {name} {
     dict get [nevis::mirror [dict get $options prefix] -type [dict get $options type] \
         -w [dict get $options w] -l [dict get $options l] -ratios [dict get $options ratios] \
         -fingers [dict get $options fingers] -pattern [dict get $options pattern] \
-        -rows [dict get $options rows] -diode [dict get $options diode] -ring 1] plan
+        -rows [dict get $options rows] -diode [dict get $options diode] \
+        -dummies [dict get $options dummies] -ring 1] plan
 }
 
 set options [nevis::resarray::parse [dict get [device Xresistor] target]]

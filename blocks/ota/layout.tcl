@@ -37,7 +37,7 @@ proc structure {instance target} {
             set result [nevis::diffpair $prefix {*}[flags $options {type w l fingers rows}] -ring 1]
         }
         mirror {
-            set result [nevis::mirror $prefix {*}[flags $options {type w l ratios fingers pattern rows diode}] -ring 1]
+            set result [nevis::mirror $prefix {*}[flags $options {type w l ratios fingers pattern rows diode dummies}] -ring 1]
         }
         resarray {
             set result [nevis::resarray $prefix -strings [sides $target [dict get $options counts]] \

@@ -58,13 +58,16 @@ proc nevis::mirror::sequence {units drains fingers gate} {
     return $nets
 }
 
-proc nevis::mirror::name {prefix type w l ratios fingers rows pattern diode} {
+proc nevis::mirror::name {prefix type w l ratios fingers rows pattern diode {dummies 1}} {
     set name "${prefix}_[nevis::leaf::mosname $type $w $l]_m[join $ratios _]_f$fingers"
     if {!$diode} {
         append name _g
     }
     if {$pattern eq "interdigitated"} {
         append name _i
+    }
+    if {$dummies != 1} {
+        append name _d$dummies
     }
     if {$rows > 1} {
         append name _r$rows
@@ -80,6 +83,7 @@ proc nevis::mirror::plan {prefix options} {
     nevis::choose $command diode $diode {0 1}
     nevis::positive $command fingers $fingers 1
     nevis::positive $command rows $rows 1
+    nevis::positive $command dummies $dummies 1
     if {$fingers % 2} {
         error "$command: option '-fingers' must be even, as each unit's fingers pair around its drain, not $fingers"
     }
@@ -102,10 +106,11 @@ proc nevis::mirror::plan {prefix options} {
     }
     # a diode-connected reference has its drain for the common gate
     set gate [expr {$diode ? "ref" : "g"}]
-    set cell [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode]
+    set cell [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode $dummies]
+    set ends [lrepeat [expr {2 * $dummies}] b]
     set layout {}
     foreach units [rowpattern $pattern $ratios $rows] {
-        set nets [concat {b b} [sequence $units $drains $fingers $gate] {b b}]
+        set nets [concat $ends [sequence $units $drains $fingers $gate] $ends]
         lappend layout [dict create kind device type $type bulk b tap 1 \
             segments [list [dict create leaf $leaf nets $nets]]]
     }
@@ -130,7 +135,7 @@ proc nevis::mirror::element {device} {
 
 proc nevis::mirror {prefix args} {
     set options [nevis::options nevis::mirror \
-        {type nmos w -required- l -required- ratios -required- fingers 2 pattern centroid rows 1 diode 1 ring 0} $args]
+        {type nmos w -required- l -required- ratios -required- fingers 2 pattern centroid rows 1 diode 1 dummies 1 ring 0} $args]
     set plan [mirror::plan $prefix $options]
     emit $plan
     report [dict get $plan cell] {*}[rows::centroids $plan nevis::mirror::element]
@@ -141,17 +146,18 @@ proc nevis::mirror {prefix args} {
 # from a schematic
 
 proc nevis::mirror::parse {name} {
-    if {![regexp {^(.+)_([a-z]+_w[0-9p]+_l[0-9p]+)_m([0-9]+(?:_[0-9]+)+)_f([0-9]+)(_g)?(_i)?(?:_r([0-9]+))?$} \
-            $name -> prefix leaf ratios fingers free interdigitated rows]
+    if {![regexp {^(.+)_([a-z]+_w[0-9p]+_l[0-9p]+)_m([0-9]+(?:_[0-9]+)+)_f([0-9]+)(_g)?(_i)?(?:_d([0-9]+))?(?:_r([0-9]+))?$} \
+            $name -> prefix leaf ratios fingers free interdigitated dummies rows]
             || [catch {nevis::leaf::parse $leaf} info]} {
         error "'$name' is not a mirror cell name"
     }
     set options [dict create prefix $prefix type [dict get $info type] w [dict get $info w] l [dict get $info l] \
         ratios [split $ratios _] fingers $fingers \
         pattern [expr {$interdigitated eq "" ? "centroid" : "interdigitated"}] \
-        rows [expr {$rows eq "" ? 1 : $rows}] diode [expr {$free eq ""}]]
+        rows [expr {$rows eq "" ? 1 : $rows}] diode [expr {$free eq ""}] \
+        dummies [expr {$dummies eq "" ? 1 : $dummies}]]
     dict with options {
-        set again [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode]
+        set again [name $prefix $type $w $l $ratios $fingers $rows $pattern $diode $dummies]
     }
     if {$again ne $name} {
         error "'$name' is not a mirror cell name; the tiler would call it '$again'"
