@@ -66,8 +66,9 @@ study: venv
 rings: venv
 	$(PYTHON) checks/ringcheck.py $(RINGED:%=build/gds/%.gds)
 
-# sign-off simulates the matched cells with the stress distances of their own layout
-build/extracted/stress/%.spice: build/gds/%.gds blocks/stress.py | venv
+# sign-off simulates the matched cells with the stress distances of their own layout;
+# build/.blocks stands beside the GDS, whose rule has no recipe, so a rebuild is seen
+build/extracted/stress/%.spice: build/gds/%.gds build/.blocks blocks/stress.py | venv
 	signoff extract -D extracted= signoff/ctdsm3.toml $*
 	$(PYTHON) blocks/stress.py $< build/extracted/$*.spice $@
 

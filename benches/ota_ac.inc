@@ -25,6 +25,10 @@ Xcapn vgn outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={ncap}
 Rfeedp vgp outn {rfeedback}
 Rfeedn vgn outp {rfeedback}
 
+* at dc the gates hang on rfeedback alone; from zero, the operating point of ota1 at tt on
+* its stress view put them at 11.7 kV, so the search starts at VCM
+.nodeset v(vgp)={vdd/2} v(vgn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
 * loop broken at the gates: dc through the inductors, the test signal through the capacitors
 Lbreakp vgp inp 1e12
 Lbreakn vgn inn 1e12

@@ -112,9 +112,9 @@ nevis::mirror
 
 ::
 
-    nevis::mirror PREFIX -type nmos -w W -l L -ratios {R0 R1 ...} ?-fingers 2? ?-pattern centroid? ?-rows 1? ?-diode 1? ?-ring 0?
+    nevis::mirror PREFIX -type nmos -w W -l L -ratios {R0 R1 ...} ?-fingers 2? ?-pattern centroid? ?-rows 1? ?-diode 1? ?-dummies 1? ?-ring 0?
 
-Draws a reference device and one output device for each further ratio, all on one gate and one source, and returns a dict with the cell name, the pin locations and the plan. Device k has ``Rk`` units of ``-fingers`` fingers each, so the output currents stand to the reference current as ``Rk / R0``. The cell is named ``PREFIX_TYPE_wW_lL_mR0_R1_..._fF``, with ``_g`` for a free gate, ``_i`` for the interdigitated pattern and ``_rN`` for N rows.
+Draws a reference device and one output device for each further ratio, all on one gate and one source, and returns a dict with the cell name, the pin locations and the plan. Device k has ``Rk`` units of ``-fingers`` fingers each, so the output currents stand to the reference current as ``Rk / R0``. The cell is named ``PREFIX_TYPE_wW_lL_mR0_R1_..._fF``, with ``_g`` for a free gate, ``_i`` for the interdigitated pattern, ``_dN`` for N dummies at each row end other than one, and ``_rN`` for N rows.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +143,9 @@ Draws a reference device and one output device for each further ratio, all on on
    * - ``-diode``
      - 1
      - 1 joins the common gate to the reference drain inside the cell; 0 makes the gate a port
+   * - ``-dummies``
+     - 1
+     - dummy fingers at each row end
    * - ``-ring``
      - 0
      - 1 places the mirror in its own guard ring on its bulk net
@@ -163,7 +166,9 @@ Draws a reference device and one output device for each further ratio, all on on
    * - ``b``
      - bulk, dummy gates and the outer diffusion of the dummies
 
-A unit is ``-fingers / 2`` pairs of fingers around a drain region of its device, and neighbouring units share a source region, so every finger of a row shares diffusion. Units are ordered by their ideal positions: unit i of a device with c units in a row of n wants the place (i + 1/2) n / c, and ties go to the device named first. A centroid row places half of each device's units this way and mirrors them, with the one odd count in the middle, so every device is centred in every row. Two devices with odd counts in one row cannot share that centre, and the tiler stops. An interdigitated row is spread whole, and every second row runs the other way. One dummy finger at each row end shares the outer source region, with its gate and outer diffusion on ``b``.
+A unit is ``-fingers / 2`` pairs of fingers around a drain region of its device, and neighbouring units share a source region, so every finger of a row shares diffusion. Units are ordered by their ideal positions: unit i of a device with c units in a row of n wants the place (i + 1/2) n / c, and ties go to the device named first. A centroid row places half of each device's units this way and mirrors them, with the one odd count in the middle, so every device is centred in every row. Two devices with odd counts in one row cannot share that centre, and the tiler stops. An interdigitated row is spread whole, and every second row runs the other way. The dummy fingers at each row end have their gates and diffusion on ``b``, and the inner one shares the outer source region. Every dummy but the inner one is a shorted device, which LVS drops.
+
+A finger near a row end sits closer to the end of its diffusion than one in the middle, so the kit's stress model gives it a higher threshold (see Stress-aware extraction). A pattern that gives the end fingers to one device therefore moves its current against the others. In the bias reference's output mirror (ratios 2:4:2:2, two interdigitated rows) IB1 holds every finger next to the end dummies, and on the stress view IB1 came out 3.23 % below twice IB2 at tt and 3.58 % at ff with one dummy at each end. With three dummies (``-dummies 3``) the first active finger lies 4.72 um from the end of its diffusion instead of 1.86 um, and the error is -0.69 % at tt (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``).
 
 The tiler prints each device's centroid relative to the centre of the active fingers, and the count of dummies::
 

@@ -122,7 +122,7 @@ Layout
 
 The three op-amps take 28,114 um2 against the plan's 9,000 um2. The Miller and sense arrays take 40 % of it with their dummies and rings, and routing and empty space between the structures 37 to 46 %. The shortfall stands in ``signoff/pending``.
 
-The two halves are not drawn as mirror images. In the extracted ota1, firstp has 14.3 fF to the sense node against 0.6 fF for firstn, and OUTP has 20.1 fF to VDD against 4.1 fF for OUTN, and firstp's track from the loads is about 33 um longer than firstn's. These differences cost common-mode and supply rejection, which the rejection rows now hold: at tt the extracted ota1 rejects VCM by 98.0 dB and VDD by 108.5 dB, where its schematic gives 153.6 and 189.4 dB (``signoff sim signoff/ctdsm3.toml ota1_ac --corner tt`` without and with ``--schematic``). They also move the systematic offset, which no row measures yet.
+The two halves are not drawn as mirror images. In the extracted ota1, firstp has 14.3 fF to the sense node against 0.6 fF for firstn, and OUTP has 20.1 fF to VDD against 4.1 fF for OUTN, and firstp's track from the loads is about 33 um longer than firstn's. These differences cost common-mode and supply rejection, which the rejection rows now hold: at tt ota1's stress view rejects VCM by 96.2 dB and VDD by 105.9 dB, where its schematic gives 153.6 and 189.4 dB (``signoff sim signoff/ctdsm3.toml ota1_ac --corner tt`` without and with ``--schematic``). They also move the systematic offset, which no row measures yet.
 
 Benches
 -------
@@ -164,7 +164,7 @@ The output range is not taken from a dc sweep because the kit runs in ngspice's 
 Results
 -------
 
-Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the extracted layouts, without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %, over the start phases of the stability rule (``doc/system.rst``, Scaling). The rejection and common-mode shift rows are reasoned under Rejection and common-mode shift below.
+Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the stress views (the extracted netlists with sa and sb from the layouts, ``doc/library.rst``), without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %, over the start phases of the stability rule (``doc/system.rst``, Scaling). The rejection and common-mode shift rows are reasoned under Rejection and common-mode shift below.
 
 .. list-table:: ota1
    :header-rows: 1
@@ -176,64 +176,64 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - ff
    * - gain_db
      - at least 60
-     - 65.33
-     - 65.35
-     - 65.22
+     - 65.43
+     - 65.39
+     - 65.27
    * - ugf_hz
      - at least 1.92 MHz
-     - 2.90 MHz
-     - 2.47 MHz
-     - 3.79 MHz
+     - 2.84 MHz
+     - 2.41 MHz
+     - 3.66 MHz
    * - phase_margin_deg
      - at least 60
+     - 72.6
+     - 71.7
      - 71.9
-     - 71.1
-     - 70.8
    * - cm_phase_margin_deg
      - at least 60
-     - 68.6
+     - 68.5
      - 69.8
-     - 65.6
+     - 65.5
    * - tail_margin_mv
      - at least 100
-     - 433
-     - 417
-     - 483
+     - 425
+     - 410
+     - 475
    * - out_range_mv
      - at least 1080
-     - 1432
-     - 1288
-     - 1390
+     - 1441
+     - 1289
+     - 1385
    * - supply_ua
      - at most 9
-     - 7.50
+     - 7.55
      - 8.32
-     - 7.54
+     - 7.56
    * - noise_uv
      - at most 20
-     - 14.0
-     - 14.8
-     - 12.9
+     - 14.1
+     - 14.9
+     - 13.0
    * - vcm_rejection_db
      - at least 60
-     - 97.99
-     - 98.16
-     - 98.74
+     - 96.23
+     - 96.43
+     - 96.84
    * - supply_rejection_db
      - at least 60
-     - 108.48
-     - 107.39
-     - 110.50
+     - 105.87
+     - 105.29
+     - 106.61
    * - cm_shift_mv
      - within 314
-     - -0.13
      - -0.12
-     - -0.14
+     - -0.12
+     - -0.13
    * - output common mode (mV)
      - VCM is 900, 810, 990
-     - 918
-     - 826
-     - 1009
+     - 916
+     - 824
+     - 1006
 
 .. list-table:: ota2
    :header-rows: 1
@@ -245,64 +245,64 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - ff
    * - gain_db
      - at least 30
-     - 59.12
-     - 59.21
-     - 58.94
+     - 59.38
+     - 59.38
+     - 59.20
    * - ugf_hz
      - at least 640 kHz
-     - 1.53 MHz
-     - 1.30 MHz
-     - 1.99 MHz
+     - 1.51 MHz
+     - 1.28 MHz
+     - 1.95 MHz
    * - phase_margin_deg
      - at least 60
-     - 66.7
-     - 65.5
-     - 65.5
+     - 67.8
+     - 66.4
+     - 67.0
    * - cm_phase_margin_deg
      - at least 60
-     - 76.7
-     - 77.8
-     - 74.1
+     - 76.9
+     - 77.9
+     - 74.4
    * - tail_margin_mv
      - at least 100
-     - 445
-     - 431
-     - 494
+     - 439
+     - 426
+     - 488
    * - out_range_mv
      - at least 1159
-     - 1295
-     - 1283
-     - 1166
+     - 1330
+     - 1284
+     - 1194
    * - supply_ua
      - at most 3.5
-     - 2.75
-     - 3.06
-     - 2.77
+     - 2.79
+     - 3.08
+     - 2.80
    * - noise_uv
      - no row
      - 69.4
      - 70.0
-     - 68.0
+     - 68.1
    * - vcm_rejection_db
      - at least 44
-     - 101.20
-     - 101.11
-     - 102.14
+     - 77.70
+     - 78.12
+     - 78.44
    * - supply_rejection_db
      - at least 44
-     - 104.99
-     - 104.59
-     - 106.26
+     - 100.38
+     - 99.27
+     - 102.67
    * - cm_shift_mv
      - within 5857
-     - -0.61
-     - -0.48
-     - -0.74
+     - -0.58
+     - -0.47
+     - -0.69
    * - output common mode (mV)
      - VCM is 900, 810, 990
-     - 924
-     - 834
-     - 1014
+     - 926
+     - 835
+     - 1015
 
 .. list-table:: ota3
    :header-rows: 1
@@ -314,68 +314,70 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - ff
    * - gain_db
      - at least 35
-     - 59.48
-     - 59.18
-     - 59.77
+     - 59.70
+     - 59.32
+     - 59.99
    * - ugf_hz
      - at least 960 kHz
      - 1.16 MHz
      - 1.00 MHz
-     - 1.48 MHz
+     - 1.47 MHz
    * - phase_margin_deg
      - at least 60
-     - 68.5
-     - 67.6
-     - 66.9
+     - 69.0
+     - 68.1
+     - 67.8
    * - cm_phase_margin_deg
      - at least 60
-     - 72.2
+     - 72.3
      - 74.0
-     - 69.3
+     - 69.4
    * - tail_margin_mv
      - at least 100
-     - 445
-     - 431
-     - 493
+     - 439
+     - 425
+     - 487
    * - out_range_mv
      - at least 867
-     - 1359
-     - 1283
-     - 1313
+     - 1382
+     - 1284
+     - 1360
    * - supply_ua
      - at most 4
-     - 3.25
-     - 3.61
-     - 3.27
+     - 3.31
+     - 3.64
+     - 3.32
    * - noise_uv
      - no row
      - 69.4
-     - 69.9
+     - 70.0
      - 68.1
    * - vcm_rejection_db
      - at least 51
-     - 89.50
-     - 89.37
-     - 90.49
+     - 76.31
+     - 76.61
+     - 77.10
    * - supply_rejection_db
      - at least 51
-     - 103.61
-     - 103.30
-     - 104.72
+     - 99.86
+     - 98.79
+     - 101.60
    * - cm_shift_mv
      - within 9.0
-     - -0.27
+     - -0.26
      - -0.24
-     - -0.28
+     - -0.27
    * - output common mode (mV)
      - VCM is 900, 810, 990
-     - 925
-     - 834
-     - 1014
+     - 926
+     - 836
+     - 1015
 
-ota2's output range at ff is 0.6 % above its row, the closest margin of all. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), nearly the whole of that margin, and no dc sweep was run at ff. ota3's unity-gain frequency at ss is 4 % above its row. The output common mode sits 16 to 25 mV above VCM: the common-mode pair must carry an unequal share to make up the mirror errors of the fixed tail and the loads, whose drain voltages differ from their references'. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
+ota2's output range at ff is 3.0 % above its row, the closest margin of all. Without sa and sb it read 1166 mV, 0.6 % above the row. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), and no dc sweep was run at ff. ota3's unity-gain frequency at ss is 4 % above its row. The output common mode sits 14 to 26 mV above VCM: the common-mode pair must carry an unequal share to make up the mirror errors of the fixed tail and the loads, whose drain voltages differ from their references'. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
 
-The rejections lie 30 dB or more above their rows, ota3's rejection of VCM (89.4 dB at ss) being the lowest. Every common-mode shift is below 0.8 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
+The rejections lie 25 dB or more above their rows, ota3's rejection of VCM (76.3 dB at tt) being the lowest. Every common-mode shift is below 0.8 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
+
+On the stress views the gains rose by up to 0.26 dB, the unity-gain frequencies fell by up to 3.4 % (ota1 at ff) and the phase margins rose by up to 1.5 degrees (ota2 at ff), against the same benches on the extracted netlists without sa and sb (``signoff sim -D extracted= signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``). The output ranges moved by -18 to +56 mV, ota2's at ff from 1166 to 1194 mV. The largest effect is on the rejection of VCM, which fell from 101.2 to 77.7 dB in ota2 and from 89.5 to 76.3 dB in ota3 at tt, and from 98.0 to 96.2 dB in ota1. The two halves are not mirror images, so a finger of one half can sit at another distance from the end of its diffusion than its partner in the other half, and the stress model turns that into a systematic mismatch through which a common-mode step reaches the differential output. The rejection of VDD fell by 2.6 to 4.6 dB.
 
 Rejection and common-mode shift
 -------------------------------
@@ -417,7 +419,7 @@ ota3 drives the quantizer. A comparator's outer thresholds move with the common 
 
 The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.08 mV sigma takes 15.24 mV of it at three sigma. Of the 14.76 mV left, half, 7.38 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.38 / (2.1 x 0.389) = 9.0 mV either way (``system.needs.quantizer_limit_mv``).
 
-The row holds only the part of the common mode that moves with the signal. ota3's output common mode sits 24.7, 24.3 and 24.1 mV above VCM at tt, ss and ff, which by the same sensitivity moves both outer thresholds inward by about 50 mV, more than the whole threshold budget. No row holds this offset yet.
+The row holds only the part of the common mode that moves with the signal. ota3's output common mode sits 26.0, 25.5 and 25.1 mV above VCM at tt, ss and ff, which by the same sensitivity moves both outer thresholds inward by about 50 mV, more than the whole threshold budget. No row holds this offset yet.
 
 Cross-checks
 ------------
@@ -485,7 +487,7 @@ Planted slips
 
 Two schematic slips are planted as three faults in ``signoff/ctdsm3.toml``. Each is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, whose build step, ``make -o .venv/bin/python`` (the venv taken as it is), then draws the layout from the slipped schematic. The rebuilt ota2 holds ``sense_w0p35_l34_8_6`` (8 units on OUTP, 6 on OUTN, 34 dummies) and the rebuilt ota1 ``miller_w5_l5_8_6`` (8 units on firstp, 6 on firstn, 22 dummies), and LVS of each against its slipped schematic passes (``signoff run signoff/ctdsm3.toml --only lvs`` in the patched copy), while the unpatched schematic fails it. Only the rows can catch them.
 
-Figures from ``signoff run signoff/ctdsm3.toml --only faults``, which runs each row on the extracted slipped layout at tt, ss and ff:
+Figures from ``signoff run signoff/ctdsm3.toml``, whose fault check runs each row on the stress view of the slipped layout at tt, ss and ff:
 
 .. list-table::
    :header-rows: 1
@@ -497,13 +499,13 @@ Figures from ``signoff run signoff/ctdsm3.toml --only faults``, which runs each 
      - Caught
    * - ota2, n sense string 8 to 6 units
      - ota2_cm_shift, within 5857 mV
-     - -0.61 / -0.48 / -0.74 mV
-     - -83.35 / -83.10 / -83.51 mV
+     - -0.58 / -0.47 / -0.69 mV
+     - -84.28 / -83.94 / -84.59 mV
      - no
    * - ota2, n sense string 8 to 6 units
      - ota2_out_range, at least 1159 mV
-     - 1295.3 / 1283.2 / 1166.4 mV
-     - 1122.4 / 1129.2 / 1008.1 mV
+     - 1330.0 / 1284.0 / 1194.2 mV
+     - 1154.3 / 1129.9 / 1003.4 mV
      - yes, at every corner
    * - ota1, n Miller capacitor 8 to 6 units
      - ota1_vcm_rejection, at least 60 dB
@@ -511,7 +513,7 @@ Figures from ``signoff run signoff/ctdsm3.toml --only faults``, which runs each 
      - 62.28 / 60.84 / 64.64 dB
      - no
 
-The sense slip moves ota2's output common mode by vd / 14, +81.9 and -83.4 mV at tt, which uses 1.4 % of the room that ota3's input range leaves it, so the common-mode row does not catch it. The shifted common mode takes one output towards its rail at full swing, and the output range falls below the 1159 mV that the integrator needs at every corner, which the output-range row catches. The Miller slip lowers ota1's rejection of VCM by 34 to 37 dB, to 0.8 dB above the row at ss. In the same runs it lowers the rejection of VDD from 107.4 to 90.7 dB at ss (93.1 and 96.6 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. The Miller slip breaks no need that the rows hold, and its entry is a miss of the fault check.
+The sense slip moves ota2's output common mode by vd / 14, +80.9 and -84.3 mV at tt, which uses 1.4 % of the room that ota3's input range leaves it, so the common-mode row does not catch it. The shifted common mode takes one output towards its rail at full swing, and the output range falls below the 1159 mV that the integrator needs at every corner, which the output-range row catches. The Miller slip lowers ota1's rejection of VCM by 34 to 37 dB, to 0.8 dB above the row at ss. In the same runs it lowers the rejection of VDD from 107.4 to 90.7 dB at ss (93.1 and 96.6 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. The Miller slip breaks no need that the rows hold, and its entry is a miss of the fault check.
 
 Bias reference
 --------------
