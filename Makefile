@@ -11,7 +11,7 @@ BLOCKS := comparator bias ota tiles
 TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small
 CELLS := comparator bias $(OTAS) $(TILES)
 RINGED := $(filter-out tile_resarray_tie,$(CELLS))
-STRESSED := comparator bias $(OTAS)
+STRESSED := comparator bias $(OTAS) tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large
 SCHEMATICS := blocks/comparator/comparator.spice blocks/bias/bias.spice $(OTAS:%=blocks/ota/%.spice) $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
@@ -69,7 +69,7 @@ rings: venv
 # sign-off simulates the matched cells with the stress distances of their own layout;
 # build/.blocks stands beside the GDS, whose rule has no recipe, so a rebuild is seen
 build/extracted/stress/%.spice: build/gds/%.gds build/.blocks blocks/stress.py | venv
-	signoff extract -D extracted= signoff/ctdsm3.toml $*
+	signoff extract -D extracted= $(if $(filter tile_%,$*),signoff/tiles.toml,signoff/ctdsm3.toml) $*
 	$(PYTHON) blocks/stress.py $< build/extracted/$*.spice $@
 
 stress: $(STRESSED:%=build/extracted/stress/%.spice)
@@ -82,7 +82,7 @@ signoff: all rings extract
 	signoff run signoff/ctdsm3.toml
 
 # the tile structures must be signed off whole, with nothing left open
-tiles: all
+tiles: all stress
 	signoff run signoff/tiles.toml > build/tiles.txt; status=$$?; cat build/tiles.txt; \
 	test $$status = 0 && tail -n 1 build/tiles.txt | grep -q '^SIGNOFF PASS'
 

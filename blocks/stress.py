@@ -285,9 +285,14 @@ def parse_netlist(text, name='netlist'):
         except (KeyError, ValueError):
             raise StressError('%s: MOS line without a readable w and l: %s' % (name, line)) from None
         devices.append({'line': index, 'name': tokens[0], 'model': tokens[5].lower(),
-                        'd': tokens[1], 'g': tokens[2], 's': tokens[3], 'b': tokens[4],
+                        'd': whole(tokens[1]), 'g': whole(tokens[2]), 's': whole(tokens[3]), 'b': whole(tokens[4]),
                         'w': width, 'l': length})
     return lines, devices
+
+
+def whole(net):
+    """The net of a piece that resistance extraction split off (NET__piece)."""
+    return net.split('__', 1)[0]
 
 
 # layout nets to the netlist's names

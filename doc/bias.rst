@@ -115,12 +115,12 @@ The fault entry ``bias_no_startup`` in ``signoff/ctdsm3.toml`` applies ``tests/f
 Layout
 ------
 
-The cell is 41.33 x 68.84 um (2845 um2, the summary of ``make``) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` from four rows. The bottom device row holds the multiplier, Xwide1, Xunit and Xwide2 side by side, so the unit device sits at the centre of the wide one. The next row holds the four cascodes and the cascode bias, and above it a p row with its own n-well holds the start-up device. The top macro row holds the resistor array in its p ring beside ``bias_mirrors``, a cell of two macro rows made by ``nevis::rows::build`` that stacks the output mirror in its p ring under the p mirror in its n ring, so that the two mirrors take about the resistor's height. Every tile prints its centroids on its centre.
+The cell is 46.92 x 68.84 um (3230 um2, the summary of ``make``) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` from four rows. The bottom device row holds the multiplier, Xwide1, Xunit and Xwide2 side by side, so the unit device sits at the centre of the wide one. The next row holds the four cascodes and the cascode bias, and above it a p row with its own n-well holds the start-up device. The top macro row holds the resistor array in its p ring beside ``bias_mirrors``, a cell of two macro rows made by ``nevis::rows::build`` that stacks the output mirror in its p ring under the p mirror in its n ring, so that the two mirrors take about the resistor's height. The output mirror has three dummy fingers at each row end (``-dummies 3``, in its name ``_d3``). With one, its IB1 device, which holds every finger next to the end dummies, came out 3.23 % below twice IB2 at tt and 3.58 % at ff on the stress view, past the bias_ratio row, because those fingers lie nearest the ends of their diffusion (``doc/library.rst``, nevis::mirror). Every tile prints its centroids on its centre.
 
 Figures
 -------
 
-Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` on the extracted layout (parasitics "c"). The whole run ``signoff run signoff/ctdsm3.toml`` gave the same values in its spec/values.csv, and the schematic (``--schematic``) gives them within 0.3 %. The zero-state start is from ``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``, also on the extracted layout.
+Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` on the stress view (the extracted netlist, parasitics "c", with sa and sb from the layout). The zero-state start is from ``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``, also on the stress view. Without sa and sb the unit current was 0.2517, 0.2787 and 0.2533 uA and the ratio errors below 0.01 %.
 
 .. list-table::
    :header-rows: 1
@@ -132,56 +132,61 @@ Figures from ``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff`` 
      - ff
    * - Unit current ``iref_ua`` (uA)
      - 0.20 to 0.30
-     - 0.2517
-     - 0.2787
-     - 0.2533
+     - 0.2476
+     - 0.2735
+     - 0.2461
    * - Start ``start_ms`` (ms)
      - at most 10
-     - 6.35
-     - 5.90
-     - 5.96
+     - 6.28
+     - 5.89
+     - 5.87
    * - Zero-state start ``start_us`` (us)
      - at most 20
-     - 2.335
-     - 0.991
-     - 4.948
+     - 2.035
+     - 0.933
+     - 3.942
    * - Bias supply ``supply_ua`` (uA)
      - at most 2
-     - 0.999
-     - 1.106
-     - 1.004
+     - 1.019
+     - 1.119
+     - 1.022
    * - IB1 (uA)
      -
-     - 0.5033
-     - 0.5574
-     - 0.5067
-   * - IB2, IB3 (uA)
+     - 0.4917
+     - 0.5439
+     - 0.4889
+   * - IB2 (uA)
      -
-     - 0.2517
-     - 0.2787
-     - 0.2533
+     - 0.2476
+     - 0.2735
+     - 0.2461
+   * - IB3 (uA)
+     -
+     - 0.2470
+     - 0.2730
+     - 0.2454
    * - Ratio error ``ratio_pct``, worst (%)
      - -2 to 2
-     - 0.00004
-     - -0.007
-     - 0.00004
+     - -0.69
+     - -0.59
+     - -0.66
    * - Output hold ``hold_pct``, at 0.3 V (%)
      - -2 to 2
-     - -0.61
-     - -0.47
-     - -1.01
+     - -0.53
+     - -0.43
+     - -0.86
    * - Output hold ``hold_pct``, at VDD - 0.6 V (%)
      - -2 to 2
-     - 0.26
-     - 0.11
-     - 0.51
+     - 0.23
+     - 0.10
+     - 0.42
 
 The unit current range of the bias_unit_current row follows from the corner factors. With the plan's factors of 1.15 at ss and 0.9 at ff, a 0.25 uA design spans 0.225 to 0.288 uA, and the row adds about 4 % at the top and 11 % at the bottom for mirror error and the rise of n at -40 C. The bias supply of 1.11 uA at ss meets the plan's 2 uA share of the modulator's budget. The outputs, 1.0 uA at tt, are counted in the op-amps' shares.
 
 Cross-check
 -----------
 
-``tests/test_bias_crosscheck.py`` (marked ``sim``, run in ``make signoff`` after ``make extract``) runs the bench deck on the extracted netlist at tt, with the VSS pin sensed as well.
+``tests/test_bias_crosscheck.py`` (marked ``sim``, run in ``make signoff`` after ``make extract``) runs the bench deck on the stress view at tt, with the VSS pin sensed as well.
 
 .. list-table::
    :header-rows: 1
@@ -189,19 +194,19 @@ Cross-check
    * - Check
      - Simulated
      - Hand figure
-   * - Unit current against n Ut ln(K) / ((1 + d) R), with K = 10 read from the extracted finger widths, R = 312.4 kOhm from the extracted string's five units by the model's sheet and head resistance (``system/kit.py``), and n = 1.571 and d = 0.240 from DC runs of one unit device (n from its gate voltages at I and I/K, d from a 0.1 V source lift at I/K)
-     - 0.2517 uA
-     - 0.2416 uA (+4.2 %)
+   * - Unit current against n Ut ln(K) / ((1 + d) R), with K = 10 read from the extracted finger widths, R = 312.4 kOhm from the extracted string's five units by the model's sheet and head resistance (``system/kit.py``), and n = 1.570 and d = 0.240 from DC runs of one unit device (n from its gate voltages at I and I/K, d from a 0.1 V source lift at I/K)
+     - 0.2475 uA
+     - 0.2414 uA (+2.6 %)
    * - The same without d, n Ut ln(K) / R
-     - 0.2517 uA
-     - 0.2995 uA (-16.0 %)
-   * - Bias supply against the four unit branches of the p mirror (2:2:2:2), 4 x 0.2517 uA
-     - 0.9992 uA
-     - 1.0066 uA (-0.7 %)
+     - 0.2475 uA
+     - 0.2993 uA (-17.3 %)
+   * - Bias supply against the four unit branches of the p mirror (2:2:2:2), 4 x 0.2475 uA
+     - 1.0193 uA
+     - 0.9902 uA (+2.9 %)
 
-The test asserts the first and third rows within 10 %. It also checks the signs: current flows into the VDD pin and into every output, and the current out of the VSS pin (2.0059 uA) equals their sum within 0.1 %.
+The test asserts the first and third rows within 10 %. It also checks the signs: current flows into the VDD pin and into every output, and the current out of the VSS pin (2.0055 uA) equals their sum within 0.1 %.
 
-``tests/test_bias_zero_crosscheck.py`` (marked ``sim``) runs the zero-state bench on the extracted netlist at tt, and a second run that reaches the zero state another way. It drops the switches, holds pgate at VDD and ngate at VSS by an initial condition (``.ic`` without ``uic``, so the operating point is solved with both nets held), releases them at time zero, steps at 5 ns instead of 20 ns and measures with ngspice's own ``meas`` rather than the post script.
+``tests/test_bias_zero_crosscheck.py`` (marked ``sim``) runs the zero-state bench on the stress view at tt, and a second run that reaches the zero state another way. It drops the switches, holds pgate at VDD and ngate at VSS by an initial condition (``.ic`` without ``uic``, so the operating point is solved with both nets held), releases them at time zero, steps at 5 ns instead of 20 ns and measures with ngspice's own ``meas`` rather than the post script.
 
 .. list-table::
    :header-rows: 1
@@ -210,13 +215,13 @@ The test asserts the first and third rows within 10 %. It also checks the signs:
      - Bench
      - Second run
    * - Zero-state start, switches against an initial condition
-     - 2.335 us
-     - 2.397 us (-2.6 %)
+     - 2.049 us
+     - 2.113 us (-3.0 %)
    * - Final unit current
-     - 0.25166 uA
-     - 0.25166 uA
+     - 0.24755 uA
+     - 0.24755 uA
    * - Current at the release
-     - 9.79 pA
-     - 9.78 pA
+     - 9.82 pA
+     - 9.81 pA
 
 The test asserts the start within 10 % and the final current within 0.1 %. The 2.6 % difference is the step limit's (see Start from the zero-current state).

@@ -54,7 +54,7 @@ First review
      - Magic writes sa = sb = 0, so a missing dummy changes the simulated offset only through a little wiring capacitance, below the spread from redrawn mismatch.
      - medium
      - LVS is the catch that must hold, because a dummy shares diffusion and has its gate on the rail. The offset entry stays and its result is recorded.
-     - Fault entries ``pair_dummy_lvs`` and ``pair_dummy_offset`` in ``signoff/ctdsm3.toml``, run in CI. LVS catches the missing dummy. The offset entry does not: the row reads within 20 mV with and without the dummy (figures in the comparator datasheet), and the miss stands in ``signoff/pending``.
+     - Fault entries ``pair_dummy_lvs`` and ``pair_dummy_offset`` in ``signoff/ctdsm3.toml``, run in CI. LVS catches the missing dummy. The planned remedy is built: ``blocks/stress.py`` adds sa and sb from the layout to the extracted netlist, and sign-off simulates that stress view (``doc/library.rst``, Stress-aware extraction). The offset entry, which deletes the dummy from layout and schematic alike, is now caught: the row reads -15.05 to +20.65 mV against -16.28 to +15.19 mV with both dummies (50 samples at tt). Without sa and sb the earlier entry read -10.86 to +18.55 mV and was a miss. The margin of the catch is 0.65 mV, and the nominal flip point at the lower outer threshold moves by 3.5 mV (comparator datasheet, Layout stress).
 
 Second review
 -------------

@@ -168,20 +168,20 @@ Draws a reference device and one output device for each further ratio, all on on
 
 A unit is ``-fingers / 2`` pairs of fingers around a drain region of its device, and neighbouring units share a source region, so every finger of a row shares diffusion. Units are ordered by their ideal positions: unit i of a device with c units in a row of n wants the place (i + 1/2) n / c, and ties go to the device named first. A centroid row places half of each device's units this way and mirrors them, with the one odd count in the middle, so every device is centred in every row. Two devices with odd counts in one row cannot share that centre, and the tiler stops. An interdigitated row is spread whole, and every second row runs the other way. The dummy fingers at each row end have their gates and diffusion on ``b``, and the inner one shares the outer source region. Every dummy but the inner one is a shorted device, which LVS drops.
 
-A finger near a row end sits closer to the end of its diffusion than one in the middle, so the kit's stress model gives it a higher threshold (see Stress-aware extraction). A pattern that gives the end fingers to one device therefore moves its current against the others. In the bias reference's output mirror (ratios 2:4:2:2, two interdigitated rows) IB1 holds every finger next to the end dummies, and on the stress view IB1 came out 3.23 % below twice IB2 at tt and 3.58 % at ff with one dummy at each end. With three dummies (``-dummies 3``) the first active finger lies 4.72 um from the end of its diffusion instead of 1.86 um, and the error is -0.69 % at tt (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``).
+A finger near a row end sits closer to the end of its diffusion than one in the middle, so the kit's stress model gives it a higher threshold (see Stress-aware extraction). A pattern that gives the end fingers to one device therefore moves its current against the others. In the 1:2:4 test mirror out2 holds the fingers next to the end dummies, and with one dummy at each end its ratio error on the stress view was -1.27 % at tt and -1.51 % at ff (parasitics "c"), three times the mirror_ratio row. With three dummies it is -0.345 % at tt and -0.408 % at ff after rc extraction (Test structures). In the bias reference's output mirror (ratios 2:4:2:2, two interdigitated rows) IB1 holds every finger next to the end dummies, and on the stress view IB1 came out 3.23 % below twice IB2 at tt and 3.58 % at ff with one dummy at each end. With three dummies (``-dummies 3``) the first active finger lies 4.72 um from the end of its diffusion instead of 1.86 um, and the error is -0.69 % at tt (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``).
 
 The tiler prints each device's centroid relative to the centre of the active fingers, and the count of dummies::
 
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: out1 centroid 0.000 0.000 um
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: out2 centroid 0.000 0.000 um
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: ref centroid 0.000 0.000 um
-    tile_mirror_nmos_w2_l1_m1_2_4_f2: 2 dummies
+    tile_mirror_nmos_w2_l1_m1_2_4_f2_d3: out1 centroid 0.000 0.000 um
+    tile_mirror_nmos_w2_l1_m1_2_4_f2_d3: out2 centroid 0.000 0.000 um
+    tile_mirror_nmos_w2_l1_m1_2_4_f2_d3: ref centroid 0.000 0.000 um
+    tile_mirror_nmos_w2_l1_m1_2_4_f2_d3: 6 dummies
 
-Note that a finger next to a dummy has its source region to itself, while every other source region carries the current of two fingers. After rc extraction the device at the row ends therefore sees less source resistance and carries slightly more current (out2 of the 1:2:4 test mirror, +0.23 % at tt).
+Note that a finger next to a dummy has its source region to itself, while every other source region carries the current of two fingers. After rc extraction the device at the row ends therefore sees less source resistance and carries slightly more current (out2 of the 1:2:4 test mirror, +0.23 % at tt without sa and sb).
 
 .. figure:: pictures/tile_mirror.png
 
-   ``tile_mirror``: nmos 2/1, ratios 1:2:4, one centroid row, in a p ring (``make pictures``)
+   ``tile_mirror``: nmos 2/1, ratios 1:2:4, one centroid row, three dummies at each end, in a p ring (``make pictures``)
 
 .. figure:: pictures/tile_mirror_large.png
 
@@ -408,7 +408,7 @@ Draws the logic leaves from finger leaves: an n row below and a p row above, eac
 Test structures
 ---------------
 
-``blocks/tiles/`` holds a layout script for each tiler and a hand-written schematic for each test structure, which instantiates the tiler's subcircuit by name. ``nevis::wrap CELL PLAN`` makes the top cell: one instance of the tiled cell and a copy of its port labels, so the ports are labelled in the top cell. ``signoff run signoff/tiles.toml`` takes every structure through DRC, LVS and extraction and simulates the matching rows of the tiles specification on the extracted netlists.
+``blocks/tiles/`` holds a layout script for each tiler and a hand-written schematic for each test structure, which instantiates the tiler's subcircuit by name. ``nevis::wrap CELL PLAN`` makes the top cell: one instance of the tiled cell and a copy of its port labels, so the ports are labelled in the top cell. ``signoff run signoff/tiles.toml`` takes every structure through DRC, LVS and extraction and simulates the matching rows of the tiles specification on the extracted netlists, the structures with transistors on their stress views (Stress-aware extraction).
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +426,7 @@ Test structures
      - ``nevis::diffpair`` pmoslvt 1/0.5, 2 fingers each, in an n ring that fills its well
      - c
    * - ``tile_mirror``
-     - ``nevis::mirror`` nmos 2/1, ratios 1:2:4, diode-connected, p ring
+     - ``nevis::mirror`` nmos 2/1, ratios 1:2:4, diode-connected, three dummies at each row end, p ring
      - rc
    * - ``tile_mirror_large``
      - ``nevis::mirror`` pmos 2/1, ratios 2:2:4:4, two interdigitated rows, free gate, n ring
@@ -486,7 +486,7 @@ Three tests marked ``sim`` compare a figure with a hand calculation at tt (``mak
      - 1.6514 pF
      - 1.6484 pF (+0.18 %)
 
-.. list-table:: Results at tt, ss and ff after extraction (``signoff run signoff/tiles.toml``, spec/values.csv)
+.. list-table:: Results at tt, ss and ff after extraction, transistors with sa and sb (``signoff run signoff/tiles.toml``, spec/values.csv)
    :header-rows: 1
 
    * - Figure
@@ -496,14 +496,14 @@ Three tests marked ``sim`` compare a figure with a hand calculation at tt (``mak
      - ff
    * - ``pair_offset.offset_uv``
      - -100 to 100 uV
-     - 0.04
-     - 0.04
-     - 0.04
+     - -0.03
+     - -0.02
+     - -0.04
    * - ``mirror_ratio.error_pct``
      - -0.5 to 0.5 %
-     - 0.228
-     - 0.191
-     - 0.270
+     - -0.345
+     - -0.290
+     - -0.408
    * - ``string_ratio.error_ppm``
      - -1000 to 1000 ppm
      - 150.1
@@ -525,7 +525,7 @@ The tiled structures of a schematic are read back from their cell names. ``nevis
 Stress-aware extraction
 -----------------------
 
-Magic writes no sa, sb or sd, so the kit's layout stress parameters (saref, sbref, kvth0 and ku0 with their width and length terms, in the nfet_01v8, pfet_01v8 and lvt models) never act on an extracted netlist, and a dummy finger changes only some wiring capacitance. ``blocks/stress.py`` adds the three to every MOS line of the netlist that ``signoff extract`` writes for a cell, measured on the cell's built GDS. ``make stress`` writes ``build/extracted/stress/CELL.spice`` for the comparator, the bias reference and the three op-amps, and ``signoff/ctdsm3.toml`` names these files as the cells' extracted netlists, so every row of the specification is simulated on them. The base netlist is written with ``signoff extract -D extracted=``, which clears the configured view for that call, because ``signoff extract`` otherwise compares the old stress view with the schematic first.
+Magic writes no sa, sb or sd, so the kit's layout stress parameters (saref, sbref, kvth0 and ku0 with their width and length terms, in the nfet_01v8, pfet_01v8 and lvt models) never act on an extracted netlist, and a dummy finger changes only some wiring capacitance. ``blocks/stress.py`` adds the three to every MOS line of the netlist that ``signoff extract`` writes for a cell, measured on the cell's built GDS. ``make stress`` writes ``build/extracted/stress/CELL.spice`` for the comparator, the bias reference, the three op-amps and the test structures with transistors, and ``signoff/ctdsm3.toml`` and ``signoff/tiles.toml`` name these files as the cells' extracted netlists, so every row of both specifications is simulated on them. A netlist with wire resistance is read as well: a device's terminal on a piece of a net (``NET__piece``) counts as on the net. The base netlist is written with ``signoff extract -D extracted=``, which clears the configured view for that call, because ``signoff extract`` otherwise compares the old stress view with the schematic first.
 
 A gate is the overlap of poly and diffusion. Its channel runs along the side where source and drain touch it, and sa and sb are the distances from its two edges to the end of the active area (diffusion and tap) along that direction, through shared diffusion and across the other gates. sa is the side at the lower coordinate. Where the end of the active area differs along the width, the slices are combined as BSIM4 does, with 1/(sa + L/2) averaged over the width. Every finger is a device of its own (nf = 1), for which BSIM4 reads no sd, so sd is written as 0. The netlist carries sizes in um under the kit's ``.option scale=1.0u``, which ngspice applies to sa and sb as well.
 
@@ -541,16 +541,57 @@ Devices are paired with gates by position. Magic extracts the same GDS once more
      - 45
      - 0.43 to 16.42
    * - ``bias``
-     - 78
-     - 0.43 to 16.2
+     - 86
+     - 0.43 to 21.88
    * - ``ota1``
      - 76
-     - 0.43 to 115
+     - 0.43 to 115.4
    * - ``ota2``
      - 56
-     - 0.43 to 33.3
+     - 0.43 to 33.32
    * - ``ota3``
      - 60
-     - 0.43 to 39
+     - 0.43 to 39.04
+   * - ``tile_diffpair``
+     - 20
+     - 0.43 to 13.3
+   * - ``tile_diffpair_small``
+     - 6
+     - 0.43 to 3.33
+   * - ``tile_ring_n``
+     - 6
+     - 0.43 to 5.08
+   * - ``tile_mirror``
+     - 20
+     - 0.43 to 27.6
+   * - ``tile_mirror_large``
+     - 28
+     - 0.43 to 19.0
 
 ``tests/test_stress.py`` draws single fingers with known diffusion on both sides, along x and along y, two fingers in one diffusion with their lines in both orders, and a diffusion whose end differs along the width, and compares sa and sb with the drawn figures. It also runs the step on the built comparator and holds the outer active fingers of both pair rows to 1.66 and 15.19 um, and, with one dummy deleted, the finger that lost it to 0.43 and 15.19 um. These are the leaf's figures (0.43 um of diffusion on either side of a 0.8 um gate, twelve fingers and two dummies in a row). Missing and garbled inputs and a device one database unit outside its gate must fail.
+
+``system/lod.py`` computes the threshold and mobility shifts of the BSIM4 stress equations by hand from the kit's model cards, taking the bin that ngspice takes for the drawn size (a size on a shared bin limit goes to the bin defined last, which in the kit's files is the lower one). ``tests/test_lod.py`` compares them with one finger simulated at sa = sb = 0.3 um and at 3 um, at a bias the design uses, in both of the kit's model libraries. The hand drain-current shift is Id du0/u0 - gm dVth, with Id and gm the means of the two points, and it must lie within 20 % of the simulated shift with the same sign.
+
+.. list-table:: Pair fingers at sa = sb = 0.3 um against 3 um, tt, ``pytest -m sim tests/test_lod.py``
+   :header-rows: 1
+
+   * - Finger and bias
+     - dVth, hand and simulated
+     - du0/u0, hand
+     - dId, hand
+     - dId, simulated
+     - Ratio
+   * - nfet_01v8 3/0.8 (comparator pair), gate 0.9 V, source 0.26 V, drain 1.2 V
+     - +20.85 mV, +20.84 mV
+     - -6.42 %
+     - -341.3 nA
+     - -294.2 nA
+     - 1.160
+   * - pfet_01v8_lvt 4/2 (ota1 pair), VSG 0.388 V, VSD 0.697 V
+     - -15.46 mV, -15.46 mV
+     - +5.78 %
+     - +23.55 nA
+     - +17.58 nA
+     - 1.339
+
+The threshold shifts agree within 0.01 %. The drain current of the pfet finger misses the 20 % because ngspice 45 applies no ku0 to BSIM4 version 4.5 cards, which every fet card of the kit is: a card with ku0 alone moves no current between the two distances at version 4.5 and -5.95 % at version 4.8, against -6.42 % by hand (``tests/test_lod.py``). Without the mobility term the hand figure is 1.017 of the simulated shift for the nfet and 1.105 for the pfet, where mobMod 0 also moves the mobility with the threshold. The stress views therefore carry the threshold part of layout stress only. The pfet case stays in the test as a listed miss, and the finding stands in ``signoff/pending``.

@@ -363,7 +363,7 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 98.79
      - 101.60
    * - cm_shift_mv
-     - within 9.0
+     - within 8.8
      - -0.26
      - -0.24
      - -0.27
@@ -415,9 +415,9 @@ ota1's output is the only resistive input of the second integrator, so at dc ota
 
 ota2 feeds ota3's virtual grounds through the c3 strings alone, 4.6 % of their conductance (f2 17.9 %, in3 20.3 %, the DACs 57.2 %). At ss ota3 has 430.7 mV of tail margin, less the row and 60.3 mV of input common mode that ota1 brings through f2 at its own row and ota2 brings with its static offset through c3 (0.179 x (16.4 + 314) + 0.046 x 23.5 mV). That leaves 270.4 mV, or 5857 mV at ota2's output. This is more than the supply, so the ota2_cm_shift row holds any op-amp whose outputs stay between the rails.
 
-ota3 drives the quantizer. A comparator's outer thresholds move with the common mode of its inputs against that of its references, which the ladder holds at VDD/2. ``tests/test_comparator_common_mode.py`` runs ``benches/offset.sp`` on the extracted comparator with its outer thresholds at the quantizer's plus and minus 337.5 mV, once as it is and once with INP and INN 10 mV above the bench's, the references left at VDD/2. At tt the outer thresholds moved by -20.16 and +20.16 mV, inward, or 2.02 mV per mV, and the test holds this to at most 2.1 mV per mV, the figure the row takes. The same runs at ss and ff, with each corner's models, supply and temperature and the thresholds scaled with VDD (303.75 and 371.25 mV), gave -20.16 and +20.10 mV and -20.10 and +20.10 mV. At tt, 3 mV, -10 mV and 25 mV of input common mode gave the same sensitivity within 0.01 mV per mV, so the move is in proportion.
+ota3 drives the quantizer. A comparator's outer thresholds move with the common mode of its inputs against that of its references, which the ladder holds at VDD/2. ``tests/test_comparator_common_mode.py`` runs ``benches/offset.sp`` on the comparator's stress view with its outer thresholds at the quantizer's plus and minus 337.5 mV, once as it is and once with INP and INN 10 mV above the bench's, the references left at VDD/2. At tt the outer thresholds moved by -20.16 and +20.16 mV, inward, or 2.02 mV per mV, and the test holds this to at most 2.1 mV per mV, the figure the row takes. The same runs at ss and ff, with each corner's models, supply and temperature and the thresholds scaled with VDD (303.75 and 371.25 mV), gave -20.16 and +20.10 mV and -20.10 and +20.10 mV. At tt, 3 mV, -10 mV and 25 mV of input common mode gave the same sensitivity within 0.01 mV per mV, so the move is in proportion. The runs at ss and ff and at other common modes were made on the extracted netlist without sa and sb, on which tt also gave 2.02 mV per mV.
 
-The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.08 mV sigma takes 15.24 mV of it at three sigma. Of the 14.76 mV left, half, 7.38 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.38 / (2.1 x 0.389) = 9.0 mV either way (``system.needs.quantizer_limit_mv``).
+The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.19 mV sigma on its stress view (worst of three thresholds, 50 samples at tt) takes 15.57 mV of it at three sigma. Of the 14.43 mV left, half, 7.22 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.22 / (2.1 x 0.389) = 8.8 mV either way (``system.needs.quantizer_limit_mv``). Without sa and sb the sigma was 5.08 mV and the row 9.0 mV.
 
 The row holds only the part of the common mode that moves with the signal. ota3's output common mode sits 26.0, 25.5 and 25.1 mV above VCM at tt, ss and ff, which by the same sensitivity moves both outer thresholds inward by about 50 mV, more than the whole threshold budget. No row holds this offset yet.
 
@@ -478,7 +478,7 @@ The new figures were checked on slipped schematics, at tt on a copy of the proje
      - 97.48 dB
      - 1 dB
 
-The ota2 runs use the bias reference's schematic and the ota1 runs ideal bias sinks, each for its run time: with the kit's binned models the slipped ota2's staircase took 220 s with ideal sinks, and the slipped ota1's 150 s with the bias reference, against 17 to 40 s otherwise. Bench and sines of one check share their bias. The comparator's sensitivity to its input common mode is checked by ``tests/test_comparator_common_mode.py`` (2.02 mV per mV at tt on the extracted comparator, at most 2.1), described under Rejection and common-mode shift.
+The ota2 runs use the bias reference's schematic and the ota1 runs ideal bias sinks, each for its run time: with the kit's binned models the slipped ota2's staircase took 220 s with ideal sinks, and the slipped ota1's 150 s with the bias reference, against 17 to 40 s otherwise. Bench and sines of one check share their bias. The comparator's sensitivity to its input common mode is checked by ``tests/test_comparator_common_mode.py`` (2.02 mV per mV at tt on the comparator's stress view, at most 2.1), described under Rejection and common-mode shift.
 
 The supply check also reads every pin: VDD delivers 7.02 uA, VSS takes back 6.52 uA, the 0.50 uA of the bias input leaves by IBIAS, and VCM and the gates carry none. The noise check uses a slope factor n of 2.16 from the pair's gm and Id. The pair is in moderate inversion, where the weak-inversion forms overstate both terms, so the ratio of 0.72 sits near the bound.
 

@@ -528,7 +528,7 @@ The simulated corners meet sndr_loop (68 dB) and stable_loop (-3 dBFS) with marg
 First DAC mismatch
 ------------------
 
-300 draws at tt and -6 dBFS with input noise, each with its own first-DAC element errors of 0.25 % (one sigma per differential element), v0 and v1 DAC errors per differential element from the same matching figure (0.26 % and 0.18 %), and comparator threshold offsets of 5.08 mV sigma, the comparator's worst-of-three figure. Seed 20261219 (``python -m system.study mismatch``).
+300 draws at tt and -6 dBFS with input noise, each with its own first-DAC element errors of 0.25 % (one sigma per differential element), v0 and v1 DAC errors per differential element from the same matching figure (0.26 % and 0.18 %), and comparator threshold offsets of 5.08 mV sigma, the comparator's worst-of-three figure without sa and sb (5.19 mV on its stress view; the section was not run again). Seed 20261219 (``python -m system.study mismatch``).
 
 The first DAC's 0.25 % is the figure of one side's string, not the 0.18 % of the differential element (see Sizing). The draws therefore overstate the first DAC's mismatch by a factor of sqrt(2), and the figures below are pessimistic. They were not rerun with 0.18 %.
 
@@ -688,7 +688,7 @@ Each comparator's threshold is moved by a random error, referred to the comparat
      - 74.2
      - -3.5
 
-The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB and the loop at ff stays stable to -2.0 dBFS. This is the figure the quantizer's mismatch row holds. The comparator's own 5.08 mV sigma uses half of it. At 30 mV sigma the largest draw holds only -3.5 dBFS at ff.
+The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB and the loop at ff stays stable to -2.0 dBFS. This is the figure the quantizer's mismatch row holds. The comparator's own 5.19 mV sigma on its stress view uses about half of it. At 30 mV sigma the largest draw holds only -3.5 dBFS at ff.
 
 Resistor temperature
 --------------------

@@ -107,3 +107,4 @@ def test_rows_from_the_datasheet_figures():
     assert needs.input_range_limit_mv(ota3_margin, ota3_static, 100, shares['c3']) == 5857
 
     assert needs.quantizer_limit_mv(30, 5.08, 0.5, 2.1, 337.5 / 867) == pytest.approx(9.0)
+    assert needs.quantizer_limit_mv(30, 5.19, 0.5, 2.1, 337.5 / 867) == pytest.approx(8.8)

@@ -94,6 +94,17 @@ def test_two_fingers_in_either_line_order(tmp_path, order):
                             'G2': pytest.approx((0.5 + LENGTH + 0.4, 0.9))}
 
 
+def test_pieces_of_a_resistance_extraction_keep_their_net(tmp_path):
+    gds = draw(tmp_path / 'two.gds', 0.5, [('G1', 0), ('G2', 0.4)], 0.9)
+    lines = ['X0 A__label0xt1 G1__label3xt0 B__label1xt4 VSUBS sky130_fd_pr__nfet_01v8 w=1 l=0.15',
+             'X1 B__label1xt2 G2 C VSUBS__label5xt1 sky130_fd_pr__nfet_01v8 w=1 l=0.15',
+             'R0 B__label1xt2 B__label1xt4 12.5']
+    text, _ = stress.annotate(gds, netlist(*lines), tmp_path / 'work')
+    found = {line.split()[0]: line.split()[-3:] for line in text.splitlines() if 'nfet' in line}
+    assert found == {'X0': ['sa=0.5', 'sb=1.45', 'sd=0'], 'X1': ['sa=1.05', 'sb=0.9', 'sd=0']}
+    assert 'R0 B__label1xt2 B__label1xt4 12.5' in text
+
+
 def test_uneven_diffusion_end_is_averaged_as_bsim4_does(tmp_path):
     layout = db.Layout()
     layout.dbu = 0.001
