@@ -110,7 +110,7 @@ Within 0.1 us of the release Xstart pulls pgate from VDD to 1.39 V and ngate up 
 
 The row bias_zero_start allows 20 us. The modulator's transistor-level benches ramp VDD over 10 us and then allow 128 clocks of 640 kHz (200 us) to settle before the record, and the bias must be up early in that window, so that the op-amps and integrators settle after it. The row takes a tenth of the window. A start that rests on leakage does not count, and the fastest such start, 0.16 ms at ss, lies eight times beyond the row.
 
-The fault entry ``bias_no_startup`` in ``signoff/ctdsm3.toml`` applies ``tests/faults/no_startup.patch``, which deletes Xstart from the schematic, rebuilds the layout from the patched schematic and runs the row on its extraction. The layout script leaves the start-up row out when the schematic holds no Xstart device, so the rebuilt cell has one pfet_01v8 less. Every net that the bench holds is labelled in the top cell, and the script stops if pgate or ngate lacks its label, so both keep their names on the layout copy. ``signoff run signoff/ctdsm3.toml --only faults`` reports the fault caught at tt, ss and ff. In the fault's runs the unit current 40 us after the release is 9.80 pA at tt, 99.4 pA at ss and 9.85 pA at ff, its held value, and ``start_us`` prints nan.
+The fault entry ``bias_no_startup`` in ``signoff/ctdsm3.toml`` applies ``tests/faults/no_startup.patch``, which deletes Xstart from the schematic, rebuilds the layout and its stress view from the patched schematic and runs the row on it. The layout script leaves the start-up row out when the schematic holds no Xstart device, so the rebuilt cell has one pfet_01v8 less. Every net that the bench holds is labelled in the top cell, and the script stops if pgate or ngate lacks its label, so both keep their names on the layout copy. ``signoff run signoff/ctdsm3.toml`` reports the fault caught at tt, ss and ff. In the fault's runs the unit current 40 us after the release is 9.78 pA at tt, 95.1 pA at ss and 9.81 pA at ff, its held value, and ``start_us`` prints nan.
 
 Layout
 ------

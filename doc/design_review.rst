@@ -19,7 +19,7 @@ First review
      - A pfet_01v8 input pair at 2 to 2.5 uA needs about 1 V of source-gate voltage, so with the virtual grounds at VDD/2 its common source would sit above VDD at every corner.
      - high
      - Op-amp input pairs are pfet_01v8_lvt or nfet_01v8, chosen by headroom at ss and ff. pfet_01v8_lvt finger leaves (1/0.5 and 2/1) are drawn, and ``tile_diffpair``, a pair of 2/1 lvt fingers, passes DRC, LVS and its offset row after rc extraction.
-     - The benches ota1_ac, ota2_ac and ota3_ac print the tail margin and output range at tt, ss and ff on the extracted op-amps, which use a 4 x 2 um pfet_01v8_lvt pair, with rows of at least 100 mV and of each integrator's swing plus 20 %. The tail margins are 417 to 494 mV and ota1_gain reads 65.2 to 65.3 dB (``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``, doc/opamps.rst).
+     - The benches ota1_ac, ota2_ac and ota3_ac print the tail margin and output range at tt, ss and ff on the op-amps' stress views, which use a 4 x 2 um pfet_01v8_lvt pair, with rows of at least 100 mV and of each integrator's swing plus 20 %. The tail margins are 410 to 488 mV and ota1_gain reads 65.3 to 65.4 dB (``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``, doc/opamps.rst).
    * - R2
      - Unscaled, the third integrator peaks between samples at 7.5 DAC units at -6 dBFS and 8.7 at -3 dBFS, past both rails, and the outer quantizer thresholds fall where no input pair can compare.
      - high
@@ -78,7 +78,7 @@ Second review
    * - N3
      - With g = 0.5 the outermost threshold is 0.77 V differential, where each input pair is steered almost fully to one side. An offset measured at zero reference understates the offset there.
      - fixed
-     - The case held. On the extracted comparator over 50 samples at tt, sigma is 2.44 mV at zero threshold and 4.00 and 3.95 mV at plus and minus 0.771 V. The offset bench now searches the flip point at zero and at both outermost thresholds for g = 0.5, and its post script reports the worst of the three with its sign as offset_mv, which the comparator_offset row judges. The comparator datasheet gives all three.
+     - The case held. On the comparator's stress view over 50 samples at tt, sigma is 2.44 mV at zero threshold and 4.10 and 4.05 mV at plus and minus 0.771 V. The offset bench now searches the flip point at zero and at both outermost thresholds for g = 0.5, and its post script reports the worst of the three with its sign as offset_mv, which the comparator_offset row judges. The comparator datasheet gives all three.
    * - N4
      - A loop model that clips every integrator never diverges, so a sweep that looks only for divergence reports 0 dBFS for a loop that overloads.
      - study done, loop bench not built yet
@@ -86,7 +86,7 @@ Second review
    * - N5
      - A 10 us VDD ramp injects enough current through the bias lines' capacitance to start a self-biased reference whose start-up circuit is too weak or miswired.
      - zero-state bench built, missing start-up device caught
-     - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value. ``benches/bias_startup.sp`` does this, and its rows bias_unit_current (0.20 to 0.30 uA) and bias_start (within the ramp) pass at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``, figures in the bias datasheet). The slow ramp takes the capacitive kick away, but in ngspice the core also starts on it without its start-up device, because the loop amplifies the leakage of the off p mirror, so that bench cannot see a start-up device that is missing. A second bench, ``benches/bias_zero.sp``, holds pgate on VDD and ngate on VSS with VDD already up and times the start from their release. Its row bias_zero_start allows 20 us, a tenth of the 200 us that the modulator's transistor-level benches allow to settle after their VDD ramp. It reads 2.335, 0.991 and 4.948 us at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``). The fault entry ``bias_no_startup`` deletes Xstart from the schematic and rebuilds the layout, and the row then fails at tt, ss and ff, with no start within the 40 us run (``signoff run signoff/ctdsm3.toml --only faults``). Without Xstart the same bench, extended to 8 ms, starts after 2.71, 0.16 and 3.98 ms. Only a missing start-up device is planted, and a miswired one is not.
+     - Rule for the bias block: a bench at tt, ss and ff ramps VDD over 10 ms from the zero-current state and fails unless the bias current reaches its designed value. ``benches/bias_startup.sp`` does this, and its rows bias_unit_current (0.20 to 0.30 uA) and bias_start (within the ramp) pass at tt, ss and ff on the extracted layout (``signoff sim signoff/ctdsm3.toml bias_startup --corner tt,ss,ff``, figures in the bias datasheet). The slow ramp takes the capacitive kick away, but in ngspice the core also starts on it without its start-up device, because the loop amplifies the leakage of the off p mirror, so that bench cannot see a start-up device that is missing. A second bench, ``benches/bias_zero.sp``, holds pgate on VDD and ngate on VSS with VDD already up and times the start from their release. Its row bias_zero_start allows 20 us, a tenth of the 200 us that the modulator's transistor-level benches allow to settle after their VDD ramp. It reads 2.035, 0.933 and 3.942 us at tt, ss and ff on the stress view (2.335, 0.991 and 4.948 us without sa and sb) (``signoff sim signoff/ctdsm3.toml bias_zero --corner tt,ss,ff``). The fault entry ``bias_no_startup`` deletes Xstart from the schematic and rebuilds the layout, and the row then fails at tt, ss and ff, with no start within the 40 us run (``signoff run signoff/ctdsm3.toml --only faults``). Without Xstart the same bench, extended to 8 ms, starts after 2.71, 0.16 and 3.98 ms. Only a missing start-up device is planted, and a miswired one is not.
 
 Review of the next steps
 ------------------------
@@ -106,12 +106,12 @@ R9 to R13 belong to the integrator arrays, the digital path and the modulator's 
      - The comparator's offset Monte Carlo runs at tt only, while the rows hold at tt, ss and ff. A two-sample trial read -13.5 to +13.4 mV at ss.
      - medium
      - The locked row comparator_offset_corners holds the same figure and limit over 20 samples at ss and at ff.
-     - ``signoff sim signoff/ctdsm3.toml offset --corner ss,ff --samples 20`` on the extracted comparator: -17.53 to +18.66 mV at ss and -15.52 to +15.61 mV at ff, within 20 mV (doc/comparator.rst, Offset). The ss figure leaves 1.3 mV of margin.
+     - ``signoff run signoff/ctdsm3.toml`` on the comparator's stress view: -18.09 to +19.43 mV at ss and -15.78 to +15.99 mV at ff, within 20 mV (doc/comparator.rst, Offset). The ss figure leaves 0.6 mV of margin; without sa and sb it read -17.53 to +18.66 mV.
    * - R15
      - Schematic slips of the op-amps and the bias pass sign-off, because each layout is built from its own schematic. Of six drawn at random, four passed every row: ota2's n sense string 8 to 6 units, the bias start-up device removed, ota1's n Miller capacitor 8 to 6 units, and ota2's second-stage pair 2 to 4 fingers.
      - high
-     - Own rows on what no row measured, with limits from the modulator's needs: start from the held zero-current state (bias_zero_start, at most 20 us), rejection of VCM and VDD referred to each op-amp's input (at least 60, 44 and 51 dB for ota1, ota2 and ota3), and the output common mode's shift over each integrator's swing (within 314, 5857 and 9.0 mV). The first three slips are planted as faults, each a patch of the schematic with the layout rebuilt from it.
-     - Fault bias_no_startup is caught at tt, ss and ff: the bias has not started 40 us after the release (doc/bias.rst). The sense slip is caught by ota2_out_range at every corner (fault ota2_sense_out_range, 1008 to 1129 mV against 1159 mV), while its entry against ota2_cm_shift is a listed miss (83.5 mV against a need of 5857 mV). ota1_miller_vcm_rejection is a listed miss: the Miller slip takes ota1's VCM rejection from 98 dB to 60.8 to 64.6 dB against its 60 dB row (doc/opamps.rst, Planted slips; ``signoff run signoff/ctdsm3.toml --only faults``). The second-stage slip changes every figure by less than 2 % and is not planted.
+     - Own rows on what no row measured, with limits from the modulator's needs: start from the held zero-current state (bias_zero_start, at most 20 us), rejection of VCM and VDD referred to each op-amp's input (at least 60, 44 and 51 dB for ota1, ota2 and ota3), and the output common mode's shift over each integrator's swing (within 314, 5857 and 9.0 mV, the last now 8.8 mV from the comparator's sigma on its stress view). The first three slips are planted as faults, each a patch of the schematic with the layout rebuilt from it.
+     - Fault bias_no_startup is caught at tt, ss and ff: the bias has not started 40 us after the release (doc/bias.rst). The sense slip is caught by ota2_out_range at every corner (fault ota2_sense_out_range, 1003 to 1154 mV against 1159 mV on the stress views), while its entry against ota2_cm_shift is a listed miss (84.6 mV against a need of 5857 mV). ota1_miller_vcm_rejection is a listed miss: the Miller slip takes ota1's VCM rejection from 96 dB to 60.6 to 64.3 dB against its 60 dB row (doc/opamps.rst, Planted slips; ``signoff run signoff/ctdsm3.toml``). The second-stage slip changes every figure by less than 2 % and is not planted.
    * - R16
      - The ideal loop's stable amplitude depends on the input's start phase. At RC 0.72 it held -2.0 dBFS with the sine starting at zero phase and -3.5 dBFS when it started mid-cycle.
      - medium

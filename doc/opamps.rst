@@ -509,11 +509,11 @@ Figures from ``signoff run signoff/ctdsm3.toml``, whose fault check runs each ro
      - yes, at every corner
    * - ota1, n Miller capacitor 8 to 6 units
      - ota1_vcm_rejection, at least 60 dB
-     - 97.99 / 98.16 / 98.74 dB
-     - 62.28 / 60.84 / 64.64 dB
+     - 96.23 / 96.43 / 96.84 dB
+     - 62.06 / 60.61 / 64.30 dB
      - no
 
-The sense slip moves ota2's output common mode by vd / 14, +80.9 and -84.3 mV at tt, which uses 1.4 % of the room that ota3's input range leaves it, so the common-mode row does not catch it. The shifted common mode takes one output towards its rail at full swing, and the output range falls below the 1159 mV that the integrator needs at every corner, which the output-range row catches. The Miller slip lowers ota1's rejection of VCM by 34 to 37 dB, to 0.8 dB above the row at ss. In the same runs it lowers the rejection of VDD from 107.4 to 90.7 dB at ss (93.1 and 96.6 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. The Miller slip breaks no need that the rows hold, and its entry is a miss of the fault check.
+The sense slip moves ota2's output common mode by vd / 14, +80.9 and -84.3 mV at tt, which uses 1.4 % of the room that ota3's input range leaves it, so the common-mode row does not catch it. The shifted common mode takes one output towards its rail at full swing, and the output range falls below the 1159 mV that the integrator needs at every corner, which the output-range row catches. The Miller slip lowers ota1's rejection of VCM by 32.5 to 35.8 dB, to 0.6 dB above the row at ss. In the same runs it lowers the rejection of VDD from 105.3 to 90.5 dB at ss (93.0 and 96.4 dB at tt and ff), far above the 60 dB row, so no fault entry is made against ota1_supply_rejection. The Miller slip breaks no need that the rows hold, and its entry is a miss of the fault check.
 
 Bias reference
 --------------
