@@ -183,7 +183,7 @@ Two fault entries delete the dummy at the inner end of the reference pair's row.
      - 1.20, -0.26, 3.08
      - 1.03, -0.15, 3.19
 
-Without sa and sb the missing dummy acts through the wiring capacitance of y alone and moves all three flip points by about 2.4 mV. With them the lower outer threshold, where the reference pair is steered fully to one side, moves by 3.5 mV and the upper not at all. Without sa and sb the row reads -10.86 to +18.55 mV over 50 samples at tt with the dummy deleted, against -15.98 to +14.78 mV for the design, a miss (``signoff run -D extracted= signoff/ctdsm3.toml --only =spec --items=comparator_offset`` on a copy with the fault built). The earlier entry, which deleted the dummy from the layout alone, read the same and was listed as a miss. Runs: ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` with and without ``-D extracted=`` on the design and on a copy with the fault built.
+Without sa and sb the missing dummy acts only through the junction and overlap capacitance that it added to y, and moves the three flip points by 1.9 to 2.5 mV. With them the lower outer threshold, where the reference pair is steered fully to one side, moves by 3.5 mV and the upper not at all. Without sa and sb the row reads -10.86 to +18.55 mV over 50 samples at tt with the dummy deleted, against -15.98 to +14.78 mV for the design, a miss (``signoff run -D extracted= signoff/ctdsm3.toml --only =spec --items=comparator_offset`` on a copy with the fault built). The earlier entry, which deleted the dummy from the layout alone, read the same and was listed as a miss. Runs: ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` with and without ``-D extracted=`` on the design and on a copy with the fault built.
 
 Timing and supply
 -----------------

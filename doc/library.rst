@@ -594,4 +594,4 @@ Devices are paired with gates by position. Magic extracts the same GDS once more
      - +17.58 nA
      - 1.339
 
-The threshold shifts agree within 0.01 %. The drain current of the pfet finger misses the 20 % because ngspice 45 applies no ku0 to BSIM4 version 4.5 cards, which every fet card of the kit is: a card with ku0 alone moves no current between the two distances at version 4.5 and -5.95 % at version 4.8, against -6.42 % by hand (``tests/test_lod.py``). Without the mobility term the hand figure is 1.017 of the simulated shift for the nfet and 1.105 for the pfet, where mobMod 0 also moves the mobility with the threshold. The stress views therefore carry the threshold part of layout stress only. The pfet case stays in the test as a listed miss, and the finding stands in ``signoff/pending``.
+The threshold shifts agree within 0.01 %. The drain current of the pfet finger misses the 20 % because ngspice 45 applies no ku0 to BSIM4 version 4.5 cards, the version of every fet card in the kit's combined library but pfet_20v0's: a card with ku0 alone moves no current between the two distances at version 4.5 and -5.95 % at version 4.8, against -6.42 % by hand (``tests/test_lod.py``). Without the mobility term the hand figure is 1.017 of the simulated shift for the nfet and 1.105 for the pfet, where mobMod 0 also moves the mobility with the threshold. The stress views therefore carry the threshold part of layout stress only. The pfet case stays in the test as a listed miss, and the finding stands in ``signoff/pending``.
