@@ -307,10 +307,9 @@ def fits(mine, theirs, mapping, images):
         return None
     if abs(mine['w'] - theirs['w']) > SIZE_TOLERANCE_UM or abs(mine['l'] - theirs['l']) > SIZE_TOLERANCE_UM:
         return None
-    for order in ((2, 3), (3, 2)):
-        own = terminals(mine)
-        other = terminals(theirs)
-        other = (other[0], other[1], other[order[0]], other[order[1]])
+    own = terminals(mine)
+    gate, body, drain, source = terminals(theirs)
+    for other in ((gate, body, drain, source), (gate, body, source, drain)):
         binding = {}
         for net, image in zip(own, other):
             if net in mapping:
@@ -345,8 +344,11 @@ def map_nets(mine, theirs):
             for device in ordered:
                 if all(net in mapping for net in terminals(device)):
                     continue
-                for net, options in options_of(device, theirs, mapping).items():
-                    possible[net] = possible[net] & options if net in possible else options
+                bindings = choices(device, theirs, mapping)
+                for net in terminals(device):
+                    if net not in mapping:
+                        options = {binding[net] for binding in bindings if net in binding}
+                        possible[net] = possible[net] & options if net in possible else options
             for net, options in sorted(possible.items()):
                 if not options:
                     raise StressError('layout net %s has no counterpart in the netlist' % net)
@@ -358,21 +360,18 @@ def map_nets(mine, theirs):
         open_devices = [device for device in ordered if not all(net in mapping for net in terminals(device))]
         if not open_devices:
             return mapping
-        images = set(mapping.values())
-        mapping.update(next(binding for binding in (fits(open_devices[0], other, mapping, images) for other in theirs)
-                            if binding is not None))
+        mapping.update(choices(open_devices[0], theirs, mapping)[0])
 
 
-def options_of(device, theirs, mapping):
-    """Images that each unmapped net of a layout device could take."""
+def choices(device, theirs, mapping):
+    """Each way a netlist device can take the place of a layout device."""
     images = set(mapping.values())
-    choices = [binding for binding in (fits(device, other, mapping, images) for other in theirs)
-               if binding is not None]
-    if not choices:
+    bindings = [binding for binding in (fits(device, other, mapping, images) for other in theirs)
+                if binding is not None]
+    if not bindings:
         raise StressError('%s at (%.3f, %.3f) um has no counterpart in the netlist'
                           % (device['model'], device['x'], device['y']))
-    return {net: {binding[net] for binding in choices if net in binding}
-            for net in terminals(device) if net not in mapping}
+    return bindings
 
 
 def kind(device, mapping=None):

@@ -158,6 +158,17 @@ def test_device_of_another_size_fails(tmp_path):
         stress.pair([device], found, layout.dbu)
 
 
+@pytest.mark.parametrize('extra, paired', [(0.0009, True), (0.0011, False)])
+def test_device_width_within_a_nanometre_of_its_gate(tmp_path, extra, paired):
+    layout, found = one_gate(tmp_path)
+    device = dict(device_at(found[0]['box'].left * layout.dbu, 0.5), w=WIDTH + extra)
+    if paired:
+        assert stress.pair([device], found, layout.dbu)[0]['sa'] == pytest.approx(0.6)
+    else:
+        with pytest.raises(stress.StressError, match='its gate'):
+            stress.pair([device], found, layout.dbu)
+
+
 def test_netlist_device_missing_from_the_layout_fails(tmp_path):
     gds = draw(tmp_path / 'one.gds', 0.6, [('G1', 0)], 1.1)
     text = netlist('X0 A G1 B VSUBS sky130_fd_pr__nfet_01v8 w=1 l=0.15',
