@@ -4,8 +4,12 @@ set here [file dirname [info script]]
 # names of strings and capacitors, which only name ports and are p and n here
 set tilers {
     Xsources mirror Xinput diffpair Xloads mirror Xsecond diffpair Xcmfb diffpair
-    Xsense resarray Xmiller caparray
+    Xsense resarray Xmiller caparray Xnrep diffpair Xdump diffpair
 }
+
+# the replicas in the load reference and the common-mode dump, which ota3 alone holds
+set optional {Xnrep Xdump}
+
 set ports {INP INN OUTP OUTN VCM IBIAS VDD VSS}
 set probes {tail ctail nref firstp firstn sense}
 
@@ -112,7 +116,7 @@ foreach ota {ota1 ota2 ota3} {
             nets [concat {*}[lmap port [dict get $plan ports] net $nets { list $port $net }]]]
     }
     foreach instance [dict keys $tilers] {
-        if {![dict exists $macros $instance]} {
+        if {$instance ni $optional && ![dict exists $macros $instance]} {
             error "$ota: the floor plan places '$instance', which the schematic does not hold"
         }
     }
@@ -126,6 +130,12 @@ foreach ota {ota1 ota2 ota3} {
     } else {
         set corerows {{Xloads Xsecond} {Xinput Xcmfb} Xsources Xmiller}
         set beside {Xsense}
+    }
+
+    # the replicas take a row of their own above the second stage
+    set replicas [lmap name $optional { expr {[dict exists $macros $name] ? $name : [continue]} }]
+    if {[llength $replicas]} {
+        set corerows [linsert $corerows 1 $replicas]
     }
 
     # turned over, the strings and the Miller array bring their outputs up
