@@ -19,7 +19,7 @@ First review
      - A pfet_01v8 input pair at 2 to 2.5 uA needs about 1 V of source-gate voltage, so with the virtual grounds at VDD/2 its common source would sit above VDD at every corner.
      - high
      - Op-amp input pairs are pfet_01v8_lvt or nfet_01v8, chosen by headroom at ss and ff. pfet_01v8_lvt finger leaves (1/0.5 and 2/1) are drawn, and ``tile_diffpair``, a pair of 2/1 lvt fingers, passes DRC, LVS and its offset row after rc extraction.
-     - The benches ota1_ac, ota2_ac and ota3_ac print the tail margin and output range at tt, ss and ff on the op-amps' stress views, which use a 4 x 2 um pfet_01v8_lvt pair, with rows of at least 100 mV and of each integrator's swing plus 20 %. The tail margins are 410 to 488 mV and ota1_gain reads 65.3 to 65.4 dB (``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``, doc/opamps.rst).
+     - The benches ota1_ac, ota2_ac and ota3_ac print the tail margin and output range at tt, ss and ff on the op-amps' stress views, which use a 4 x 2 um pfet_01v8_lvt pair, with rows of at least 100 mV and of each integrator's swing plus 20 %. The tail margins are 410 to 491 mV and ota1_gain reads 65.3 to 65.4 dB (``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``, doc/opamps.rst).
    * - R2
      - Unscaled, the third integrator peaks between samples at 7.5 DAC units at -6 dBFS and 8.7 at -3 dBFS, past both rails, and the outer quantizer thresholds fall where no input pair can compare.
      - high

@@ -550,7 +550,7 @@ Devices are paired with gates by position. Magic extracts the same GDS once more
      - 56
      - 0.43 to 33.32
    * - ``ota3``
-     - 60
+     - 72
      - 0.43 to 39.04
    * - ``tile_diffpair``
      - 20
