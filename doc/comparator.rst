@@ -77,14 +77,34 @@ Node x collects the drains of the INP and REFN devices, node y those of INN and 
 Layout
 ------
 
-The cell is 48.71 x 41.51 um (2022 um2) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` in mirror mode: the right half holds the signal pair, one side of the latch, the reset switches of that side and one NAND gate, and the left half is its mirror image with x and y, latx and laty, OUTP and OUTN, INP and REFP, INN and REFN swapped. The tail sits on the axis. Tracks are split at the axis, and the bridges that join a net's two columns run in pairs between VSS tracks, so the two sides see the same wiring. Each column is placed near its net's terminals, clear of the device bands, macros and pin stubs that its span crosses. After extraction x carries 23.8 fF of wiring and y 23.9 fF, latx 20.3 fF and laty 20.2 fF.
+The cell is 45.35 x 27.15 um (1231 um2) inside a p+ guard ring on VSS. It is built by ``nevis::rows::build`` in mirror mode with ``-cross 1`` and ``-pack 1`` (``doc/library.rst``, Rows and routing). The right half holds the signal pair at the bottom, above it an n row with one side of the latch and the n fingers of one NAND gate, and at the top a p row with the two reset switches of that side, which share their VDD diffusion, the latch's p device and the NAND gate's p fingers. The left half is its mirror image with x and y, latx and laty, OUTP and OUTN, INP and REFP, INN and REFN swapped. The tail sits on the axis in the n row. The NAND gates are drawn as fingers of the latch rows, and ``nevis::gate nand2`` only writes the cell and subcircuit that the schematic instantiates.
+
+No bridges run at the top. x and y cross the axis in the channel above the pairs, latx and laty in the gate channel of the n row, and OUTP and OUTN in its diffusion channel, which carries OUTN for that. The tracks stay split at the axis, so the two halves are mirror images but for the climbs of the three crossings. Each column is placed near its net's terminals, clear of the device bands, macros and pin stubs that its span crosses. Tracks that lie apart share a row, which saves one in the channel above the pairs, and the inner node of each NAND gate has no stub.
+
+The two pairs side by side set the width, each one diffusion of fourteen 0.8 um gates, 20.4 um with its tie and tracks. The pairs and their channel take 10.9 um of the height, and the two latch rows 13.7 um, of which 9.2 um are the 20 tracks of their four channels. Every column that joins a channel below a latch row to one above it stands beside the wider p row, at least 6.9 um from the axis, so each net's track runs from its terminals near the axis out to its column, and the tracks of one channel overlap and cannot share a row. A cell of about 1000 um2 at this width would need the latch rows and their channels in 8.6 um.
+
+.. list-table:: Wiring capacitance per net, the sum of the capacitors on each net in ``build/extracted/comparator.spice``, which ``make stress`` writes with ``signoff extract``
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - x, y
+     - 20.44, 20.45
+   * - latx, laty
+     - 13.03, 13.01
+   * - OUTP, OUTN
+     - 10.74, 10.78
+   * - tail
+     - 20.27
+   * - CLK
+     - 9.81
 
 Offset
 ------
 
-The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Each step is a transient from a held state with OUTP low, with a 0.1 ns step limit, and ends at 30 ns. A step has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels. A step that is still open at 30 ns, which happens only very near the flip point at the slow corner, is run again to 100 ns on the same time steps. In ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` three of the 33 steps at ss ran again and none at tt or ff, and none of the 50 samples at tt needed it in ``signoff run signoff/ctdsm3.toml --only spec``. A step that has not settled by 100 ns, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
+The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Each step is a transient from a held state with OUTP low, with a 0.1 ns step limit, and ends at 30 ns. A step has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels. A step that is still open at 30 ns, which happens only very near the flip point at the slow corner, is run again to 100 ns on the same time steps. None of the 33 steps at any corner ran again in ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0``, and none in the 90 samples of ``signoff run signoff/ctdsm3.toml --only spec --items='comparator_offset*'``. A step that has not settled by 100 ns, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
 
-The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic`` and ``signoff run signoff/ctdsm3.toml``, on the same seeds. Sign-off simulates the comparator's stress view, the extracted netlist with sa and sb from its layout (``doc/library.rst``, Stress-aware extraction).
+The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic`` and ``signoff run signoff/ctdsm3.toml --only spec --items='comparator_offset*'``, on the same seeds. Sign-off simulates the comparator's stress view, the extracted netlist with sa and sb from its layout (``doc/library.rst``, Stress-aware extraction).
 
 .. list-table:: Offset at tt over 50 mismatch samples, mean and population sigma in mV
    :header-rows: 1
@@ -97,27 +117,27 @@ The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic
    * - zero
      - 0.55
      - 2.25
-     - -0.20
-     - 2.44
+     - 0.04
+     - 2.47
    * - +0.771 V
      - 0.23
      - 2.80
-     - -0.30
-     - 4.10
+     - 0.58
+     - 3.60
    * - -0.771 V
      - 1.12
      - 3.36
-     - -0.27
-     - 4.05
+     - -0.30
+     - 3.59
    * - worst of the three (offset_mv)
      - 0.96
      - 3.89
-     - -0.55
-     - 5.19
+     - 0.05
+     - 4.75
 
-The comparator_offset row (mean plus and minus 3 sigma within 20 mV, sigma of the sample) reads -16.28 to +15.19 mV on the stress view, in ``signoff run signoff/ctdsm3.toml``, and read -15.98 to +14.78 mV on the extracted netlist without sa and sb. The schematic reads -10.82 to +12.73 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.7 over the zero threshold on the layout.
+The comparator_offset row (mean plus and minus 3 sigma within 20 mV, sigma of the sample) reads -14.36 to +14.46 mV on the stress view, and -14.29 to +14.34 mV on the extracted netlist without sa and sb (the same command with ``-D extracted=``). The schematic reads -10.82 to +12.73 mV in ``signoff sim signoff/ctdsm3.toml offset --schematic``, on the same seeds. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.5 over the zero threshold on the layout.
 
-The comparator_offset_corners row holds the same figure and limit over 20 samples at ss and at ff. It reads -18.09 to +19.43 mV at ss and -15.78 to +15.99 mV at ff on the stress view, in ``signoff run signoff/ctdsm3.toml``, against -17.53 to +18.66 mV and -15.52 to +15.61 mV without sa and sb. The ss figure is within 0.6 mV of the limit, the least margin of the three corners. Sigma over 20 samples has a relative spread of about 16 %, so a different draw of seeds could move the ss figure past 20 mV.
+The comparator_offset_corners row holds the same figure and limit over 20 samples at ss and at ff. It reads -13.16 to +16.33 mV at ss and -11.77 to +14.77 mV at ff on the stress view, against -13.24 to +16.10 mV and -11.71 to +14.65 mV without sa and sb. The ss figure is within 3.7 mV of the limit, the least margin of the three corners. Sigma over 20 samples has a relative spread of about 16 %, about 2.4 mV on the ss figure.
 
 .. list-table:: Offset at ss and ff over 20 mismatch samples each, stress view, mean and population sigma in mV
    :header-rows: 1
@@ -128,36 +148,36 @@ The comparator_offset_corners row holds the same figure and limit over 20 sample
      - ff mean
      - ff sigma
    * - zero
-     - -0.07
-     - 2.82
-     - -0.22
-     - 2.45
+     - 0.88
+     - 2.26
+     - 0.81
+     - 2.06
    * - +0.694 V (ss), +0.849 V (ff)
-     - 0.61
-     - 5.01
-     - 0.23
-     - 4.14
+     - 0.64
+     - 4.10
+     - 0.58
+     - 3.70
    * - -0.694 V (ss), -0.849 V (ff)
-     - 0.84
-     - 5.05
-     - 0.45
-     - 4.13
+     - 1.37
+     - 3.15
+     - 1.27
+     - 2.87
    * - worst of the three (offset_mv)
-     - 0.67
-     - 6.09
-     - 0.10
-     - 5.16
+     - 1.58
+     - 4.79
+     - 1.50
+     - 4.31
 
-The outer thresholds scale with VDD, so they sit at 6/7 x 0.81 V at ss and 6/7 x 0.99 V at ff. Sigma at the outer thresholds is 5.0 mV at ss against 4.1 mV at tt and ff. The means and sigmas were computed from the 40 runs' logs of the same command.
+The outer thresholds scale with VDD, so they sit at 6/7 x 0.81 V at ss and 6/7 x 0.99 V at ff. Sigma at the outer thresholds is 3.2 and 4.1 mV at ss and 2.9 and 3.7 mV at ff, against 3.6 mV at tt. The means and sigmas were computed from the runs' logs of the same command.
 
 The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``). The same tests shift INP by 55 mV and by 65 mV, which must give a zero-threshold offset near -55 mV and nan, and cut every step short before the clock edge, which must give nan at all three thresholds.
 
 Layout stress
 -------------
 
-Each pair is one diffusion of fourteen gates, twelve fingers and a dummy at each end, so a finger's distance to the end of the diffusion runs from 1.66 um at the outer fingers to 7.81 um in the middle, and the kit's stress model raises the threshold of the outer fingers against the inner ones. The abba pattern gives both outer fingers to device A of each pair. The reference pair is turned over, so A is INP's device in the signal pair and REFP's in the reference pair, and the two shifts cancel at the zero threshold. On the stress view the nominal flip points move by less than the bisection's 0.06 mV at tt and ss and by up to 0.06 mV at ff, the decision time by under 1 %, and the charge per decision by 0.7, 2.6 and 0.2 % at tt, ss and ff (figures below, against those without sa and sb from ``signoff sim -D extracted= signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0``).
+Each pair is one diffusion of fourteen gates, twelve fingers and a dummy at each end, so a finger's distance to the end of the diffusion runs from 1.66 um at the outer fingers to 7.81 um in the middle, and the kit's stress model raises the threshold of the outer fingers against the inner ones. The abba pattern gives both outer fingers to device A of each pair. The reference pair is turned over, so A is INP's device in the signal pair and REFP's in the reference pair, and the two shifts cancel at the zero threshold. On the stress view the nominal flip points move by up to the bisection's 0.06 mV at tt and not at all at ss and ff, the decision time by under 1 %, and the charge per decision by 0.8, 2.6 and 0.4 % at tt, ss and ff (figures below, against those without sa and sb from ``signoff sim -D extracted= signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0``).
 
-Two fault entries delete the dummy at the inner end of the reference pair's row. ``pair_dummy_lvs`` edits the built layout alone, and LVS catches it. ``pair_dummy_offset`` deletes the same dummy from the schematic's copy of the pair as well (``tests/faults/drop_dummy.py`` with the library and schematic paths), so the layout still matches and the stress view is rebuilt from the edited layout; signoff simulates a project netlist only if it matches the schematic. The finger that lost its dummy then lies 0.43 um from the end of its diffusion instead of 1.66 um, and every finger of that row 1.23 um closer to that end. On the stress view the entry is caught: the comparator_offset row reads -15.05 to +20.65 mV at tt, past its 20 mV limit by 0.65 mV (``signoff run signoff/ctdsm3.toml``, fault entry). The margin is thin, and part of the move comes from the mismatch of every device extracted after the deleted one, which is drawn again. The nominal flip points, free of that redraw, move as follows.
+Two fault entries delete the dummy at the inner end of the reference pair's row. ``pair_dummy_lvs`` edits the built layout alone, and LVS catches it. ``pair_dummy_offset`` deletes the same dummy from the schematic's copy of the pair as well (``tests/faults/drop_dummy.py`` with the library and schematic paths), so the layout still matches and the stress view is rebuilt from the edited layout; signoff simulates a project netlist only if it matches the schematic. The finger that lost its dummy then lies 0.43 um from the end of its diffusion instead of 1.66 um, and every finger of that row 1.23 um closer to that end. On the stress view the entry is not caught, and it stands in ``signoff/pending`` as a listed miss. The comparator_offset row reads -12.82 to +17.58 mV over 50 samples at tt, against -14.36 to +14.46 mV for the design (``signoff run signoff/ctdsm3.toml --only spec --items=comparator_offset`` on a copy with the fault built). Part of the move comes from the mismatch of every device extracted after the deleted one, which is drawn again. The nominal flip points, free of that redraw, move as follows.
 
 .. list-table:: Nominal flip points in mV at zero, the upper and the lower outer threshold, without mismatch
    :header-rows: 1
@@ -167,23 +187,23 @@ Two fault entries delete the dummy at the inner end of the reference pair's row.
      - ss
      - ff
    * - design, without sa and sb
-     - -0.21, -0.32, -0.32
-     - -0.32, -0.38, -0.38
-     - -0.21, -0.26, -0.32
+     - -0.03, -0.15, -0.09
+     - -0.09, -0.15, -0.15
+     - -0.03, -0.09, -0.09
    * - design, stress view
-     - -0.21, -0.32, -0.32
-     - -0.32, -0.38, -0.38
-     - -0.15, -0.26, -0.26
+     - -0.03, -0.09, -0.09
+     - -0.09, -0.15, -0.15
+     - -0.03, -0.09, -0.09
    * - dummy deleted, without sa and sb
-     - 1.73, 2.14, 2.14
-     - 1.90, 2.14, 2.14
-     - 1.67, 2.20, 2.20
+     - 1.96, 2.49, 2.49
+     - 2.26, 2.55, 2.55
+     - 1.96, 2.61, 2.61
    * - dummy deleted, stress view
-     - 1.03, -0.26, 3.14
-     - 1.20, -0.26, 3.08
-     - 1.03, -0.15, 3.19
+     - 1.32, 0.09, 3.49
+     - 1.55, 0.15, 3.55
+     - 1.26, 0.20, 3.55
 
-Without sa and sb the missing dummy acts only through the junction and overlap capacitance that it added to y, and moves the three flip points by 1.9 to 2.5 mV. With them the lower outer threshold, where the reference pair is steered fully to one side, moves by 3.5 mV and the upper not at all. Without sa and sb the row reads -10.86 to +18.55 mV over 50 samples at tt with the dummy deleted, against -15.98 to +14.78 mV for the design, a miss (``signoff run -D extracted= signoff/ctdsm3.toml --only =spec --items=comparator_offset`` on a copy with the fault built). The earlier entry, which deleted the dummy from the layout alone, read the same and was listed as a miss. Runs: ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` with and without ``-D extracted=`` on the design and on a copy with the fault built.
+Without sa and sb the missing dummy acts only through the junction and overlap capacitance that it added to y, and moves the three flip points by 2.0 to 2.7 mV. With them the lower outer threshold, where the reference pair is steered fully to one side, moves by 3.6 to 3.7 mV and the upper by 0.2 to 0.3 mV. Without sa and sb the row reads -10.16 to +16.98 mV over 50 samples at tt with the dummy deleted, against -14.29 to +14.34 mV for the design (the same command with ``-D extracted=``). Runs: ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` with and without ``-D extracted=`` on the design and on a copy with the fault built.
 
 Timing and supply
 -----------------
@@ -200,22 +220,22 @@ Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --sample
      - VDD current, CLK high (nA)
      - Nominal offset_mv
    * - tt
-     - 11.07
-     - 474
-     - 5.53
-     - 1.45
-     - -0.32
+     - 9.16
+     - 439
+     - 5.02
+     - 1.32
+     - -0.09
    * - ss
-     - 20.35
-     - 492
-     - 22.91
-     - 23.63
-     - -0.38
+     - 17.13
+     - 452
+     - 22.26
+     - 21.52
+     - -0.15
    * - ff
-     - 6.09
-     - 509
-     - 3.65
-     - 0.28
-     - -0.26
+     - 5.02
+     - 472
+     - 3.24
+     - 0.26
+     - -0.09
 
-On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add about 65 % to the charge. Without sa and sb the static currents were 5.09 and 0.78 nA at tt and 17.58 and 14.43 nA at ss, so the stress view raises the leakage, most at ss with CLK high (23.63 nA). Seven comparators at 640 kHz draw 2.1 uA at tt, against the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.
+On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add 47 to 56 % to the charge. Without sa and sb the static currents were 4.58 and 0.78 nA at tt and 16.92 and 14.43 nA at ss, so the stress view raises the leakage, most at ss with CLK high. Seven comparators at 640 kHz draw 1.97 uA at tt, nearly all of the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.

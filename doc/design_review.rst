@@ -54,7 +54,7 @@ First review
      - Magic writes sa = sb = 0, so a missing dummy changes the simulated offset only through a little wiring capacitance, below the spread from redrawn mismatch.
      - medium
      - LVS is the catch that must hold, because a dummy shares diffusion and has its gate on the rail. The offset entry stays and its result is recorded.
-     - Fault entries ``pair_dummy_lvs`` and ``pair_dummy_offset`` in ``signoff/ctdsm3.toml``, run in CI. LVS catches the missing dummy. The planned remedy is built: ``blocks/stress.py`` adds sa and sb from the layout to the extracted netlist, and sign-off simulates that stress view (``doc/library.rst``, Stress-aware extraction). The offset entry, which deletes the dummy from layout and schematic alike, is now caught: the row reads -15.05 to +20.65 mV against -16.28 to +15.19 mV with both dummies (50 samples at tt). Without sa and sb the earlier entry read -10.86 to +18.55 mV and was a miss. The margin of the catch is 0.65 mV, and the nominal flip point at the lower outer threshold moves by 3.5 mV (comparator datasheet, Layout stress).
+     - Fault entries ``pair_dummy_lvs`` and ``pair_dummy_offset`` in ``signoff/ctdsm3.toml``, run in CI. LVS catches the missing dummy. The planned remedy is built: ``blocks/stress.py`` adds sa and sb from the layout to the extracted netlist, and sign-off simulates that stress view (``doc/library.rst``, Stress-aware extraction). The offset entry, which deletes the dummy from layout and schematic alike, is a listed miss in ``signoff/pending``: the row reads -12.82 to +17.58 mV against -14.36 to +14.46 mV with both dummies (50 samples at tt), and -10.16 to +16.98 mV without sa and sb. The nominal flip point at the lower outer threshold moves by 3.6 mV (comparator datasheet, Layout stress).
 
 Second review
 -------------
@@ -106,7 +106,7 @@ R9 to R13 belong to the integrator arrays, the digital path and the modulator's 
      - The comparator's offset Monte Carlo runs at tt only, while the rows hold at tt, ss and ff. A two-sample trial read -13.5 to +13.4 mV at ss.
      - medium
      - The locked row comparator_offset_corners holds the same figure and limit over 20 samples at ss and at ff.
-     - ``signoff run signoff/ctdsm3.toml`` on the comparator's stress view: -18.09 to +19.43 mV at ss and -15.78 to +15.99 mV at ff, within 20 mV (doc/comparator.rst, Offset). The ss figure leaves 0.6 mV of margin; without sa and sb it read -17.53 to +18.66 mV.
+     - ``signoff run signoff/ctdsm3.toml --only spec --items='comparator_offset*'`` on the comparator's stress view: -13.16 to +16.33 mV at ss and -11.77 to +14.77 mV at ff, within 20 mV (doc/comparator.rst, Offset). The ss figure leaves 3.7 mV of margin; without sa and sb it read -13.24 to +16.10 mV.
    * - R15
      - Schematic slips of the op-amps and the bias pass sign-off, because each layout is built from its own schematic. Of six drawn at random, four passed every row: ota2's n sense string 8 to 6 units, the bias start-up device removed, ota1's n Miller capacitor 8 to 6 units, and ota2's second-stage pair 2 to 4 fingers.
      - high

@@ -234,6 +234,89 @@ test mirror-4 {only the tracks of the nets that the map keeps cross the axis} -b
     llength $crossing
 } -result 7
 
+# middle segments, nets that cross the axis on their channel, shared tracks
+
+proc crossplan {args} {
+    set rows [list \
+        [dict create kind device type nmos bulk VSS tap 1 middle [list {leaf nmos_w1_l0p15 nets {VSS clk tail}}] \
+            segments [list {leaf nmos_w1_l0p15 nets {x inp tail}} {leaf nmos_w1_l0p15 nets {y x VSS}}]] \
+        [dict create kind device type pmos bulk VDD tap 1 segments [list {leaf pmos_w1_l0p15 nets {x clk VDD}}]]]
+    nevis::rows::build crossed $rows {inp inn clk VDD VSS} {} {x y y x inp inn inn inp} {*}$args
+}
+
+proc unmirrored {plan layers} {
+    set shapes [lmap rect [dict get $plan rects] { expr {[lindex $rect 0] in $layers ? $rect : [continue]} }]
+    set missing 0
+    foreach rect $shapes {
+        lassign $rect layer x0 y0 x1 y1
+        if {[list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1] ni $shapes} {
+            incr missing
+        }
+    }
+    return $missing
+}
+
+test cross-1 {middle segments are drawn once, the others on both sides} -body {
+    lsort [lmap device [dict get [crossplan] devices] { list [dict get $device d] [dict get $device g] [dict get $device s] }]
+} -result {{VSS clk tail} {x clk VDD} {x inp tail} {x y VSS} {y clk VDD} {y inn tail} {y x VSS}}
+
+test cross-2 {a net and its image that cross on their channel need no bridge at the top} -body {
+    lassign [dict get [crossplan] bbox] -> -> -> bridged
+    lassign [dict get [crossplan -cross 1] bbox] -> -> -> crossed
+    expr {$crossed < $bridged}
+} -result 1
+
+test cross-3 {met2 and vias are mirror images but for the climbs of the crossing off the axis} -body {
+    unmirrored [crossplan -cross 1] {metal2 via1}
+} -result 4
+
+test cross-4 {the crossing climbs at the axis and at the jogs} -body {
+    set centres {}
+    foreach rect [dict get [crossplan -cross 1] rects] {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer eq "metal2" && abs($x0 + $x1) / 2 <= $nevis::rows::jog} {
+            lappend centres [expr {($x0 + $x1) / 2}]
+        }
+    }
+    lsort -integer $centres
+} -result [list -$nevis::rows::jog 0 $nevis::rows::jog]
+
+test cross-5 {a diffusion that joins nothing has no stub when tracks are shared} -body {
+    set rows [list [dict create kind device type nmos bulk VSS tap 1 segments [list {leaf nmos_w1_l0p15 nets {a g mid g b}}]]]
+    lmap pack {0 1} {
+        set plan [nevis::rows::build packed $rows {a b g VSS} {} {} -pack $pack]
+        llength [lsearch -all -index 0 [dict get $plan rects] mcon]
+    }
+} -result {6 5}
+
+test cross-6 {nets whose tracks lie apart share one} -body {
+    set rows [list [dict create kind device type nmos bulk VSS tap 0 segments [list \
+        {leaf nmos_w1_l0p15 nets {a g a}} {leaf nmos_w1_l0p15 nets {b g b}}]]]
+    lmap pack {0 1} {
+        set plan [nevis::rows::build packed $rows {g} {} {} -pack $pack]
+        llength [lsort -unique [lmap rect [dict get $plan rects] {
+            expr {[lindex $rect 0] eq "metal1" ? [lindex $rect 2] : [continue]}
+        }]]
+    }
+} -result {3 2}
+
+test cross-7 {middle segments need a mirrored device row} -body {
+    set rows [list [dict create kind device type nmos bulk VSS tap 1 middle [list {leaf nmos_w1_l0p15 nets {VSS g VSS}}] \
+        segments [list {leaf nmos_w1_l0p15 nets {a g a}}]]]
+    tilererror { nevis::rows::build bad $rows {g} }
+} -result [list 1 "bad: only a mirrored device row can have middle segments"]
+
+test cross-8 {a middle segment may not hold a net that the map changes} -body {
+    set rows [list [dict create kind device type nmos bulk VSS tap 1 middle [list {leaf nmos_w1_l0p15 nets {x g VSS}}] \
+        segments [list {leaf nmos_w1_l0p15 nets {a g a}}]]]
+    tilererror { nevis::rows::build bad $rows {g} {} {x y y x} }
+} -result [list 1 "bad: middle segment holds 'x', which the mirror map changes"]
+
+test cross-9 {a row's cross key needs -cross 1} -body {
+    set rows [list [dict create kind device type nmos bulk VSS tap 1 cross {x} segments [list {leaf nmos_w1_l0p15 nets {x g VSS}}]]]
+    tilererror { nevis::rows::build bad $rows {g} {} {x y y x} }
+} -result [list 1 "bad: a row can cross nets over the axis only in a mirrored cell built with -cross 1"]
+
 # columns keep clear of devices and of each other
 
 test columns-1 {no column lies over a device band} -body {

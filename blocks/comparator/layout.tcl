@@ -12,25 +12,52 @@ proc macro {name plan image} {
         nets [join [lmap port $ports net $nets { list $port $net }]]
 }
 
-# the left half is the mirror image of the right half with these nets swapped
-set mirror {x y y x latx laty laty latx OUTP OUTN OUTN OUTP INP REFP REFP INP INN REFN REFN INN}
+# one side of a logic gate of the schematic as a row segment, turned end for
+# end, its inner node named for the instance
+proc gate {name type inner} {
+    set gate [dict get $nevis::gate::gates [dict get [device $name] target]]
+    set map [dict create mid $inner]
+    foreach port [dict get $gate ports] net [dict get [device $name] nets] {
+        dict set map $port $net
+    }
+    set segment [dict get $gate $type]
+    dict set segment nets [lreverse [lmap net [dict get $segment nets] { dict get $map $net }]]
+    return $segment
+}
 
-# tiles
+# two one-finger devices of one size that share their source diffusion
+proc shared {first second} {
+    set one [nevis::segment [device $first]]
+    set other [nevis::segment [device $second]]
+    lassign [dict get $one nets] drain input source
+    if {[dict get $other leaf] ne [dict get $one leaf] || [lindex [dict get $other nets] end] ne $source} {
+        error "$first and $second cannot share a source"
+    }
+    dict set one nets [concat $drain $input [lreverse [dict get $other nets]]]
+    return $one
+}
+
+# the left half is the mirror image of the right half with these nets swapped
+set mirror {x y y x latx laty laty latx OUTP OUTN OUTN OUTP INP REFP REFP INP INN REFN REFN INN
+    midp midn midn midp}
+
+# tiles, and the NAND cell whose subcircuit the schematic instantiates
 set options [nevis::diffpair::parse [dict get [device Xsignal] target]]
 set pair [dict get [nevis::diffpair [dict get $options prefix] -type [dict get $options type] \
     -w [dict get $options w] -l [dict get $options l] \
     -fingers [dict get $options fingers] -rows [dict get $options rows]] plan]
-set nand [dict get [nevis::gate nand2] plan]
+nevis::gate nand2
 
-# right half from the tail up to the set-reset latch; the tail sits on the axis
+# right half: the signal pair, then the latch rows with the NAND gates'
+# fingers beside the latch; the tail sits on the axis in the n row
 set rows [list \
-    [dict create kind device type nmos bulk VSS tap 1 center 1 segments [list [nevis::segment [device Xtail]]]] \
     [dict create kind macro macros [list [macro Xsignal $pair Xreference]]] \
-    [dict create kind device type nmos bulk VSS tap 1 segments [list [nevis::segment [device Xlatchnx]]]] \
+    [dict create kind device type nmos bulk VSS tap 1 cross {OUTP} \
+        middle [list [nevis::segment [device Xtail]]] \
+        segments [list [nevis::segment [device Xlatchnx]] [gate Xnandp nmos midp]]] \
     [dict create kind device type pmos bulk VDD tap 1 segments [list \
-        [nevis::segment [device Xresetx]] [nevis::segment [device Xlatchpx]] [nevis::segment [device Xresetlx]]]] \
-    [dict create kind macro macros [list [macro Xnandp $nand Xnandn]]]]
+        [shared Xresetx Xresetlx] [nevis::segment [device Xlatchpx]] [gate Xnandp pmos midp]]]]
 
 set plan [nevis::rows::build comparator $rows {INP INN REFP REFN CLK OUTP OUTN VDD VSS} \
-    [dict create type p net VSS] $mirror]
+    [dict create type p net VSS] $mirror -cross 1 -pack 1]
 nevis::draw $plan

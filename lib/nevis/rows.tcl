@@ -13,15 +13,58 @@ namespace eval nevis::rows {
     # drops to met2 this far out of its macro
     variable lanegap 430
     variable drop 450
+
+    # where a net and its image cross the axis on a channel's tracks, one
+    # climbs at the axis and the other this far either side of it
+    variable jog 600
 }
 
 # a device row: kind device, type, bulk, tap and segments of
 # {leaf NAME nets {d g d g d ...}}; a macro row: kind macro and macros of
 # {plan PLAN nets {port net ...} name INSTANCE ?mirrorname IMAGE? ?orient DEGREES?}.
 # With a mirror map the rows are the right half and the left half is their
-# image with the nets renamed; a row with center 1 is drawn once on the axis.
+# image with the nets renamed; a row with center 1 is drawn once on the axis,
+# and a mirrored device row's middle segments are drawn once across it.
+# With -cross 1 a net and its image cross the axis in the lowest channel
+# that carries both rather than on bridges at the top, and a row's cross key
+# names nets whose images its upper channel carries for that. With -pack 1
+# nets whose tracks lie apart share one, and a diffusion whose net joins
+# nothing else has no stub.
 
-proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
+proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
+    set options [nevis::options nevis::rows::build {cross 0 pack 0} $args]
+    nevis::choose nevis::rows::build cross [dict get $options cross] {0 1}
+    nevis::choose nevis::rows::build pack [dict get $options pack] {0 1}
+    if {[dict get $options pack]} {
+        set lone [lone $rows $ports $mirror]
+        set rows [lmap row $rows { dict set row lone $lone }]
+    }
+    set first [layout $cell $rows $ports $ring $mirror [dict get $options cross] {} {}]
+    if {![dict get $options pack]} {
+        return [dict get $first plan]
+    }
+
+    # the same rows again with the shared tracks; columns keep their places,
+    # which stay clear because every net keeps its order within its channel
+    set slots [dict create]
+    foreach channel [dict get $first channels] {
+        dict set slots [dict get $channel row] [dict get $channel kind] \
+            [share $channel [dict get $first columnx] $mirror]
+    }
+    set index 0
+    set rows [lmap row $rows {
+        set kinds [dict get $slots $index]
+        incr index
+        dict set row slots $kinds
+    }]
+    set second [layout $cell $rows $ports $ring $mirror [dict get $options cross] \
+        [dict get $first columns] [dict get $first places]]
+    return [dict get $second plan]
+}
+
+# one layout of the rows; given columns keep the places given with them
+
+proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
     variable wire
     variable pitch
     variable margin
@@ -38,7 +81,19 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
     set right 0
     set left 0
 
+    # each net and its image, once, while they have not crossed the axis
+    set pairs {}
+    if {$mirrored && $cross} {
+        dict for {net other} $mirror {
+            if {$net ne $other && [list $other $net] ni $pairs} {
+                lappend pairs [list $net $other]
+            }
+        }
+    }
+    set crossed {}
+
     # rows, bottom up
+    set index 0
     foreach row $rows {
         set center [expr {[dict exists $row center] && [dict get $row center]}]
         set origin 0
@@ -53,13 +108,43 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
                 }
             }
         }
+        if {[dict exists $row middle]} {
+            if {!$mirrored || $center || [dict get $row kind] ne "device"} {
+                error "$cell: only a mirrored device row can have middle segments"
+            }
+            foreach segment [dict get $row middle] {
+                foreach net [dict get $segment nets] {
+                    if {[image $mirror $net] ne $net} {
+                        error "$cell: middle segment holds '$net', which the mirror map changes"
+                    }
+                }
+            }
+        }
+        if {[dict exists $row cross]} {
+            if {!$mirrored || !$cross} {
+                error "$cell: a row can cross nets over the axis only in a mirrored cell built with -cross 1"
+            }
+            dict set row carry [lmap net [dict get $row cross] { image $mirror $net }]
+        }
+        dict set row pairs $pairs
         set before [counts $plan]
         switch -- [dict get $row kind] {
             device { set placed [device $plan $row $cursor $origin] }
             macro { set placed [macro $plan $row $cursor $origin] }
             default { error "$cell: unknown row kind '[dict get $row kind]'" }
         }
-        lassign $placed plan rowchannels cursor extent rowblocks
+        lassign $placed plan rowchannels cursor extent rowblocks once
+        if {$once ne ""} {
+            set before $once
+        }
+        set rowchannels [lmap channel $rowchannels { dict set channel row $index }]
+        incr index
+        foreach channel $rowchannels {
+            foreach pair [twists $channel] {
+                lappend crossed {*}$pair
+            }
+        }
+        set pairs [lmap pair $pairs { expr {[lindex $pair 0] in $crossed ? [continue] : $pair} }]
         lassign $extent low high
         if {$center} {
             set shift [expr {-(($low + $high) / 2 / 5 * 5)}]
@@ -103,6 +188,13 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
                 dict set sides left [image $mirror $net] [dict get $channel id] 1
             }
         }
+        foreach pair [twists $channel] {
+            foreach net $pair {
+                foreach side {right left} {
+                    dict set sides $side $net [dict get $channel id] 1
+                }
+            }
+        }
     }
     set present [dict create]
     foreach side {right left} {
@@ -118,31 +210,38 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         }
     }
 
-    # columns: ports, nets of two channels and nets seen on both sides
-    set columns {}
-    dict for {net where} $present {
-        set spread [tcl::mathop::+ {*}[dict values $where]]
-        set needed [expr {$net in $ports || $spread > 1 || [dict size $where] > 1}]
-        if {$mirrored && ![dict exists $where right]} {
-            set needed 0
-        }
-        if {$needed} {
-            lappend columns $net
-        }
-    }
-    set columns [concat [lmap port $ports { expr {$port in $columns ? $port : [continue]} }] \
-        [lmap net $columns { expr {$net in $ports ? [continue] : $net} }]]
-    if {$mirrored} {
-        foreach port $ports {
-            set other [image $mirror $port]
-            if {![dict exists $present $port right] && $other ni $columns} {
-                lappend columns $other
+    # columns: ports, nets of two channels and nets seen on both sides that
+    # cross the axis on no channel
+    if {$columns eq ""} {
+        foreach net [dict keys $present] {
+            set where [dict get $present $net]
+            set spread [tcl::mathop::+ {*}[dict values $where]]
+            set needed [expr {$net in $ports || $spread > 1 || [dict size $where] > 1}]
+            if {$net in $crossed} {
+                set needed [expr {$net in $ports || ([dict exists $where right] && [dict get $where right] > 1)}]
+            }
+            if {$mirrored && ![dict exists $where right]} {
+                set needed 0
+            }
+            if {$needed} {
+                lappend columns $net
             }
         }
+        set columns [concat [lmap port $ports { expr {$port in $columns ? $port : [continue]} }] \
+            [lmap net $columns { expr {$net in $ports ? [continue] : $net} }]]
+        if {$mirrored} {
+            foreach port $ports {
+                set other [image $mirror $port]
+                if {![dict exists $present $port right] && $other ni $columns} {
+                    lappend columns $other
+                }
+            }
+        }
+        set places [place $columns $channels $blocks $ports $mirror $crossed]
     }
     set columnx [dict create]
     set edge $right
-    foreach net $columns x [place $columns $channels $blocks $ports $mirror] {
+    foreach net $columns x $places {
         dict set columnx right $net $x
         if {$mirrored} {
             dict set columnx left [image $mirror $net] [expr {-$x}]
@@ -167,7 +266,7 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
         set paired {}
         foreach net $columns {
             set other [image $mirror $net]
-            if {$other ne $net && [dict exists $columnx left $net] && $net ni $paired} {
+            if {$other ne $net && [dict exists $columnx left $net] && $net ni $paired && $net ni $crossed} {
                 lappend bridges {*}$shield $net $other
                 lappend paired $net $other
             }
@@ -255,16 +354,93 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}}} {
     }
 
     dict set plan bbox [list $left $bottom $edge $top]
-    return $plan
+    return [dict create plan $plan channels $channels columns $columns places $places columnx $columnx]
+}
+
+# nets of one terminal in the rows, neither a port nor seen on the other side
+
+proc nevis::rows::lone {rows ports mirror} {
+    set count [dict create]
+    foreach row $rows {
+        if {[dict get $row kind] eq "macro"} {
+            foreach macro [dict get $row macros] {
+                foreach {port net} [dict get $macro nets] {
+                    dict incr count $net 2
+                }
+            }
+            continue
+        }
+        set segments [dict get $row segments]
+        if {[dict exists $row middle]} {
+            lappend segments {*}[dict get $row middle]
+        }
+        foreach segment $segments {
+            foreach net [dict get $segment nets] {
+                dict incr count $net
+            }
+        }
+        dict incr count [dict get $row bulk] 2
+        if {[dict exists $row cross]} {
+            foreach net [dict get $row cross] {
+                dict incr count $net 2
+            }
+        }
+    }
+    set result {}
+    dict for {net times} $count {
+        set other [image $mirror $net]
+        if {$times == 1 && $net ni $ports && ($other eq $net || ![dict exists $count $other])} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# track of each net of a channel when nets whose pieces lie apart may share
+# one; nets keep their order, so a column that cleared another net's stub
+# still clears it
+
+proc nevis::rows::share {channel columnx mirror} {
+    set pieces [pieces $channel $columnx $mirror]
+    set slots [dict create]
+    set slot 0
+    set taken {}
+    foreach net [dict get $channel nets] {
+        set mine [dict get $pieces $net]
+        if {[overlap $mine $taken]} {
+            incr slot
+            set taken {}
+        }
+        dict set slots $net $slot
+        lappend taken {*}$mine
+    }
+    return $slots
+}
+
+# two sets of pieces come closer than two track ends and a metal1 space
+
+proc nevis::rows::overlap {pieces others} {
+    set apart [expr {2 * 230 + 140}]
+    foreach piece $pieces {
+        lassign $piece low high
+        foreach other $others {
+            lassign $other otherlow otherhigh
+            if {$low < $otherhigh + $apart && $high > $otherlow - $apart} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # x of each column on the right: near the net's own terminals, clear of
 # every device band, macro and other net's pin stub that its span crosses,
 # and a pitch from every column whose span overlaps
 
-proc nevis::rows::place {columns channels blocks ports mirror} {
+proc nevis::rows::place {columns channels blocks ports mirror {crossed {}}} {
     variable wire
     variable pitch
+    variable jog
     set keep [expr {$wire / 2 + 200}]
     set mirrored [expr {[dict size $mirror] > 0}]
     set top 1e12
@@ -273,26 +449,33 @@ proc nevis::rows::place {columns channels blocks ports mirror} {
     set spans [dict create]
     set sums [dict create]
     foreach channel $channels {
-        set nets [dict get $channel nets]
         foreach term [dict get $channel terms] {
             lassign $term net x
-            set y [expr {[dict get $channel base] + [lsearch -exact $nets $net] * [dict get $channel step]}]
-            span spans right $net $y
+            span spans right $net [level $channel $net]
             dict lappend sums $net $x
+        }
+        foreach pair [twists $channel] {
+            foreach net $pair {
+                span spans right $net [level $channel $net]
+            }
         }
     }
     set result {}
     set placed {}
     foreach net $columns {
         lassign [dict get $spans right $net] low high
-        if {$net in $ports || ($mirrored && [image $mirror $net] ne $net)} {
+        if {$net in $ports || ($mirrored && [image $mirror $net] ne $net && $net ni $crossed)} {
             set high $top
         }
         set low [expr {$low - 230}]
         set high [expr {$high + 230}]
         set xs [dict get $sums $net]
         set wanted [expr {round(([tcl::mathop::+ {*}$xs] / double([llength $xs])) / 10.0) * 10}]
+        # columns keep clear of the jogs of nets that cross the axis
         set floor [expr {$mirrored ? $pitch : -1e12}]
+        if {[llength $crossed]} {
+            set floor [expr {$jog + $wire + 140}]
+        }
 
         # candidates: the wanted place and the edges of everything in the way
         set candidates [list [expr {max($wanted, $floor)}]]
@@ -355,6 +538,63 @@ proc nevis::rows::span {spansname side net y} {
     } else {
         dict set spans $side $net [list $y $y]
     }
+}
+
+# y of a net's track in a channel
+
+proc nevis::rows::level {channel net} {
+    if {[dict exists $channel slots $net]} {
+        set slot [dict get $channel slots $net]
+    } else {
+        set slot [lsearch -exact [dict get $channel nets] $net]
+    }
+    expr {[dict get $channel base] + $slot * [dict get $channel step]}
+}
+
+# tracks of a channel's nets, the first slot is at the base
+
+proc nevis::rows::depth {nets slots} {
+    if {![llength $nets]} {
+        return 0
+    }
+    if {[dict size $slots]} {
+        return [expr {[tcl::mathfunc::max {*}[dict values $slots]] + 1}]
+    }
+    return [llength $nets]
+}
+
+# pairs of a net and its image that cross the axis on a channel's tracks
+
+proc nevis::rows::twists {channel} {
+    if {![dict exists $channel twists]} {
+        return {}
+    }
+    return [dict get $channel twists]
+}
+
+# a channel's nets with the first pair of a net and its image that has not
+# yet crossed the axis moved to its far end, one track apart, and the
+# crossing and the pairs left; the track between them is named for the
+# crossing. No other net's stub passes the crossing there, and one crossing
+# a channel keeps the climbs at the axis apart.
+
+proc nevis::rows::arrange {nets pairs} {
+    set twists {}
+    set rest {}
+    foreach pair $pairs {
+        lassign $pair net other
+        if {[llength $twists] || $net ni $nets || $other ni $nets} {
+            lappend rest $pair
+            continue
+        }
+        if {[lsearch -exact $nets $other] < [lsearch -exact $nets $net]} {
+            lassign [list $other $net] net other
+        }
+        set nets [lmap item $nets { expr {$item in $pair ? [continue] : $item} }]
+        lappend nets $net [list twist $net] $other
+        lappend twists [list $net $other]
+    }
+    return [list $nets $twists $rest]
 }
 
 proc nevis::rows::counts {plan} {
@@ -436,24 +676,128 @@ proc nevis::rows::device {plan row cursor origin} {
     set endcap $nevis::leaf::endcap
     set type [dict get $row type]
     set bulk [dict get $row bulk]
-    set cell [dict get $plan cell]
+
+    # middle segments centred on the axis
+    set middle {{} {} {} {} 0}
+    set start $origin
+    set low $origin
+    if {[dict exists $row middle]} {
+        set end [lindex [fingers $plan $type $bulk [dict get $row middle] 0 {}] 0]
+        set half [expr {($end - $gap) / 2 / 5 * 5}]
+        set middle [lassign [fingers $plan $type $bulk [dict get $row middle] -$half once] end]
+        set start [expr {max($origin, $end)}]
+        set low -$half
+    }
 
     # fingers and ties along x, y relative to the diffusion bottom
+    set x $start
     set places {}
-    set gates {}
     set diffusions {}
-    set devices {}
-    set x $origin
-    set height 0
     if {[dict get $row tap]} {
         set tap [expr {$type eq "nmos" ? "ptap" : "ntap"}]
         set first [nevis::leaf::parse [dict get [lindex [dict get $row segments] 0] leaf]]
         set tapleaf [nevis::leaf::tapname $tap [dict get $first w]]
         lappend places [list $tapleaf $x]
-        lappend diffusions [list $bulk [expr {$x + $sd / 2}]]
+        lappend diffusions [list $bulk [expr {$x + $sd / 2}] {}]
         set x [expr {$x + $sd + $gap}]
     }
-    foreach segment [dict get $row segments] {
+    lassign [fingers $plan $type $bulk [dict get $row segments] $x {}] x own gates segmentdiffusions devices height
+    set width [expr {$x - $gap}]
+    lassign $middle middleplaces middlegates middlediffusions middledevices middleheight
+    set places [concat $middleplaces $places $own]
+    set gates [concat $middlegates $gates]
+    set diffusions [concat $middlediffusions $diffusions $segmentdiffusions]
+    set devices [concat $middledevices $devices]
+    set height [expr {max($height, $middleheight)}]
+
+    # vertical positions from the number of gate tracks below
+    set slots [dict create gate {} diff {}]
+    if {[dict exists $row slots]} {
+        set slots [dict merge $slots [dict get $row slots]]
+    }
+    set carry {}
+    if {[dict exists $row carry]} {
+        set carry [dict get $row carry]
+    }
+    set pairs {}
+    if {[dict exists $row pairs]} {
+        set pairs [dict get $row pairs]
+    }
+    lassign [arrange [unique [lmap gate $gates { lindex $gate 0 }]] $pairs] gatenets gatetwists pairs
+    set lone {}
+    if {[dict exists $row lone]} {
+        set lone [dict get $row lone]
+    }
+    set diffusions [lmap diffusion $diffusions { expr {[lindex $diffusion 0] in $lone ? [continue] : $diffusion} }]
+    lassign [arrange [unique [concat [lmap diffusion $diffusions { lindex $diffusion 0 }] $carry]] $pairs] \
+        diffnets difftwists
+    set y [expr {$cursor + $margin + 130 + ([depth $gatenets [dict get $slots gate]] - 1) * $pitch + 890}]
+    set gatebase [expr {$y - 890}]
+    set diffbase [expr {$y + $height + 430}]
+
+    # the middle's shapes come first, so that mirroring starts after them
+    set once {}
+    if {[llength $middleplaces]} {
+        lassign [counts $plan] instances rects devicecount macros
+        set once [list [expr {$instances + [llength $middleplaces]}] [expr {$rects + 3 * [llength $middlegates]}] \
+            [expr {$devicecount + [llength $middledevices]}] $macros]
+    }
+    foreach place $places {
+        dict lappend plan instances [dict create cell [lindex $place 0] x [lindex $place 1] y $y]
+    }
+    foreach device $devices {
+        dict lappend plan devices $device
+    }
+
+    # gate pads below the diffusion
+    set terms {}
+    foreach gate $gates {
+        lassign $gate net gx l mark
+        set half [expr {max(165, $l / 2)}]
+        dict lappend plan rects [list poly [expr {$gx - $half}] [expr {$y - 560}] [expr {$gx + $half}] [expr {$y - 230}]]
+        dict lappend plan rects [list poly [expr {$gx - $l / 2}] [expr {$y - 230}] [expr {$gx + $l / 2}] $y]
+        dict lappend plan rects [list polycont [expr {$gx - 85}] [expr {$y - 480}] [expr {$gx + 85}] [expr {$y - 310}]]
+        lappend terms [list $net $gx li [expr {$y - 230}] $mark]
+    }
+    set channels [list [dict create id "$cursor.gate" kind gate nets $gatenets base $gatebase step -$pitch \
+        terms $terms slots [dict get $slots gate] twists $gatetwists]]
+
+    # diffusion stubs above
+    set terms {}
+    foreach diffusion $diffusions {
+        lassign $diffusion net dx mark
+        lappend terms [list $net $dx li [expr {$y + 20}] $mark]
+    }
+    lappend channels [dict create id "$cursor.diff" kind diff nets $diffnets base $diffbase step $pitch \
+        terms $terms slots [dict get $slots diff] twists $difftwists]
+
+    # well over the whole row
+    # a mirrored row's well runs to the axis, where it joins its image
+    set well $nevis::leaf::well
+    if {$type ne "nmos"} {
+        set begin [expr {$origin > 0 ? 0 : $start - $well}]
+        dict lappend plan rects [list nwell $begin [expr {$y - $well}] [expr {$width + $well}] [expr {$y + $height + $well}]]
+    }
+
+    set top [expr {$diffbase + ([depth $diffnets [dict get $slots diff]] - 1) * $pitch + 130 + $margin}]
+    set band [list [expr {$low - $well}] [expr {$y - 560}] [expr {$width + $well}] [expr {$y + $height + $endcap}] {}]
+    return [list $plan $channels $top [list [expr {$low - $well}] [expr {$width + $well}]] [list $band] $once]
+}
+
+# fingers of segments from x: the x past them and a gap, then the leaf
+# places, gates, diffusions, devices and the widest finger; mark tags the
+# gates and diffusions
+
+proc nevis::rows::fingers {plan type bulk segments x mark} {
+    variable gap
+    set sd $nevis::leaf::sd
+    set cell [dict get $plan cell]
+    set places {}
+    set gates {}
+    set diffusions {}
+    set devices {}
+    set height 0
+    foreach segment $segments {
         set leaf [dict get $segment leaf]
         set info [nevis::leaf::parse $leaf]
         if {[dict get $info type] ne $type} {
@@ -466,68 +810,22 @@ proc nevis::rows::device {plan row cursor origin} {
         set l [nevis::nm [dict get $info l]]
         set step [expr {$sd + $l}]
         set height [expr {max($height, [nevis::nm [dict get $info w]])}]
-        set fingers [expr {([llength $nets] - 1) / 2}]
-        for {set k 0} {$k < $fingers} {incr k} {
+        set count [expr {([llength $nets] - 1) / 2}]
+        for {set k 0} {$k < $count} {incr k} {
             set fx [expr {$x + $k * $step}]
             lappend places [list $leaf $fx]
-            lappend gates [list [lindex $nets [expr {2 * $k + 1}]] [expr {$fx + $sd + $l / 2}] $l]
+            lappend gates [list [lindex $nets [expr {2 * $k + 1}]] [expr {$fx + $sd + $l / 2}] $l $mark]
             lappend devices [dict create model [dict get $info model] \
                 w [dict get $info w] l [dict get $info l] \
                 d [lindex $nets [expr {2 * $k}]] g [lindex $nets [expr {2 * $k + 1}]] \
                 s [lindex $nets [expr {2 * $k + 2}]] b $bulk]
         }
-        for {set k 0} {$k <= $fingers} {incr k} {
-            lappend diffusions [list [lindex $nets [expr {2 * $k}]] [expr {$x + $k * $step + $sd / 2}]]
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend diffusions [list [lindex $nets [expr {2 * $k}]] [expr {$x + $k * $step + $sd / 2}] $mark]
         }
-        set x [expr {$x + $fingers * $step + $sd + $gap}]
+        set x [expr {$x + $count * $step + $sd + $gap}]
     }
-    set width [expr {$x - $gap}]
-
-    # vertical positions from the number of gate tracks below
-    set gatenets [unique [lmap gate $gates { lindex $gate 0 }]]
-    set diffnets [unique [lmap diffusion $diffusions { lindex $diffusion 0 }]]
-    set y [expr {$cursor + $margin + 130 + ([llength $gatenets] - 1) * $pitch + 890}]
-    set gatebase [expr {$y - 890}]
-    set diffbase [expr {$y + $height + 430}]
-
-    foreach place $places {
-        dict lappend plan instances [dict create cell [lindex $place 0] x [lindex $place 1] y $y]
-    }
-    foreach device $devices {
-        dict lappend plan devices $device
-    }
-
-    # gate pads below the diffusion
-    set terms {}
-    foreach gate $gates {
-        lassign $gate net gx l
-        set half [expr {max(165, $l / 2)}]
-        dict lappend plan rects [list poly [expr {$gx - $half}] [expr {$y - 560}] [expr {$gx + $half}] [expr {$y - 230}]]
-        dict lappend plan rects [list poly [expr {$gx - $l / 2}] [expr {$y - 230}] [expr {$gx + $l / 2}] $y]
-        dict lappend plan rects [list polycont [expr {$gx - 85}] [expr {$y - 480}] [expr {$gx + 85}] [expr {$y - 310}]]
-        lappend terms [list $net $gx li [expr {$y - 230}]]
-    }
-    set channels [list [dict create id "$cursor.gate" nets $gatenets base $gatebase step -$pitch terms $terms]]
-
-    # diffusion stubs above
-    set terms {}
-    foreach diffusion $diffusions {
-        lassign $diffusion net dx
-        lappend terms [list $net $dx li [expr {$y + 20}]]
-    }
-    lappend channels [dict create id "$cursor.diff" nets $diffnets base $diffbase step $pitch terms $terms]
-
-    # well over the whole row
-    # a mirrored row's well runs to the axis, where it joins its image
-    set well $nevis::leaf::well
-    if {$type ne "nmos"} {
-        set start [expr {$origin > 0 ? 0 : $origin - $well}]
-        dict lappend plan rects [list nwell $start [expr {$y - $well}] [expr {$width + $well}] [expr {$y + $height + $well}]]
-    }
-
-    set top [expr {$diffbase + ([llength $diffnets] - 1) * $pitch + 130 + $margin}]
-    set band [list [expr {$origin - $well}] [expr {$y - 560}] [expr {$width + $well}] [expr {$y + $height + $endcap}] {}]
-    return [list $plan $channels $top [list [expr {$origin - $well}] [expr {$width + $well}]] [list $band]]
+    return [list $x $places $gates $diffusions $devices $height]
 }
 
 # pins in the upper half of a macro go up to the channel above the row and
@@ -595,9 +893,18 @@ proc nevis::rows::macro {plan row cursor origin} {
     # keeps its via stack clear of the first track
     set gaps [lmap side {top bottom} { expr {[dict get $deep $side] ? $drop + 450 : 430} }]
     lassign $gaps topgap lowgap
+    set slots [dict create macro {} below {}]
+    if {[dict exists $row slots]} {
+        set slots [dict merge $slots [dict get $row slots]]
+    }
+    set pairs {}
+    if {[dict exists $row pairs]} {
+        set pairs [dict get $row pairs]
+    }
+    lassign [arrange $lower $pairs] lower lowtwists pairs
     set bottom [expr {$cursor + $margin}]
     if {[llength $lower]} {
-        set bottom [expr {$bottom + 130 + ([llength $lower] - 1) * $pitch + $lowgap}]
+        set bottom [expr {$bottom + 130 + ([depth $lower [dict get $slots below]] - 1) * $pitch + $lowgap}]
     }
     set height 0
     foreach item $items {
@@ -690,22 +997,30 @@ proc nevis::rows::macro {plan row cursor origin} {
         set x [expr {$x + $macrogap}]
     }
 
-    set nets [unique [lmap term $terms { lindex $term 0 }]]
-    set channels [list [dict create id "$cursor.macro" nets $nets base $base step $pitch terms $terms]]
-    if {[llength $lower]} {
-        lappend channels [dict create id "$cursor.below" nets $lower base $lowbase step -$pitch terms $lowterms]
+    set carry {}
+    if {[dict exists $row carry]} {
+        set carry [dict get $row carry]
     }
-    set top [expr {$base + ([llength $nets] - 1) * $pitch + 130 + $margin}]
+    lassign [arrange [unique [concat [lmap term $terms { lindex $term 0 }] $carry]] $pairs] nets twists
+    set upper [dict create id "$cursor.macro" kind macro nets $nets base $base step $pitch terms $terms \
+        slots [dict get $slots macro] twists $twists]
+    set channels [list $upper]
+    if {[llength $lower]} {
+        set below [dict create id "$cursor.below" kind below nets $lower base $lowbase step -$pitch terms $lowterms \
+            slots [dict get $slots below] twists $lowtwists]
+        lappend channels $below
+    }
+    set top [expr {$base + ([depth $nets [dict get $slots macro]] - 1) * $pitch + 130 + $margin}]
 
     # pin stubs stand in the way of other nets' columns
     foreach term $terms {
         lassign $term net px layer from
-        set y [expr {$base + [lsearch -exact $nets $net] * $pitch}]
+        set y [level $upper $net]
         lappend blocks [list [expr {$px - 130}] $from [expr {$px + 130}] [expr {$y + 230}] $net]
     }
     foreach term $lowterms {
         lassign $term net px layer from
-        set y [expr {$lowbase - [lsearch -exact $lower $net] * $pitch}]
+        set y [level $below $net]
         lappend blocks [list [expr {$px - 130}] [expr {$y - 230}] [expr {$px + 130}] $from $net]
     }
     return [list $plan $channels $top [list $origin [expr {$x - $macrogap}]] $blocks]
@@ -724,26 +1039,23 @@ proc nevis::rows::turn {orient x y} {
 }
 
 # one met1 track for each net of a channel, with stubs from every terminal;
-# a mirrored channel adds the image of every terminal and splits its tracks
+# a mirrored channel adds the image of every terminal but a middle one and
+# splits its tracks
 
 proc nevis::rows::tracks {plan channel columnx mirror spansname} {
     upvar $spansname spans
     variable wire
-    set nets [dict get $channel nets]
-    set mirrored [dict exists $channel mirrored]
-    set reach [dict create]
+    variable jog
 
     foreach term [dict get $channel terms] {
-        lassign $term net x layer from
-        set index [lsearch -exact $nets $net]
-        set y [expr {[dict get $channel base] + $index * [dict get $channel step]}]
+        lassign $term net x layer from once
+        set y [level $channel $net]
         set images [list [list right $net $x]]
-        if {$mirrored} {
+        if {[dict exists $channel mirrored] && $once ne "once"} {
             lappend images [list left [image $mirror $net] [expr {-$x}]]
         }
         foreach image $images {
             lassign $image side name tx
-            dict lappend reach $index,$side $tx
             if {$layer eq "li"} {
                 dict lappend plan rects [list locali [expr {$tx - 85}] [expr {min($from, $y - 85)}] [expr {$tx + 85}] [expr {max($from, $y + 85)}]]
                 dict lappend plan rects [list mcon [expr {$tx - 85}] [expr {$y - 85}] [expr {$tx + 85}] [expr {$y + 85}]]
@@ -754,29 +1066,93 @@ proc nevis::rows::tracks {plan channel columnx mirror spansname} {
         }
     }
 
-    foreach net $nets {
-        set index [lsearch -exact $nets $net]
-        set y [expr {[dict get $channel base] + $index * [dict get $channel step]}]
-        set sides [list [list right $net]]
-        if {$mirrored} {
-            lappend sides [list left [image $mirror $net]]
-        } elseif {[dict exists $columnx left $net]} {
-            lappend sides [list left $net]
-        }
-        set pieces {}
-        foreach item $sides {
+    set pieces [pieces $channel $columnx $mirror]
+    foreach net [dict get $channel nets] {
+        set y [level $channel $net]
+        foreach item [sides $channel $net $columnx $mirror] {
             lassign $item side name
-            set xs {}
-            if {[dict exists $reach $index,$side]} {
-                set xs [dict get $reach $index,$side]
-            }
             if {[dict exists $columnx $side $name]} {
                 set cx [dict get $columnx $side $name]
-                lappend xs $cx
                 dict lappend plan rects [list via1 [expr {$cx - 130}] [expr {$y - 130}] [expr {$cx + 130}] [expr {$y + 130}]]
                 span spans $side $name $y
             }
-            lappend pieces [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        foreach piece [dict get $pieces $net] {
+            lassign $piece low high
+            dict lappend plan rects [list metal1 [expr {$low - 230}] [expr {$y - $wire / 2}] [expr {$high + 230}] [expr {$y + $wire / 2}]]
+        }
+    }
+
+    # crossings: the first net of a pair climbs on met2 at the axis from its
+    # track on the right to its image's track on the left, and the other
+    # climbs at the jogs through the middle track the other way
+    foreach pair [twists $channel] {
+        lassign $pair net other
+        set near [level $channel $net]
+        set middle [level $channel [list twist $net]]
+        set far [level $channel $other]
+        foreach climb [list [list 0 $near $far] [list $jog $far $middle] [list -$jog $middle $near]] {
+            lassign $climb x from to
+            foreach y [list $from $to] {
+                dict lappend plan rects [list via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]]
+            }
+            dict lappend plan rects [list metal2 [expr {$x - $wire / 2}] [expr {min($from, $to) - 230}] \
+                [expr {$x + $wire / 2}] [expr {max($from, $to) + 230}]]
+        }
+    }
+    return $plan
+}
+
+# the sides of a net's track and the net that each carries
+
+proc nevis::rows::sides {channel net columnx mirror} {
+    set result [list [list right $net]]
+    if {[dict exists $channel mirrored]} {
+        lappend result [list left [image $mirror $net]]
+    } elseif {[dict exists $columnx left $net]} {
+        lappend result [list left $net]
+    }
+    return $result
+}
+
+# extent of each net's track in a channel, from its terminals, columns and
+# crossings: a piece a side, or one piece across the axis for a net that is
+# its own image and for the middle track of a crossing
+
+proc nevis::rows::pieces {channel columnx mirror} {
+    variable jog
+    set mirrored [dict exists $channel mirrored]
+    set reach [dict create]
+    foreach term [dict get $channel terms] {
+        lassign $term net x layer from once
+        dict lappend reach $net,right $x
+        if {$mirrored && $once ne "once"} {
+            dict lappend reach $net,left [expr {-$x}]
+        }
+    }
+    foreach pair [twists $channel] {
+        lassign $pair net other
+        dict lappend reach $net,right 0
+        dict lappend reach $net,left -$jog
+        dict lappend reach $other,right $jog
+        dict lappend reach $other,left 0
+        dict lappend reach [list twist $net],right -$jog $jog
+    }
+    set result [dict create]
+    foreach net [dict get $channel nets] {
+        set pieces {}
+        foreach item [sides $channel $net $columnx $mirror] {
+            lassign $item side name
+            set xs {}
+            if {[dict exists $reach $net,$side]} {
+                set xs [dict get $reach $net,$side]
+            }
+            if {[dict exists $columnx $side $name]} {
+                lappend xs [dict get $columnx $side $name]
+            }
+            if {[llength $xs]} {
+                lappend pieces [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
         }
 
         # a net that is its own image runs straight across the axis
@@ -785,12 +1161,9 @@ proc nevis::rows::tracks {plan channel columnx mirror spansname} {
             set high [tcl::mathfunc::max {*}[lmap piece $pieces { lindex $piece 1 }]]
             set pieces [list [list $low $high]]
         }
-        foreach piece $pieces {
-            lassign $piece low high
-            dict lappend plan rects [list metal1 [expr {$low - 230}] [expr {$y - $wire / 2}] [expr {$high + 230}] [expr {$y + $wire / 2}]]
-        }
+        dict set result $net $pieces
     }
-    return $plan
+    return $result
 }
 
 # centroid of each element's gates relative to the centre of all active
