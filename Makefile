@@ -7,19 +7,19 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 OTAS := ota1 ota2 ota3
-BLOCKS := comparator bias ota tiles
+BLOCKS := comparator bias ota tiles quantizer
 TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small
-CELLS := comparator bias $(OTAS) $(TILES)
+CELLS := comparator bias $(OTAS) quantizer $(TILES)
 RINGED := $(filter-out tile_resarray_tie,$(CELLS))
-STRESSED := comparator bias $(OTAS) tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large
-SCHEMATICS := blocks/comparator/comparator.spice blocks/bias/bias.spice $(OTAS:%=blocks/ota/%.spice) $(TILES:%=blocks/tiles/%.spice)
+STRESSED := comparator bias $(OTAS) quantizer tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large
+SCHEMATICS := blocks/comparator/comparator.spice blocks/bias/bias.spice blocks/quantizer/quantizer.spice $(OTAS:%=blocks/ota/%.spice) $(TILES:%=blocks/tiles/%.spice)
 LIBRARY := $(wildcard lib/nevis/*.tcl) $(wildcard leaf/*.mag)
 
 # one thread for every numerical run, as for ngspice, and two test workers, one a core
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test venv leaves unit rings signoff tiles extract stress pictures coefficients study clean
+.PHONY: all test venv leaves unit rings signoff tiles extract stress flips pictures coefficients study clean
 
 all: build/spice/nevis.spice $(CELLS:%=build/gds/%.gds)
 	$(PYTHON) blocks/summary.py build $(SCHEMATICS)
@@ -73,6 +73,10 @@ build/extracted/stress/%.spice: build/gds/%.gds build/.blocks blocks/stress.py |
 	$(PYTHON) blocks/stress.py $< build/extracted/$*.spice $@
 
 stress: $(STRESSED:%=build/extracted/stress/%.spice)
+
+# the quantizer's static flip points at tt, ss and ff, which its ramp and mismatch search start from
+flips: all stress
+	$(PYTHON) benches/quantizer_flips.py
 
 extract: all stress
 	signoff extract signoff/tiles.toml tile_resarray tile_caparray

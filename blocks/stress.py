@@ -144,8 +144,21 @@ quit -noprompt
 
 
 def flatten(layout, path):
-    """The layout flattened with the top cell's labels only, as Magic will read it."""
+    """The layout flattened, each label of a child cell renamed with its instance name
+    (Xcompare1/x), as the netlist names the net (xcompare1_x). Labels further down are
+    dropped, because Magic would name a net after any label on it."""
     top = layout.top_cell()
+    inner = []
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.STexts
+        while not shapes.at_end():
+            names = [element.inst().property(61) for element in shapes.path()]
+            if len(names) == 1 and names[0] is not None:
+                text = shapes.shape().text.transformed(shapes.trans())
+                text.string = '/'.join([str(name) for name in names] + [text.string])
+                inner.append((index, text))
+            shapes.next()
     for cell in layout.each_cell():
         if cell.cell_index() == top.cell_index():
             continue
@@ -155,8 +168,15 @@ def flatten(layout, path):
             for shape in texts:
                 shapes.erase(shape)
     top.flatten(-1, True)
+    for index, text in inner:
+        top.shapes(index).insert(text)
     layout.write(str(path))
     return top.name
+
+
+def netlist_name(net):
+    """A layout net's name as the netlist spells it: a path in lower case, joined by _."""
+    return net.replace('/', '_').lower() if '/' in net else net
 
 
 def magic_devices(gds, folder):
@@ -221,7 +241,8 @@ def parse_ext(text, unit):
             raise StressError('.ext line %d: a MOS device with %d diffusion terminals' % (number, len(terminals)))
         devices.append({
             'model': model.lower(), 'x': round((left + 0.5) * unit, 6), 'y': round((bottom + 0.5) * unit, 6),
-            'l': length, 'w': width, 'g': gate, 'b': body, 'd': terminals[0], 's': terminals[1]})
+            'l': length, 'w': width, 'g': netlist_name(gate), 'b': netlist_name(body),
+            'd': netlist_name(terminals[0]), 's': netlist_name(terminals[1])})
     return devices
 
 
@@ -400,7 +421,7 @@ def annotate(gds, netlist_text, folder, name='netlist'):
             raise StressError('%s: %s %s has no device of its kind in the layout' % (name, device['name'], kind(device)))
         source = group.pop(0)
         lines[device['line']] += ' sa=%.4g sb=%.4g sd=0' % (source['sa'], source['sb'])
-        table.append((device['name'], source))
+        table.append((device['name'], dict(source, **{key: mapping[source[key]] for key in ('g', 'b', 'd', 's')})))
     left = [key for key, group in groups.items() if group]
     if left:
         raise StressError('%s: layout devices with no line in the netlist: %s' % (name, left[0]))

@@ -9,7 +9,7 @@ def subcircuits(paths):
     found = {}
     for path in paths:
         name = None
-        for line in Path(path).read_text().splitlines():
+        for line in re.sub(r"\n\+", " ", Path(path).read_text()).splitlines():
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue

@@ -238,4 +238,4 @@ Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --sample
      - 0.26
      - -0.09
 
-On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add 47 to 56 % to the charge. Without sa and sb the static currents were 4.58 and 0.78 nA at tt and 16.92 and 14.43 nA at ss, so the stress view raises the leakage, most at ss with CLK high. Seven comparators at 640 kHz draw 1.97 uA at tt, nearly all of the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.
+The rows comparator_decision_time and comparator_charge in ``signoff/ctdsm3.toml`` hold the decision time to at most 50 ns and the charge to at most 500 fC at every corner, so a change that acts on both halves of the latch or on the tail alike, which keeps LVS clean, is still seen. On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add 47 to 56 % to the charge. Without sa and sb the static currents were 4.58 and 0.78 nA at tt and 16.92 and 14.43 nA at ss, so the stress view raises the leakage, most at ss with CLK high. Seven comparators at 640 kHz draw 1.97 uA at tt, nearly all of the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.

@@ -315,7 +315,7 @@ An out-of-band gain of 2.2 is chosen, and it leaves 76.2 dB of SQNR at RC 1.34. 
 Scaling
 -------
 
-a1, c2 and g are set from the greatest peak of x1, x2 and x3, over the whole clock period, in four runs at RC 0.72 and -3 dBFS (signal bins 89, 101, 113 and 127), so that each peak is 0.5 V per side divided by a headroom of 1.35. g is then lowered to the nearest value that a ladder of whole units gives, g = 7 n/(2 e + 6 n) with n units between neighbouring taps and e units at each end. The design has n = 1 and e = 13, so g = 0.21875 (7/32).
+a1, c2 and g are set from the greatest peak of x1, x2 and x3, over the whole clock period, in four runs at RC 0.72 and -3 dBFS (signal bins 89, 101, 113 and 127), so that each peak is 0.5 V per side divided by a headroom of 1.35. g is then lowered to the nearest value that a ladder of whole units gives, g = 7 n/(2 e + 6 n) with n units between neighbouring taps and e units at each end. The design has n = 2 and e = 26 units of 8.5 um, so g = 0.21875 (7/32). The ladder was first sized with n = 1 and e = 13 units of 34 um, which gives the same g, but ``nevis::resarray`` draws every string about the array's centre and takes an odd count only for a centre unit, so the drawn ladder has twice the units at a quarter of their length (``doc/quantizer.rst``).
 
 x3 peaks at T/2, just before the v0 DAC updates, because x3 integrates k1 (u - v0) and the feedforward paths over the first half clock. Unscaled it reaches 1.84 times the DAC's full scale (12.9 units of a seventh) at RC 0.72 and -3 dBFS, more than the plan's 8.7 units, so g = 0.21875 is below the plan's expected 0.25 to 0.5.
 
@@ -371,7 +371,7 @@ Whether the extracted strings carry the larger capacitance is for the loop bench
 Sizing
 ------
 
-Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings and the ladder use 34 um units (250.6 kOhm). A first-DAC element has 28 units on each side, 333 um2 of body, so by the kit's matching figure of 4.64 %/sqrt(w l), with w and l in um, each side's string has 0.25 % mismatch (one sigma) and the differential element, whose weight is the mean of its two sides, has 0.18 %. The second and third integrators' strings use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best. The tables below are read from ``system/coefficients.toml`` (``make coefficients``).
+Each string is a series of res_xhigh_po units of 0.35 um width. The first integrator's strings use 34 um units (250.6 kOhm). A first-DAC element has 28 units on each side, 333 um2 of body, so by the kit's matching figure of 4.64 %/sqrt(w l), with w and l in um, each side's string has 0.25 % mismatch (one sigma) and the differential element, whose weight is the mean of its two sides, has 0.18 %. The second and third integrators' strings and the threshold ladder use 8.5 um units (62.5 kOhm), because their weights need about 1 % resolution. The capacitor unit is a 10 x 10 um cap_mim_m3_1 (206 fF). The third integrator's capacitor count is the one in 20 to 26 that rounds its five paths best. The tables below are read from ``system/coefficients.toml`` (``make coefficients``).
 
 .. list-table::
    :header-rows: 1
@@ -455,13 +455,13 @@ Budgets:
      - 3.60 uA, 4.66 uA
      -
    * - ladder current at ss, ff
-     - 0.18 uA, 0.29 uA
+     - 0.35 uA, 0.58 uA
      - 1 uA
    * - resistor body, both sides
-     - 274 MOhm
+     - 270 MOhm
      - about 300 MOhm
    * - resistor area, both sides, units alone
-     - 28,300 um2
+     - 28,100 um2
      - 35,000 um2 with dummies
    * - integrating capacitors, both sides, units alone
      - 16.9 pF, 15,300 um2

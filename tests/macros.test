@@ -106,4 +106,19 @@ test macro-10 {a turned macro in a built cell reaches its port column} -body {
     lsort [dict keys [dict get $plan pins]]
 } -result {n1 n3}
 
+test macro-11 {a met1 pin turned to a side gets a met2 pad that covers its via by 85 nm along y} -body {
+    lassign [place [block {a {1000 4000}} {a metal1}] {a n1} orient 90] plan
+    set via [lsearch -inline -index 0 [dict get $plan rects] via1]
+    set pads [lsearch -all -inline -index 0 [dict get $plan rects] metal2]
+    lassign $via - vx0 vy0 vx1 vy1
+    set covered 0
+    foreach pad $pads {
+        lassign $pad - x0 y0 x1 y1
+        if {$x0 <= $vx0 && $x1 >= $vx1 && $vy0 - $y0 >= 30 && $y1 - $vy1 >= 30} {
+            incr covered
+        }
+    }
+    set covered
+} -result 1
+
 cleanupTests

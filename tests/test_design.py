@@ -89,7 +89,7 @@ def test_fit_without_lags_is_the_plain_recomputation():
 
 
 class Plain:
-    units = {'in1': 4, 'dac1': 28, 'dac3a': 55, 'dac3b': 116, 'ladder_inner': 1, 'ladder_end': 13}
+    units = {'in1': 4, 'dac1': 28, 'dac3a': 55, 'dac3b': 116, 'ladder_inner': 2, 'ladder_end': 26}
 
 
 def test_resistor_noise_by_hand(committed):
@@ -105,8 +105,8 @@ def test_first_dac_current_by_hand(committed):
     figures = design.currents(committed, Plain)
     assert figures['dac1'] == pytest.approx(7 * 0.9 / (28 * kit.resistor_ohms(34.0)))
     assert figures['dac1'] == pytest.approx(0.898e-6, rel=1e-3)
-    ladder = 6 + 2 * 13
-    assert figures['ladder'] == pytest.approx(1.8 / (ladder * kit.resistor_ohms(34.0)))
+    ladder = 6 * 2 + 2 * 26
+    assert figures['ladder'] == pytest.approx(1.8 / (ladder * kit.resistor_ohms(8.5)))
 
 
 def test_first_dac_element_must_be_seven_inputs(committed):

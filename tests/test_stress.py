@@ -292,3 +292,32 @@ def test_comparator_outer_fingers_against_the_layout_by_hand(tmp_path):
         assert (outer['sa'], outer['sb']) == pytest.approx((SIDE, length - SIDE - GATE), abs=1e-3)
         assert (kept['sa'], kept['sb']) == pytest.approx((length - near - GATE, near), abs=1e-3)
     print('outer finger without its dummy: %.3f and %.3f um' % (outer['sa'], outer['sb']))
+
+
+def test_child_labels_take_their_instance_name_and_deeper_ones_go(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell('top')
+    child = layout.create_cell('child')
+    grandchild = layout.create_cell('grandchild')
+    label = layout.layer(*POLY_LABEL)
+    top.shapes(label).insert(db.DText('OUT', db.DTrans(0, 0)))
+    child.shapes(label).insert(db.DText('x', db.DTrans(db.DVector(1, 2))))
+    grandchild.shapes(label).insert(db.DText('mid', db.DTrans(db.DVector(3, 4))))
+    inner = child.insert(db.CellInstArray(grandchild.cell_index(), db.Trans()))
+    inner.set_property(61, 'Xgate')
+    outer = top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Point(10000, 0))))
+    outer.set_property(61, 'Xcompare1')
+    flat = tmp_path / 'flat.gds'
+    assert stress.flatten(layout, flat) == 'top'
+
+    read = db.Layout()
+    read.read(str(flat))
+    texts = {(shape.text.string, shape.text.x, shape.text.y)
+             for shape in read.top_cell().shapes(read.layer(*POLY_LABEL)).each(db.Shapes.STexts)}
+    assert texts == {('OUT', 0, 0), ('Xcompare1/x', 11000, 2000)}
+
+
+@pytest.mark.parametrize('net, name', [('Xcompare1/latx', 'xcompare1_latx'), ('OUTP1', 'OUTP1'), ('a_10_20#', 'a_10_20#')])
+def test_layout_names_are_spelled_as_the_netlist_spells_them(net, name):
+    assert stress.netlist_name(net) == name

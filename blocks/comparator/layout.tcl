@@ -61,3 +61,4 @@ set rows [list \
 set plan [nevis::rows::build comparator $rows {INP INN REFP REFN CLK OUTP OUTN VDD VSS} \
     [dict create type p net VSS] $mirror -cross 1 -pack 1]
 nevis::draw $plan
+set ::comparatorplan $plan

@@ -711,23 +711,11 @@ proc nevis::rows::device {plan row cursor origin} {
     set height [expr {max($height, $middleheight)}]
 
     # vertical positions from the number of gate tracks below
-    set slots [dict create gate {} diff {}]
-    if {[dict exists $row slots]} {
-        set slots [dict merge $slots [dict get $row slots]]
-    }
-    set carry {}
-    if {[dict exists $row carry]} {
-        set carry [dict get $row carry]
-    }
-    set pairs {}
-    if {[dict exists $row pairs]} {
-        set pairs [dict get $row pairs]
-    }
+    set slots [dict merge [dict create gate {} diff {}] [setting $row slots {}]]
+    set carry [setting $row carry {}]
+    set pairs [setting $row pairs {}]
     lassign [arrange [unique [lmap gate $gates { lindex $gate 0 }]] $pairs] gatenets gatetwists pairs
-    set lone {}
-    if {[dict exists $row lone]} {
-        set lone [dict get $row lone]
-    }
+    set lone [setting $row lone {}]
     set diffusions [lmap diffusion $diffusions { expr {[lindex $diffusion 0] in $lone ? [continue] : $diffusion} }]
     lassign [arrange [unique [concat [lmap diffusion $diffusions { lindex $diffusion 0 }] $carry]] $pairs] \
         diffnets difftwists
@@ -893,14 +881,8 @@ proc nevis::rows::macro {plan row cursor origin} {
     # keeps its via stack clear of the first track
     set gaps [lmap side {top bottom} { expr {[dict get $deep $side] ? $drop + 450 : 430} }]
     lassign $gaps topgap lowgap
-    set slots [dict create macro {} below {}]
-    if {[dict exists $row slots]} {
-        set slots [dict merge $slots [dict get $row slots]]
-    }
-    set pairs {}
-    if {[dict exists $row pairs]} {
-        set pairs [dict get $row pairs]
-    }
+    set slots [dict merge [dict create macro {} below {}] [setting $row slots {}]]
+    set pairs [setting $row pairs {}]
     lassign [arrange $lower $pairs] lower lowtwists pairs
     set bottom [expr {$cursor + $margin}]
     if {[llength $lower]} {
@@ -958,6 +940,9 @@ proc nevis::rows::macro {plan row cursor origin} {
                     dict lappend plan rects [list $via [expr {$px - $half}] [expr {$py - $half}] [expr {$px + $half}] [expr {$py + $half}]]
                     if {$via eq "via2"} {
                         dict lappend plan rects [list metal2 [expr {$px - 150}] [expr {$py - 230}] [expr {$px + 150}] [expr {$py + 230}]]
+                    } elseif {$side in {left right}} {
+                        # a side lane leaves along x, so met2 must cover the via by 85 nm along y
+                        dict lappend plan rects [list metal2 [expr {$px - 130}] [expr {$py - 160}] [expr {$px + 130}] [expr {$py + 160}]]
                     }
                     set from [expr {$up ? $py - 230 : $py + 230}]
                 }
@@ -997,10 +982,7 @@ proc nevis::rows::macro {plan row cursor origin} {
         set x [expr {$x + $macrogap}]
     }
 
-    set carry {}
-    if {[dict exists $row carry]} {
-        set carry [dict get $row carry]
-    }
+    set carry [setting $row carry {}]
     lassign [arrange [unique [concat [lmap term $terms { lindex $term 0 }] $carry]] $pairs] nets twists
     set upper [dict create id "$cursor.macro" kind macro nets $nets base $base step $pitch terms $terms \
         slots [dict get $slots macro] twists $twists]
@@ -1027,6 +1009,12 @@ proc nevis::rows::macro {plan row cursor origin} {
 }
 
 # a point of a cell turned clockwise by orient degrees about its origin
+
+# a row's optional key, or its default
+
+proc nevis::rows::setting {row key default} {
+    expr {[dict exists $row $key] ? [dict get $row $key] : $default}
+}
 
 proc nevis::rows::turn {orient x y} {
     switch -- $orient {

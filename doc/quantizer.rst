@@ -1,0 +1,172 @@
+Quantizer datasheet
+===================
+
+The quantizer is the modulator's 3-bit flash: seven instances of the signed-off comparator on one threshold ladder between VREFP and VREFN. Comparator k trips when INP - INN exceeds (2k - 8)/7 x g x (VREFP - VREFN), k = 1 to 7, with g = 0.21875 from ``system/coefficients.toml``, so the thresholds sit midway between the DAC levels scaled by g. At tt they are -337.5, -225, -112.5, 0, 112.5, 225 and 337.5 mV. The outputs OUTP1 to OUTP7 form the thermometer code, OUTP1 being the lowest threshold.
+
+The hand-written schematic is ``blocks/quantizer/quantizer.spice`` and the layout script ``blocks/quantizer/layout.tcl`` takes the ladder's counts and the comparators' nets from it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - the third integrator's outputs, common mode near VCM
+   * - CLK
+     - input
+     - every comparator evaluates on the rising edge and resets while CLK is low
+   * - VREFP, VREFN
+     - reference
+     - ends of the threshold ladder, the DAC references
+   * - OUTP1 to OUTP7
+     - output
+     - thermometer code, held for the whole period
+   * - OUTN1 to OUTN7
+     - output
+     - complements of OUTP1 to OUTP7
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal; VSS also holds the ladder's substrate, its dummies and the guard rings
+
+Ladder
+------
+
+The ladder is one ``nevis::resarray`` of 64 res_xhigh_po units of 0.35 x 8.5 um in four rows, with dummies and its own guard ring: 26 units from VREFN to tap 0, six steps of 2 units to tap 6, and 26 units to VREFP. Tap j sits (26 + 2j)/64 of VREFP - VREFN above VREFN, so tap 3 is the centre and neighbouring taps are 28.1 mV apart at tt. Comparator k takes REFP from tap k - 1 and REFN from tap 7 - k, so each comparator's references lie symmetric about the centre and each tap drives one REFP and one REFN gate. Every string of the array has its centroid at the array centre, so a linear gradient moves no tap. The resarray tiler takes an odd unit count only for a centre unit, so the loop study's first sizing of 13, six times 1 and 13 units of 34 um, which gives the same g, could not be drawn; the design now holds 2 and 26 units of 8.5 um (``doc/system.rst``, Scaling).
+
+The ladder draws 0.450 uA from VREFP at tt, 0.35 uA at ss and 0.58 uA at ff (coefficients file, and ``ladder_ua`` of the ladder bench).
+
+Layout
+------
+
+The cell is 325.25 x 56.74 um (18,453 um2). The seven comparators, each in its own p guard ring on VSS, stand in one row above the ladder, which is turned flat in a row of its own inside its ring. The rows engine routes INP, INN, CLK, the seven taps, the outputs and the supplies on met1 tracks and met2 columns. The comparators take 8,617 um2 and the ladder 970 um2, so routing and space take 48 %. Before the comparator was compacted (2022 um2, ``doc/comparator.rst``), the same floor plan took 24,828 um2.
+
+Benches
+-------
+
+Every bench drives INP and INN about a common mode of VDD/2 + 1.3 mV, the largest of ota3's output common modes above VCM at tt, ss and ff on its stress view (1.22, 1.18 and 1.27 mV, ``doc/opamps.rst``), from ideal sources. VREFP is VDD and VREFN is VSS.
+
+``benches/ladder.sp`` holds the comparators idle with CLK low and prints, for each comparator, the difference of its REFP and REFN taps against its ideal threshold, and the ladder current. Its post script ``benches/ladder_post.py`` reports the worst difference with its sign as ladder_error_mv.
+
+``benches/quantizer.py`` is a command bench. It writes its decks from ``benches/thresholds.sp`` and the extracted netlist that signoff gives it, leaving out the devices whose every terminal is on one net (the ladder's 44 dummy units), which carry no current. Its three modes are:
+
+- ``search`` (bench quantizer_search) finds each comparator's static flip point by bisection, ten halvings of plus and minus 300 mV about the ideal threshold, 0.59 mV at the end. Each step is a 30 ns transient from the operating point with CLK rising at 1 ns, all seven comparators deciding together. A step whose latch has not settled, or a search that ends on the edge of its window, gives no figure. ``benches/quantizer_flips.py`` runs it at tt, ss and ff and writes the flip points to ``benches/quantizer_flips.toml``, which is committed.
+- ``static`` (bench thresholds) does the same search over plus and minus 24 mV about the committed tt flip point of each comparator in four halvings, 3 mV at the end, for the mismatch rows. The quantization of the figure adds 0.75 mV2 to a variance of about 22 mV2.
+- the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 2 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock.
+
+Results
+-------
+
+The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA) and quantizer_ladder_error (within 1 mV) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The ladder rows hold; the threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``.
+
+.. list-table:: Ladder, ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ladder_error_mv
+     - -0.002
+     - -0.002
+     - -0.003
+   * - ladder_ua
+     - 0.450
+     - 0.353
+     - 0.583
+
+.. list-table:: Static flip points in mV, ``make flips`` (benches/quantizer_flips.toml)
+   :header-rows: 1
+
+   * - Comparator
+     - Ideal at tt
+     - tt
+     - ss (ideal x 0.9)
+     - ff (ideal x 1.1)
+   * - 1
+     - -337.5
+     - -375.9
+     - -287.6
+     - -454.2
+   * - 2
+     - -225
+     - -12.0
+     - -18.2
+     - -9.9
+   * - 3
+     - -112.5
+     - -1.5
+     - -3.1
+     - -1.0
+   * - 4
+     - 0
+     - 0.3
+     - 0.3
+     - 0.3
+   * - 5
+     - 112.5
+     - 2.6
+     - 4.3
+     - 2.2
+   * - 6
+     - 225
+     - 12.6
+     - 18.8
+     - 11.1
+   * - 7
+     - 337.5
+     - 377.1
+     - 288.2
+     - 456.5
+
+The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Only comparator 4, whose REFP and REFN are both tap 3, sits where it should. Comparators 2, 3, 5 and 6 trip within 19 mV of zero at every corner, and comparators 1 and 7 move outward by 38 mV at tt and 83 mV at ff and inward by 16 mV at ss. The code stays a thermometer code, so the quantizer still counts, but with thresholds that have little to do with the ladder.
+
+SEQUENCE_RESULTS
+
+Kickback
+--------
+
+The ladder's taps see a source resistance of up to 1 MOhm and each drives one REFP and one REFN gate of six fingers of 3 x 0.8 um. When CLK rises, the tail of every comparator falls, the pair devices turn on, and their channel charge is drawn through the gates from the taps. In a transient of the first design's seven comparators with the input held at -200 mV, tap 0 moved by +56 mV 1 ns after the edge and tap 6 by +193 mV, and both taps fell by about 290 mV over the following 100 ns and stayed there while CLK was high. The input pairs, driven from ideal sources, see none of this. Both parts act on the decision: a difference between the REFP and REFN taps of one comparator moves its threshold one for one, and a fall of the references' common mode against the input's moves the outer thresholds by about 2 mV per mV (``doc/opamps.rst``, Rejection and common-mode shift).
+
+Ideal capacitors from every tap to VSS, added to a copy of the search deck on the present design at tt, give the following errors of comparators 1, 2 and 3 (4 to 7 mirror them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap capacitor
+     - Comparator 1 (mV)
+     - Comparator 2 (mV)
+     - Comparator 3 (mV)
+   * - none
+     - -38.4
+     - 213.0
+     - 111.0
+   * - 2 pF
+     - -8.5
+     - 30.8
+     - 24.3
+   * - 8 pF
+     - -0.9
+     - 9.7
+     - 7.9
+   * - 100 pF
+     - 2.1
+     - 2.6
+     - 2.1
+
+A tap capacitor of about 8 pF per tap would meet the 10 mV row with no margin. Seven of them are 56 pF, about 28,000 um2 of cap_mim_m3_1 before dummies, nearly three times the area plan's share for the whole digital path and quantizer, so none is drawn. Other changes were tried on the first design in copies of the benches, none kept: capacitors of 2 pF between the symmetric taps instead of to VSS (comparator 2 still 187 mV off), inputs driven through 100 kOhm and 7 pF so that they are kicked like the taps (comparator 1 -39.8 mV, comparators 2 and 3 within 6 mV), a gate of the pair's size on every tap with source and drain on CLK to return the channel charge (no flip point found for comparator 1), and in the comparator alone, a separate clocked current source for each pair, which lowered the outer thresholds' sensitivity to common mode from 2.04 to 1.26 mV per mV. The way forward is a comparator whose reference reaches the pair without loading the ladder's taps while it decides, for instance references sampled onto capacitors during reset, with pairs whose linear range covers the outer thresholds.
+
+
+Cross-checks
+------------
+
+``tests/test_ladder_crosscheck.py`` solves the ladder's tap voltages by hand from the extracted netlist's resistor lengths and the kit's sheet and head resistance (``system/kit.py``), and compares them with an operating point of the stress view at tt. Every tap lies 0.21 mV above the hand figure, within the 1 mV bound; the kit's body model, which ngspice makes voltage dependent, shifts the whole ladder alike. ``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail.
+
+Planted slip
+------------
+
+``tests/faults/ladder_end_strings.patch`` shortens both 26-unit end strings of the schematic to 24 units. The layout is rebuilt from the slipped schematic, so LVS passes; signoff's LVS merges series resistors and does not compare their bodies. Every tap spacing becomes a sixtieth of VREFP - VREFN and the thresholds grow by a fifteenth, 22.5 mV at the outer threshold at tt, which the quantizer_ladder_error row catches (fault entry ladder_end_strings in ``signoff/ctdsm3.toml``).

@@ -2,7 +2,7 @@
 
 Nevis is a Tcl library for Magic that builds matched structures for SKY130 analog blocks from hand-drawn leaf cells. A tiler computes a placement plan (a Tcl dict of leaf instances, dummies, wires and ring segments with their nets), a backend paints the plan into Magic, and a writer turns the same plan into a SPICE subcircuit with the kit's device names. Layout and subcircuit therefore hold the same devices, dummies included, and LVS compares like with like.
 
-The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library (finger, tap, resistor and capacitor leaves, `nevis::diffpair`, `nevis::mirror`, `nevis::resarray`, `nevis::caparray`, `nevis::guardring`, the logic leaves and the writer) with its test structures, signed off against the tiles specification, the quantizer's comparator, laid out whole and signed off against its offset rows at tt and over 20 samples at ss and ff, the bias reference with its start-up, laid out and signed off against its start-up from a VDD ramp and from the held zero-current state, supply and output rows, the three integrator op-amps, laid out from one script and signed off in their integrators against gain, bandwidth, both phase margins, tail margin, output range, supply, noise, rejection of VCM and VDD and the output common mode's move over the swing, each of these blocks simulated with the layout stress of its own diffusion (sa and sb), and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
+The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library (finger, tap, resistor and capacitor leaves, `nevis::diffpair`, `nevis::mirror`, `nevis::resarray`, `nevis::caparray`, `nevis::guardring`, the logic leaves and the writer) with its test structures, signed off against the tiles specification, the quantizer's comparator, laid out whole and signed off against its offset rows at tt and over 20 samples at ss and ff, the bias reference with its start-up, laid out and signed off against its start-up from a VDD ramp and from the held zero-current state, supply and output rows, the three integrator op-amps, laid out from one script and signed off in their integrators against gain, bandwidth, both phase margins, tail margin, output range, supply, noise, rejection of VCM and VDD and the output common mode's move over the swing, the quantizer of seven comparators on a threshold ladder, laid out whole and clean in DRC and LVS, whose threshold, kickback and mismatch rows are still open (`doc/quantizer.rst`), each of these blocks simulated with the layout stress of its own diffusion (sa and sb), and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -20,7 +20,8 @@ Debian packages `make`, `python3-venv`, `rsync`, `gcc` and `libopenblas-dev` are
 | `make pictures` | redraws the layout pictures in `doc/pictures/` from the built GDS with KLayout |
 | `make leaves` | redraws the committed leaf cells in `leaf/` from `leaf/make_leaves.tcl` |
 | `make rings` | the guard-ring closure check on the built GDS |
-| `make stress` | the stress views of the comparator, the bias reference, the op-amps and the test structures with transistors: `signoff extract` of each, with sa and sb added from its GDS by `blocks/stress.py`, in `build/extracted/stress/`; sign-off simulates these |
+| `make stress` | the stress views of the comparator, the bias reference, the op-amps, the quantizer and the test structures with transistors: `signoff extract` of each, with sa and sb added from its GDS by `blocks/stress.py`, in `build/extracted/stress/`; sign-off simulates these |
+| `make flips` | finds the quantizer's static flip points at tt, ss and ff and writes `benches/quantizer_flips.toml`, which the quantizer's benches start from (about 5 minutes with a core a corner; run it again after any change to the quantizer or the comparator) |
 | `make coefficients` | regenerates `system/coefficients.toml` from `system/design.toml` (about 30 s) |
 | `make study` | runs every sweep of the loop-filter study into `build/study.txt` (about 3.3 hours on one core, most of it in the duty-cycle section; not part of CI) |
 
