@@ -118,3 +118,5 @@ R9 to R13 belong to the integrator arrays, the digital path and the modulator's 
      - ``stable_dbfs`` in ``system/loop.py`` takes the least stable amplitude over the sine starting at 0, 90, 180 and 270 degrees, each in bins 113 and 127. Every stability figure of the study uses it.
      - ``python -m system.study phases``: the ideal loop at RC 0.72 holds -2.0 and -2.5 dBFS at zero phase (bins 113 and 127) and -7.0 dBFS at 90 degrees, so the zero-phase rule overstated it by 5 dB. The as-built loop, clipping at 500 mV per side, holds -2.5 dBFS at RC 0.72 (was -2.0) and -0.5, -0.5 and -2.0 dBFS at tt, ss and ff, unchanged (``python -m system.study corners``, doc/system.rst). Its stability at RC 0.72 rests on the clipping, and the zero-phase scaling leaves x2 a headroom of 1.04, both listed in ``signoff/pending``. The review's -3.5 dBFS for a mid-cycle start was not reproduced.
 
+
+The second review worked a strongARM with a ladder reference and its kickback and found no fault. The quantizer's benches find one: with the ladder's taps loaded only by the reference gates, the charge drawn by the reference pairs when the tails fall moves comparators 2, 3, 5 and 6 to within 19 mV of zero and comparators 1 and 7 by 16 to 83 mV, at tt, ss and ff (doc/quantizer.rst, Results and Kickback). The threshold, kickback and mismatch rows stand in ``signoff/pending``.

@@ -535,7 +535,7 @@ Magic writes no sa, sb or sd, so the kit's layout stress parameters (saref, sbre
 
 A gate is the overlap of poly and diffusion. Its channel runs along the side where source and drain touch it, and sa and sb are the distances from its two edges to the end of the active area (diffusion and tap) along that direction, through shared diffusion and across the other gates. sa is the side at the lower coordinate. Where the end of the active area differs along the width, the slices are combined as BSIM4 does, with 1/(sa + L/2) averaged over the width. Every finger is a device of its own (nf = 1), for which BSIM4 reads no sd, so sd is written as 0. The netlist carries sizes in um under the kit's ``.option scale=1.0u``, which ngspice applies to sa and sb as well.
 
-Devices are paired with gates by position. Magic extracts the same GDS once more, flattened with the top cell's labels only, in ``build/extracted/stress/work/CELL/``, and each device's reference point must lie in exactly one gate whose length and width agree with the device's. The layout's nets take the netlist's names where their labels agree and the others by elimination over the devices that touch them. Devices of one kind (model, size and nets) are interchangeable in the netlist, and their values are handed out over that kind's lines in order. The step fails with a message that names the device, gate or net for a device in no gate or in two, a gate with no device, a size that differs, a net or device with no counterpart, a kind whose counts differ, and an unreadable GDS, .ext or netlist. ``devices.txt`` in the work folder lists every line's position, size, sa and sb.
+Devices are paired with gates by position. Magic extracts the same GDS once more, flattened, in ``build/extracted/stress/work/CELL/``. The flat copy keeps the top cell's labels and the labels of each child cell renamed with the child's instance name (``Xcompare1/x``, which the netlist spells ``xcompare1_x``); labels further down are dropped, because Magic would name a net after any label on it. Each device's reference point must lie in exactly one gate whose length and width agree with the device's. The layout's nets take the netlist's names where their labels agree and the others by elimination over the devices that touch them. Devices of one kind (model, size and nets) are interchangeable in the netlist, and their values are handed out over that kind's lines in order. The step fails with a message that names the device, gate or net for a device in no gate or in two, a gate with no device, a size that differs, a net or device with no counterpart, a kind whose counts differ, and an unreadable GDS, .ext or netlist. ``devices.txt`` in the work folder lists every line's position, size, sa and sb.
 
 .. list-table:: Stress views from ``make stress``
    :header-rows: 1

@@ -125,7 +125,76 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
 
 The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Only comparator 4, whose REFP and REFN are both tap 3, sits where it should. Comparators 2, 3, 5 and 6 trip within 19 mV of zero at every corner, and comparators 1 and 7 move outward by 38 mV at tt and 83 mV at ff and inward by 16 mV at ss. The code stays a thermometer code, so the quantizer still counts, but with thresholds that have little to do with the ladder.
 
-SEQUENCE_RESULTS
+On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``) no comparator but comparator 4 changes its decision inside its window of plus and minus 2 mV about the static flip point, so threshold_error_mv has no value at any corner and the row fails. Clocked at 640 kHz, comparators 1 to 3 trip more than 2 mV below their static flip points and comparators 5 to 7 more than 2 mV above, at every corner; comparator 4 trips between 0.29 and 0.54 mV at tt. The code stays a thermometer code on every clock of the ramp and kickback runs (bubbles 0). In the kickback run the six comparators other than comparator 4 decide the wrong way 1 mV past their static flip points on one side (comparators 1 to 3 just below, 5 to 7 just above), 6 wrong decisions of 14 at each corner.
+
+.. list-table:: Clocked sequence, ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - threshold_error_mv
+     - no value
+     - no value
+     - no value
+   * - bubbles
+     - 0
+     - 0
+     - 0
+   * - kickback_errors
+     - 6
+     - 6
+     - 6
+   * - supply_ua, ladder and comparators
+     - 2.05
+     - 2.00
+     - 2.31
+   * - mean ladder current over the run (uA)
+     - 0.45
+     - 0.35
+     - 0.58
+
+The comparators draw 1.60, 1.65 and 1.72 uA over the run. The comparator's own bench gives 439 fC per decision at tt with its set-reset latch flipping every period (``doc/comparator.rst``), 1.97 uA for seven at 640 kHz; on the ramp most latches hold their state from clock to clock, which accounts for the lower figure.
+
+.. list-table:: Static flip point against its ideal threshold over 16 samples at tt, ``signoff sim signoff/ctdsm3.toml thresholds --corner tt --samples 16``
+   :header-rows: 1
+
+   * - Comparator
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean plus and minus three sigma (mV)
+   * - 1
+     - -42.13
+     - 7.08
+     - -64.05 to -20.21
+   * - 2
+     - 212.05
+     - 1.90
+     - 206.15 to 217.95
+   * - 3
+     - 110.47
+     - 1.75
+     - 105.05 to 115.89
+   * - 4
+     - 0.11
+     - 1.83
+     - -5.56 to 5.77
+   * - 5
+     - -109.68
+     - 1.49
+     - -114.29 to -105.06
+   * - 6
+     - -212.78
+     - 2.34
+     - -220.03 to -205.52
+   * - 7
+     - 40.68
+     - 7.42
+     - 17.70 to 63.65
+
+Only comparator 4 meets its mismatch row. The sigmas of comparators 2, 3, 5 and 6 lie below the comparator's own 4.75 mV and near the search's 3 mV bins, since their flip points are set by the kick more than by their pairs.
+
 
 Kickback
 --------

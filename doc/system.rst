@@ -688,7 +688,7 @@ Each comparator's threshold is moved by a random error, referred to the comparat
      - 74.2
      - -3.5
 
-The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB and the loop at ff stays stable to -2.0 dBFS. This is the figure the quantizer's mismatch row holds. The comparator's own 5.19 mV sigma on its stress view uses about half of it. At 30 mV sigma the largest draw holds only -3.5 dBFS at ff.
+The quantizer's tolerance is a threshold error of 10 mV sigma, or 30 mV at three sigma, offset and ladder together, for which the median SNDR loses less than 1 dB and the loop at ff stays stable to -2.0 dBFS. This is the figure the quantizer's mismatch row holds. The comparator's own sigma on its stress view, 4.75 mV since its layout was compacted (5.19 mV before), uses about half of it. At 30 mV sigma the largest draw holds only -3.5 dBFS at ff.
 
 Resistor temperature
 --------------------
