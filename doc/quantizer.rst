@@ -55,7 +55,7 @@ Every bench drives INP and INN about a common mode of VDD/2 + 1.3 mV, the larges
 ``benches/quantizer.py`` is a command bench. It writes its decks from ``benches/thresholds.sp`` and the extracted netlist that signoff gives it, leaving out the devices whose every terminal is on one net (the ladder's 44 dummy units), which carry no current. Its three modes are:
 
 - ``search`` (bench quantizer_search) finds each comparator's static flip point by bisection, ten halvings of plus and minus 300 mV about the ideal threshold, 0.59 mV at the end. Each step is a 30 ns transient from the operating point with CLK rising at 1 ns, all seven comparators deciding together. A step whose latch has not settled, or a search that ends on the edge of its window, gives no figure. ``benches/quantizer_flips.py`` runs it at tt, ss and ff and writes the flip points to ``benches/quantizer_flips.toml``, which is committed.
-- ``static`` (bench thresholds) does the same search over plus and minus 24 mV about the committed tt flip point of each comparator in four halvings, 3 mV at the end, for the mismatch rows. The quantization of the figure adds 0.75 mV2 to a variance of about 22 mV2.
+- ``static`` (bench thresholds) does the same search over plus and minus 24 mV about the committed tt flip point of each comparator in four halvings, 3 mV at the end, with steps of 22 ns, for the mismatch rows. The quantization of the figure adds 0.75 mV2 to a variance of about 22 mV2.
 - the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 2 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock.
 
 Results
