@@ -238,4 +238,4 @@ Cross-checks
 Planted slip
 ------------
 
-``tests/faults/ladder_end_strings.patch`` shortens both 26-unit end strings of the schematic to 24 units. The layout is rebuilt from the slipped schematic, so LVS passes; signoff's LVS merges series resistors and does not compare their bodies. Every tap spacing becomes a sixtieth of VREFP - VREFN and the thresholds grow by a fifteenth, 22.5 mV at the outer threshold at tt, which the quantizer_ladder_error row catches (fault entry ladder_end_strings in ``signoff/ctdsm3.toml``).
+``tests/faults/ladder_end_strings.patch`` shortens both 26-unit end strings of the schematic to 22 units. The layout is rebuilt from the slipped schematic, so LVS passes; signoff's LVS merges series resistors and does not compare their bodies. Every tap spacing becomes a fifty-sixth of VREFP - VREFN and the thresholds grow by a seventh, so the quantizer_ladder_error row reads -43.4 to -53.0 mV at the three corners (``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff`` on a copy with the slip applied), and the fault entry ladder_end_strings in ``signoff/ctdsm3.toml`` expects that row to fail. A first version of the slip shortened the end strings to 24 units; that ladder, 60 units in four rows of 15, built, but the quantizer's LVS found VREFN shorted to VSS, the ladder's ring net, so the fault's build failed. The cause was not found and stands in ``signoff/pending``.
