@@ -8,6 +8,7 @@ strongARM comparator offset, decision time and supply charge
 
 .param period=1.5625u
 .csparam supply={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
 * supplies
 Vsupply vdd 0 {vdd}
@@ -118,6 +119,8 @@ echo "offset_zero_mv = $offset1"
 echo "offset_top_mv = $offset2"
 echo "offset_bottom_mv = $offset3"
 
+* decision time and charge, which no row reads with mismatch, are left out of the samples
+if mismatch eq 0
 * decision time, 1 mV over the zero reference flip point
 alter vrefp dc = $half
 alter vrefn dc = $half
@@ -169,6 +172,7 @@ else
   echo "idd_clk_low_na = nan"
   echo "idd_clk_high_na = nan"
   echo "charge_fc = nan"
+end
 end
 .endc
 

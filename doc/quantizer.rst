@@ -55,8 +55,8 @@ Every bench drives INP and INN about a common mode of VDD/2 + 1.3 mV, the larges
 ``benches/quantizer.py`` is a command bench. It writes its decks from ``benches/thresholds.sp`` and the extracted netlist that signoff gives it, leaving out the devices whose every terminal is on one net (the ladder's 44 dummy units), which carry no current. Its three modes are:
 
 - ``search`` (bench quantizer_search) finds each comparator's static flip point by bisection, ten halvings of plus and minus 300 mV about the ideal threshold, 0.59 mV at the end. Each step is a 30 ns transient from the operating point with CLK rising at 1 ns, all seven comparators deciding together. A step whose latch has not settled, or a search that ends on the edge of its window, gives no figure. ``benches/quantizer_flips.py`` runs it at tt, ss and ff and writes the flip points to ``benches/quantizer_flips.toml``, which is committed.
-- ``static`` (bench thresholds) does the same search over plus and minus 24 mV about the committed tt flip point of each comparator in four halvings, 3 mV at the end, with steps of 22 ns, for the mismatch rows. The quantization of the figure adds 0.75 mV2 to a variance of about 22 mV2.
-- the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 2 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock.
+- ``static`` (bench thresholds) does the same search over plus and minus 24 mV about the committed tt flip point of each comparator in three halvings, 6 mV at the end, with steps of 22 ns, for the mismatch rows. The quantization of the figure adds 3 mV2 to the variance, about 50 mV2 for the outer comparators.
+- the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 1 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock.
 
 Results
 -------
@@ -125,7 +125,7 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
 
 The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Only comparator 4, whose REFP and REFN are both tap 3, sits where it should. Comparators 2, 3, 5 and 6 trip within 19 mV of zero at every corner, and comparators 1 and 7 move outward by 38 mV at tt and 83 mV at ff and inward by 16 mV at ss. The code stays a thermometer code, so the quantizer still counts, but with thresholds that have little to do with the ladder.
 
-On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``) no comparator but comparator 4 changes its decision inside its window of plus and minus 2 mV about the static flip point, so threshold_error_mv has no value at any corner and the row fails. Clocked at 640 kHz, comparators 1 to 3 trip more than 2 mV below their static flip points and comparators 5 to 7 more than 2 mV above, at every corner; comparator 4 trips between 0.29 and 0.54 mV at tt. The code stays a thermometer code on every clock of the ramp and kickback runs (bubbles 0). In the kickback run the six comparators other than comparator 4 decide the wrong way 1 mV past their static flip points on one side (comparators 1 to 3 just below, 5 to 7 just above), 6 wrong decisions of 14 at each corner.
+On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``) no comparator but comparator 4 changes its decision inside its window about the static flip point, so threshold_error_mv has no value at any corner and the row fails. In a run with windows of plus and minus 2 mV, comparators 1 to 3 tripped more than 2 mV below their static flip points and comparators 5 to 7 more than 2 mV above, at every corner, and comparator 4 between 0.29 and 0.54 mV at tt; the windows were narrowed to 1 mV afterwards to save CI time. The code stays a thermometer code on every clock of the ramp and kickback runs (bubbles 0). In the kickback run the six comparators other than comparator 4 decide the wrong way 1 mV past their static flip points on one side (comparators 1 to 3 just below, 5 to 7 just above), 6 wrong decisions of 14 at each corner.
 
 .. list-table:: Clocked sequence, ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``
    :header-rows: 1
@@ -157,7 +157,7 @@ On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt
 
 The comparators draw 1.60, 1.65 and 1.72 uA over the run. The comparator's own bench gives 439 fC per decision at tt with its set-reset latch flipping every period (``doc/comparator.rst``), 1.97 uA for seven at 640 kHz; on the ramp most latches hold their state from clock to clock, which accounts for the lower figure.
 
-.. list-table:: Static flip point against its ideal threshold over 16 samples at tt, ``signoff sim signoff/ctdsm3.toml thresholds --corner tt --samples 16``
+.. list-table:: Static flip point against its ideal threshold over 16 samples at tt, ``signoff sim signoff/ctdsm3.toml thresholds --corner tt --samples 16`` with four halvings (3 mV), before the search was cut to three for CI time
    :header-rows: 1
 
    * - Comparator
@@ -193,7 +193,7 @@ The comparators draw 1.60, 1.65 and 1.72 uA over the run. The comparator's own b
      - 7.42
      - 17.70 to 63.65
 
-Only comparator 4 meets its mismatch row. The sigmas of comparators 2, 3, 5 and 6 lie below the comparator's own 4.75 mV and near the search's 3 mV bins, since their flip points are set by the kick more than by their pairs.
+Only comparator 4 meets its mismatch row. The sigmas of comparators 2, 3, 5 and 6 lie below the comparator's own 4.75 mV and near the search's bins, since their flip points are set by the kick more than by their pairs.
 
 
 Kickback

@@ -65,24 +65,31 @@ def test_flip_points_of_an_exact_quantizer_lie_within_half_a_step():
     assert figures['kickback_errors'] == '0'
 
 
+def shifted(offsets):
+    """Centres and flip points that sit offsets mV from the ideal thresholds, each flip
+    0.3 mV above its centre, so each flip point reads offset + 0.5 mV."""
+    centres = [ideal + offset for ideal, offset in zip(IDEAL, offsets)]
+    return centres, [centre + 0.3 for centre in centres]
+
+
 @pytest.mark.parametrize('sign', [1, -1])
 def test_worst_error_keeps_its_sign_in_either_position(sign):
-    flips = list(IDEAL)
-    flips[1] += sign * 1.6
-    flips[5] -= sign * 0.7
-    figures = run_figures(flips)
-    assert float(figures['threshold_error_mv']) == pytest.approx(sign * 1.5, abs=0.51)
+    offsets = [0.0] * 7
+    offsets[1] = sign * 6.0 - 0.5
+    offsets[5] = -sign * 3.0 - 0.5
+    centres, flips = shifted(offsets)
+    figures = run_figures(flips, centres=centres)
+    assert float(figures['threshold_error_mv']) == pytest.approx(sign * 6.0)
 
 
 def test_larger_error_is_taken_in_both_orders():
-    first = list(IDEAL)
-    first[0] += 1.6
-    first[6] -= 0.7
-    second = list(IDEAL)
-    second[0] -= 0.7
-    second[6] += 1.6
-    assert float(run_figures(first)['threshold_error_mv']) == pytest.approx(1.5, abs=0.51)
-    assert float(run_figures(second)['threshold_error_mv']) == pytest.approx(1.5, abs=0.51)
+    first = [0.0] * 7
+    first[0], first[6] = 7.5, -4.5
+    second = [0.0] * 7
+    second[0], second[6] = -4.5, 7.5
+    for offsets in (first, second):
+        centres, flips = shifted(offsets)
+        assert float(run_figures(flips, centres=centres)['threshold_error_mv']) == pytest.approx(8.0)
 
 
 def test_flip_outside_its_window_is_no_figure():
