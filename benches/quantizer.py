@@ -23,6 +23,7 @@ FLIPS = ROOT / 'benches' / 'quantizer_flips.toml'
 KICK_PAST_MV = 1.0
 KICK_FAR_MV = 100.0
 RUN_SECONDS = 3600
+EDGE = 1e-12
 
 # the settings that signoff gives its own decks
 SPICEINIT = '''set num_threads=1
@@ -191,6 +192,9 @@ def read_table(path):
 
 def at(times, values, moment):
     """Linear interpolation of a waveform at one moment inside it."""
+    # the run's last point can fall a rounding error short of its stop time
+    if times[-1] < moment <= times[-1] + EDGE:
+        moment = times[-1]
     if not times[0] <= moment <= times[-1]:
         raise BenchError('no waveform at %.4g s' % moment)
     low, high = 0, len(times) - 1

@@ -254,3 +254,13 @@ def test_search_figures_keep_a_missing_flip_as_nan():
 def test_search_figures_refuse_a_short_or_garbled_log(log, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.searched_figures(log)
+
+
+def test_mean_up_to_a_stop_a_rounding_error_past_the_last_point():
+    times = [0.0, 1e-6, 1.1249999999e-4]
+    assert bench.mean(times, [1.0, 1.0, 1.0], 0.0, 1.125e-4) == pytest.approx(1.0)
+
+
+def test_moment_well_past_the_waveform_fails():
+    with pytest.raises(bench.BenchError, match='no waveform'):
+        bench.at([0.0, 1e-6], [1.0, 1.0], 1.1e-6)
