@@ -1,0 +1,77 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / 'build' / 'extracted' / 'stress' / 'quantizer.spice'
+sys.path.insert(0, str(ROOT / 'benches'))
+
+import ladder as bench
+import netlist
+
+VDD = 1.8
+FREQUENCY = 1e6
+TOLERANCE = 0.03
+
+
+def exposed(text):
+    """The extracted quantizer with its taps added to its ports."""
+    text, count = re.subn(r'^(\.subckt quantizer .*)$', r'\1 ' + ' '.join(bench.TAPS), text, flags=re.M | re.I)
+    assert count == 1, 'no single .subckt quantizer line'
+    return text
+
+
+def ac_deck(models, driven):
+    outputs = ' '.join('p%d' % k for k in range(1, 8)) + ' ' + ' '.join('n%d' % k for k in range(1, 8))
+    holds = ['Vhold%d hold%d 0 dc %.6f ac 0' % (j, j, (26 + 2 * j) / 64 * VDD) for j in range(7)]
+    sources = {'clk': 'Vclock clk 0 dc 0', 'inp': 'Vinp inp 0 dc %g' % (VDD / 2), 'inn': 'Vinn inn 0 dc %g' % (VDD / 2)}
+    lines = [
+        'quantizer taps held at ac ground, one net driven',
+        '.lib %s tt' % models,
+        '.include quantizer.spice',
+        'Vsupply vdd 0 %g' % VDD,
+        'Vrefp vrefp 0 %g' % VDD,
+    ] + [source + (' ac 1' if net == driven else '') for net, source in sources.items()] + holds + [
+        'Xdut inp inn clk vrefp 0 %s vdd 0 %s quantizer' % (outputs, ' '.join('hold%d' % j for j in range(7))),
+        '.control',
+        'set num_threads=1',
+        'ac lin 1 %g %g' % (FREQUENCY, FREQUENCY),
+    ] + ['print imag(i(vhold%d))' % j for j in range(7)] + ['.endc', '.end', '']
+    return '\n'.join(lines)
+
+
+def simulated(tmp_path, driven):
+    """Capacitance in fF from the driven net into each tap, from the current of its holding source."""
+    models = Path(os.environ['PDK_ROOT']) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
+    (tmp_path / 'quantizer.spice').write_text(exposed(EXTRACTED.read_text()))
+    (tmp_path / 'coupling.sp').write_text(ac_deck(models, driven))
+    (tmp_path / '.spiceinit').write_text('set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n')
+    result = subprocess.run(['ngspice', '-b', 'coupling.sp'], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600, env=dict(os.environ, OMP_NUM_THREADS='1'))
+    assert result.returncode == 0, result.stdout[-2000:]
+    farads = {}
+    for j in range(7):
+        found = re.findall(r'^imag\(i\(vhold%d\)\)\s*=\s*(\S+)' % j, result.stdout, re.M)
+        assert len(found) == 1, result.stdout[-2000:]
+        farads['tap%d' % j] = float(found[0]) / (2 * math.pi * FREQUENCY) * 1e15
+    return farads
+
+
+# The ac current also holds the pairs' gate capacitance through their tails, which the sum
+# leaves out. CLK reaches the taps through the tail switch alone, about 0.1 fF, while INP
+# and INN add about 0.9 fF to every tap, so the clock is the point compared.
+@pytest.mark.sim
+def test_summed_capacitance_against_an_ac_run(tmp_path):
+    driven, tap = 'clk', 'tap6'
+    assert shutil.which('ngspice'), 'ngspice not found'
+    assert EXTRACTED.is_file(), 'make stress first'
+    table = bench.coupling(netlist.flatten(netlist.subcircuits(EXTRACTED.read_text()), 'quantizer'))
+    farads = simulated(tmp_path, driven)
+    print('%s to %s: %.3f fF summed, %.3f fF from the ac run' % (driven, tap, table[tap, driven], farads[tap]))
+    assert farads[tap] == pytest.approx(table[tap, driven], rel=TOLERANCE)
