@@ -48,9 +48,29 @@ The cell is 325.25 x 56.74 um (18,453 um2). The seven comparators, each in its o
 Benches
 -------
 
-Every bench drives INP and INN about a common mode of VDD/2 + 1.3 mV, the largest of ota3's output common modes above VCM at tt, ss and ff on its stress view (1.22, 1.18 and 1.27 mV, ``doc/opamps.rst``), from ideal sources. VREFP is VDD and VREFN is VSS.
+The clocked benches drive INP and INN about a common mode of VDD/2 + 1.3 mV, the largest of ota3's output common modes above VCM at tt, ss and ff on its stress view (1.22, 1.18 and 1.27 mV, ``doc/opamps.rst``), from ideal sources. VREFP is VDD and VREFN is VSS.
 
-``benches/ladder.sp`` holds the comparators idle with CLK low and prints, for each comparator, the difference of its REFP and REFN taps against its ideal threshold, and the ladder current. Its post script ``benches/ladder_post.py`` reports the worst difference with its sign as ladder_error_mv.
+``benches/ladder.py`` (bench ladder) is a command bench that reads each comparator's own reference pins. It flattens the netlist that signoff gives it, the extracted one or the schematic under ``signoff sim --schematic``. A comparator's inner nets appear as xcompare3_y in the flat extracted netlist and as xcompare3.y in the flattened schematic, and either form is taken. For comparator k (instance Xcompare1 to Xcompare7), REFP is the gate net of the transistors between its y and tail nets other than INN, and REFN the gate net of those between x and tail other than INP. The pair tiler ties each dummy's gate to the pair's bulk, so a transistor whose gate is on its bulk is left out. Exactly one net must remain for each pin. A comparator whose nets or pins are not found, or whose pin has two candidate nets, stops the bench with an error and no figure.
+
+The pins are then read at an operating point with CLK low, INP and INN at VDD/2, VREFP at VDD and VREFN at VSS. The bench prints the nets found for each comparator and the figures below. The ideal threshold is (2k - 8)/7 x g x VDD with g from ``system/coefficients.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ladder_error_mv_k
+     - v(REFP) - v(REFN) of comparator k against its ideal threshold, in mV
+   * - ladder_error_mv
+     - the worst of the seven, with its sign
+   * - ladder_ua
+     - current from VREFP into the ladder
+   * - tap_coupling_ff_j_NET
+     - sum of the netlist's capacitors between tap j and NET (clk, inp, inn or another tap), in fF
+   * - tap_coupling_ff
+     - the greatest of these, whose pair is named on a line of its own
+
+The schematic holds no capacitors, so on it the bench prints no coupling figure and the coupling row fails as unmeasured rather than passing at zero. The coupling figure counts capacitors only. The pairs' gate capacitance through their tails adds 0.8 to 1.2 fF from INP and from INN to every tap, which the figure leaves out (Cross-checks). The pin slips that the bench catches are given under Planted slips.
 
 ``benches/quantizer.py`` is a command bench. It writes its decks from ``benches/thresholds.sp`` and the extracted netlist that signoff gives it, leaving out the devices whose every terminal is on one net (the ladder's 44 dummy units), which carry no current. Its three modes are:
 
@@ -61,7 +81,7 @@ Every bench drives INP and INN about a common mode of VDD/2 + 1.3 mV, the larges
 Results
 -------
 
-The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA) and quantizer_ladder_error (within 1 mV) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The ladder rows hold; the threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``.
+The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 4 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The coupling row's bound follows from the tap storage planned, about 8 pF per tap, on which a full-swing edge of 1.98 V (ff) through 4 fF moves a tap by 1 mV, a tenth of the threshold error row. The two ladder rows hold. The threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``. The coupling row does not hold either, and is expected to fail until VSS shields are drawn beside the taps.
 
 .. list-table:: Ladder, ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``
    :header-rows: 1
@@ -78,6 +98,30 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
      - 0.450
      - 0.353
      - 0.583
+   * - tap_coupling_ff
+     - 36.85
+     - 36.85
+     - 36.85
+
+The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corner tt --schematic``) reads -0.0002 mV at tt and gives no coupling figure. Every comparator reads its drawn taps in both views. The greatest couplings, which do not change with the corner, are between taps and between a tap and an input or the clock:
+
+.. list-table:: Greatest tap couplings, same run
+   :header-rows: 1
+
+   * - Pair
+     - fF
+   * - tap 0 and tap 6
+     - 36.85
+   * - tap 1 and tap 5
+     - 28.40
+   * - CLK and tap 6
+     - 24.88
+   * - INN and tap 0
+     - 23.66
+   * - tap 2 and tap 4
+     - 19.66
+   * - tap 3 and tap 4
+     - 17.72
 
 .. list-table:: Static flip points in mV, ``make flips`` (benches/quantizer_flips.toml)
    :header-rows: 1
@@ -233,9 +277,55 @@ A tap capacitor of about 8 pF per tap would meet the 10 mV row with no margin. S
 Cross-checks
 ------------
 
-``tests/test_ladder_crosscheck.py`` solves the ladder's tap voltages by hand from the extracted netlist's resistor lengths and the kit's sheet and head resistance (``system/kit.py``), and compares them with an operating point of the stress view at tt. Every tap lies 0.21 mV above the hand figure, within the 1 mV bound; the kit's body model, which ngspice makes voltage dependent, shifts the whole ladder alike. ``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail.
+``tests/test_ladder_crosscheck.py`` solves the ladder's tap voltages by hand from the extracted netlist's resistor lengths and the kit's sheet and head resistance (``system/kit.py``), and compares them with an operating point of the stress view at tt. Every tap lies 0.21 mV above the hand figure, within the 1 mV bound; the kit's body model, which ngspice makes voltage dependent, shifts the whole ladder alike.
 
-Planted slip
-------------
+``tests/test_ladder_bench.py`` runs the pin search and the coupling sum on small hand-written netlists in ``tests/cases/ladder/``, flat and hierarchical, with dummies, a missing pin, two candidate nets, a missing comparator and a garbled capacitor, and the figures with unequal errors and couplings in both orders and garbled, missing or repeated voltages in the log.
 
-``tests/faults/ladder_end_strings.patch`` shortens both 26-unit end strings of the schematic to 22 units. The layout is rebuilt from the slipped schematic, so LVS passes; signoff's LVS merges series resistors and does not compare their bodies. Every tap spacing becomes a fifty-sixth of VREFP - VREFN and the thresholds grow by a seventh, so the quantizer_ladder_error row reads -43.4 to -53.0 mV at the three corners (``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff`` on a copy with the slip applied), and the fault entry ladder_end_strings in ``signoff/ctdsm3.toml`` expects that row to fail. A first version of the slip shortened the end strings to 24 units; that ladder, 60 units in four rows of 15, built, but the quantizer's LVS found VREFN shorted to VSS, the ladder's ring net, so the fault's build failed. The cause was not found and stands in ``signoff/pending``.
+``tests/test_ladder_coupling.py`` compares the summed coupling with an AC run of the stress view at tt at 1 MHz, in which the seven taps are brought out as ports and held at AC ground by sources at their nominal voltages while one net is driven. The current into the tap's source gives the capacitance. From CLK to tap 6 the sum is 24.88 fF and the AC run gives 24.99 fF, within the test's 3 % bound. Driven from INP or INN, every tap takes 0.8 to 1.2 fF more than the sum, through the gate capacitance of the pairs and their tails (INN to tap 0 24.48 fF against 23.66 fF), and the test holds this excess between 0.5 and 1.5 fF. The figures are from ``pytest -s -m sim tests/test_ladder_coupling.py``. ``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail.
+
+Planted slips
+-------------
+
+Each slip below is a patch of the quantizer's schematic. The fault's build rebuilds the layout from the slipped schematic, so LVS compares like with like and passes. Each fault entry in ``signoff/ctdsm3.toml`` expects quantizer_ladder_error to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Slip
+   * - ladder_end_strings
+     - ``tests/faults/ladder_end_strings.patch``
+     - both 26-unit end strings shortened to 22 units
+   * - ladder_refp_slip
+     - ``tests/faults/ladder_refp_slip.patch``
+     - comparator 3's REFP on tap 1 in place of tap 2
+   * - ladder_swapped_references
+     - ``tests/faults/ladder_swapped_references.patch``
+     - comparator 6's REFP and REFN exchanged (tap 1 and tap 5)
+
+The two pin slips carry no context lines, so they still apply when lines are added around the comparators. The figures below were read in a copy of the project with the patch applied and the fault's build run, by ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``. In the copies of the two pin slips, ``signoff run signoff/ctdsm3.toml --only spec --items=quantizer_ladder_error`` failed the row and ``signoff run signoff/ctdsm3.toml --only lvs`` passed, while the same spec run of the clean project passed the row. The faults group of ``signoff run`` was not run for them, because it also runs every bench of the clean project.
+
+.. list-table:: ladder_error_mv under each slip
+   :header-rows: 1
+
+   * - Fault
+     - tt
+     - ss
+     - ff
+   * - ladder_end_strings
+     - -48.2
+     - -43.4
+     - -53.0
+   * - ladder_refp_slip
+     - -56.25
+     - -50.63
+     - -61.88
+   * - ladder_swapped_references
+     - -450.00
+     - -405.00
+     - -495.00
+
+Under ladder_refp_slip, comparator 3 reads one tap spacing, a thirty-second of VDD, below its threshold, and every other comparator stays within 0.003 mV. Under ladder_swapped_references, comparator 6 reads -225 mV in place of +225 mV at tt. The first ladder bench read the taps by name (tap k - 1 and tap 7 - k), which neither pin slip moves.
+
+Every tap spacing under ladder_end_strings becomes a fifty-sixth of VREFP - VREFN and the thresholds grow by a seventh. signoff's LVS merges series resistors and does not compare their bodies. A first version of the slip shortened the end strings to 24 units; that ladder, 60 units in four rows of 15, built, but the quantizer's LVS found VREFN shorted to VSS, the ladder's ring net, so the fault's build failed. The cause was not found and stands in ``signoff/pending``.

@@ -64,8 +64,8 @@ def simulated(tmp_path, driven):
 
 
 # The ac current also holds the pairs' gate capacitance through their tails, which the sum
-# leaves out. CLK reaches the taps through the tail switch alone, about 0.1 fF, while INP
-# and INN add about 0.9 fF to every tap, so the clock is the point compared.
+# leaves out. CLK adds about 0.1 fF to a tap that way, INP and INN 0.8 to 1.2 fF, so the
+# clock is the point compared.
 @pytest.mark.sim
 def test_summed_capacitance_against_an_ac_run(tmp_path):
     driven, tap = 'clk', 'tap6'
@@ -75,3 +75,15 @@ def test_summed_capacitance_against_an_ac_run(tmp_path):
     farads = simulated(tmp_path, driven)
     print('%s to %s: %.3f fF summed, %.3f fF from the ac run' % (driven, tap, table[tap, driven], farads[tap]))
     assert farads[tap] == pytest.approx(table[tap, driven], rel=TOLERANCE)
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize('driven', ['inp', 'inn'])
+def test_inputs_reach_every_tap_through_the_pairs(tmp_path, driven):
+    assert shutil.which('ngspice'), 'ngspice not found'
+    assert EXTRACTED.is_file(), 'make stress first'
+    table = bench.coupling(netlist.flatten(netlist.subcircuits(EXTRACTED.read_text()), 'quantizer'))
+    farads = simulated(tmp_path, driven)
+    for tap in bench.TAPS:
+        print('%s to %s: %.3f fF summed, %.3f fF from the ac run' % (driven, tap, table[tap, driven], farads[tap]))
+        assert 0.5 < farads[tap] - table[tap, driven] < 1.5
