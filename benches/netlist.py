@@ -50,17 +50,18 @@ def statements(text):
 
 
 def subcircuits(text):
-    """Every .subckt by lower-case name."""
+    """Every .subckt by lower-case name, the first where one is defined twice."""
     found, current = {}, None
     for line in statements(text):
         words = line.lower().split()
         if words[0] == '.subckt':
-            if current is not None:
-                raise NetlistError('.subckt %s inside another subcircuit' % words[1])
             if len(words) < 2:
                 raise NetlistError('.subckt without a name')
+            if current is not None:
+                raise NetlistError('.subckt %s inside another subcircuit' % words[1])
+            # ngspice keeps a subcircuit's first definition
             current = Subcircuit([word for word in words[2:] if '=' not in word], [])
-            found[words[1]] = current
+            found.setdefault(words[1], current)
         elif words[0] == '.ends':
             if current is None:
                 raise NetlistError('.ends without .subckt')
@@ -118,9 +119,8 @@ def expand(table, name, outer, prefix, elements, path):
             given = positional[2:3] + [word[2:] for word in words[1:] if word.startswith('c=')]
             if len(positional) < 2 or len(given) != 1:
                 raise NetlistError('capacitor %s%s needs two nodes and one value' % (prefix, head))
-            value = given[0]
             elements.append(Element(prefix + head, 'capacitor', [net(node) for node in positional[:2]],
-                                    value=number(value)))
+                                    value=number(given[0])))
         else:
             elements.append(Element(prefix + head, 'other', [net(node) for node in positional[:2]]))
 

@@ -77,6 +77,11 @@ def test_unclosed_subcircuit_fails():
         netlist.subcircuits('.subckt quantizer a b\nR1 a b 1k\n')
 
 
+def test_first_of_two_definitions_is_kept():
+    text = '.subckt quantizer a b\nR1 a b 1k\n.ends\n.subckt quantizer a b\nC1 a b 1f\n.ends\n'
+    assert [element.name for element in netlist.flatten(netlist.subcircuits(text), 'quantizer')] == ['r1']
+
+
 def test_instance_with_wrong_node_count_fails():
     text = '.subckt pair a b\nR1 a b 1k\n.ends\n.subckt quantizer a b c\nX1 a b c pair\n.ends\n'
     with pytest.raises(netlist.NetlistError, match='gives 3 nodes to pair of 2 ports'):
