@@ -52,4 +52,11 @@ foreach {w l} {
     nevis::leaf::drawmim $w $l
 }
 
+# nfet capacitor fingers
+foreach {w l} {
+    7.5 8
+} {
+    nevis::leaf::drawmoscap $w $l
+}
+
 quit -noprompt

@@ -280,3 +280,75 @@ proc nevis::leaf::drawmim {w l} {
     magic::save
     return $name
 }
+
+# nfet capacitor finger in nm: the gate reaches a poly contact strip below
+# the diffusion and a p tap strip runs above it, so a finger abuts its
+# neighbours at sd + l and the next row at w + rowextra
+namespace eval nevis::leaf {
+    variable capbelow 475
+    variable captap 400
+    variable capabove 830
+    variable rowextra 1480
+}
+
+proc nevis::leaf::moscapname {w l} {
+    return "moscap_w[nevis::spell $w]_l[nevis::spell $l]"
+}
+
+proc nevis::leaf::moscapparse {name} {
+    if {![regexp {^moscap_w([0-9p]+)_l([0-9p]+)$} $name -> w l]} {
+        error "'$name' is not a capacitor finger leaf name"
+    }
+    return [dict create model sky130_fd_pr__nfet_01v8 w [string map {p .} $w] l [string map {p .} $l]]
+}
+
+proc nevis::leaf::drawmoscap {w l} {
+    variable sd
+    variable contact
+    variable endcap
+    variable capbelow
+    variable captap
+    variable capabove
+    set name [moscapname $w $l]
+    set w [nevis::nm $w]
+    set l [nevis::nm $l]
+    set right [expr {2 * $sd + $l}]
+    set inset [expr {($sd - $contact) / 2}]
+
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase *
+
+    # diffusion and gate, the gate carried down to its contact strip
+    rect ndiff 0 0 $right $w
+    rect nfet $sd 0 [expr {$sd + $l}] $w
+    rect poly $sd -$capbelow [expr {$sd + $l}] [expr {$w + $endcap}]
+    rect polycont [expr {$sd + 80}] -395 [expr {$sd + $l - 80}] -225
+    rect locali 0 -$capbelow $right -190
+    foreach x [list $inset [expr {$sd + $l + $inset}]] {
+        rect mcon $x -415 [expr {$x + $contact}] -245
+    }
+    rect metal1 0 -$capbelow $right -185
+
+    # source and drain columns up to the tap strip
+    foreach x [list $inset [expr {$sd + $l + $inset}]] {
+        rect ndiffc $x 60 [expr {$x + $contact}] [expr {$w - 60}]
+        rect locali $x -20 [expr {$x + $contact}] [expr {$w + $capabove}]
+    }
+
+    # tap strip with its metal1 bar; the contacts stop short of the next
+    # finger's, whose cuts Magic places apart
+    set tap [expr {$w + $captap}]
+    set top [expr {$w + $capabove}]
+    set last [expr {$sd + $l - $inset}]
+    rect psd 0 $tap $right $top
+    rect psc $inset [expr {$tap + 130}] $last [expr {$top - 130}]
+    rect locali 0 $tap $right $top
+    rect mcon $inset [expr {$tap + 130}] $last [expr {$top - 130}]
+    rect metal1 0 [expr {$tap + 70}] $right [expr {$top - 70}]
+
+    magic::property generator "leaf/make_leaves.tcl"
+    magic::cellname filepath $name $nevis::leafdir
+    magic::save
+    return $name
+}

@@ -2,7 +2,7 @@ namespace eval nevis {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable out [file join $root build]
     variable leafdir [file join $root leaf]
-    namespace export diffpair mirror guardring gate resarray caparray spice draw
+    namespace export diffpair mirror guardring gate resarray caparray moscap spice draw
 }
 
 # lengths are integer nanometres on the 5 nm grid
