@@ -225,7 +225,7 @@ proc nevis::moscap {prefix args} {
 # start from a schematic
 
 proc nevis::moscap::parse {name} {
-    if {![regexp {^(.+)_w([0-9p]+)_l([0-9p]+)_c([0-9]+)_r([0-9]+)_m([0-9]+)$} $name -> prefix w l columns rows mim]} {
+    if {![regexp {^(.+)_w([0-9p]+)_l([0-9p]+)_c([1-9][0-9]*)_r([1-9][0-9]*)_m([01])$} $name -> prefix w l columns rows mim]} {
         error "'$name' is not a MOS capacitor cell name"
     }
     set options [dict create prefix $prefix w [string map {p .} $w] l [string map {p .} $l] \
