@@ -24,11 +24,26 @@ set strings [concat {*}[lmap name $names count $counts { list $name $count }]]
 set ladder [dict get [nevis::resarray [dict get $options prefix] -strings $strings \
     -w [dict get $options w] -l [dict get $options l] -rows [dict get $options rows] -ring 1] plan]
 
-# the ladder turned flat in a row of its own, the comparators in one row above it
+# tap stores, one cell for each size the schematic asks for
+set stores {}
+set storeplans [dict create]
+foreach k {0 1 2 3 4 5 6} {
+    set target [dict get $devices Xstore$k target]
+    if {![dict exists $storeplans $target]} {
+        set options [nevis::moscap::parse $target]
+        dict set storeplans $target [dict get [nevis::moscap [dict get $options prefix] \
+            -w [dict get $options w] -l [dict get $options l] -columns [dict get $options columns] \
+            -rows [dict get $options rows] -mim [dict get $options mim] -ring 1] plan]
+    }
+    lappend stores [macro Xstore$k [dict get $storeplans $target]]
+}
+
+# the ladder turned flat and the tap stores in a row of their own, the
+# comparators in one row above it
 set turned [macro Xladder $ladder]
 dict set turned orient 90
 set rows [list \
-    [dict create kind macro macros [list $turned]] \
+    [dict create kind macro macros [concat [list $turned] $stores]] \
     [dict create kind macro macros [lmap k {1 2 3 4 5 6 7} { macro Xcompare$k $::comparatorplan }]]]
 
 set plan [nevis::rows::build quantizer $rows $ports]

@@ -10,6 +10,17 @@
 Xladder VREFP tap6 tap6 tap5 tap5 tap4 tap4 tap3 tap3 tap2 tap2 tap1 tap1 tap0 tap0 VREFN VSS VSS
 + ladder_w0p35_l8p5_26_2_2_2_2_2_2_26_r4
 
+* charge storage on every tap against the reference pairs' kickback: 18 nfet
+* fingers of 7.5 x 8 um (about 8 pF of gate at the taps' bias) with mim squares
+* above them (2.2 pF), in a p ring
+Xstore0 tap0 VSS store_w7p5_l8_c3_r6_m1
+Xstore1 tap1 VSS store_w7p5_l8_c3_r6_m1
+Xstore2 tap2 VSS store_w7p5_l8_c3_r6_m1
+Xstore3 tap3 VSS store_w7p5_l8_c3_r6_m1
+Xstore4 tap4 VSS store_w7p5_l8_c3_r6_m1
+Xstore5 tap5 VSS store_w7p5_l8_c3_r6_m1
+Xstore6 tap6 VSS store_w7p5_l8_c3_r6_m1
+
 * comparator k trips at (2k - 8)/32 (VREFP - VREFN): REFP on tap k - 1, REFN on tap 7 - k
 Xcompare1 INP INN tap0 tap6 CLK OUTP1 OUTN1 VDD VSS comparator
 Xcompare2 INP INN tap1 tap5 CLK OUTP2 OUTN2 VDD VSS comparator
