@@ -79,7 +79,7 @@ flips: all stress
 	$(PYTHON) benches/quantizer_flips.py
 
 extract: all stress
-	signoff extract signoff/tiles.toml tile_resarray tile_caparray
+	signoff extract signoff/tiles.toml tile_resarray tile_caparray tile_moscap
 
 signoff: all rings extract
 	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/stress/comparator.spice $(PYTHON) -m pytest -q -n 2 --dist loadfile -m sim tests
