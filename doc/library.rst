@@ -30,6 +30,8 @@ Leaf cells are committed under ``leaf/`` and redrawn by ``make leaves`` from ``l
      - one res_xhigh_po unit of body width W (0.35, 0.69 or 1.41 um), a uhrpoly body between two xpc heads of 2.16 um, each head holding one 0.19 x 2.0 um licon slot under li1; L is the length that Magic extracts and the model takes, the drawn body plus 0.16 um
    * - ``mim_wW_lL``
      - one cap_mim_m3_1 unit with a W by L um mimcap, a metal3 bottom plate 0.14 um larger than the mimcap on three sides and 0.41 um larger below (room for a via2 or via3 to the plate), and a 1.2 um square mimcc contact under a metal4 pad in the upper right corner
+   * - ``moscap_wW_lL``
+     - one nfet_01v8 finger of width W and length L for ``nevis::moscap``, with its gate carried 0.475 um below the diffusion to a poly contact strip under a metal1 gate bar, source and drain columns on li1 up to a p tap strip 0.4 um above the diffusion, and a metal1 tap bar on the strip
 
 Fingers abut at a pitch of 0.43 um plus L, so neighbouring fingers share one source or drain region. A tiler that needs a size with no leaf stops with a message that names the leaf.
 
@@ -372,6 +374,111 @@ Capacitance from a terminal's wiring to other nets loads that terminal to AC gro
    ``tile_caparray``: capacitors of 8, 8, 16 and 32 units of mim_w10_l10 with a ring of 36 dummy units (``make pictures``)
 
 
+nevis::moscap
+-------------
+
+::
+
+    nevis::moscap PREFIX -w W -l L -columns C -rows R ?-mim 1? ?-ring 0?
+
+Draws a capacitor from one net to ground: nfet_01v8 fingers with their gates on ``top`` and their sources, drains and body on ``bottom``, and with ``-mim 1`` a cap_mim_m3_1 square stacked above every finger. It returns a dict with the cell name, the pin locations and the plan. The cell is named ``PREFIX_wW_lL_cC_rR_mM`` (``store_w7p5_l8_c3_r6_m1``), so a schematic that asks for another size, count or plate option does not match in LVS, and ``nevis::moscap::parse`` gives the options back from the name. The tiler prints the number of fingers, the gate area and the side of the mim squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-w``, ``-l``
+     - required
+     - finger width and length in um; a leaf ``moscap_wW_lL`` must exist
+   * - ``-columns``, ``-rows``
+     - required
+     - fingers in each row and rows of fingers, positive integers
+   * - ``-mim``
+     - 1
+     - 1 stacks a mim square over every finger; 0 draws the fingers alone
+   * - ``-ring``
+     - 0
+     - 1 places the capacitor in a p guard ring on ``bottom``; 0 leaves the substrate to the tap strips of the rows
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - ``top``
+     - every gate and every mim bottom plate, labelled on metal1 at the top of the gate spine
+   * - ``bottom``
+     - sources, drains, body and every mim top plate, labelled on the ring, or without a ring at the top of the tap spine
+
+The plan holds one subcircuit line for each finger (``XM bottom top bottom bottom sky130_fd_pr__nfet_01v8 w=W l=L``) and, with mim plates, one for each square (``XC bottom top sky130_fd_pr__cap_mim_m3_1``, the top plate first as the kit orders it). LVS therefore compares every device with its size.
+
+Fingers of one row share their source and drain regions, at a pitch of L plus 0.43 um, and rows stack at W plus 1.48 um. Every row has a p tap strip above its diffusion, so the body is tied within 0.4 um of every finger with or without the ring. The gate bars of all rows run left to a metal1 spine that carries ``top``, and the tap bars run right to a spine on ``bottom``, which meets the ring when there is one. Nothing else is routed within the rows.
+
+The mim squares are the finger pitch less 0.84 um on a side (the least mimcap spacing, capm.2a), centred over the fingers, and all stand on one metal3 bottom plate that reaches 0.42 um past them. The bottom plate is on ``top``, joined to the gate spine by a metal3 tab in the first row. The top plates are on ``bottom``. A metal4 strap along each row joins their contacts to a bar over the tap spine, where the strap drops through a metal3 island to metal1. The island keeps 1.34 um from every mimcap (capm.11 in Magic, capm.2b_a in the kit's KLayout deck), which sets the tap spine's place. With the top plates on ground, anything routed over the cell on metal4 or metal5 couples to ground and not to the tap, and the tap net stays at or below metal3, where it meets the gates.
+
+The kit's older KLayout deck (``sky130A.lydrc``) refuses a mimcap that straddles diffusion, poly, li1 or metal1 (capm.10), which a mim square over a finger does. The deck signoff runs (``sky130A_mr.drc``) and Magic's rules have no such rule, and ``tile_moscap`` and the quantizer pass both.
+
+The gate capacitance depends on the bias. At the quantizer's taps (0.73 to 1.07 V at tt) the fingers are in moderate inversion, and the kit's nfet model (BSIM4 capMod 2) places the inversion charge below the surface, in series with the oxide. One 7.5 by 8 um finger at 1.07 V reads 458.82 fF as the kit has it, 502.40 fF on the same card with capMod 1, and 501.93 fF by hand from the oxide and overlaps (``pytest -m sim -s tests/test_moscap_crosscheck.py``). Poly depletion plays no part, as the card's ngate of 1e23 cm-3 leaves none. The hand figure of the test structure below is therefore 6 to 14 % above the simulated capacitance, the most at the lowest bias and at ss, where the bias is vdd/2 of 1.62 V and the threshold is highest.
+
+``tile_moscap`` is one quantizer tap store: 18 fingers of 7.5 by 8 um in 3 columns and 6 rows under mim squares of 7.59 um, in a p ring.
+
+.. list-table:: tile_moscap
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - cell, ring included
+     - 30.38 by 56.62 um, 1720 um2
+   * - finger pitch
+     - 8.43 by 8.98 um
+   * - gate area
+     - 1080 um2, 63 % of the cell
+   * - mim area
+     - 1037 um2
+   * - capacitance at tt, gate at 0.9 V
+     - 10.39 pF, 6.04 fF/um2 over the cell
+
+``benches/moscap.sp`` drives the gate of three copies of the extracted structure at 1 MHz, one at each of the ladder voltages of tap3 (vdd/2, the row's figure), tap0 (26/64 of vdd) and tap6 (38/64 of vdd), and measures the current into ``bottom``. ``benches/moscap_post.py`` computes the hand figure from the devices of the tiler's subcircuit: for every finger eps_ox/toxe times W by L less 2 dlc, plus cgso and cgdo times W, with toxe, epsrox, dlc, cgso and cgdo read from the nfet_01v8 bin that ngspice takes for the finger in the kit's model files at the corner's process (``system/gatecap.py``), and for every square the kit's mim area capacitance on its side plus the corner's width bias (``system/kit.py``). Only cgso and cgdo move with the corner, through the oxide thickness ratio, and toxe stays at 4.148 nm. It prints ``capacitance_pf``, ``hand_pf`` with its gate and mim parts, and ``error_pct``, ``low_error_pct`` and ``high_error_pct`` at the three biases.
+
+.. list-table:: tile_moscap after extraction (parasitics "c"), ``signoff sim signoff/tiles.toml moscap --corner tt,ss,ff``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``capacitance_pf``
+     - 10.386
+     - 10.393
+     - 10.297
+   * - ``hand_pf`` (gate, mim)
+     - 11.191 (9.035, 2.157)
+     - 11.496 (9.032, 2.464)
+     - 10.910 (9.037, 1.873)
+   * - ``error_pct``, gate at tap3
+     - -7.198
+     - -9.602
+     - -5.614
+   * - ``low_error_pct``, tap0
+     - -10.564
+     - -13.649
+     - -7.777
+   * - ``high_error_pct``, tap6
+     - -5.702
+     - -7.412
+     - -4.644
+
+The moscap_hand row (within 5 % at tt, ss and ff) fails at every corner for the reason above. The miss lies in the gate part, because the kit models the mim as the same area capacitance that the hand figure takes. At tt the extracted netlist adds 138.7 fF of wiring between the ports, so the fingers hold about 10.386 - 2.157 - 0.139 = 8.09 pF against 9.035 pF by hand (-10.5 %), as a single finger does at 0.9 V.
+
+In the quantizer every tap has a ``store_w7p5_l8_c3_r6_m1`` with a ring, placed in the ladder's row. The quantizer is then 325.25 by 101.17 um (32,905 um2, ``make``), and the extracted taps hold 10.21, 10.37, 10.47, 10.55, 10.64, 10.71 and 10.78 pF for tap0 to tap6 at tt, each at its own ladder voltage, with the comparators' gates and the wiring included. Tap3 holds 1.6 % more than ``tile_moscap`` at the same 0.9 V (``pytest -m sim -s tests/test_moscap_crosscheck.py``, at 10 MHz so that the ladder's resistance adds nothing to the imaginary part).
+
+.. figure:: pictures/tile_moscap.png
+
+   ``tile_moscap``: 18 nfet fingers of 7.5 by 8 um under mim squares, in a p ring (``make pictures``)
+
+
 nevis::guardring
 ----------------
 
@@ -452,6 +559,9 @@ Test structures
    * - ``tile_caparray``
      - ``nevis::caparray`` capacitors of 8, 8, 16 and 32 units of mim_w10_l10, p ring
      - c
+   * - ``tile_moscap``
+     - ``nevis::moscap`` 18 nfet fingers of 7.5 by 8 um under mim squares, p ring
+     - c
 
 .. list-table:: Benches
    :header-rows: 1
@@ -471,10 +581,13 @@ Test structures
    * - ``cap_ratio``
      - ``tile_caparray``
      - an AC run at 1 MHz with every other port at AC ground; each capacitor's capacitance between its terminals per unit against that of all capacitors together, and the worst error with its sign, ``error_ppm``
+   * - ``moscap``
+     - ``tile_moscap``
+     - an AC run at 1 MHz with the gate at vdd/2; the capacitance against the hand figure from the kit's oxide, overlap and mim figures, ``error_pct``
 
 signoff's LVS merges series resistors and does not compare resistor bodies, so a string one unit short is seen by the string_ratio row alone. The planted fault ``string_unit_shorted`` in ``signoff/tiles.toml`` (``tests/faults/short_unit.py``) covers the unit nearest the centre of the built ``tile_resarray`` with li1, and the row must fail on it. It reads 43,345 ppm at tt, the 12-unit string measuring 11 units.
 
-Three tests marked ``sim`` compare a figure with a hand calculation at tt (``make signoff``):
+Five tests marked ``sim`` compare a figure with a hand calculation or a second simulation at tt (``make signoff``):
 
 .. list-table::
    :header-rows: 1
@@ -491,6 +604,12 @@ Three tests marked ``sim`` compare a figure with a hand calculation at tt (``mak
    * - ``tests/test_caparray_crosscheck.py``: capacitor c1 of the extracted ``tile_caparray`` against 8 units from the model's area capacitance and width bias
      - 1.6514 pF
      - 1.6484 pF (+0.18 %)
+   * - ``tests/test_moscap_crosscheck.py``: one 7.5 by 8 um finger at 1.07 V on the kit's bin card with capMod 1, against the oxide and overlaps read by ``system/gatecap.py``
+     - 502.40 fF
+     - 501.93 fF (+0.09 %)
+   * - ``tests/test_moscap_crosscheck.py``: tap3 of the extracted quantizer at 10 MHz against the extracted ``tile_moscap`` at the same 0.9 V
+     - 10.5475 pF
+     - 10.3858 pF (+1.6 %)
 
 .. list-table:: Results at tt, ss and ff after extraction, transistors with sa and sb (``signoff run signoff/tiles.toml``, spec/values.csv)
    :header-rows: 1
@@ -520,13 +639,18 @@ Three tests marked ``sim`` compare a figure with a hand calculation at tt (``mak
      - -178.3
      - -157.0
      - -204.0
+   * - ``moscap.error_pct``
+     - -5 to 5 %
+     - -7.198
+     - -9.602
+     - -5.614
 
 Schematic-driven blocks
 -----------------------
 
 ``nevis::netlist PATH CELL`` reads the instances of one subcircuit from a hand-written schematic, and ``nevis::segment`` turns a kit transistor line (``w``, ``l`` and ``m`` fingers) into a row segment. A block's layout script takes its device sizes from its schematic this way, so the two cannot drift apart.
 
-The tiled structures of a schematic are read back from their cell names. ``nevis::diffpair::parse``, ``nevis::mirror::parse``, ``nevis::resarray::parse`` and ``nevis::caparray::parse`` each take a cell name and return the tiler's options as a dict (``prefix``, the sizes, and ``fingers``, ``ratios``, ``pattern``, ``rows``, ``diode`` or ``counts`` as the tiler takes them). A name that does not parse fails with a message that names it. The mirror and array procedures also rebuild the name from the options and fail when it differs, so a name that the tiler would spell otherwise (``w1p0`` for ``w1``, or ``_r1``) is refused as well. The names of resistor arrays and capacitor arrays hold the unit counts but not the names of the strings or capacitors, which the script chooses and which only name the ports. The op-amps' script ``blocks/ota/layout.tcl`` builds ``ota1``, ``ota2`` and ``ota3`` from their schematics this way, and ``blocks/bias/layout.tcl`` the bias reference.
+The tiled structures of a schematic are read back from their cell names. ``nevis::diffpair::parse``, ``nevis::mirror::parse``, ``nevis::resarray::parse``, ``nevis::caparray::parse`` and ``nevis::moscap::parse`` each take a cell name and return the tiler's options as a dict (``prefix``, the sizes, and ``fingers``, ``ratios``, ``pattern``, ``rows``, ``diode``, ``counts``, ``columns`` or ``mim`` as the tiler takes them). A name that does not parse fails with a message that names it. The mirror and array procedures also rebuild the name from the options and fail when it differs, so a name that the tiler would spell otherwise (``w1p0`` for ``w1``, or ``_r1``) is refused as well. The names of resistor arrays and capacitor arrays hold the unit counts but not the names of the strings or capacitors, which the script chooses and which only name the ports. The op-amps' script ``blocks/ota/layout.tcl`` builds ``ota1``, ``ota2`` and ``ota3`` from their schematics this way, and ``blocks/bias/layout.tcl`` the bias reference.
 
 Stress-aware extraction
 -----------------------

@@ -11,7 +11,7 @@ PIXELS = 900
 
 # test structures drawn in doc/library.rst, small and large of each tiler
 CELLS = ('tile_diffpair_small', 'tile_diffpair', 'tile_ring_n', 'tile_mirror', 'tile_mirror_large',
-         'tile_resarray', 'tile_resarray_large', 'tile_caparray_small', 'tile_caparray')
+         'tile_resarray', 'tile_resarray_large', 'tile_caparray_small', 'tile_caparray', 'tile_moscap')
 
 
 def layer_properties():
