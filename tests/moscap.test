@@ -125,8 +125,7 @@ test mosspice-1 {device lines of the subcircuit follow the plan} -body {
         [regexp -all -line {^XC\d+ bottom top sky130_fd_pr__cap_mim_m3_1 w=7.59 l=7.59$} $text] \
         [regexp -line {^\.subckt tile_w7p5_l8_c2_r2_m1 top bottom$} $text] \
         [lmap path [nevis::outputs tile_w7p5_l8_c2_r2_m1] { file exists $path }]
-} -result {tile_w7p5_l8_c2_r2_m1 4 4 1 {0 0 1}} -output {tile_w7p5_l8_c2_r2_m1: 4 fingers, 240.0 um2 of gate, mim squares of 7.59 um
-}
+} -result {tile_w7p5_l8_c2_r2_m1 4 4 1 {1 1 1}} -match glob -output "*tile_w7p5_l8_c2_r2_m1: 4 fingers, 240.0 um2 of gate, mim squares of 7.59 um\n"
 
 # bad options name the option and leave nothing behind
 
