@@ -420,7 +420,7 @@ The mim squares are the finger pitch less 0.84 um on a side (the least mimcap sp
 
 The kit's older KLayout deck (``sky130A.lydrc``) refuses a mimcap that straddles diffusion, poly, li1 or metal1 (capm.10), which a mim square over a finger does. The deck signoff runs (``sky130A_mr.drc``) and Magic's rules have no such rule, and ``tile_moscap`` and the quantizer pass both.
 
-The gate capacitance depends on the bias. At the quantizer's taps (0.73 to 1.07 V at tt) the fingers are in moderate inversion, and the kit's nfet model (BSIM4 capMod 2) places the inversion charge below the surface, in series with the oxide. One 7.5 by 8 um finger at 1.07 V reads 458.82 fF as the kit has it, 502.40 fF on the same card with capMod 1, and 501.93 fF by hand from the oxide and overlaps (``pytest -m sim -s tests/test_moscap_crosscheck.py``). Poly depletion plays no part, as the card's ngate of 1e23 cm-3 leaves none. The hand figure of the test structure below is therefore 6 to 14 % above the simulated capacitance, the most at the lowest bias and at ss, where the bias is vdd/2 of 1.62 V and the threshold is highest.
+The gate capacitance depends on the bias. At the quantizer's taps (0.73 to 1.07 V at tt) the fingers are in moderate inversion, and the kit's nfet model (BSIM4 capMod 2) places the inversion charge below the surface, in series with the oxide. One 7.5 by 8 um finger at 1.07 V reads 458.82 fF as the kit has it, 502.40 fF on the same card with capMod 1, and 501.93 fF by hand from the oxide and overlaps (``pytest -m sim -s tests/test_moscap_crosscheck.py``). Poly depletion plays no part, as the card's ngate of 1e23 cm-3 leaves none. The simulated capacitance of the test structure below is therefore 4.6 to 13.6 % under its hand figure, the most at the lowest bias and at ss, where vdd/2 is 0.81 V and the threshold is highest.
 
 ``tile_moscap`` is one quantizer tap store: 18 fingers of 7.5 by 8 um in 3 columns and 6 rows under mim squares of 7.59 um, in a p ring.
 
