@@ -8,7 +8,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 OTAS := ota1 ota2 ota3
 BLOCKS := comparator bias ota tiles quantizer
-TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small
+TILES := tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large tile_resarray tile_resarray_large tile_resarray_tie tile_caparray tile_caparray_small tile_moscap
 CELLS := comparator bias $(OTAS) quantizer $(TILES)
 RINGED := $(filter-out tile_resarray_tie,$(CELLS))
 STRESSED := comparator bias $(OTAS) quantizer tile_diffpair tile_diffpair_small tile_ring_n tile_mirror tile_mirror_large
@@ -79,7 +79,7 @@ flips: all stress
 	$(PYTHON) benches/quantizer_flips.py
 
 extract: all stress
-	signoff extract signoff/tiles.toml tile_resarray tile_caparray
+	signoff extract signoff/tiles.toml tile_resarray tile_caparray tile_moscap
 
 signoff: all rings extract
 	NEVIS_COMPARATOR_NETLIST=$(CURDIR)/build/extracted/stress/comparator.spice $(PYTHON) -m pytest -q -n 2 --dist loadfile -m sim tests
