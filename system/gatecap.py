@@ -9,7 +9,10 @@ from system import kit, lod
 NFET = 'sky130_fd_pr__nfet_01v8'
 MIM = 'sky130_fd_pr__cap_mim_m3_1'
 VACUUM_FARADS_PER_METRE = 8.8541878128e-12
+SILICON_PERMITTIVITY = 11.7
 METRES_PER_UM = 1e-6
+CELSIUS_TO_KELVIN = 273.15
+BOLTZMANN_VOLTS_PER_KELVIN = 8.617087e-5
 PROCESSES = ('tt', 'ss', 'ff', 'sf', 'fs')
 
 # what signoff's run header sets for a corner run without Monte Carlo
@@ -20,6 +23,21 @@ RUN_PARAMETERS = {
 
 # the card values the hand figure takes
 NAMES = ('toxe', 'epsrox', 'cgso', 'cgdo', 'dlc', 'dwc')
+
+# and for the inversion charge centroid, with their length, width and area bin terms
+CENTROID_NAMES = ('vth0', 'k1', 'ndep', 'voffcv', 'kt1', 'tnom')
+BINNED = ('vth0', 'k1', 'voffcv', 'kt1')
+
+# BSIM4 defaults of the centroid values the kit's card leaves out; toxp is toxe - dtox unless given
+CENTROID_DEFAULTS = {'dtox': 0.0, 'ados': 1.0, 'bdos': 1.0, 'phin': 0.0}
+
+# BSIM4 takes an ndep above this as per m3, so the figure refuses it rather than guess the unit
+MOST_DOPING_PER_CM3 = 1e20
+
+# BSIM4's fit of the centroid depth in inversion: 1.9 nm at zero drive, and the scale of toxp
+CENTROID_DEPTH_M = 1.9e-9
+CENTROID_SCALE_PER_M = 2e8
+CENTROID_POWER = 0.7
 
 PARAMETER = re.compile(r'([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|[^\s{}=;]+)')
 
@@ -33,16 +51,68 @@ class Gate:
     cgdo: float
     dlc: float
     dwc: float
+    toxp: float = None
+    ados: float = 1.0
+    bdos: float = 1.0
+    phin: float = 0.0
+    ndep: float = None
+    tnom: float = None
+    vth0: float = None
+    k1: float = None
+    voffcv: float = None
+    kt1: float = None
+    vfb: float = None
+    vth_shift: float = 0.0
 
     def oxide_farads_per_um2(self):
         return VACUUM_FARADS_PER_METRE * self.epsrox / self.toxe * METRES_PER_UM ** 2
 
-    def finger_farads(self, width_um, length_um):
-        """Oxide capacitance of the finger's capacitance area and its two overlaps."""
+    def surface_potential(self):
+        """phis of BSIM4 from ndep, with kT/q and ni at tnom."""
+        kelvin = self.tnom + CELSIUS_TO_KELVIN
+        thermal = BOLTZMANN_VOLTS_PER_KELVIN * kelvin
+        gap = 1.16 - 7.02e-4 * kelvin ** 2 / (kelvin + 1108.0)
+        intrinsic = 1.45e10 * (kelvin / 300.15) ** 1.5 * math.exp(21.5565981 - gap / (2 * thermal))
+        return 0.4 + self.phin + thermal * math.log(self.ndep / intrinsic)
+
+    def threshold(self, celsius):
+        """vth0 with the corner's shift and kt1's temperature term, at zero body bias."""
+        ratio = (celsius + CELSIUS_TO_KELVIN) / (self.tnom + CELSIUS_TO_KELVIN)
+        return self.vth0 + self.vth_shift + self.kt1 * (ratio - 1)
+
+    def centroid_metres(self, gate_volts, celsius):
+        """Depth X_DC of the inversion charge below the surface."""
+        drive = gate_volts - self.threshold(celsius) - self.voffcv
+        if not drive > 0:
+            raise ValueError('card %s: gate at %.4g V is %.4g V short of inversion (vth %.4g V, voffcv %.4g V); '
+                             'the centroid figure holds in inversion only'
+                             % (self.card, gate_volts, -drive, self.threshold(celsius), self.voffcv))
+
+        # without a vfb on the card, BSIM4 takes vfb = vth0 - phis - k1 sqrt(phis)
+        phis = self.surface_potential()
+        if self.vfb is None:
+            offset = self.k1 * math.sqrt(phis)
+        else:
+            offset = max(self.vth0 - self.vfb - phis, 0.0)
+
+        scaled = (drive + 4 * offset) / (CENTROID_SCALE_PER_M * self.toxp)
+        return self.ados * CENTROID_DEPTH_M / (1 + scaled ** (CENTROID_POWER * self.bdos))
+
+    def centroid_ratio(self, gate_volts, celsius):
+        """Coxeff over eps_ox/toxe: toxp's oxide in series with eps_si over X_DC."""
+        oxide = VACUUM_FARADS_PER_METRE * self.epsrox / self.toxp
+        centroid = VACUUM_FARADS_PER_METRE * SILICON_PERMITTIVITY / self.centroid_metres(gate_volts, celsius)
+        return oxide * centroid / (oxide + centroid) * self.toxe / (VACUUM_FARADS_PER_METRE * self.epsrox)
+
+    def finger_farads(self, width_um, length_um, gate_volts=None, celsius=None):
+        """Oxide capacitance of the finger's capacitance area and its two overlaps.
+        Given the gate voltage and temperature, the area term takes the inversion
+        charge centroid in series; without them it is the oxide alone."""
         width = lod.checked_size('width_um', width_um) - 2 * self.dwc / METRES_PER_UM
         length = lod.checked_size('length_um', length_um) - 2 * self.dlc / METRES_PER_UM
         overlap = (self.cgso + self.cgdo) * METRES_PER_UM * width
-        return self.oxide_farads_per_um2() * width * length + overlap
+        ratio = 1.0 if gate_volts is None else self.centroid_ratio(gate_volts, celsius)
+        return self.oxide_farads_per_um2() * width * length * ratio + overlap
 
 
 def parameter_files(process):
@@ -116,21 +186,53 @@ def evaluate(text, parameters, where, depth=0):
     return result
 
 
+def card_value(card, name, parameters):
+    if name not in card.values:
+        raise ValueError('card %s in %s has no %s' % (card.name, card.path, name))
+    return evaluate(card.values[name], parameters, 'card %s %s' % (card.name, name))
+
+
+def binned(card, name, width_um, length_um, parameters):
+    """A card value with its length, width and area terms at the drawn size."""
+    scale = 1.0 if card_value(card, 'binunit', parameters) == 1 else METRES_PER_UM
+    inverse_length = 1 / (length_um * scale)
+    inverse_width = 1 / (width_um * scale)
+    value = card_value(card, name, parameters)
+    for prefix, factor in (('l', inverse_length), ('w', inverse_width), ('p', inverse_length * inverse_width)):
+        if prefix + name in card.values:
+            value += card_value(card, prefix + name, parameters) * factor
+    return value
+
+
 def nfet_gate(width_um, length_um, process='tt', cards=None, parameters=None):
-    """Oxide thickness, overlaps and capacitance offsets of the nfet_01v8 bin
-    that ngspice takes for the finger, at a process corner."""
+    """Oxide thickness, overlaps, capacitance offsets and charge centroid values
+    of the nfet_01v8 bin that ngspice takes for the finger, at a process corner."""
     if cards is None:
         cards = lod.read_cards(lod.model_file(NFET), NFET)
     if parameters is None:
         parameters = read_parameters(parameter_files(process))
     card = lod.pick_bin(cards, width_um, length_um)
-    values = {}
-    for name in NAMES:
-        if name not in card.values:
-            raise ValueError('card %s in %s has no %s' % (card.name, card.path, name))
-        values[name] = evaluate(card.values[name], parameters, 'card %s %s' % (card.name, name))
+    values = {name: card_value(card, name, parameters) for name in NAMES}
     if values['toxe'] <= 0 or values['epsrox'] <= 0:
         raise ValueError('card %s: toxe %g and epsrox %g must be positive' % (card.name, values['toxe'], values['epsrox']))
+
+    # charge centroid
+    for name in CENTROID_NAMES:
+        values[name] = binned(card, name, width_um, length_um, parameters) if name in BINNED \
+            else card_value(card, name, parameters)
+    for name, default in CENTROID_DEFAULTS.items():
+        values[name] = card_value(card, name, parameters) if name in card.values else default
+    dtox = values.pop('dtox')
+    values['toxp'] = card_value(card, 'toxp', parameters) if 'toxp' in card.values else values['toxe'] - dtox
+    if 'vfb' in card.values:
+        values['vfb'] = card_value(card, 'vfb', parameters)
+    values['vth_shift'] = evaluate('sw_vth0_' + NFET, parameters, 'corner %s threshold shift' % process)
+    for name in ('toxp', 'ados', 'bdos', 'k1'):
+        if values[name] <= 0:
+            raise ValueError('card %s: %s %g must be positive' % (card.name, name, values[name]))
+    if not 0 < values['ndep'] <= MOST_DOPING_PER_CM3:
+        raise ValueError('card %s: ndep %g must be in cm-3, above 0 and at most %g'
+                         % (card.name, values['ndep'], MOST_DOPING_PER_CM3))
     return Gate(card.name, **values)
 
 
@@ -168,15 +270,18 @@ def subcircuit_devices(path, cell):
     return devices
 
 
-def hand_farads(devices, process, cap):
-    """Gate and mim parts of the hand figure of a capacitor's devices."""
+def hand_farads(devices, process, cap, gate_volts=None, celsius=None):
+    """Gate and mim parts of the hand figure of a capacitor's devices, the gate
+    part with the charge centroid at the gate voltage and temperature given, or
+    of the oxide alone without them."""
     gates = {}
     gate = 0.0
     mim = 0.0
     for model, width, length in devices:
         if model == NFET:
             if (width, length) not in gates:
-                gates[width, length] = nfet_gate(width, length, process).finger_farads(width, length)
+                finger = nfet_gate(width, length, process)
+                gates[width, length] = finger.finger_farads(width, length, gate_volts, celsius)
             gate += gates[width, length]
         elif model == MIM:
             mim += kit.capacitor_farads(width, length, cap)
