@@ -48,15 +48,21 @@ def finger_deck(capmod):
 
 @pytest.mark.sim
 def test_finger_oxide_figure_against_the_card_without_its_charge_centroid(tmp_path):
-    hand = gatecap.nfet_gate(WIDTH_UM, LENGTH_UM).finger_farads(WIDTH_UM, LENGTH_UM)
+    gate = gatecap.nfet_gate(WIDTH_UM, LENGTH_UM)
+    hand = gate.finger_farads(WIDTH_UM, LENGTH_UM)
+    centroid = gate.finger_farads(WIDTH_UM, LENGTH_UM, STRONG_GATE, 27)
     plain = files.read_figures(kit.run_deck(tmp_path / 'capmod1', finger_deck(1)), ['farads'])['farads']
     kit_model = files.read_figures(kit.run_deck(tmp_path / 'capmod2', finger_deck(2)), ['farads'])['farads']
-    print('finger at %g V: hand %.2f fF, card with capmod 1 %.2f fF, as the kit has it (capmod 2) %.2f fF'
-          % (STRONG_GATE, hand * 1e15, plain * 1e15, kit_model * 1e15))
+    print('finger at %g V: hand %.2f fF, with the centroid %.2f fF, card with capmod 1 %.2f fF, '
+          'as the kit has it (capmod 2) %.2f fF' % (STRONG_GATE, hand * 1e15, centroid * 1e15, plain * 1e15, kit_model * 1e15))
     assert plain == pytest.approx(hand, rel=0.01)
 
-    # capmod 2 puts the inversion charge's centroid below the surface, in series with the oxide
+    # capmod 2 puts the inversion charge's centroid below the surface, in series
+    # with the oxide, and lowers the inversion charge by the rise of the surface
+    # potential with the gate, which the hand figure leaves out
     assert 0.85 < kit_model / hand < 0.95
+    assert kit_model < centroid < hand
+    assert 0.93 < kit_model / centroid < 0.97
 
 
 def tap_deck(quantizer, tile):
