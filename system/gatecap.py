@@ -24,9 +24,11 @@ RUN_PARAMETERS = {
 # the card values the hand figure takes
 NAMES = ('toxe', 'epsrox', 'cgso', 'cgdo', 'dlc', 'dwc')
 
-# and for the inversion charge centroid, with their length, width and area bin terms
-CENTROID_NAMES = ('vth0', 'k1', 'ndep', 'voffcv', 'kt1', 'tnom')
-BINNED = ('vth0', 'k1', 'voffcv', 'kt1')
+# and for the inversion charge, with their length, width and area bin terms. A card
+# without moin is refused rather than given BSIM4's default of 15, because moin is
+# the fitted value of the surface potential term.
+CENTROID_NAMES = ('vth0', 'k1', 'ndep', 'voffcv', 'kt1', 'tnom', 'moin')
+BINNED = ('vth0', 'k1', 'voffcv', 'kt1', 'moin')
 
 # BSIM4 defaults of the centroid values the kit's card leaves out; toxp is toxe - dtox unless given
 CENTROID_DEFAULTS = {'dtox': 0.0, 'ados': 1.0, 'bdos': 1.0, 'phin': 0.0}
@@ -63,6 +65,8 @@ class Gate:
     kt1: float = None
     vfb: float = None
     vth_shift: float = 0.0
+    moin: float = None
+    toxm: float = None
 
     def oxide_farads_per_um2(self):
         return VACUUM_FARADS_PER_METRE * self.epsrox / self.toxe * METRES_PER_UM ** 2
@@ -80,23 +84,29 @@ class Gate:
         ratio = (celsius + CELSIUS_TO_KELVIN) / (self.tnom + CELSIUS_TO_KELVIN)
         return self.vth0 + self.vth_shift + self.kt1 * (ratio - 1)
 
-    def centroid_metres(self, gate_volts, celsius):
-        """Depth X_DC of the inversion charge below the surface."""
+    def drive(self, gate_volts, celsius):
+        """Vgsteff,cv in its strong-inversion form, refused short of inversion."""
         drive = gate_volts - self.threshold(celsius) - self.voffcv
         if not drive > 0:
             raise ValueError('card %s: gate at %.4g V is %.4g V short of inversion (vth %.4g V, voffcv %.4g V); '
                              'the centroid figure holds in inversion only'
                              % (self.card, gate_volts, -drive, self.threshold(celsius), self.voffcv))
+        return drive
 
-        # without a vfb on the card, BSIM4 takes vfb = vth0 - phis - k1 sqrt(phis)
+    def flat_band_offset(self):
+        """vth0 - vfb - phis. Without a vfb on the card, BSIM4 takes vfb = vth0 - phis - k1 sqrt(phis)."""
         phis = self.surface_potential()
         if self.vfb is None:
-            offset = self.k1 * math.sqrt(phis)
-        else:
-            offset = max(self.vth0 - self.vfb - phis, 0.0)
+            return self.k1 * math.sqrt(phis)
+        return max(self.vth0 - self.vfb - phis, 0.0)
 
-        scaled = (drive + 4 * offset) / (CENTROID_SCALE_PER_M * self.toxp)
-        return self.ados * CENTROID_DEPTH_M / (1 + scaled ** (CENTROID_POWER * self.bdos))
+    def centroid_scaled(self, gate_volts, celsius):
+        drive = self.drive(gate_volts, celsius)
+        return ((drive + 4 * self.flat_band_offset()) / (CENTROID_SCALE_PER_M * self.toxp)) ** (CENTROID_POWER * self.bdos)
+
+    def centroid_metres(self, gate_volts, celsius):
+        """Depth X_DC of the inversion charge below the surface."""
+        return self.ados * CENTROID_DEPTH_M / (1 + self.centroid_scaled(gate_volts, celsius))
 
     def centroid_ratio(self, gate_volts, celsius):
         """Coxeff over eps_ox/toxe: toxp's oxide in series with eps_si over X_DC."""
@@ -104,14 +114,46 @@ class Gate:
         centroid = VACUUM_FARADS_PER_METRE * SILICON_PERMITTIVITY / self.centroid_metres(gate_volts, celsius)
         return oxide * centroid / (oxide + centroid) * self.toxe / (VACUUM_FARADS_PER_METRE * self.epsrox)
 
+    def centroid_slope(self, gate_volts, celsius):
+        """d(Coxeff)/dVg over eps_ox/toxe. With s the power-law term of X_DC,
+        dX_DC/dVg = -X_DC 0.7 bdos s / ((1 + s) (Vgsteff + 4 (vth0 - vfb - phis)))
+        and d(Coxeff)/dVg = -Coxeff^2 / eps_si dX_DC/dVg."""
+        scaled = self.centroid_scaled(gate_volts, celsius)
+        reach = self.drive(gate_volts, celsius) + 4 * self.flat_band_offset()
+        depth_slope = -self.centroid_metres(gate_volts, celsius) * CENTROID_POWER * self.bdos * scaled \
+            / ((1 + scaled) * reach)
+        oxide = VACUUM_FARADS_PER_METRE * self.epsrox / self.toxe
+        return -self.centroid_ratio(gate_volts, celsius) ** 2 * oxide * depth_slope \
+            / (VACUUM_FARADS_PER_METRE * SILICON_PERMITTIVITY)
+
+    def surface_rise(self, gate_volts, celsius):
+        """phi_delta of capMod 2 and its slope with the gate, with kT/q at the
+        corner temperature and K1ox = k1 toxe/toxm:
+        phi_delta = kT/q ln(1 + Vgsteff (Vgsteff + 2 K1ox sqrt(phis)) / (moin K1ox^2 kT/q))."""
+        drive = self.drive(gate_volts, celsius)
+        thermal = BOLTZMANN_VOLTS_PER_KELVIN * (celsius + CELSIUS_TO_KELVIN)
+        k1ox = self.k1 * self.toxe / self.toxm
+        body = k1ox * math.sqrt(self.surface_potential())
+        floor = self.moin * k1ox ** 2 * thermal
+        rise = drive * (drive + 2 * body)
+        return thermal * math.log(1 + rise / floor), 2 * thermal * (drive + body) / (floor + rise)
+
+    def inversion_ratio(self, gate_volts, celsius):
+        """dQinv/dVg over eps_ox/toxe, with Qinv = Coxeff (Vgsteff - phi_delta)
+        and dVgsteff/dVg = 1:
+        Coxeff (1 - dphi_delta/dVg) + (Vgsteff - phi_delta) d(Coxeff)/dVg."""
+        rise, slope = self.surface_rise(gate_volts, celsius)
+        return self.centroid_ratio(gate_volts, celsius) * (1 - slope) \
+            + (self.drive(gate_volts, celsius) - rise) * self.centroid_slope(gate_volts, celsius)
+
     def finger_farads(self, width_um, length_um, gate_volts=None, celsius=None):
-        """Oxide capacitance of the finger's capacitance area and its two overlaps.
-        Given the gate voltage and temperature, the area term takes the inversion
-        charge centroid in series; without them it is the oxide alone."""
+        """Capacitance of the finger's capacitance area and its two overlaps.
+        Given the gate voltage and temperature, the area term is the slope of the
+        inversion charge with the gate; without them it is the oxide alone."""
         width = lod.checked_size('width_um', width_um) - 2 * self.dwc / METRES_PER_UM
         length = lod.checked_size('length_um', length_um) - 2 * self.dlc / METRES_PER_UM
         overlap = (self.cgso + self.cgdo) * METRES_PER_UM * width
-        ratio = 1.0 if gate_volts is None else self.centroid_ratio(gate_volts, celsius)
+        ratio = 1.0 if gate_volts is None else self.inversion_ratio(gate_volts, celsius)
         return self.oxide_farads_per_um2() * width * length * ratio + overlap
 
 
@@ -205,7 +247,7 @@ def binned(card, name, width_um, length_um, parameters):
 
 
 def nfet_gate(width_um, length_um, process='tt', cards=None, parameters=None):
-    """Oxide thickness, overlaps, capacitance offsets and charge centroid values
+    """Oxide thickness, overlaps, capacitance offsets and inversion charge values
     of the nfet_01v8 bin that ngspice takes for the finger, at a process corner."""
     if cards is None:
         cards = lod.read_cards(lod.model_file(NFET), NFET)
@@ -216,7 +258,7 @@ def nfet_gate(width_um, length_um, process='tt', cards=None, parameters=None):
     if values['toxe'] <= 0 or values['epsrox'] <= 0:
         raise ValueError('card %s: toxe %g and epsrox %g must be positive' % (card.name, values['toxe'], values['epsrox']))
 
-    # charge centroid
+    # inversion charge
     for name in CENTROID_NAMES:
         values[name] = binned(card, name, width_um, length_um, parameters) if name in BINNED \
             else card_value(card, name, parameters)
@@ -224,10 +266,11 @@ def nfet_gate(width_um, length_um, process='tt', cards=None, parameters=None):
         values[name] = card_value(card, name, parameters) if name in card.values else default
     dtox = values.pop('dtox')
     values['toxp'] = card_value(card, 'toxp', parameters) if 'toxp' in card.values else values['toxe'] - dtox
+    values['toxm'] = card_value(card, 'toxm', parameters) if 'toxm' in card.values else values['toxe']
     if 'vfb' in card.values:
         values['vfb'] = card_value(card, 'vfb', parameters)
     values['vth_shift'] = evaluate('sw_vth0_' + NFET, parameters, 'corner %s threshold shift' % process)
-    for name in ('toxp', 'ados', 'bdos', 'k1'):
+    for name in ('toxp', 'toxm', 'ados', 'bdos', 'k1', 'moin'):
         if values[name] <= 0:
             raise ValueError('card %s: %s %g must be positive' % (card.name, name, values[name]))
     if not 0 < values['ndep'] <= MOST_DOPING_PER_CM3:
@@ -272,8 +315,8 @@ def subcircuit_devices(path, cell):
 
 def hand_farads(devices, process, cap, gate_volts=None, celsius=None):
     """Gate and mim parts of the hand figure of a capacitor's devices, the gate
-    part with the charge centroid at the gate voltage and temperature given, or
-    of the oxide alone without them."""
+    part with the inversion charge's slope at the gate voltage and temperature
+    given, or of the oxide alone without them."""
     gates = {}
     gate = 0.0
     mim = 0.0
