@@ -50,19 +50,23 @@ def finger_deck(capmod):
 def test_finger_oxide_figure_against_the_card_without_its_charge_centroid(tmp_path):
     gate = gatecap.nfet_gate(WIDTH_UM, LENGTH_UM)
     hand = gate.finger_farads(WIDTH_UM, LENGTH_UM)
-    centroid = gate.finger_farads(WIDTH_UM, LENGTH_UM, STRONG_GATE, 27)
+    area = gate.oxide_farads_per_um2() * (WIDTH_UM - 2 * gate.dwc * 1e6) * (LENGTH_UM - 2 * gate.dlc * 1e6)
+    centroid = hand - area * (1 - gate.centroid_ratio(STRONG_GATE, 27))
+    inversion = gate.finger_farads(WIDTH_UM, LENGTH_UM, STRONG_GATE, 27)
     plain = files.read_figures(kit.run_deck(tmp_path / 'capmod1', finger_deck(1)), ['farads'])['farads']
     kit_model = files.read_figures(kit.run_deck(tmp_path / 'capmod2', finger_deck(2)), ['farads'])['farads']
-    print('finger at %g V: hand %.2f fF, with the centroid %.2f fF, card with capmod 1 %.2f fF, '
-          'as the kit has it (capmod 2) %.2f fF' % (STRONG_GATE, hand * 1e15, centroid * 1e15, plain * 1e15, kit_model * 1e15))
+    print('finger at %g V: hand %.2f fF, with the centroid %.2f fF, with the surface potential too %.2f fF, '
+          'card with capmod 1 %.2f fF, as the kit has it (capmod 2) %.2f fF'
+          % (STRONG_GATE, hand * 1e15, centroid * 1e15, inversion * 1e15, plain * 1e15, kit_model * 1e15))
     assert plain == pytest.approx(hand, rel=0.01)
 
     # capmod 2 puts the inversion charge's centroid below the surface, in series
     # with the oxide, and lowers the inversion charge by the rise of the surface
-    # potential with the gate, which the hand figure leaves out
+    # potential with the gate
     assert 0.85 < kit_model / hand < 0.95
     assert kit_model < centroid < hand
     assert 0.93 < kit_model / centroid < 0.97
+    assert inversion == pytest.approx(kit_model, rel=0.01)
 
 
 def tap_deck(quantizer, tile):

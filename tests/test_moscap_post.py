@@ -38,18 +38,35 @@ THRESHOLD = 0.52209
 CENTROID_M = 0.59945e-9
 RATIO = {'tt': 0.95404, 'ss': 0.95401}
 
+# the rise of the surface potential and the slope of Qinv at the same bias:
+#   kT/q at 27 C = 8.617087e-5 * 300.15 = 0.025864 V
+#   K1ox = k1 toxe / toxm = 0.54084 (toxm = toxe), K1ox sqrt(phis) = 0.48940 V
+#   moin K1ox^2 kT/q = 6.9 * 0.54084^2 * 0.025864 = 0.052201 V2
+#   Vgsteff (Vgsteff + 2 K1ox sqrt(phis)) = 0.55078 * 1.52958 = 0.84246 V2
+#   phi_delta = 0.025864 ln(1 + 0.84246 / 0.052201) = 0.07349 V
+#   dphi_delta/dVg = 2 * 0.025864 * (0.55078 + 0.48940) / (0.052201 + 0.84246) = 0.060141
+#   s = ((0.55078 + 1.95761) / 0.8296)^0.7 = 2.16966
+#   dX_DC/dVg = -0.59945 nm * 0.7 * 2.16966 / (3.16966 * 2.50839 V) = -0.114508 nm/V
+#   d(Coxeff)/dVg / Cox = 0.95404^2 * 8.3248e-3 * 0.114508e-9 / (11.7 * 8.8541878e-12) = 0.0083755 /V
+#   dQinv/dVg / Cox = 0.95404 (1 - 0.060141) + (0.55078 - 0.07349) 0.0083755 = 0.90066
+# and at ss, 0.81 V and 125 C (kT/q 0.034309 V, Vgsteff 0.54697 V), 0.88280
+SURFACE_RISE = 0.07349
+SURFACE_SLOPE = 0.060141
+CENTROID_SLOPE = 0.0083755
+INVERSION_RATIO = {'tt': 0.90066, 'ss': 0.88280}
+
 # at tt's taps 0 and 6 (0.73125 and 1.06875 V) the same chain gives these
-BIAS_RATIO = {'': 0.95404, 'low_': 0.95257, 'high_': 0.95540}
+BIAS_RATIO = {'': 0.90066, 'low_': 0.88043, 'high_': 0.91344}
 
 
 def hand(corner, ratio=None):
-    ratio = RATIO[corner] if ratio is None else ratio
+    ratio = INVERSION_RATIO[corner] if ratio is None else ratio
     overlap = 2 * 2.449068e-10 * 7.5e-6 * (1 if corner == 'tt' else 4.148 / 4.3)
     mim = 2.0e-15 * 7.74 ** 2 if corner == 'tt' else 2.23e-15 * 7.835 ** 2
     return 2 * (OXIDE * AREA * ratio + overlap) + mim
 
 
-HAND = {corner: hand(corner) for corner in RATIO}
+HAND = {corner: hand(corner) for corner in INVERSION_RATIO}
 
 
 def log_text(farads, low=None, high=None):
@@ -86,6 +103,27 @@ def test_centroid_terms_against_the_hand_chain():
     assert gate.centroid_metres(0.9, 27) == pytest.approx(CENTROID_M, rel=1e-4)
     assert gate.centroid_ratio(0.9, 27) == pytest.approx(RATIO['tt'], abs=1e-5)
     assert gatecap.nfet_gate(7.5, 8, 'ss').centroid_ratio(0.81, 125) == pytest.approx(RATIO['ss'], abs=1e-5)
+
+
+def test_inversion_slope_against_the_hand_chain():
+    gate = gatecap.nfet_gate(7.5, 8, 'tt')
+    rise, slope = gate.surface_rise(0.9, 27)
+    assert rise == pytest.approx(SURFACE_RISE, abs=1e-5)
+    assert slope == pytest.approx(SURFACE_SLOPE, abs=1e-5)
+    assert gate.centroid_slope(0.9, 27) == pytest.approx(CENTROID_SLOPE, rel=1e-3)
+    assert gate.inversion_ratio(0.9, 27) == pytest.approx(INVERSION_RATIO['tt'], abs=1e-5)
+    assert gatecap.nfet_gate(7.5, 8, 'ss').inversion_ratio(0.81, 125) == pytest.approx(INVERSION_RATIO['ss'], abs=1e-5)
+
+
+def test_inversion_slope_is_the_derivative_of_the_charge():
+    gate = gatecap.nfet_gate(7.5, 8, 'ss')
+
+    def charge(volts):
+        return gate.centroid_ratio(volts, 125) * (gate.drive(volts, 125) - gate.surface_rise(volts, 125)[0])
+
+    step = 1e-5
+    slope = (charge(0.81 + step) - charge(0.81 - step)) / (2 * step)
+    assert gate.inversion_ratio(0.81, 125) == pytest.approx(slope, abs=1e-6)
 
 
 @pytest.mark.parametrize('step, passes', [(1e-3, True), (-1e-3, False)])
@@ -236,6 +274,31 @@ def test_missing_centroid_value_fails(name):
 def test_garbled_centroid_value_fails(name, value, message):
     with pytest.raises(ValueError, match=message):
         gatecap.nfet_gate(7.5, 8, 'tt', cards=edited_cards(**{name: value}))
+
+
+@pytest.mark.parametrize('value, message', [
+    (None, 'has no moin'),
+    ('6.9x', 'cannot read'),
+    ('{moin_nowhere}', 'moin_nowhere is not among'),
+    ('0', 'moin 0 must be positive'),
+    ('-6.9', 'moin -6.9 must be positive'),
+])
+def test_missing_or_garbled_moin_fails(value, message):
+    with pytest.raises(ValueError, match=message):
+        gatecap.nfet_gate(7.5, 8, 'tt', cards=edited_cards(moin=value))
+
+
+def test_moin_and_toxm_move_the_surface_term():
+    plain = gatecap.nfet_gate(7.5, 8, 'tt')
+    assert (plain.moin, plain.toxm) == (6.9, 4.148e-9)
+    _, slope = plain.surface_rise(0.9, 27)
+
+    # a larger moin or a thinner toxm, so a larger K1ox, lowers the slope
+    stiffer = gatecap.nfet_gate(7.5, 8, 'tt', cards=edited_cards(moin='13.8'))
+    assert stiffer.surface_rise(0.9, 27)[1] < slope
+    thinner = gatecap.nfet_gate(7.5, 8, 'tt', cards=edited_cards(toxm='3.5e-9'))
+    assert thinner.surface_rise(0.9, 27)[1] < slope
+    assert gatecap.nfet_gate(7.5, 8, 'tt', cards=edited_cards(toxm=None)).toxm == plain.toxe
 
 
 @pytest.mark.parametrize('ndep, passes', [('1e20', True), ('1.001e20', False)])
