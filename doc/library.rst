@@ -420,7 +420,7 @@ The mim squares are the finger pitch less 0.84 um on a side (the least mimcap sp
 
 The kit's older KLayout deck (``sky130A.lydrc``) refuses a mimcap that straddles diffusion, poly, li1 or metal1 (capm.10), which a mim square over a finger does. The deck signoff runs (``sky130A_mr.drc``) and Magic's rules have no such rule, and ``tile_moscap`` and the quantizer pass both.
 
-The gate capacitance depends on the bias. At the quantizer's taps (0.73 to 1.07 V at tt) the fingers are in moderate inversion, and the kit's nfet model (BSIM4 capMod 2) places the inversion charge a depth X_DC below the surface, in series with the oxide. It also lowers the inversion charge by the rise of the surface potential with the gate. One 7.5 by 8 um finger at 1.07 V reads 458.82 fF as the kit has it, 502.40 fF on the same card with capMod 1, 501.93 fF by hand from the oxide and overlaps alone, and 479.71 fF by hand with the charge centroid (``pytest -m sim -s tests/test_moscap_crosscheck.py``). Poly depletion plays no part, as the card's ngate of 1e23 cm-3 leaves none.
+The gate capacitance depends on the bias. At the quantizer's taps (0.73 to 1.07 V at tt) the fingers are in moderate inversion, and the kit's nfet model (BSIM4 capMod 2) places the inversion charge a depth X_DC below the surface, in series with the oxide. It also lowers the inversion charge by the rise of the surface potential with the gate. One 7.5 by 8 um finger at 1.07 V reads 458.82 fF as the kit has it, 502.40 fF on the same card with capMod 1, 501.93 fF by hand from the oxide and overlaps alone, 479.71 fF by hand with the charge centroid, and 458.84 fF by hand with the centroid and the surface potential (``pytest -m sim -s tests/test_moscap_crosscheck.py``). Poly depletion plays no part, as the card's ngate of 1e23 cm-3 leaves none.
 
 ``tile_moscap`` is one quantizer tap store: 18 fingers of 7.5 by 8 um in 3 columns and 6 rows under mim squares of 7.59 um, in a p ring.
 
@@ -440,9 +440,9 @@ The gate capacitance depends on the bias. At the quantizer's taps (0.73 to 1.07 
    * - capacitance at tt, gate at 0.9 V
      - 10.39 pF, 6.04 fF/um2 over the cell
 
-``benches/moscap.sp`` drives the gate of three copies of the extracted structure at 1 MHz, one at each of the ladder voltages of tap3 (vdd/2, the row's figure), tap0 (26/64 of vdd) and tap6 (38/64 of vdd), and measures the current into ``bottom``. ``benches/moscap_post.py`` computes a hand figure at each of the three gate voltages, which it reads from the bench's sources at the corner's vdd, from the devices of the tiler's subcircuit (``system/gatecap.py``). For every square it takes the kit's mim area capacitance on its side plus the corner's width bias (``system/kit.py``). For every finger it takes the capacitance area (W by L less 2 dlc) times Coxeff, plus cgso and cgdo times W. All card values come from the nfet_01v8 bin that ngspice takes for the finger in the kit's model files at the corner's process. Of the card values only cgso, cgdo and the threshold move with the process corner, and toxe stays at 4.148 nm.
+``benches/moscap.sp`` drives the gate of three copies of the extracted structure at 1 MHz, one at each of the ladder voltages of tap3 (vdd/2, the row's figure), tap0 (26/64 of vdd) and tap6 (38/64 of vdd), and measures the current into ``bottom``. ``benches/moscap_post.py`` computes a hand figure at each of the three gate voltages, which it reads from the bench's sources at the corner's vdd, from the devices of the tiler's subcircuit (``system/gatecap.py``). For every square it takes the kit's mim area capacitance on its side plus the corner's width bias (``system/kit.py``). For every finger it takes the capacitance area (W by L less 2 dlc) times Cinv, the slope of the inversion charge with the gate, plus cgso and cgdo times W. All card values come from the nfet_01v8 bin that ngspice takes for the finger in the kit's model files at the corner's process. Of the card values only cgso, cgdo and the threshold move with the process corner, and toxe stays at 4.148 nm.
 
-Coxeff is the oxide of toxp in series with the inversion charge centroid, eps_si over X_DC, as in capMod 2. The figure takes these steps, with card values binned at the drawn W and L:
+In capMod 2 the inversion charge per unit area is Coxeff (Vgsteff - phi_delta). Coxeff is the oxide of toxp in series with the inversion charge centroid, eps_si over X_DC, and phi_delta is the rise of the surface potential above phis with the gate. The figure takes these steps, with card values binned at the drawn W and L:
 
 #. phis = 0.4 + phin + kT/q ln(ndep/ni), with kT/q and ni at tnom (ni from 1.45e10 cm-3 at 300.15 K as BSIM4 scales it).
 #. vth0 - vfb - phis. The kit's card gives no vfb, so BSIM4 derives it from vth0 and this term is k1 times the square root of phis. A vfb on the card would be taken as it stands.
@@ -450,10 +450,46 @@ Coxeff is the oxide of toxp in series with the inversion charge centroid, eps_si
 #. Vgsteff = Vg - vth - voffcv, the strong-inversion form of capMod 2's smoothed drive. A gate below vth + voffcv is refused, because the figure holds in inversion only.
 #. X_DC = ados 1.9 nm / (1 + ((Vgsteff + 4 (vth0 - vfb - phis)) / (2e8 toxp))^(0.7 bdos)).
 #. Coxeff = Coxp Cen / (Coxp + Cen), with Coxp = eps_ox/toxp and Cen = eps_si/X_DC.
+#. K1ox = k1 toxe/toxm, and kT/q at the corner's temperature.
+#. phi_delta = kT/q ln(1 + Vgsteff (Vgsteff + 2 K1ox sqrt(phis)) / (moin K1ox^2 kT/q)), whose slope with the gate is dphi_delta/dVg = 2 kT/q (Vgsteff + K1ox sqrt(phis)) / (moin K1ox^2 kT/q + Vgsteff (Vgsteff + 2 K1ox sqrt(phis))).
+#. dCoxeff/dVg = Coxeff^2 X_DC 0.7 bdos s / (eps_si (1 + s) (Vgsteff + 4 (vth0 - vfb - phis))), where s is the power term of X_DC in step 5.
+#. Cinv = Coxeff (1 - dphi_delta/dVg) + (Vgsteff - phi_delta) dCoxeff/dVg, with dVgsteff/dVg taken as 1.
 
-The kit's card leaves out toxp, ados and bdos, which are then toxe less dtox, 1 and 1, as in BSIM4. A card that lacks vth0, k1, ndep, voffcv, kt1 or tnom, or gives one that cannot be read, stops the figure. At tt and 0.9 V the steps give phis 0.819 V, a threshold of 0.522 V, Vgsteff 0.551 V, X_DC 0.599 nm and Coxeff 4.6 % under eps_ox/toxe.
+The kit's card leaves out toxp, toxm, ados and bdos, which are then toxe less dtox, toxe, 1 and 1, as in BSIM4. A card that lacks vth0, k1, ndep, voffcv, kt1, tnom or moin, or gives one that cannot be read, stops the figure. BSIM4 would take moin as 15 when it is missing, but it is the fitted value of the surface potential term, so the figure refuses to guess it. At tt and 0.9 V the steps give phis 0.819 V, a threshold of 0.522 V, Vgsteff 0.551 V, X_DC 0.599 nm, Coxeff 4.6 % under eps_ox/toxe, phi_delta 73.5 mV with a slope of 0.060, and Cinv 9.9 % under eps_ox/toxe.
 
-The figure leaves out several terms of capMod 2. The largest is the rise of the surface potential with the gate (moin), which the hand estimate 2 kT/q (Vgsteff + k1 sqrt(phis)) / (moin k1^2 kT/q + Vgsteff (Vgsteff + 2 k1 sqrt(phis))) puts at 6.0, 7.9 and 4.5 % of the gate part at tt, ss and ff. It grows with kT/q, so it is largest at ss (125 C). Also left out are the smoothing of Vgsteff near threshold, the change of Coxeff with the gate (about +0.4 %), the depletion charge, the threshold's lateral-doping and narrow-width terms (4 mV at this size), the size factor on the corner's threshold shift, and cf. The post script prints ``capacitance_pf``, ``hand_pf`` with its gate and mim parts at tap3, ``hand_oxide_gate_pf`` (the gate part with the oxide alone), and ``error_pct``, ``low_error_pct`` and ``high_error_pct`` against the hand figure at each bias.
+.. list-table:: Terms of Cinv at tap3 (``Gate.inversion_ratio`` in ``system/gatecap.py`` at each corner's bias)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss
+     - ff
+   * - gate, temperature
+     - 0.90 V, 27 C
+     - 0.81 V, 125 C
+     - 0.99 V, -40 C
+   * - kT/q
+     - 25.9 mV
+     - 34.3 mV
+     - 20.1 mV
+   * - Vgsteff
+     - 0.551 V
+     - 0.547 V
+     - 0.587 V
+   * - surface potential, -dphi_delta/dVg
+     - -6.01 %
+     - -7.87 %
+     - -4.51 %
+   * - change of Coxeff, (Vgsteff - phi_delta) dCoxeff/dVg over Coxeff
+     - +0.42 %
+     - +0.40 %
+     - +0.45 %
+   * - Cinv against eps_ox/toxe
+     - -9.93 %
+     - -11.72 %
+     - -8.44 %
+
+The surface potential term grows with kT/q, so it is largest at ss. The figure still leaves out several terms of capMod 2: the smoothing of Vgsteff near threshold (dVgsteff/dVg is below 1 by a term that grows with kT/q), the smoothing of Vgsteff - phi_delta near zero (VgDP, with its constants 0.001 and 0.004), the depletion charge, whose Coxeff factor also moves with the gate, the threshold's lateral-doping and narrow-width terms (4 mV at this size), the size factor on the corner's threshold shift, and cf. The post script prints ``capacitance_pf``, ``hand_pf`` with its gate and mim parts at tap3, ``hand_oxide_gate_pf`` (the gate part with the oxide alone), and ``error_pct``, ``low_error_pct`` and ``high_error_pct`` against the hand figure at each bias.
 
 .. list-table:: tile_moscap after extraction (parasitics "c"), ``signoff sim signoff/tiles.toml moscap --corner tt,ss,ff``
    :header-rows: 1
@@ -467,27 +503,27 @@ The figure leaves out several terms of capMod 2. The largest is the rise of the 
      - 10.393
      - 10.297
    * - ``hand_pf`` (gate, mim)
-     - 10.779 (8.623, 2.157)
-     - 11.084 (8.620, 2.464)
-     - 10.500 (8.628, 1.873)
+     - 10.300 (8.144, 2.157)
+     - 10.445 (7.981, 2.464)
+     - 10.153 (8.280, 1.873)
    * - ``hand_oxide_gate_pf``
      - 9.035
      - 9.032
      - 9.037
    * - ``error_pct``, gate at tap3
-     - -3.650
-     - -6.238
-     - -1.933
+     - 0.828
+     - -0.505
+     - 1.422
    * - ``low_error_pct``, tap0
-     - -7.030
-     - -10.339
-     - -4.049
+     - -1.085
+     - -3.156
+     - 0.622
    * - ``high_error_pct``, tap6
-     - -2.207
-     - -4.062
-     - -1.049
+     - 1.327
+     - 0.661
+     - 1.505
 
-The moscap_hand row (within 5 % at tt, ss and ff) holds at tt and ff and fails at ss by 1.24 % (``make tiles``). The miss lies in the gate part, because the kit models the mim as the same area capacitance that the hand figure takes. At tt the extracted netlist adds 138.7 fF of wiring between the ports, so the fingers hold about 10.386 - 2.157 - 0.139 = 8.09 pF against 8.623 pF by hand (-6.2 %), close to the 6.0 % that the surface potential term left out of the figure takes. At ss that term is 7.9 %, which the wiring and the mim do not cover.
+The moscap_hand row (within 5 % at tt, ss and ff) holds at all three corners, at 0.828, -0.505 and 1.422 % (``make tiles``, SIGNOFF PASS). The kit models the mim as the same area capacitance that the hand figure takes, so what remains lies in the gate part and the wiring. The extracted netlist adds 138.7 fF of wiring between the ports, which the figure leaves out. Less the mim and the wiring, the fingers hold about 8.09, 7.79 and 8.29 pF at tt, ss and ff against 8.144, 7.981 and 8.280 pF by hand (-0.7, -2.4 and +0.1 %). The ss shortfall is the largest, and the figure does not split it among the terms left out.
 
 In the quantizer every tap has a ``store_w7p5_l8_c3_r6_m1`` with a ring, placed in the ladder's row. The quantizer is then 325.25 by 101.17 um (32,905 um2, ``make``), and the extracted taps hold 10.21, 10.37, 10.47, 10.55, 10.64, 10.71 and 10.78 pF for tap0 to tap6 at tt, each at its own ladder voltage, with the comparators' gates and the wiring included. Tap3 holds 1.6 % more than ``tile_moscap`` at the same 0.9 V (``pytest -m sim -s tests/test_moscap_crosscheck.py``, at 10 MHz so that the ladder's resistance adds nothing to the imaginary part).
 
