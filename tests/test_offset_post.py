@@ -81,3 +81,68 @@ def test_unparsed_value_fails(tmp_path, value):
     result = run_post(str(log))
     assert result.returncode != 0
     assert 'offset_mv' not in result.stdout
+
+
+def write_nominal(folder, values):
+    path = folder / 'run.log'
+    lines = ['offset_zero_start_mv = 0.1']
+    for name, value in values.items():
+        lines.append('offset_%s_mv = %s' % (name, value))
+    path.write_text('\n'.join(lines + ['tdec_ns = 2.5', '']))
+    return path
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split('=')
+        values[name.strip()] = float(value)
+    return values
+
+
+@pytest.mark.parametrize('low, high, worse', [
+    (1.5, -0.25, 1.5),
+    (-0.25, 1.5, 1.5),
+    (-1.5, 0.25, -1.5),
+    (0.25, -1.5, -1.5),
+])
+def test_nominal_worse_history(tmp_path, low, high, worse):
+    for threshold in ('zero', 'top', 'bottom'):
+        values = {}
+        for other in ('zero', 'top', 'bottom'):
+            values[other + '_low'] = 0.05
+            values[other + '_high'] = -0.05
+        values[threshold + '_low'] = low
+        values[threshold + '_high'] = high
+        figures = printed(run_post(str(write_nominal(tmp_path, values))))
+        assert figures['offset_%s_mv' % threshold] == pytest.approx(worse)
+        assert figures['offset_mv'] == pytest.approx(worse)
+        assert len(figures) == 4
+
+
+def test_nominal_case_file():
+    figures = printed(run_post(str(CASES / 'nominal.txt')))
+    assert figures == pytest.approx({'offset_zero_mv': -0.1465, 'offset_top_mv': 0.2045,
+                                     'offset_bottom_mv': -0.205, 'offset_mv': -0.205})
+
+
+@pytest.mark.parametrize('case, message', [
+    ('nominal_missing.txt', 'offset_top_high_mv is missing'),
+    ('nominal_garbled.txt', 'not a number'),
+    ('nominal_mixed.txt', 'beside'),
+])
+def test_bad_nominal_case_fails(case, message):
+    result = run_post(str(CASES / case))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ''
+
+
+@pytest.mark.parametrize('value', ['nan', '', '1.2.3'])
+def test_unsettled_history_fails(tmp_path, value):
+    values = {'zero_low': 0.1, 'zero_high': 0.2, 'top_low': 0.1, 'top_high': value,
+              'bottom_low': 0.1, 'bottom_high': 0.2}
+    result = run_post(str(write_nominal(tmp_path, values)))
+    assert result.returncode != 0
+    assert result.stdout == ''
