@@ -49,7 +49,8 @@ def sensitivity(base, moved, shift_mv):
 @pytest.mark.sim
 def test_outer_thresholds_follow_the_input_common_mode(tmp_path):
     assert shutil.which('ngspice'), 'ngspice not found'
-    base = at_outer_threshold(offset.runnable(offset.BENCH.read_text(), offset.netlist()))
+    # one decision from the operating point, as in the mismatch samples
+    base = offset.single(at_outer_threshold(offset.runnable(offset.BENCH.read_text(), offset.netlist())))
     runs = {shift: offset.start(tmp_path / ('shift%+g' % shift), common_moved(base, shift) if shift else base)
             for shift in (0, SHIFT_MV)}
     figures = {shift: offset.offsets(process) for shift, process in runs.items()}

@@ -42,10 +42,35 @@ def shifted(text, shift_mv=SHIFT_MV):
 
 
 def clipped(text):
-    # every step ends before the clock edge at 5 ns, so no latch settles
-    pattern = re.compile(r'^(\s*foreach window) 30n 100n\s*$', re.M)
-    text, count = pattern.subn(r'\1 3n 4n', text)
-    assert count == 1, 'window line replaced %d times' % count
+    # every step ends before its measured clock edge, so no latch settles
+    replacements = [('set windows = ( 30n 100n )', 'set windows = ( 3n 4n )'),
+                    ('set windows = ( 155n 225n )', 'set windows = ( 128n 129n )')]
+    for old, new in replacements:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return text
+
+
+def zero_only(text):
+    # the zero threshold alone, to save time
+    old = 'foreach threshold 0 $level -$level'
+    assert text.count(old) == 1
+    return text.replace(old, 'foreach threshold 0')
+
+
+def single(text):
+    # the mismatch samples' path on nominal models
+    old = '.csparam mismatch={MC_MM_SWITCH}'
+    assert text.count(old) == 1
+    return text.replace(old, '.csparam mismatch=1')
+
+
+def held(text, resistance, capacitance):
+    # INP reaches the comparator through a low pass, which keeps part of the first decision's input
+    pattern = re.compile(r'^Xdut\s+inp\s+(.*comparator)\s*$', re.M | re.I)
+    replacement = 'Xdut inpheld \\1\nRheld inp inpheld %g\nCheld inpheld 0 %g' % (resistance, capacitance)
+    text, count = pattern.subn(replacement, text)
+    assert count == 1, 'Xdut line replaced %d times' % count
     return text
 
 
@@ -58,47 +83,94 @@ def start(folder, deck):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
-def offsets(process):
-    output, _ = process.communicate(timeout=600)
+def finish(process):
+    output, _ = process.communicate(timeout=900)
     assert process.returncode == 0, output[-2000:]
-    figures = {}
-    for name in ('offset_zero_mv', 'offset_top_mv', 'offset_bottom_mv'):
-        found = re.findall(r'^%s = (\S+)\s*$' % name, output, re.M)
-        assert len(found) == 1, output[-2000:]
-        figures[name] = float(found[0])
-    return figures
+    return output
 
 
-def offset_zero(process):
-    return offsets(process)['offset_zero_mv']
+def figure(output, name):
+    found = re.findall(r'^%s = (\S+)\s*$' % name, output, re.M)
+    assert len(found) == 1, '%s: %s' % (name, output[-2000:])
+    return float(found[0])
+
+
+def offsets(process):
+    output = finish(process)
+    return {name: figure(output, name) for name in ('offset_zero_mv', 'offset_top_mv', 'offset_bottom_mv')}
+
+
+def histories(process):
+    output = finish(process)
+    return {history: figure(output, 'offset_zero_%s_mv' % history)
+            for history in ('start', 'low', 'high')}
+
+
+def base():
+    assert shutil.which('ngspice'), 'ngspice not found'
+    return zero_only(runnable(BENCH.read_text(), netlist()))
 
 
 @pytest.mark.sim
 def test_input_shift_moves_flip_point(tmp_path):
-    assert shutil.which('ngspice'), 'ngspice not found'
-    base = runnable(BENCH.read_text(), netlist())
-    plain = start(tmp_path / 'plain', base)
-    moved = start(tmp_path / 'shifted', shifted(base))
-    reference = offset_zero(plain)
-    shifted_offset = offset_zero(moved)
-    assert shifted_offset - reference == pytest.approx(-SHIFT_MV, abs=0.3)
+    deck = base()
+    plain = start(tmp_path / 'plain', deck)
+    moved = start(tmp_path / 'shifted', shifted(deck))
+    reference = histories(plain)
+    shifted_offsets = histories(moved)
+    print('zero threshold %s mV, with INP %g mV higher %s mV' % (reference, SHIFT_MV, shifted_offsets))
+    for history in reference:
+        assert shifted_offsets[history] - reference[history] == pytest.approx(-SHIFT_MV, abs=0.3)
 
 
 @pytest.mark.sim
 def test_flip_point_past_window_edge(tmp_path):
-    assert shutil.which('ngspice'), 'ngspice not found'
-    base = runnable(BENCH.read_text(), netlist())
-    inside = start(tmp_path / 'inside', shifted(base, 55))
-    outside = start(tmp_path / 'outside', shifted(base, 65))
-    inside_offset = offset_zero(inside)
-    outside_offset = offset_zero(outside)
-    assert inside_offset == pytest.approx(-55, abs=1)
-    assert math.isnan(outside_offset)
+    deck = base()
+    inside = start(tmp_path / 'inside', shifted(deck, 45))
+    outside = start(tmp_path / 'outside', shifted(deck, 65))
+    for value in histories(inside).values():
+        assert value == pytest.approx(-45, abs=1)
+    for value in histories(outside).values():
+        assert math.isnan(value)
+
+
+@pytest.mark.sim
+def test_first_decision_on_wrong_side(tmp_path):
+    # 55 mV of offset turns the first decision meant below the zero threshold over
+    figures = histories(start(tmp_path / 'turned', shifted(base(), 55)))
+    assert math.isnan(figures['low'])
+    assert figures['start'] == pytest.approx(-55, abs=1)
+    assert figures['high'] == pytest.approx(-55, abs=1)
 
 
 @pytest.mark.sim
 def test_unsettled_steps_void_search(tmp_path):
-    assert shutil.which('ngspice'), 'ngspice not found'
-    base = runnable(BENCH.read_text(), netlist())
-    figures = offsets(start(tmp_path / 'clipped', clipped(base)))
-    assert all(math.isnan(value) for value in figures.values()), figures
+    deck = runnable(BENCH.read_text(), netlist())
+    output = finish(start(tmp_path / 'clipped', clipped(deck)))
+    for threshold in ('zero', 'top', 'bottom'):
+        for history in ('start', 'low', 'high'):
+            assert math.isnan(figure(output, 'offset_%s_%s_mv' % (threshold, history)))
+
+
+@pytest.mark.sim
+def test_samples_decide_once(tmp_path):
+    deck = base()
+    nominal = start(tmp_path / 'nominal', deck)
+    sample = start(tmp_path / 'sample', single(deck))
+    reference = histories(nominal)['start']
+    output = finish(sample)
+    assert figure(output, 'offset_zero_mv') == reference
+    assert not re.search(r'^(offset_\w+_(start|low|high)_mv|tdec_ns|charge_fc) =', output, re.M)
+
+
+@pytest.mark.sim
+def test_held_input_remembers_first_decision(tmp_path):
+    # With 50 ns on INP alone, the held input keeps k = exp(-100/50) of the step from the prior
+    # input (threshold -+ 50 mV) to the step's level, so the flip point moves by
+    # -+ 50 mV x (k/2)/(1 - k/2), 3.63 mV, after a decision below or above.
+    figures = histories(start(tmp_path / 'held', held(base(), 5e3, 10e-12)))
+    remaining = math.exp(-2)
+    move = 50 * (remaining / 2) / (1 - remaining / 2)
+    print('held input: %s mV, hand figure %.2f mV' % (figures, move))
+    assert figures['low'] - figures['start'] == pytest.approx(move, abs=0.4)
+    assert figures['high'] - figures['start'] == pytest.approx(-move, abs=0.4)
