@@ -102,7 +102,55 @@ The two pairs side by side set the width, each one diffusion of fourteen 0.8 um 
 Offset
 ------
 
-The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Each step is a transient from a held state with OUTP low, with a 0.1 ns step limit, and ends at 30 ns. A step has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels. A step that is still open at 30 ns, which happens only very near the flip point at the slow corner, is run again to 100 ns on the same time steps. None of the 33 steps at any corner ran again in ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0``, and none in the 90 samples of ``signoff run signoff/ctdsm3.toml --only spec --items='comparator_offset*'``. A step that has not settled by 100 ns, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
+The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Every step runs with a 0.1 ns step limit. A decision has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels.
+
+In the mismatch samples each step is a single decision, a transient from the operating point with CLK low and OUTP held low, and CLK rises at 5 ns. The step ends at 30 ns. A step that is still open at 30 ns, which happens only very near the flip point at the slow corner, is run again to 100 ns on the same time steps. None of the 90 samples of ``signoff run signoff/ctdsm3.toml --only spec --items='comparator_offset*'`` ran a step again.
+
+The runs without mismatch search each threshold three times, with the histories below. A sampled input would start the single decision exactly at its source, so incomplete tracking or a memory of the previous decision is seen only by the histories low and high. In these the bench clocks a first decision with the input 50 mV beyond the threshold, from 5 ns to 30 ns. CLK is then held low for 100 ns while the input moves to the step's level, and the second decision starts at 130 ns. It is judged 25 ns after its clock edge, or 95 ns after it if the latch is still open, in either case before CLK falls again. The reset phase is shorter than the 781 ns of the 640 kHz clock, so the inputs are given less time to track than in use. The first decision is read 0.1 ns before CLK falls. It must have settled on the side of its input, because a first decision on the wrong side would leave the second one without the intended history. The mismatch samples keep the single decision because CI time is tight.
+
+.. list-table:: Histories of the offset search without mismatch
+   :header-rows: 1
+
+   * - History
+     - Before the judged decision
+     - Figures
+   * - start
+     - operating point with CLK low, OUTP low
+     - offset_zero_start_mv, offset_top_start_mv, offset_bottom_start_mv
+   * - low
+     - a decision at the threshold minus 50 mV, then 100 ns with CLK low
+     - offset_zero_low_mv, offset_top_low_mv, offset_bottom_low_mv
+   * - high
+     - a decision at the threshold plus 50 mV, then 100 ns with CLK low
+     - offset_zero_high_mv, offset_top_high_mv, offset_bottom_high_mv
+
+A step whose judged decision has not settled by the end of its long window, a step whose first decision is unsettled or on the wrong side, and a search that ends on the edge of its window all print nan, which the post script refuses. In the runs without mismatch the post script ``benches/offset_post.py`` prints offset_zero_mv, offset_top_mv and offset_bottom_mv as the worse of the histories low and high, with its sign. The mismatch samples print these three figures from the single decision. In both cases the post script reports the worst of the three thresholds, with its sign, as offset_mv, which the rows comparator_offset, comparator_offset_corners and comparator_systematic_offset judge. History start does not enter offset_mv. It sets the input of the decision-time run, which starts from the operating point as before.
+
+.. list-table:: Nominal flip points in mV on the stress view, at zero, the upper and the lower outer threshold
+   :header-rows: 1
+
+   * - History
+     - tt
+     - ss
+     - ff
+   * - start
+     - -0.03, -0.09, -0.09
+     - -0.09, -0.15, -0.15
+     - -0.03, -0.09, -0.09
+   * - low
+     - -0.03, -0.09, -0.09
+     - -0.09, -0.15, -0.15
+     - -0.03, -0.09, -0.09
+   * - high
+     - -0.15, -0.20, -0.21
+     - -0.15, -0.21, -0.21
+     - -0.15, -0.21, -0.26
+   * - offset_mv
+     - -0.205
+     - -0.205
+     - -0.263
+
+The figures come from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0``. The histories start and low agree, because both leave OUTP low before the judged decision. After a decision above, with OUTP held high, the flip points lie 0.06 to 0.18 mV lower, one to three bisection intervals. None of the 99 steps at any corner ran again. The three runs took 119 s together on one core (under ``taskset -c 6``), against 35 s for the single decision alone. On the schematic a run at tt took 36 s against 7.7 s.
 
 The figures below come from ``signoff sim signoff/ctdsm3.toml offset --schematic`` and ``signoff run signoff/ctdsm3.toml --only spec --items='comparator_offset*'``, on the same seeds. Sign-off simulates the comparator's stress view, the extracted netlist with sa and sb from its layout (``doc/library.rst``, Stress-aware extraction).
 
@@ -170,7 +218,7 @@ The comparator_offset_corners row holds the same figure and limit over 20 sample
 
 The outer thresholds scale with VDD, so they sit at 6/7 x 0.81 V at ss and 6/7 x 0.99 V at ff. Sigma at the outer thresholds is 3.2 and 4.1 mV at ss and 2.9 and 3.7 mV at ff, against 3.6 mV at tt. The means and sigmas were computed from the runs' logs of the same command.
 
-The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist: the zero-threshold flip point moved by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``). The same tests shift INP by 55 mV and by 65 mV, which must give a zero-threshold offset near -55 mV and nan, and cut every step short before the clock edge, which must give nan at all three thresholds.
+The bench was cross-checked with a 5 mV source in series with INP on the extracted netlist, and the zero-threshold flip point of every history must move by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``, run in ``make test``). The same tests shift INP by 45 mV and by 65 mV, which must give flip points near -45 mV and nan in every history. A shift of 55 mV turns the first decision meant below the zero threshold over, so history low must print nan while start and high read near -55 mV. Cutting every step short before its judged clock edge must give nan at all three thresholds in every history, and the mismatch samples' path, run on nominal models, must print the flip point of history start exactly. A low pass of 5 kOhm and 10 pF between the bench's INP and the comparator keeps part of the first decision's input after 100 ns. Half the split between histories low and high must then lie between the hand figures for the latch sampling at its clock edge and at its output crossing, within 0.06 mV. On the stress view at tt it was 3.43 mV against 2.98 to 3.63 mV, and on the schematic 3.60 mV against 3.28 to 3.63 mV. The 5 mV, 45 mV, 55 mV, 65 mV and cut-short cases and the samples' path passed on the stress view. The common-mode test (``doc/opamps.rst``) runs the samples' path, so its figures are those of a single decision.
 
 Layout stress
 -------------
@@ -179,7 +227,7 @@ Each pair is one diffusion of fourteen gates, twelve fingers and a dummy at each
 
 Two fault entries delete the dummy at the inner end of the reference pair's row. ``pair_dummy_lvs`` edits the built layout alone, and LVS catches it. ``pair_dummy_offset`` deletes the same dummy from the schematic's copy of the pair as well (``tests/faults/drop_dummy.py`` with the library and schematic paths), so the layout still matches and the stress view is rebuilt from the edited layout; signoff simulates a project netlist only if it matches the schematic. The finger that lost its dummy then lies 0.43 um from the end of its diffusion instead of 1.66 um, and every finger of that row 1.23 um closer to that end. On the stress view the entry is not caught, and it stands in ``signoff/pending`` as a listed miss. The comparator_offset row reads -12.82 to +17.58 mV over 50 samples at tt, against -14.36 to +14.46 mV for the design (``signoff run signoff/ctdsm3.toml --only spec --items=comparator_offset`` on a copy with the fault built). Part of the move comes from the mismatch of every device extracted after the deleted one, which is drawn again. The nominal flip points, free of that redraw, move as follows.
 
-.. list-table:: Nominal flip points in mV at zero, the upper and the lower outer threshold, without mismatch
+.. list-table:: Nominal flip points in mV at zero, the upper and the lower outer threshold, without mismatch, single decision from the operating point (history start)
    :header-rows: 1
 
    * - Netlist
@@ -208,7 +256,7 @@ Without sa and sb the missing dummy acts only through the junction and overlap c
 Timing and supply
 -----------------
 
-Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` on the stress view, without mismatch. The decision time runs from CLK at VDD/2 to the first output crossing VDD/2 at 1 mV over the zero-threshold flip point. The charge is drawn from VDD over one 640 kHz period holding one decision. The static currents are read with CLK held low, and with CLK held high after a decision.
+Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --samples 0`` on the stress view, without mismatch. The decision time runs from CLK at VDD/2 to the first output crossing VDD/2 at 1 mV over the zero-threshold flip point of history start (Offset). The charge is drawn from VDD over one 640 kHz period holding one decision. The static currents are read with CLK held low, and with CLK held high after a decision.
 
 .. list-table::
    :header-rows: 1
@@ -224,18 +272,18 @@ Figures from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff --sample
      - 439
      - 5.02
      - 1.32
-     - -0.09
+     - -0.205
    * - ss
      - 17.13
      - 452
      - 22.26
      - 21.52
-     - -0.15
+     - -0.205
    * - ff
      - 5.02
      - 472
      - 3.24
      - 0.26
-     - -0.09
+     - -0.263
 
 The rows comparator_decision_time and comparator_charge in ``signoff/ctdsm3.toml`` hold the decision time to at most 50 ns and the charge to at most 500 fC at every corner, so a change that acts on both halves of the latch or on the tail alike, which keeps LVS clean, is still seen. On the schematic the same runs give 4.68, 8.81 and 2.63 ns and 285, 290 and 320 fC, so the wiring and junctions of the layout add 47 to 56 % to the charge. Without sa and sb the static currents were 4.58 and 0.78 nA at tt and 16.92 and 14.43 nA at ss, so the stress view raises the leakage, most at ss with CLK high. Seven comparators at 640 kHz draw 1.97 uA at tt, nearly all of the plan's 2 uA share for the comparators, the DWA block, the flip-flops and the clock buffers. That budget item stands in ``signoff/pending``.

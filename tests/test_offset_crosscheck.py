@@ -165,12 +165,20 @@ def test_samples_decide_once(tmp_path):
 
 @pytest.mark.sim
 def test_held_input_remembers_first_decision(tmp_path):
-    # With 50 ns on INP alone, the held input keeps k = exp(-100/50) of the step from the prior
-    # input (threshold -+ 50 mV) to the step's level, so the flip point moves by
-    # -+ 50 mV x (k/2)/(1 - k/2), 3.63 mV, after a decision below or above.
-    figures = histories(start(tmp_path / 'held', held(base(), 5e3, 10e-12)))
-    remaining = math.exp(-2)
-    move = 50 * (remaining / 2) / (1 - remaining / 2)
-    print('held input: %s mV, hand figure %.2f mV' % (figures, move))
-    assert figures['low'] - figures['start'] == pytest.approx(move, abs=0.4)
-    assert figures['high'] - figures['start'] == pytest.approx(-move, abs=0.4)
+    # With 50 ns on INP alone, the held input keeps k of the step from the prior input
+    # (threshold -+ 50 mV) to the step's level, so the flip point moves by -+ 50 mV x (k/2)/(1 - k/2)
+    # after a decision below or above. The latch samples somewhere between its clock edge,
+    # 100 ns after the step, and its output crossing, tdec later.
+    output = finish(start(tmp_path / 'held', held(base(), 5e3, 10e-12)))
+    figures = {history: figure(output, 'offset_zero_%s_mv' % history) for history in ('start', 'low', 'high')}
+    delay = figure(output, 'tdec_ns')
+    bounds = []
+    for elapsed in (100 + delay, 100):
+        remaining = math.exp(-elapsed / 50)
+        bounds.append(50 * (remaining / 2) / (1 - remaining / 2))
+    print('held input: %s mV, hand figures %.2f to %.2f mV' % (figures, bounds[0], bounds[1]))
+
+    # Half the split between low and high leaves out the low pass's own kickback offset, which
+    # history start shows as well. Two flip points, each on its bisection's 0.06 mV grid.
+    split = (figures['low'] - figures['high']) / 2
+    assert bounds[0] - 0.06 <= split <= bounds[1] + 0.06
