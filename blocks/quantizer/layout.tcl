@@ -46,5 +46,7 @@ set rows [list \
     [dict create kind macro macros [concat [list $turned] $stores]] \
     [dict create kind macro macros [lmap k {1 2 3 4 5 6 7} { macro Xcompare$k $::comparatorplan }]]]
 
-set plan [nevis::rows::build quantizer $rows $ports]
+# the ladder taps are high-impedance, so each runs between ground tracks
+set plan [nevis::rows::build quantizer $rows $ports {} {} \
+    -shield {tap0 tap1 tap2 tap3 tap4 tap5 tap6} -ground VSS]
 nevis::draw $plan

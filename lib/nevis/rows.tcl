@@ -29,12 +29,35 @@ namespace eval nevis::rows {
 # that carries both rather than on bridges at the top, and a row's cross key
 # names nets whose images its upper channel carries for that. With -pack 1
 # nets whose tracks lie apart share one, and a diffusion whose net joins
-# nothing else has no stub.
+# nothing else has no stub. With -shield NETS every track and column of
+# those nets runs between tracks or columns of the ground net (-ground, or
+# the ring net), and where another net's met2 crosses such a track the net
+# drops to local interconnect under a met1 bridge of the ground net.
 
 proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
-    set options [nevis::options nevis::rows::build {cross 0 pack 0} $args]
+    set options [nevis::options nevis::rows::build {cross 0 pack 0 shield {} ground {}} $args]
     nevis::choose nevis::rows::build cross [dict get $options cross] {0 1}
     nevis::choose nevis::rows::build pack [dict get $options pack] {0 1}
+    set shield [shielding $cell $options $ports $ring $mirror]
+    if {[dict size $shield]} {
+        # a second layout stacks each channel's shielded nets again, now
+        # that the columns of the first show where each net's wires go
+        set rows [lmap row $rows { dict set row shield [dict get $shield nets] }]
+        set first [layout $cell $rows $ports $ring $mirror 0 {} {} $shield]
+        set stacks [dict create]
+        foreach channel [dict get $first channels] {
+            dict set stacks [dict get $channel row] [dict get $channel kind] \
+                [restack $channel [dict get $first columnx] [dict get $first reach] [dict get $shield nets]]
+        }
+        set index -1
+        set rows [lmap row $rows {
+            if {[dict exists $stacks [incr index]]} {
+                dict set row stacks [dict get $stacks $index]
+            }
+            set row
+        }]
+        return [dict get [layout $cell $rows $ports $ring $mirror 0 {} {} $shield] plan]
+    }
     if {[dict get $options pack]} {
         set lone [lone $rows $ports $mirror]
         set rows [lmap row $rows { dict set row lone $lone }]
@@ -62,9 +85,42 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
     return [dict get $second plan]
 }
 
+# the shielded nets and their ground net, or nothing without -shield
+
+proc nevis::rows::shielding {cell options ports ring mirror} {
+    set nets [dict get $options shield]
+    set ground [dict get $options ground]
+    if {![llength $nets]} {
+        if {$ground ne ""} {
+            error "$cell: option '-ground' needs '-shield'"
+        }
+        return {}
+    }
+    if {[dict size $mirror] || [dict get $options pack]} {
+        error "$cell: option '-shield' works neither in a mirrored cell nor with -pack 1"
+    }
+    if {$ground eq ""} {
+        if {$ring eq ""} {
+            error "$cell: option '-shield' needs '-ground' or a ring"
+        }
+        set ground [dict get $ring net]
+    }
+    if {$ground ni $ports} {
+        error "$cell: ground net '$ground' must be a port"
+    }
+    set seen {}
+    foreach net $nets {
+        if {$net eq $ground || $net in $ports || $net in $seen} {
+            error "$cell: net '$net' cannot be shielded, as it is the ground net, a port or named twice"
+        }
+        lappend seen $net
+    }
+    return [dict create nets $nets ground $ground]
+}
+
 # one layout of the rows; given columns keep the places given with them
 
-proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
+proc nevis::rows::layout {cell rows ports ring mirror cross columns places {guarded {}}} {
     variable wire
     variable pitch
     variable margin
@@ -209,6 +265,15 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
             error "$cell: port '$port' reaches no device"
         }
     }
+    set shielded {}
+    if {[dict size $guarded]} {
+        set shielded [dict get $guarded nets]
+        foreach net $shielded {
+            if {![dict exists $present $net]} {
+                error "$cell: shielded net '$net' reaches no device"
+            }
+        }
+    }
 
     # columns: ports, nets of two channels and nets seen on both sides that
     # cross the axis on no channel
@@ -229,6 +294,23 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
         }
         set columns [concat [lmap port $ports { expr {$port in $columns ? $port : [continue]} }] \
             [lmap net $columns { expr {$net in $ports ? [continue] : $net} }]]
+
+        # shielded columns last, those whose highest track is lowest first
+        if {[llength $shielded]} {
+            set heights [dict create]
+            foreach channel $channels {
+                foreach net [dict get $channel nets] {
+                    if {$net in $shielded && $net in $columns} {
+                        set y [level $channel $net]
+                        if {![dict exists $heights $net] || [dict get $heights $net] < $y} {
+                            dict set heights $net $y
+                        }
+                    }
+                }
+            }
+            set columns [concat [lmap net $columns { expr {$net in $shielded ? [continue] : $net} }] \
+                [lmap item [lsort -integer -index 1 [lmap {net y} $heights { list $net $y }]] { lindex $item 0 }]]
+        }
         if {$mirrored} {
             foreach port $ports {
                 set other [image $mirror $port]
@@ -237,7 +319,7 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
                 }
             }
         }
-        set places [place $columns $channels $blocks $ports $mirror $crossed]
+        set places [place $columns $channels $blocks $ports $mirror $crossed $shielded]
     }
     set columnx [dict create]
     set edge $right
@@ -246,8 +328,9 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
         if {$mirrored} {
             dict set columnx left [image $mirror $net] [expr {-$x}]
         }
-        set edge [expr {max($edge, $x + $wire / 2 + $margin)}]
-        set left [expr {min($left, $x - $wire / 2 - $margin)}]
+        set aside [expr {$net in $shielded ? $pitch : 0}]
+        set edge [expr {max($edge, $x + $aside + $wire / 2 + $margin)}]
+        set left [expr {min($left, $x - $aside - $wire / 2 - $margin)}]
     }
     if {$mirrored} {
         set left [expr {-$edge}]
@@ -312,7 +395,7 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
     # tracks, contacts to them, bridges and columns
     set spans [dict create]
     foreach channel $channels {
-        set plan [tracks $plan $channel $columnx $mirror spans]
+        set plan [tracks $plan $channel $columnx $mirror spans $shielded]
     }
     foreach net $bridges y $bridgey {
         set from [dict get $columnx left $net]
@@ -324,6 +407,7 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
         }
     }
     set labelled {}
+    set reach [dict create]
     foreach side {right left} {
         if {![dict exists $columnx $side]} {
             continue
@@ -350,11 +434,16 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places} {
             }
             dict lappend plan rects [list metal2 [expr {$x - $wire / 2}] [expr {$low - 230}] \
                 [expr {$x + $wire / 2}] $high]
+            dict set reach $net [list $x [expr {$low - 230}] $high]
         }
+    }
+    if {[dict size $guarded]} {
+        set plan [shields $plan $channels $columnx $reach $guarded]
     }
 
     dict set plan bbox [list $left $bottom $edge $top]
-    return [dict create plan $plan channels $channels columns $columns places $places columnx $columnx]
+    return [dict create plan $plan channels $channels columns $columns places $places columnx $columnx \
+        reach $reach]
 }
 
 # nets of one terminal in the rows, neither a port nor seen on the other side
@@ -437,7 +526,7 @@ proc nevis::rows::overlap {pieces others} {
 # every device band, macro and other net's pin stub that its span crosses,
 # and a pitch from every column whose span overlaps
 
-proc nevis::rows::place {columns channels blocks ports mirror {crossed {}}} {
+proc nevis::rows::place {columns channels blocks ports mirror {crossed {}} {shielded {}}} {
     variable wire
     variable pitch
     variable jog
@@ -477,23 +566,31 @@ proc nevis::rows::place {columns channels blocks ports mirror {crossed {}}} {
             set floor [expr {$jog + $wire + 140}]
         }
 
-        # candidates: the wanted place and the edges of everything in the way
+        # candidates: the wanted place and the edges of everything in the way;
+        # a shielded column takes a ground column a pitch either side
+        set aside [expr {$net in $shielded ? $pitch : 0}]
         set candidates [list [expr {max($wanted, $floor)}]]
         set far $floor
         foreach block $blocks {
             lassign $block x0 y0 x1 y1
-            lappend candidates [expr {$x1 + $keep}] [expr {$x0 - $keep}]
-            set far [expr {max($far, $x1 + $keep)}]
+            lappend candidates [expr {$x1 + $keep + $aside}] [expr {$x0 - $keep - $aside}]
+            set far [expr {max($far, $x1 + $keep + $aside)}]
         }
         foreach column $placed {
             lassign $column cx
-            lappend candidates [expr {$cx + $pitch}] [expr {$cx - $pitch}]
-            set far [expr {max($far, $cx + $pitch)}]
+            lappend candidates [expr {$cx + $pitch + $aside}] [expr {$cx - $pitch - $aside}] \
+                [expr {$cx + $pitch}] [expr {$cx - $pitch}]
+            set far [expr {max($far, $cx + $pitch + $aside)}]
         }
         lappend candidates $far
         set best {}
         foreach x [lsort -real -unique $candidates] {
             if {$x < $floor || ![free $x $low $high $net $blocks $placed $keep $pitch]} {
+                continue
+            }
+            if {$aside && !([free [expr {$x - $aside}] [expr {$low - $aside}] [expr {$high + $aside}] {} \
+                    $blocks $placed $keep $pitch] && [free [expr {$x + $aside}] [expr {$low - $aside}] \
+                    [expr {$high + $aside}] {} $blocks $placed $keep $pitch])} {
                 continue
             }
             if {$best eq "" || abs($x - $wanted) < abs($best - $wanted)} {
@@ -502,6 +599,11 @@ proc nevis::rows::place {columns channels blocks ports mirror {crossed {}}} {
         }
         set best [expr {int($best)}]
         lappend placed [list $best $low $high]
+        if {$aside} {
+            foreach x [list [expr {$best - $aside}] [expr {$best + $aside}]] {
+                lappend placed [list $x [expr {$low - $aside}] [expr {$high + $aside}] ground]
+            }
+        }
         lappend result $best
     }
     return $result
@@ -510,12 +612,15 @@ proc nevis::rows::place {columns channels blocks ports mirror {crossed {}}} {
 proc nevis::rows::free {x low high net blocks placed keep pitch} {
     foreach block $blocks {
         lassign $block x0 y0 x1 y1 owner
-        if {$owner ne $net && $y1 > $low && $y0 < $high && $x1 > $x - $keep && $x0 < $x + $keep} {
+        if {($owner ne $net || $net eq "") && $y1 > $low && $y0 < $high && $x1 > $x - $keep && $x0 < $x + $keep} {
             return 0
         }
     }
     foreach column $placed {
-        lassign $column cx y0 y1
+        lassign $column cx y0 y1 ground
+        if {$net eq "" && $ground ne "" && $cx == $x} {
+            continue
+        }
         if {$y1 > $low && $y0 < $high && abs($cx - $x) < $pitch} {
             return 0
         }
@@ -719,6 +824,9 @@ proc nevis::rows::device {plan row cursor origin} {
     set diffusions [lmap diffusion $diffusions { expr {[lindex $diffusion 0] in $lone ? [continue] : $diffusion} }]
     lassign [arrange [unique [concat [lmap diffusion $diffusions { lindex $diffusion 0 }] $carry]] $pairs] \
         diffnets difftwists
+    set shielded [setting $row shield {}]
+    set gatenets [screen $gatenets [lmap gate $gates { lrange $gate 0 1 }] $shielded [setting $row stacks {}] gate]
+    set diffnets [screen $diffnets $diffusions $shielded [setting $row stacks {}] diff]
     set y [expr {$cursor + $margin + 130 + ([depth $gatenets [dict get $slots gate]] - 1) * $pitch + 890}]
     set gatebase [expr {$y - 890}]
     set diffbase [expr {$y + $height + 430}]
@@ -884,9 +992,10 @@ proc nevis::rows::macro {plan row cursor origin} {
     set slots [dict merge [dict create macro {} below {}] [setting $row slots {}]]
     set pairs [setting $row pairs {}]
     lassign [arrange $lower $pairs] lower lowtwists pairs
+    set shielded [setting $row shield {}]
     set bottom [expr {$cursor + $margin}]
     if {[llength $lower]} {
-        set bottom [expr {$bottom + 130 + ([depth $lower [dict get $slots below]] - 1) * $pitch + $lowgap}]
+        set bottom [expr {$bottom + 130 + ([depth [screen $lower {} $shielded] [dict get $slots below]] - 1) * $pitch + $lowgap}]
     }
     set height 0
     foreach item $items {
@@ -984,6 +1093,8 @@ proc nevis::rows::macro {plan row cursor origin} {
 
     set carry [setting $row carry {}]
     lassign [arrange [unique [concat [lmap term $terms { lindex $term 0 }] $carry]] $pairs] nets twists
+    set nets [screen $nets $terms $shielded [setting $row stacks {}] macro]
+    set lower [screen $lower $lowterms $shielded [setting $row stacks {}] below]
     set upper [dict create id "$cursor.macro" kind macro nets $nets base $base step $pitch terms $terms \
         slots [dict get $slots macro] twists $twists]
     set channels [list $upper]
@@ -1030,7 +1141,7 @@ proc nevis::rows::turn {orient x y} {
 # a mirrored channel adds the image of every terminal but a middle one and
 # splits its tracks
 
-proc nevis::rows::tracks {plan channel columnx mirror spansname} {
+proc nevis::rows::tracks {plan channel columnx mirror spansname {shielded {}}} {
     upvar $spansname spans
     variable wire
     variable jog
@@ -1056,6 +1167,9 @@ proc nevis::rows::tracks {plan channel columnx mirror spansname} {
 
     set pieces [pieces $channel $columnx $mirror]
     foreach net [dict get $channel nets] {
+        if {[guard $net]} {
+            continue
+        }
         set y [level $channel $net]
         foreach item [sides $channel $net $columnx $mirror] {
             lassign $item side name
@@ -1064,6 +1178,9 @@ proc nevis::rows::tracks {plan channel columnx mirror spansname} {
                 dict lappend plan rects [list via1 [expr {$cx - 130}] [expr {$y - 130}] [expr {$cx + 130}] [expr {$y + 130}]]
                 span spans $side $name $y
             }
+        }
+        if {$net in $shielded} {
+            continue
         }
         foreach piece [dict get $pieces $net] {
             lassign $piece low high
@@ -1128,6 +1245,9 @@ proc nevis::rows::pieces {channel columnx mirror} {
     }
     set result [dict create]
     foreach net [dict get $channel nets] {
+        if {[guard $net]} {
+            continue
+        }
         set pieces {}
         foreach item [sides $channel $net $columnx $mirror] {
             lassign $item side name
@@ -1201,4 +1321,395 @@ proc nevis::rows::unique {items} {
         }
     }
     return $result
+}
+
+# a ground track that a shielded channel adds, named {shield K}
+
+proc nevis::rows::guard {net} {
+    expr {[llength $net] == 2 && [lindex $net 0] eq "shield"}
+}
+
+# a channel's nets with its shielded ones first, nearest the row, each
+# between two ground tracks, in the order that stacks gives for the
+# channel's kind or else stacked by their terms {net x ...}
+
+proc nevis::rows::screen {nets terms shielded {stacks {}} {kind {}}} {
+    set given {}
+    if {[dict exists $stacks $kind]} {
+        set given [dict get $stacks $kind]
+    }
+    set mine [lmap net $nets { expr {$net in $shielded ? $net : [continue]} }]
+    if {![llength $mine]} {
+        return $nets
+    }
+    set xs [dict create]
+    foreach term $terms {
+        lassign $term net x
+        if {$net in $mine} {
+            dict lappend xs $net $x
+        }
+    }
+    set order [stack $mine $xs]
+    if {[llength $given]} {
+        set order [concat [lmap net $given { expr {$net in $mine ? $net : [continue]} }] \
+            [lmap net $order { expr {$net in $given ? [continue] : $net} }]]
+    }
+    set result [list [list shield 0]]
+    set k 0
+    foreach net $order {
+        lappend result $net [list shield [incr k]]
+    }
+    concat $result [lmap net $nets { expr {$net in $shielded ? [continue] : $net} }]
+}
+
+# shielded nets bottom up: the narrowest first, then neighbours swapped
+# while that saves stubs crossing the tracks below them
+
+proc nevis::rows::stack {nets xs} {
+    set width [lmap net $nets {
+        if {[dict exists $xs $net]} {
+            set these [dict get $xs $net]
+            list $net [expr {[tcl::mathfunc::max {*}$these] - [tcl::mathfunc::min {*}$these]}]
+        } else {
+            list $net 0
+        }
+    }]
+    set order [lmap item [lsort -integer -index 1 $width] { lindex $item 0 }]
+    set cost [crossings $order $xs]
+    set better 1
+    while {$better} {
+        set better 0
+        for {set k 0} {$k < [llength $order] - 1} {incr k} {
+            set trial [lreplace $order $k [expr {$k + 1}] [lindex $order [expr {$k + 1}]] [lindex $order $k]]
+            set trialcost [crossings $trial $xs]
+            if {$trialcost < $cost} {
+                set order $trial
+                set cost $trialcost
+                set better 1
+            }
+        }
+    }
+    return $order
+}
+
+# stubs of nets in a bottom-up order that cross the tracks of nets below
+
+proc nevis::rows::crossings {order xs} {
+    set count 0
+    for {set low 0} {$low < [llength $order]} {incr low} {
+        set net [lindex $order $low]
+        if {![dict exists $xs $net]} {
+            continue
+        }
+        set from [expr {[tcl::mathfunc::min {*}[dict get $xs $net]] - 360}]
+        set to [expr {[tcl::mathfunc::max {*}[dict get $xs $net]] + 360}]
+        foreach upper [lrange $order [expr {$low + 1}] end] {
+            if {![dict exists $xs $upper]} {
+                continue
+            }
+            foreach x [dict get $xs $upper] {
+                if {$x > $from && $x < $to} {
+                    incr count
+                }
+            }
+        }
+    }
+    return $count
+}
+
+# tracks of the shielded nets between ground tracks, ground columns beside
+# their columns, and a met1 ground bridge over the net, which drops to local
+# interconnect, wherever met2 of another net crosses its track; reach gives
+# {x low high} of each column
+
+proc nevis::rows::shields {plan channels columnx reach shield} {
+    variable pitch
+    variable wire
+    set cell [dict get $plan cell]
+    set ground [dict get $shield ground]
+    set shielded [dict get $shield nets]
+
+    # met2 and local interconnect across the tracks, as {net x low high}
+    set verticals {}
+    set locals {}
+    foreach channel $channels {
+        foreach term [dict get $channel terms] {
+            lassign $term net x layer from
+            set y [level $channel $net]
+            set item [list $net $x [expr {min($from, $y - 230)}] [expr {max($from, $y + 230)}]]
+            if {$layer eq "li"} {
+                lappend locals $item
+            } else {
+                lappend verticals $item
+            }
+        }
+    }
+    dict for {net column} $reach {
+        lassign $column x low high
+        lappend verticals [list $net $x $low $high]
+        if {$net ni $shielded} {
+            continue
+        }
+        foreach side {-1 1} {
+            set sx [expr {$x + $side * $pitch}]
+            lappend verticals [list $ground $sx [expr {$low - $pitch}] [expr {$high + $pitch}]]
+            dict lappend plan rects [list metal2 [expr {$sx - $wire / 2}] [expr {$low - $pitch}] \
+                [expr {$sx + $wire / 2}] [expr {$high + $pitch}]]
+        }
+    }
+
+    foreach channel $channels {
+        set nets [dict get $channel nets]
+        set pieces [pieces $channel $columnx {}]
+        set extents [dict create]
+        foreach net $nets {
+            if {![guard $net]} {
+                lassign [lindex [dict get $pieces $net] 0] low high
+                dict set extents $net [list [expr {$low - 230}] [expr {$high + 230}]]
+            }
+        }
+
+        # a plain track never meets a shielded net, nor a shielded track local interconnect
+        foreach net $nets {
+            if {[guard $net] || $net eq $ground} {
+                continue
+            }
+            set y [level $channel $net]
+            set others [expr {$net in $shielded ? $locals : [concat $verticals $locals]}]
+            foreach item [across $others $y [dict get $extents $net]] {
+                set other [lindex $item 0]
+                if {$other ne $net && $other ne $ground && ($other in $shielded || $net in $shielded)} {
+                    error "$cell: '$other' crosses the track of '$net', which no ground plane can part"
+                }
+            }
+        }
+
+        set index 0
+        foreach net $nets {
+            set y [level $channel $net]
+            if {[guard $net]} {
+                set plan [guardtrack $plan $cell $y $index $nets $extents $verticals $ground]
+            } elseif {$net in $shielded} {
+                set own [lmap term [dict get $channel terms] {
+                    expr {[lindex $term 0] eq $net ? [lindex $term 1] : [continue]}
+                }]
+                if {[dict exists $columnx right $net]} {
+                    lappend own [dict get $columnx right $net]
+                }
+                set crossing [lmap item [across $verticals $y [dict get $extents $net]] {
+                    lassign $item other x
+                    expr {$other eq $net || $other eq $ground ? [continue] : $x}
+                }]
+                set plan [bridged $plan $cell $net $y [dict get $extents $net] $own $crossing]
+            }
+            incr index
+        }
+    }
+    return $plan
+}
+
+# items {net x low high} whose 260 nm wide wire crosses a track at y over
+# the given extent
+
+proc nevis::rows::across {items y extent} {
+    lassign $extent from to
+    lmap item $items {
+        lassign $item net x low high
+        expr {$x + 130 > $from && $x - 130 < $to && $low < $y + 130 && $high > $y - 130 ? $item : [continue]}
+    }
+}
+
+# a ground track over the extents of the shielded tracks beside it, a pitch
+# longer either way, joined by a via to every ground wire across it
+
+proc nevis::rows::guardtrack {plan cell y index nets extents verticals ground} {
+    variable pitch
+    set lows {}
+    set highs {}
+    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+        set net [lindex $nets $neighbour]
+        if {$neighbour >= 0 && $net ne "" && ![guard $net] && [dict exists $extents $net]} {
+            lassign [dict get $extents $net] low high
+            lappend lows $low
+            lappend highs $high
+        }
+    }
+    set from [expr {[tcl::mathfunc::min {*}$lows] - $pitch}]
+    set to [expr {[tcl::mathfunc::max {*}$highs] + $pitch}]
+    dict lappend plan rects [list metal1 $from [expr {$y - 130}] $to [expr {$y + 130}]]
+    set ties {}
+    foreach item [across $verticals $y [list [expr {$from + 260}] [expr {$to - 260}]]] {
+        lassign $item net x
+        if {$net eq $ground} {
+            lappend ties $x
+        }
+    }
+    if {![llength $ties]} {
+        error "$cell: a ground track at y $y meets no wire of '$ground'"
+    }
+    foreach x [lsort -integer -unique $ties] {
+        dict lappend plan rects [list via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]]
+    }
+    return $plan
+}
+
+# a shielded track broken where wires cross it: over each crossing a met1
+# bridge joins the ground tracks either side, and the net passes beneath on
+# local interconnect between contacts at the ends of its met1 pieces.
+# Crossings closer than a short piece merge; none may come near a via of
+# the net itself.
+
+proc nevis::rows::bridged {plan cell net y extent own crossing} {
+    variable pitch
+    lassign $extent from to
+    set zones {}
+    foreach x [lsort -integer $crossing] {
+        set zone [list [expr {$x - 300}] [expr {$x + 300}] [expr {$x - 160}] [expr {$x + 160}]]
+        if {[llength $zones]} {
+            lassign [lindex $zones end] low high bridgelow bridgehigh
+            set between [lmap x $own { expr {$x + 130 > $high && $x - 130 < [lindex $zone 0] ? $x : [continue]} }]
+            if {[lindex $zone 0] < $high + 600 && ![llength $between]} {
+                lset zones end [list $low [lindex $zone 1] $bridgelow [lindex $zone 3]]
+                continue
+            }
+            if {[lindex $zone 0] < $high + 320} {
+                error "$cell: wires cross '$net' at y $y too close to its via between them"
+            }
+        }
+        lappend zones $zone
+    }
+    foreach zone $zones {
+        lassign $zone low high
+        foreach x $own {
+            if {$x + 130 > $low && $x - 130 < $high} {
+                error "$cell: a wire crosses '$net' at x $x y $y beside its own via"
+            }
+        }
+        if {$low < $from + 230 || $high > $to - 230} {
+            error "$cell: a wire crosses '$net' at y $y at the end of its track"
+        }
+    }
+
+    # a piece too short for a contact at each end has one in its middle
+    set pieces {}
+    set start $from
+    set before 0
+    foreach zone $zones {
+        lappend pieces [list $start [lindex $zone 0] $before 1]
+        set start [lindex $zone 1]
+        set before 1
+    }
+    lappend pieces [list $start $to $before 0]
+    foreach piece $pieces {
+        lassign $piece low high before after
+        dict lappend plan rects [list metal1 $low [expr {$y - 130}] $high [expr {$y + 130}]]
+        set contacts {}
+        if {$before && $after && $high - $low < 460} {
+            set middle [expr {($low + $high) / 2}]
+            lappend contacts [expr {$middle - 85}]
+        } else {
+            if {$before} {
+                lappend contacts [expr {$low + 60}]
+            }
+            if {$after} {
+                lappend contacts [expr {$high - 230}]
+            }
+        }
+        foreach x $contacts {
+            dict lappend plan rects [list mcon $x [expr {$y - 85}] [expr {$x + 170}] [expr {$y + 85}]]
+        }
+    }
+    foreach zone $zones {
+        lassign $zone low high bridgelow bridgehigh
+        dict lappend plan rects \
+            [list metal1 $bridgelow [expr {$y - $pitch}] $bridgehigh [expr {$y + $pitch}]] \
+            [list locali [expr {$low - 230}] [expr {$y - 85}] [expr {$high + 230}] [expr {$y + 85}]]
+    }
+    return $plan
+}
+
+# a channel's shielded nets in the order, nearest the row first, whose
+# wires cross the fewest shielded tracks: stubs and the columns that run
+# towards the row cross the tracks nearer it, the columns that leave it
+# the tracks further out
+
+proc nevis::rows::restack {channel columnx reach shielded} {
+    set mine [lmap net [dict get $channel nets] { expr {$net in $shielded ? $net : [continue]} }]
+    if {[llength $mine] < 2} {
+        return $mine
+    }
+    set rowward [expr {[dict get $channel step] > 0}]
+    set wires [dict create]
+    foreach net $mine {
+        set stubs [lmap term [dict get $channel terms] {
+            expr {[lindex $term 0] eq $net ? [lindex $term 1] : [continue]}
+        }]
+        set xs $stubs
+        set column {}
+        set toward 0
+        set away 0
+        if {[dict exists $columnx right $net]} {
+            set column [dict get $columnx right $net]
+            lappend xs $column
+            lassign [dict get $reach $net] x low high
+            set y [level $channel $net]
+            set down [expr {$low < $y - 231}]
+            set up [expr {$high > $y + 231}]
+            set toward [expr {$rowward ? $down : $up}]
+            set away [expr {$rowward ? $up : $down}]
+        }
+        dict set wires $net [dict create stubs $stubs column $column toward $toward away $away \
+            from [expr {[tcl::mathfunc::min {*}$xs] - 360}] to [expr {[tcl::mathfunc::max {*}$xs] + 360}]]
+    }
+
+    set best {}
+    foreach start [list $mine [lreverse $mine]] {
+        set order $start
+        set cost [stackcost $order $wires]
+        set better 1
+        while {$better} {
+            set better 0
+            for {set i 0} {$i < [llength $order]} {incr i} {
+                for {set j [expr {$i + 1}]} {$j < [llength $order]} {incr j} {
+                    set trial [lreplace [lreplace $order $i $i [lindex $order $j]] $j $j [lindex $order $i]]
+                    set trialcost [stackcost $trial $wires]
+                    if {$trialcost < $cost} {
+                        set order $trial
+                        set cost $trialcost
+                        set better 1
+                    }
+                }
+            }
+        }
+        if {$best eq "" || $cost < $bestcost} {
+            set best $order
+            set bestcost $cost
+        }
+    }
+    return $best
+}
+
+proc nevis::rows::stackcost {order wires} {
+    set count 0
+    set size [llength $order]
+    for {set i 0} {$i < $size} {incr i} {
+        set near [dict get $wires [lindex $order $i]]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set far [dict get $wires [lindex $order $j]]
+            set xs [dict get $far stubs]
+            if {[dict get $far toward]} {
+                lappend xs [dict get $far column]
+            }
+            foreach x $xs {
+                if {$x > [dict get $near from] && $x < [dict get $near to]} {
+                    incr count
+                }
+            }
+            set x [dict get $near column]
+            if {[dict get $near away] && $x > [dict get $far from] && $x < [dict get $far to]} {
+                incr count
+            }
+        }
+    }
+    return $count
 }
