@@ -123,4 +123,20 @@ test shield-13 {local interconnect that crosses a shielded track is refused} -bo
     }
 } -match glob -result {1 {t: 'd' crosses the track of 's'*}}
 
+test shield-14 {crossings 0.92 um apart keep a piece of track between their bridges, 0.46 um apart share one} -body {
+    set plan [nevis::rows::bridged {rects {}} t s 0 {0 10000} {0 10000} {3000 3920 6000 6460}]
+    list [lsearch -all -inline -index 0 [dict get $plan rects] locali] \
+        [lmap rect [dict get $plan rects] { expr {[lindex $rect 0] eq "metal1" && [lindex $rect 2] == -460 ? $rect : [continue]} }]
+} -result {{{locali 2470 -85 3530 85} {locali 3390 -85 4450 85} {locali 5470 -85 6990 85}} {{metal1 2840 -460 3160 460} {metal1 3760 -460 4080 460} {metal1 5840 -460 6620 460}}}
+
+test shield-15 {a shielded side pin's lane has a ground lane either side that rises to the ground track} -body {
+    set sub [dict create cell sblock ports {a c d} pins {a {1000 4000} c {3000 4000} d {2000 4000}} labels {} \
+        bbox {0 0 4000 4000} instances {} rects {} devices {} macros {} subplans {}]
+    set row [dict create kind macro macros [list [dict create plan $sub name x nets {a s c n d g} orient 90]]]
+    set shielded [nevis::rows::build t [list $row] {n g} {} {} -shield s -ground g]
+    set plain [nevis::rows::build t [list $row] {n g}]
+    list [hasrect $shielded {metal2 4300 3760 4560 6800}] [hasrect $shielded {metal2 4760 3170 5020 5420}] \
+        [hasrect $shielded {metal2 5220 2760 5480 6800}] [hasrect $plain {metal2 4300 3170 4560 4960}]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -42,7 +42,10 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
     if {[dict size $shield]} {
         # a second layout stacks each channel's shielded nets again, now
         # that the columns of the first show where each net's wires go
-        set rows [lmap row $rows { dict set row shield [dict get $shield nets] }]
+        set rows [lmap row $rows {
+            dict set row ground [dict get $shield ground]
+            dict set row shield [dict get $shield nets]
+        }]
         set first [layout $cell $rows $ports $ring $mirror 0 {} {} $shield]
         set stacks [dict create]
         foreach channel [dict get $first channels] {
@@ -1014,11 +1017,20 @@ proc nevis::rows::macro {plan row cursor origin} {
         lassign $box tx0 ty0 tx1 ty1
         set width [expr {$tx1 - $tx0}]
 
-        # lanes of the side pins, the highest pin nearest the macro
+        # lanes of the side pins, the highest pin nearest the macro, and a
+        # ground lane either side of a shielded pin's lane
         set lanes {left {} right {}}
         foreach pin [lsort -integer -decreasing -index 4 $pins] {
             set side [lindex $pin 2]
-            if {$side in {left right}} {
+            if {$side ni {left right}} {
+                continue
+            }
+            if {[lindex $pin 0] in $shielded} {
+                if {[lindex [dict get $lanes $side] end] ne "ground"} {
+                    dict lappend lanes $side ground
+                }
+                dict lappend lanes $side $pin ground
+            } else {
                 dict lappend lanes $side $pin
             }
         }
@@ -1083,6 +1095,27 @@ proc nevis::rows::macro {plan row cursor origin} {
                 }
             }
         }
+
+        # a ground lane rises to the channel above from just over the
+        # highest pin that passes beneath it, or beside the lowest pin
+        foreach side {left right} edge [list $x [expr {$x + $width}]] {
+            set items [dict get $lanes $side]
+            set k 0
+            foreach item $items {
+                if {$item eq "ground"} {
+                    set further [lsearch -not -exact -inline [lrange $items $k end] ground]
+                    if {$further ne ""} {
+                        set from [expr {[lindex $further 4] + $bottom + $pitch}]
+                    } else {
+                        set from [expr {[lindex [lsearch -all -inline -not -exact $items ground] end 4] + $bottom - 230}]
+                    }
+                    set reach [expr {$lanegap + $k * $pitch}]
+                    lappend terms [list [setting $row ground {}] \
+                        [expr {$side eq "right" ? $edge + $reach : $edge - $reach}] m2 $from lane]
+                }
+                incr k
+            }
+        }
         set x [expr {$x + $width}]
         set count [llength [dict get $lanes right]]
         if {$count} {
@@ -1105,11 +1138,13 @@ proc nevis::rows::macro {plan row cursor origin} {
     }
     set top [expr {$base + ([depth $nets [dict get $slots macro]] - 1) * $pitch + 130 + $margin}]
 
-    # pin stubs stand in the way of other nets' columns
+    # pin stubs stand in the way of other nets' columns, and ground lanes,
+    # which no column joins, in the way of every column
     foreach term $terms {
-        lassign $term net px layer from
+        lassign $term net px layer from mark
         set y [level $upper $net]
-        lappend blocks [list [expr {$px - 130}] $from [expr {$px + 130}] [expr {$y + 230}] $net]
+        set owner [expr {$mark eq "lane" ? "" : $net}]
+        lappend blocks [list [expr {$px - 130}] $from [expr {$px + 130}] [expr {$y + 230}] $owner]
     }
     foreach term $lowterms {
         lassign $term net px layer from
@@ -1556,8 +1591,8 @@ proc nevis::rows::guardtrack {plan cell y index nets extents verticals ground} {
 # a shielded track broken where wires cross it: over each crossing a met1
 # bridge joins the ground tracks either side, and the net passes beneath on
 # local interconnect between contacts at the ends of its met1 pieces.
-# Crossings closer than a short piece merge; none may come near a via of
-# the net itself.
+# Crossings with no room for a piece of the least area between them share
+# a bridge; none may come near a via of the net itself.
 
 proc nevis::rows::bridged {plan cell net y extent own crossing} {
     variable pitch
@@ -1567,17 +1602,26 @@ proc nevis::rows::bridged {plan cell net y extent own crossing} {
         set zone [list [expr {$x - 300}] [expr {$x + 300}] [expr {$x - 160}] [expr {$x + 160}]]
         if {[llength $zones]} {
             lassign [lindex $zones end] low high bridgelow bridgehigh
-            set between [lmap x $own { expr {$x + 130 > $high && $x - 130 < [lindex $zone 0] ? $x : [continue]} }]
-            if {[lindex $zone 0] < $high + 600 && ![llength $between]} {
+            if {[lindex $zone 0] < $high + 320} {
+                set between [lmap x $own { expr {$x + 130 > $high && $x - 130 < [lindex $zone 0] ? $x : [continue]} }]
+                if {[llength $between]} {
+                    error "$cell: wires cross '$net' at y $y too close to its via between them"
+                }
                 lset zones end [list $low [lindex $zone 1] $bridgelow [lindex $zone 3]]
                 continue
-            }
-            if {[lindex $zone 0] < $high + 320} {
-                error "$cell: wires cross '$net' at y $y too close to its via between them"
             }
         }
         lappend zones $zone
     }
+    # a bridge over 3 um long is wide metal, which keeps 0.28 um from other met1
+    set zones [lmap zone $zones {
+        lassign $zone low high bridgelow bridgehigh
+        if {$bridgehigh - $bridgelow > 2800} {
+            list [expr {$bridgelow - 280}] [expr {$bridgehigh + 280}] $bridgelow $bridgehigh
+        } else {
+            set zone
+        }
+    }]
     foreach zone $zones {
         lassign $zone low high
         foreach x $own {
@@ -1602,6 +1646,9 @@ proc nevis::rows::bridged {plan cell net y extent own crossing} {
     lappend pieces [list $start $to $before 0]
     foreach piece $pieces {
         lassign $piece low high before after
+        if {$high - $low < 320} {
+            error "$cell: wires cross '$net' at y $y too close together for a piece of track between them"
+        }
         dict lappend plan rects [list metal1 $low [expr {$y - 130}] $high [expr {$y + 130}]]
         set contacts {}
         if {$before && $after && $high - $low < 460} {
