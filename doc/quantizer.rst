@@ -43,7 +43,57 @@ The ladder draws 0.450 uA from VREFP at tt, 0.35 uA at ss and 0.58 uA at ff (coe
 Layout
 ------
 
-The cell is 325.25 x 56.74 um (18,453 um2). The seven comparators, each in its own p guard ring on VSS, stand in one row above the ladder, which is turned flat in a row of its own inside its ring. The rows engine routes INP, INN, CLK, the seven taps, the outputs and the supplies on met1 tracks and met2 columns. The comparators take 8,617 um2 and the ladder 970 um2, so routing and space take 48 %. Before the comparator was compacted (2022 um2, ``doc/comparator.rst``), the same floor plan took 24,828 um2.
+The cell is 331.69 x 64.09 um (21,259 um2, the summary of ``make``). The seven comparators, each in its own p guard ring on VSS, stand in one row above the ladder, which is turned flat in a row of its own inside its ring. The rows engine routes INP, INN, CLK, the seven taps, the outputs and the supplies on met1 tracks and met2 columns. The comparators take 8,617 um2 and the ladder 970 um2, so routing and space take 55 %. Before the taps were shielded the cell was 325.25 x 56.74 um (18,453 um2), and before the comparator was compacted (2022 um2, ``doc/comparator.rst``) the same floor plan without shields took 24,828 um2.
+
+The taps are shielded on VSS (``-shield`` with ``-ground VSS``, ``doc/library.rst``, Shielded nets). In the channel above the ladder and in the channel above the comparators they take the tracks nearest the row, each between two VSS tracks, which adds 16 tracks and 7.4 um to the height. Their columns stand left of the comparator row, 0.92 um apart with a VSS column between neighbours and at both ends, because a column and its two shields do not fit between two comparators. This adds 6.4 um to the width. Above the comparators the taps are stacked 3, 2, 4, 1, 5, 0 and 6 from the row up, and above the ladder 0, 1, 6, 5, 4, 3 and 2, so that no tap's column crosses another tap's track above the comparators. The ladder's tap pins climb their lanes between VSS lanes. Every other net's stub or column that crosses a tap passes over a VSS bridge with the tap on li1 beneath. The cell holds 168 bridges over 239 crossings, 52 of them between two taps, at the ladder's lanes and at the comparators' tap stubs.
+
+The table gives each tap's capacitance to the clock, the inputs, the other taps and VSS before and after the shields, as sums of the extracted netlist's capacitors between the two nets (``make all stress``, then ``signoff sim signoff/ctdsm3.toml ladder --corner tt`` for the tap_coupling_ff_j_NET figures and the capacitors between each tap and VSS in ``build/extracted/quantizer.spice``). The greatest coupling to CLK, INP or INN fell from 24.88 fF (CLK and tap 6) to 0.43 fF (INN and tap 0).
+
+.. list-table:: Tap capacitance in fF, before and after the shields
+   :header-rows: 1
+
+   * - Tap
+     - CLK, INP, INN (greatest)
+     - Greatest other tap
+     - Next other tap
+     - VSS
+   * - 0
+     - 23.66 / 0.43 (INN)
+     - 36.85 / 11.13 (tap 6)
+     - 14.94 / 5.05 (tap 1)
+     - 29.73 / 103.82
+   * - 1
+     - 0.42 / 0.40 (INN)
+     - 28.40 / 10.65 (tap 5)
+     - 14.94 / 5.05 (tap 0)
+     - 40.79 / 93.88
+   * - 2
+     - 1.04 / 0.37 (INN)
+     - 19.66 / 10.20 (tap 4)
+     - 10.85 / 2.59 (tap 3)
+     - 23.01 / 86.68
+   * - 3
+     - 0.75 / 0.34 (INN)
+     - 17.72 / 2.07 (tap 4)
+     - 10.85 / 2.59 (tap 2)
+     - 20.19 / 72.52
+   * - 4
+     - 0.18 / 0.06 (CLK, INN)
+     - 19.66 / 10.20 (tap 2)
+     - 15.59 / 4.15 (tap 5)
+     - 18.63 / 82.97
+   * - 5
+     - 0.89 / 0.07 (INN)
+     - 28.40 / 10.65 (tap 1)
+     - 15.59 / 4.15 (tap 4)
+     - 24.37 / 94.74
+   * - 6
+     - 24.88 / 0.10 (CLK)
+     - 36.85 / 11.13 (tap 0)
+     - 14.15 / 4.24 (tap 5)
+     - 22.32 / 106.16
+
+Six pairs stay above the 4 fF of quantizer_tap_coupling, and none of them is routing alone. Each comparator couples its REFP and REFN by 4.54 fF inside its own cell (``build/extracted/comparator.spice``), so taps 0 and 6 (comparators 1 and 7), taps 1 and 5 (2 and 6) and taps 2 and 4 (3 and 5) keep 9.07 fF of the comparators' and 1.1 to 2.1 fF elsewhere. The two stubs of each pair rise 0.46 um apart from the comparator's pins, too close for a VSS stub between them. Neighbouring taps couple inside the ladder cell, by 4.07 fF for taps 0 and 1 and 2.50 fF for taps 4 and 5 and for taps 5 and 6 (Magic's extraction of the flattened ladder cell alone with ``ext2spice cthresh 0``, its ports summed by tap), and the met2 from their pins leaves the ladder 0.46 to 0.56 um apart, which no shield fits between.
 
 Benches
 -------
@@ -81,7 +131,7 @@ The schematic holds no capacitors, so on it the bench prints no coupling figure 
 Results
 -------
 
-The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 4 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The coupling row's bound follows from the tap storage planned, about 8 pF per tap, on which a full-swing edge of 1.98 V (ff) through 4 fF moves a tap by 1 mV, a tenth of the threshold error row. The two ladder rows hold. The threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``. The coupling row does not hold either, and is expected to fail until VSS shields are drawn beside the taps.
+The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 4 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The coupling row's bound follows from the tap storage planned, about 8 pF per tap, on which a full-swing edge of 1.98 V (ff) through 4 fF moves a tap by 1 mV, a tenth of the threshold error row. The two ladder rows hold. The threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``. The coupling row does not hold either. With the taps shielded it reads 11.13 fF, taps 0 and 6, of which 9.07 fF lie inside comparators 1 and 7 (Layout).
 
 .. list-table:: Ladder, ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``
    :header-rows: 1
@@ -99,11 +149,11 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
      - 0.353
      - 0.583
    * - tap_coupling_ff
-     - 36.85
-     - 36.85
-     - 36.85
+     - 11.13
+     - 11.13
+     - 11.13
 
-The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corner tt --schematic``) reads -0.0002 mV at tt and gives no coupling figure. Every comparator reads its drawn taps in both views. The greatest couplings, which do not change with the corner, are between taps and between a tap and an input or the clock:
+The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corner tt --schematic``) reads -0.0002 mV at tt and gives no coupling figure. Every comparator reads its drawn taps in both views. The greatest couplings, which do not change with the corner, are between taps, and the greatest between a tap and an input or the clock is 0.43 fF (INN and tap 0). The unshielded layout read 36.85 fF for taps 0 and 6, 24.88 fF for CLK and tap 6 and 23.66 fF for INN and tap 0 (Layout).
 
 .. list-table:: Greatest tap couplings, same run
    :header-rows: 1
@@ -111,17 +161,17 @@ The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corn
    * - Pair
      - fF
    * - tap 0 and tap 6
-     - 36.85
+     - 11.13
    * - tap 1 and tap 5
-     - 28.40
-   * - CLK and tap 6
-     - 24.88
-   * - INN and tap 0
-     - 23.66
+     - 10.65
    * - tap 2 and tap 4
-     - 19.66
-   * - tap 3 and tap 4
-     - 17.72
+     - 10.20
+   * - tap 0 and tap 1
+     - 5.05
+   * - tap 5 and tap 6
+     - 4.24
+   * - tap 4 and tap 5
+     - 4.15
 
 .. list-table:: Static flip points in mV, ``make flips`` (benches/quantizer_flips.toml)
    :header-rows: 1
@@ -168,6 +218,8 @@ The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corn
      - 456.5
 
 The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Only comparator 4, whose REFP and REFN are both tap 3, sits where it should. Comparators 2, 3, 5 and 6 trip within 19 mV of zero at every corner, and comparators 1 and 7 move outward by 38 mV at tt and 83 mV at ff and inward by 16 mV at ss. The code stays a thermometer code, so the quantizer still counts, but with thresholds that have little to do with the ladder.
+
+These points, like the committed file, are those of the layout without shields. On the shielded layout ``make flips`` stops, because comparators 1 and 7 find no flip point in their windows at ff. Its search (``signoff sim signoff/ctdsm3.toml quantizer_search --corner tt,ss,ff``) gives -53.0, -18.5, -5.6, 0.3, 6.7, 19.6 and 53.6 mV at tt and -56.8, -23.5, -8.4, 0.3, 9.0, 24.1 and 57.4 mV at ss, so comparators 2, 3, 5 and 6 trip a few mV further out and comparators 1 and 7 fall to within 57 mV of zero. Without shields the clock's edge, coupled into tap 6 by 24.88 fF, lifted it by 258 mV within 0.3 ns. With the shields tap 6 moves by -3.9 mV in that time, and over the next 30 ns every tap falls by 239 to 345 mV, against 308 to 406 mV without shields (a copy of the search deck at tt with the input held at -200 mV and a 31 ns transient, on both stress views). The fall is the pairs' channel charge drawn from the ladder (Kickback), which the shields leave as it is.
 
 On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``) no comparator but comparator 4 changes its decision inside its window about the static flip point, so threshold_error_mv has no value at any corner and the row fails. In a run with windows of plus and minus 2 mV, comparators 1 to 3 tripped more than 2 mV below their static flip points and comparators 5 to 7 more than 2 mV above, at every corner, and comparator 4 between 0.29 and 0.54 mV at tt; the windows were narrowed to 1 mV afterwards to save CI time. The code stays a thermometer code on every clock of the ramp and kickback runs (bubbles 0). In the kickback run the six comparators other than comparator 4 decide the wrong way 1 mV past their static flip points on one side (comparators 1 to 3 just below, 5 to 7 just above), 6 wrong decisions of 14 at each corner.
 
@@ -281,7 +333,11 @@ Cross-checks
 
 ``tests/test_ladder_bench.py`` runs the pin search and the coupling sum on small hand-written netlists in ``tests/cases/ladder/``, flat and hierarchical, with dummies, a missing pin, two candidate nets, a missing comparator and a garbled capacitor, and the figures with unequal errors and couplings in both orders and garbled, missing or repeated voltages in the log.
 
-``tests/test_ladder_coupling.py`` compares the summed coupling with an AC run of the stress view at tt at 1 MHz, in which the seven taps are brought out as ports and held at AC ground by sources at their nominal voltages while one net is driven. The current into the tap's source gives the capacitance. From CLK to tap 6 the sum is 24.88 fF and the AC run gives 24.99 fF, within the test's 3 % bound. Driven from INP or INN, every tap takes 0.8 to 1.2 fF more than the sum, through the gate capacitance of the pairs and their tails (INN to tap 0 24.48 fF against 23.66 fF), and the test holds this excess between 0.5 and 1.5 fF. The figures are from ``pytest -s -m sim tests/test_ladder_coupling.py``. ``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail.
+``tests/test_ladder_coupling.py`` compares the summed coupling with an AC run of the stress view at tt at 1 MHz, in which the seven taps are brought out as ports and held at AC ground by sources at their nominal voltages while one net is driven. The current into the tap's source gives the capacitance. On the layout without shields, from CLK to tap 6 the sum was 24.88 fF and the AC run gave 24.99 fF, within the test's 3 % bound. Driven from INP or INN, every tap takes 0.8 to 1.2 fF more than the sum, through the gate capacitance of the pairs and their tails (INN to tap 0 24.48 fF against 23.66 fF without shields), and the test holds this excess between 0.5 and 1.5 fF. The figures are from ``pytest -s -m sim tests/test_ladder_coupling.py``. On the shielded layout the INP and INN cases pass with an excess of 0.82 to 1.17 fF, but the CLK case fails. Its sum is 0.10 fF and the AC run gives 0.21 fF, because the 0.1 fF that CLK adds through the tails is now as large as the coupling itself.
+
+The sum was also checked by hand on the layout without shields, where CLK and tap 6 ran on neighbouring met1 tracks 0.2 um apart over 251.95 um. Magic's sidewall capacitance for met1 in the kit's technology file, 44 aF/um over the spacing plus 0.25 um, gives 97.8 aF/um and 24.64 fF, against the summed 24.88 fF.
+
+``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail.
 
 Planted slips
 -------------
