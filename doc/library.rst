@@ -61,11 +61,11 @@ Shielded nets
 
 ``-shield NETS`` screens high-impedance nets from every other net of the cell, and only the quantizer asks for it, for its seven ladder taps. Each listed net runs between wires of a ground net, given by ``-ground NET`` or else the ring net, which must be a port. A shielded net cannot be a port or the ground net itself.
 
-In every channel that carries shielded nets, they take the tracks nearest the row, each between two ground tracks, so that the stubs of the other nets leave the row without passing them. Neighbouring shielded nets share the ground track between them. A ground track runs one pitch past the shielded tracks beside it at both ends and takes a via to every ground wire that crosses it (stubs, lanes and columns). A shielded column stands between two ground columns one pitch away, which run one pitch past it at both ends and end on the ground tracks beside its tracks. Neighbouring shielded columns share the ground column between them. A shielded pin on a turned macro's side climbs its lane between two ground lanes, which rise from just above the next pin's lane to the ground net's own track in the channel above.
+In every channel that carries shielded nets, they take the tracks nearest the row, each between two ground tracks, so that the stubs of the other nets leave the row without passing them. Neighbouring shielded nets share the ground track between them. A ground track runs one pitch past the shielded tracks beside it at both ends and takes a via to every ground wire that crosses it (stubs, lanes and columns). A shielded column stands between two ground columns one pitch away, which run one pitch past it at both ends and end on the ground tracks beside its tracks. Neighbouring shielded columns 0.92 um apart share the ground column between them. A shielded pin on a turned macro's side climbs its lane between two ground lanes, which rise from just above the next pin's lane to the ground net's own track in the channel above.
 
 Wherever met2 of another net crosses a shielded track, the track is broken. A met1 bridge of the ground net joins the ground tracks on either side over the crossing wire and overlaps it by 30 nm on each side, and the shielded net passes beneath the bridge on li1 between mcons at the ends of its met1 pieces, 0.14 um from the bridge. The ground plane thus lies between the two nets at every crossing. Crossings with no room between their bridges for a met1 piece of the least area (0.32 um long) share one bridge, and a bridge longer than 3 um is wide metal and keeps 0.28 um from the pieces. A ground wire crosses a shielded track without a bridge. Local interconnect is 12.8 Ohm per square and an mcon 9.3 Ohm in Magic's extraction, so a bridge adds about 0.1 kOhm, which is negligible against the taps' source resistance of up to 1 MOhm.
 
-A cell with shields is laid out twice. The first layout stacks each channel's shielded nets narrowest first, with adjacent ones swapped while that saves stubs crossing their tracks, and places the shielded columns after all others, those whose highest track is lowest first. The second layout stacks each channel again in the order whose stubs and columns cross the fewest shielded tracks, counted with the columns of the first layout. A column that runs from the channel towards the row crosses the tracks nearer the row, and one that leaves it the tracks further out.
+A cell with shields is laid out twice. The first layout stacks each channel's shielded nets narrowest first, with adjacent ones swapped while that saves stubs crossing their tracks, and places the shielded columns after all others, those whose highest track is lowest first. The second layout stacks each channel again, swapping pairs of shielded nets from that order and from its reverse while fewer stubs and columns cross shielded tracks, counted with the columns of the first layout. A column that runs from the channel towards the row crosses the tracks nearer the row, and one that leaves it the tracks further out.
 
 The router stops with a message that names the net when a shielded net cannot be screened. This happens for a crossing beside one of the net's own vias, crossings too close together for a piece of track between them, li1 that crosses a shielded track (a gate or diffusion stub in a device row), a shielded wire across the track of a net that is not shielded, and a ground track that meets no ground wire. ``-shield`` works neither in mirror mode nor with ``-pack 1``. A cell that does not ask for shields is drawn as before, and ``tests/shield.test`` holds the cases.
 
