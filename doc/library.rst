@@ -502,7 +502,7 @@ The figure leaves out several terms of capMod 2. The largest is the rise of the 
 
 The moscap_hand row (within 5 % at tt, ss and ff) holds at tt and ff and fails at ss by 1.24 % (``make tiles``). The miss lies in the gate part, because the kit models the mim as the same area capacitance that the hand figure takes. At tt the extracted netlist adds 138.7 fF of wiring between the ports, so the fingers hold about 10.386 - 2.157 - 0.139 = 8.09 pF against 8.623 pF by hand (-6.2 %), close to the 6.0 % that the surface potential term left out of the figure takes. At ss that term is 7.9 %, which the wiring and the mim do not cover.
 
-In the quantizer every tap has a ``store_w7p5_l8_c3_r6_m1`` with a ring, placed in the ladder's row. The quantizer is then 325.25 by 101.17 um (32,905 um2, ``make``), and the extracted taps hold 10.21, 10.37, 10.47, 10.55, 10.64, 10.71 and 10.78 pF for tap0 to tap6 at tt, each at its own ladder voltage, with the comparators' gates and the wiring included. Tap3 holds 1.6 % more than ``tile_moscap`` at the same 0.9 V (``pytest -m sim -s tests/test_moscap_crosscheck.py``, at 10 MHz so that the ladder's resistance adds nothing to the imaginary part).
+In the quantizer every tap has a ``store_w7p5_l8_c3_r6_m1`` with a ring, placed in the ladder's row. The quantizer is then 325.25 by 101.17 um (32,905 um2, ``make``), and 331.69 by 108.53 um (35,998 um2) with its taps shielded (Shielded nets). The extracted taps of the shielded quantizer hold 10.23, 10.38, 10.50, 10.57, 10.67, 10.74 and 10.81 pF for tap0 to tap6 at tt, each at its own ladder voltage, with the comparators' gates and the wiring included, 0.02 to 0.03 pF more than without shields. Tap3 holds 1.8 % more than ``tile_moscap`` at the same 0.9 V (``pytest -m sim -s tests/test_moscap_crosscheck.py``, at 10 MHz so that the ladder's resistance adds nothing to the imaginary part).
 
 .. figure:: pictures/tile_moscap.png
 

@@ -43,55 +43,104 @@ The ladder draws 0.450 uA from VREFP at tt, 0.35 uA at ss and 0.58 uA at ff (coe
 Layout
 ------
 
-The cell is 331.69 x 64.09 um (21,259 um2, the summary of ``make``). The seven comparators, each in its own p guard ring on VSS, stand in one row above the ladder, which is turned flat in a row of its own inside its ring. The rows engine routes INP, INN, CLK, the seven taps, the outputs and the supplies on met1 tracks and met2 columns. The comparators take 8,617 um2 and the ladder 970 um2, so routing and space take 55 %. Before the taps were shielded the cell was 325.25 x 56.74 um (18,453 um2), and before the comparator was compacted (2022 um2, ``doc/comparator.rst``) the same floor plan without shields took 24,828 um2.
+The cell is 331.69 x 108.53 um (35,998 um2, the summary of ``make``). The seven comparators, each in its own p guard ring on VSS, stand in one row above the ladder, which is turned flat in a row of its own inside its ring beside the seven tap stores (``doc/library.rst``, nevis::moscap). The rows engine routes INP, INN, CLK, the seven taps, the outputs and the supplies on met1 tracks and met2 columns. The comparators take 8,617 um2, the ladder 970 um2 and the stores 12,041 um2, so routing and space take 40 %. Before the taps were shielded the cell was 325.25 x 101.17 um (32,905 um2), and before the stores and the shields 325.25 x 56.74 um (18,453 um2). Before the comparator was compacted (2022 um2, ``doc/comparator.rst``), the floor plan without stores and shields took 24,828 um2.
 
-The taps are shielded on VSS (``-shield`` with ``-ground VSS``, ``doc/library.rst``, Shielded nets). In the channel above the ladder and in the channel above the comparators they take the tracks nearest the row, each between two VSS tracks, which adds 16 tracks and 7.4 um to the height. Their columns stand left of the comparator row, 0.92 um apart with a VSS column between neighbours and at both ends, because a column and its two shields do not fit between two comparators. This adds 6.4 um to the width. Above the comparators the taps are stacked 3, 2, 4, 1, 5, 0 and 6 from the row up, and above the ladder 0, 1, 6, 5, 4, 3 and 2, so that no tap's column crosses another tap's track above the comparators. The ladder's tap pins climb their lanes between VSS lanes. Every other net's stub or column that crosses a tap passes over a VSS bridge with the tap on li1 beneath. The cell holds 168 bridges over 239 crossings, 52 of them between two taps, at the ladder's lanes and at the comparators' tap stubs.
+The taps are shielded on VSS (``-shield`` with ``-ground VSS``, ``doc/library.rst``, Shielded nets). In the channel above the ladder's row and in the channel above the comparators they take the tracks nearest the row, each between two VSS tracks, which adds 16 tracks and 7.4 um to the height. Their columns stand left of the comparator row, 0.92 um apart with a VSS column between neighbours and at both ends, because a column and its two shields do not fit between two comparators. This adds 6.4 um to the width. Above the comparators the taps are stacked 3, 2, 4, 1, 5, 0 and 6 from the row up, so that no tap's column crosses another tap's track there, and above the ladder's row 0 to 6. The ladder's tap pins climb their lanes between VSS lanes. Every other net's stub or column that crosses a tap passes over a VSS bridge with the tap on li1 beneath. The cell holds 193 bridges over 301 crossings, 75 of them between two taps, at the ladder's lanes, the stores' stubs, the tap columns above the ladder's row and the comparators' tap stubs.
 
-The table gives each tap's capacitance to the clock, the inputs, the other taps and VSS before and after the shields, as sums of the extracted netlist's capacitors between the two nets (``make all stress``, then ``signoff sim signoff/ctdsm3.toml ladder --corner tt`` for the tap_coupling_ff_j_NET figures and the capacitors between each tap and VSS in ``build/extracted/quantizer.spice``). The greatest coupling to CLK, INP or INN fell from 24.88 fF (CLK and tap 6) to 0.43 fF (INN and tap 0).
+The tables give each tap's capacitance to the clock, the inputs, VSS and the other taps before and after the shields, both with the stores, as sums of the extracted netlist's capacitors between the two nets (``make all stress``, then ``signoff sim signoff/ctdsm3.toml ladder --corner tt`` for the tap_coupling_ff_j_NET figures, and the capacitors between each tap and VSS in ``build/extracted/quantizer.spice``). The greatest coupling to CLK, INP or INN fell from 24.88 fF (CLK and tap 6) to 0.43 fF (INN and tap 0), and the greatest between two taps from 42.37 fF (taps 5 and 6) to 11.14 fF (taps 0 and 6). The stores are nfet and mim capacitors, which the netlist holds as devices, so the VSS figures leave out their 10 pF.
 
-.. list-table:: Tap capacitance in fF, before and after the shields
+.. list-table:: Tap capacitance in fF to CLK, INP, INN and VSS, before / after the shields
    :header-rows: 1
 
    * - Tap
-     - CLK, INP, INN (greatest)
-     - Greatest other tap
-     - Next other tap
+     - CLK
+     - INP
+     - INN
      - VSS
    * - 0
-     - 23.66 / 0.43 (INN)
-     - 36.85 / 11.13 (tap 6)
-     - 14.94 / 5.05 (tap 1)
-     - 29.73 / 103.82
+     - 0.24 / 0.08
+     - 0.12 / 0.08
+     - 23.62 / 0.43
+     - 167.08 / 262.99
    * - 1
-     - 0.42 / 0.40 (INN)
-     - 28.40 / 10.65 (tap 5)
-     - 14.94 / 5.05 (tap 0)
-     - 40.79 / 93.88
+     - 0.17 / 0.06
+     - 0.17 / 0.07
+     - 0.46 / 0.40
+     - 184.38 / 258.69
    * - 2
-     - 1.04 / 0.37 (INN)
-     - 19.66 / 10.20 (tap 4)
-     - 10.85 / 2.59 (tap 3)
-     - 23.01 / 86.68
+     - 0.18 / 0.05
+     - 0.18 / 0.05
+     - 0.79 / 0.36
+     - 162.46 / 255.98
    * - 3
-     - 0.75 / 0.34 (INN)
-     - 17.72 / 2.07 (tap 4)
-     - 10.85 / 2.59 (tap 2)
-     - 20.19 / 72.52
+     - 0.13 / 0.04
+     - 0.13 / 0.04
+     - 0.12 / 0.04
+     - 159.62 / 250.15
    * - 4
-     - 0.18 / 0.06 (CLK, INN)
-     - 19.66 / 10.20 (tap 2)
-     - 15.59 / 4.15 (tap 5)
-     - 18.63 / 82.97
+     - 0.18 / 0.05
+     - 0.18 / 0.05
+     - 0.17 / 0.06
+     - 158.15 / 267.42
    * - 5
-     - 0.89 / 0.07 (INN)
-     - 28.40 / 10.65 (tap 1)
-     - 15.59 / 4.15 (tap 4)
-     - 24.37 / 94.74
+     - 0.19 / 0.06
+     - 0.18 / 0.07
+     - 0.16 / 0.42
+     - 160.35 / 285.67
    * - 6
-     - 24.88 / 0.10 (CLK)
-     - 36.85 / 11.13 (tap 0)
-     - 14.15 / 4.24 (tap 5)
-     - 22.32 / 106.16
+     - 24.88 / 0.10
+     - 0.13 / 0.16
+     - 0.88 / 0.13
+     - 174.30 / 305.52
+
+.. list-table:: Capacitance in fF between taps, pairs above 1 fF
+   :header-rows: 1
+
+   * - Taps
+     - Before
+     - After
+   * - 0 and 6
+     - 36.97
+     - 11.14
+   * - 1 and 5
+     - 28.47
+     - 10.66
+   * - 2 and 4
+     - 20.06
+     - 10.21
+   * - 0 and 1
+     - 25.19
+     - 5.89
+   * - 4 and 5
+     - 36.12
+     - 4.84
+   * - 5 and 6
+     - 42.37
+     - 4.83
+   * - 2 and 3
+     - 27.52
+     - 3.41
+   * - 3 and 4
+     - 27.39
+     - 2.81
+   * - 1 and 2
+     - 17.27
+     - 1.84
+   * - 0 and 4
+     - 7.13
+     - 1.74
+   * - 2 and 6
+     - 6.07
+     - 0.58
+   * - 1 and 3
+     - 1.75
+     - 0.04
+   * - 3 and 5
+     - 1.87
+     - 0.04
+   * - 2 and 5
+     - 4.79
+     - 0.03
 
 Six pairs stay above the 4 fF of quantizer_tap_coupling, and none of them is routing alone. Each comparator couples its REFP and REFN by 4.54 fF inside its own cell (``build/extracted/comparator.spice``), so taps 0 and 6 (comparators 1 and 7), taps 1 and 5 (2 and 6) and taps 2 and 4 (3 and 5) keep 9.07 fF of the comparators' and 1.1 to 2.1 fF elsewhere. The two stubs of each pair rise 0.46 um apart from the comparator's pins, too close for a VSS stub between them. Neighbouring taps couple inside the ladder cell, by 4.07 fF for taps 0 and 1 and 2.50 fF for taps 4 and 5 and for taps 5 and 6 (Magic's extraction of the flattened ladder cell alone with ``ext2spice cthresh 0``, its ports summed by tap), and the met2 from their pins leaves the ladder 0.46 to 0.56 um apart, which no shield fits between.
 
@@ -131,7 +180,7 @@ The schematic holds no capacitors, so on it the bench prints no coupling figure 
 Results
 -------
 
-The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 4 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The coupling row's bound follows from the tap storage planned, about 8 pF per tap, on which a full-swing edge of 1.98 V (ff) through 4 fF moves a tap by 1 mV, a tenth of the threshold error row. The two ladder rows hold. The threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``. The coupling row does not hold either. With the taps shielded it reads 11.13 fF, taps 0 and 6, of which 9.07 fF lie inside comparators 1 and 7 (Layout).
+The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 4 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). The coupling row's bound follows from the tap storage planned, about 8 pF per tap, on which a full-swing edge of 1.98 V (ff) through 4 fF moves a tap by 1 mV, a tenth of the threshold error row. The two ladder rows hold. The threshold, kickback and mismatch rows do not, and stand in ``signoff/pending``. The coupling row does not hold either. With the taps shielded it reads 11.14 fF, taps 0 and 6, of which 9.07 fF lie inside comparators 1 and 7 (Layout).
 
 .. list-table:: Ladder, ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``
    :header-rows: 1
@@ -149,11 +198,11 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
      - 0.353
      - 0.583
    * - tap_coupling_ff
-     - 11.13
-     - 11.13
-     - 11.13
+     - 11.14
+     - 11.14
+     - 11.14
 
-The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corner tt --schematic``) reads -0.0002 mV at tt and gives no coupling figure. Every comparator reads its drawn taps in both views. The greatest couplings, which do not change with the corner, are between taps, and the greatest between a tap and an input or the clock is 0.43 fF (INN and tap 0). The unshielded layout read 36.85 fF for taps 0 and 6, 24.88 fF for CLK and tap 6 and 23.66 fF for INN and tap 0 (Layout).
+The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corner tt --schematic``) reads -0.0002 mV at tt and gives no coupling figure. Every comparator reads its drawn taps in both views. The greatest couplings, which do not change with the corner, are between taps, and the greatest between a tap and an input or the clock is 0.43 fF (INN and tap 0). Without the shields the same bench read 42.37 fF for taps 5 and 6, 24.88 fF for CLK and tap 6 and 23.62 fF for INN and tap 0 (Layout).
 
 .. list-table:: Greatest tap couplings, same run
    :header-rows: 1
@@ -161,17 +210,17 @@ The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corn
    * - Pair
      - fF
    * - tap 0 and tap 6
-     - 11.13
+     - 11.14
    * - tap 1 and tap 5
-     - 10.65
+     - 10.66
    * - tap 2 and tap 4
-     - 10.20
+     - 10.21
    * - tap 0 and tap 1
-     - 5.05
-   * - tap 5 and tap 6
-     - 4.24
+     - 5.89
    * - tap 4 and tap 5
-     - 4.15
+     - 4.84
+   * - tap 5 and tap 6
+     - 4.83
 
 .. list-table:: Static flip points in mV, ``make flips`` (benches/quantizer_flips.toml)
    :header-rows: 1
@@ -183,45 +232,45 @@ The same bench on the schematic (``signoff sim signoff/ctdsm3.toml ladder --corn
      - ff (ideal x 1.1)
    * - 1
      - -337.5
-     - -375.9
-     - -287.6
-     - -454.2
+     - -329.6
+     - -295.8
+     - -362.8
    * - 2
      - -225
-     - -12.0
-     - -18.2
-     - -9.9
+     - -217.1
+     - -195.2
+     - -239.0
    * - 3
      - -112.5
-     - -1.5
-     - -3.1
-     - -1.0
+     - -105.8
+     - -95.7
+     - -116.4
    * - 4
      - 0
-     - 0.3
-     - 0.3
-     - 0.3
+     - -0.3
+     - -0.3
+     - -0.3
    * - 5
      - 112.5
-     - 2.6
-     - 4.3
-     - 2.2
+     - 105.8
+     - 95.7
+     - 116.4
    * - 6
      - 225
-     - 12.6
-     - 18.8
-     - 11.1
+     - 217.1
+     - 195.2
+     - 239.0
    * - 7
      - 337.5
-     - 377.1
-     - 288.2
-     - 456.5
+     - 329.6
+     - 295.8
+     - 362.8
 
-The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Only comparator 4, whose REFP and REFN are both tap 3, sits where it should. Comparators 2, 3, 5 and 6 trip within 19 mV of zero at every corner, and comparators 1 and 7 move outward by 38 mV at tt and 83 mV at ff and inward by 16 mV at ss. The code stays a thermometer code, so the quantizer still counts, but with thresholds that have little to do with the ladder.
+The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. With the tap stores and the shields every comparator trips within 8.5 mV of its ideal threshold, towards zero, at every corner (7.9 mV at tt, 7.9 mV at ss and 8.5 mV at ff at worst). The same search on the layout with the stores but without the shields (``signoff sim signoff/ctdsm3.toml quantizer_search --corner tt,ss,ff``) gives the same points for comparators 2 to 6, but comparators 1 and 7 at -337.8 and 337.8 mV at tt, -303.5 and 303.5 mV at ss and -372.1 and 372.1 mV at ff, within 0.9 mV of ideal. Before the stores, the stored file held points that had little to do with the ladder (-375.9, -12.0, -1.5, 0.3, 2.6, 12.6 and 377.1 mV at tt), because the pairs' channel charge moved the unbuffered taps by hundreds of mV (Kickback).
 
-These points, like the committed file, are those of the layout without shields. On the shielded layout ``make flips`` stops, because comparators 1 and 7 find no flip point in their windows at ff. Its search (``signoff sim signoff/ctdsm3.toml quantizer_search --corner tt,ss,ff``) gives -53.0, -18.5, -5.6, 0.3, 6.7, 19.6 and 53.6 mV at tt and -56.8, -23.5, -8.4, 0.3, 9.0, 24.1 and 57.4 mV at ss, so comparators 2, 3, 5 and 6 trip a few mV further out and comparators 1 and 7 fall to within 57 mV of zero. Without shields the clock's edge, coupled into tap 6 by 24.88 fF, lifted it by 258 mV within 0.3 ns. With the shields tap 6 moves by -3.9 mV in that time, and over the next 30 ns every tap falls by 239 to 345 mV, against 308 to 406 mV without shields (a copy of the search deck at tt with the input held at -200 mV and a 31 ns transient, on both stress views). The fall is the pairs' channel charge drawn from the ladder (Kickback), which the shields leave as it is.
+The stores and the shields act on the taps at the clock's edge as follows, in a copy of the search deck at tt with the input held at -200 mV and a 31 ns transient, on the stress views with and without the shields. Without the shields the rising clock lifts tap 6, REFN of comparator 1 and REFP of comparator 7, by 4.07 mV within 0.3 ns, which is 24.88 fF of 1.8 V on the tap's 10.78 pF (4.15 mV by hand). With the shields tap 6 moves by -0.06 mV in that time. Over the next 30 ns every tap falls by 6.3 to 10.1 mV with the shields and by 6.3 to 10.1 mV without them, but for tap 6, which falls by 10.9 and 7.0 mV. Comparators 1 and 7 are the two that tap 6 feeds, and the only two whose flip points move with the shields. Before the stores, the same deck lifted tap 6 by 258 mV within 0.3 ns without shields and moved it by -3.9 mV with them, and every tap then fell by 239 to 406 mV.
 
-On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``) no comparator but comparator 4 changes its decision inside its window about the static flip point, so threshold_error_mv has no value at any corner and the row fails. In a run with windows of plus and minus 2 mV, comparators 1 to 3 tripped more than 2 mV below their static flip points and comparators 5 to 7 more than 2 mV above, at every corner, and comparator 4 between 0.29 and 0.54 mV at tt; the windows were narrowed to 1 mV afterwards to save CI time. The code stays a thermometer code on every clock of the ramp and kickback runs (bubbles 0). In the kickback run the six comparators other than comparator 4 decide the wrong way 1 mV past their static flip points on one side (comparators 1 to 3 just below, 5 to 7 just above), 6 wrong decisions of 14 at each corner.
+The clocked sequence below was run on the layout before the stores and the shields, with the flip points of that layout, and has not been run again. On the clocked sequence (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``) no comparator but comparator 4 changes its decision inside its window about the static flip point, so threshold_error_mv has no value at any corner and the row fails. In a run with windows of plus and minus 2 mV, comparators 1 to 3 tripped more than 2 mV below their static flip points and comparators 5 to 7 more than 2 mV above, at every corner, and comparator 4 between 0.29 and 0.54 mV at tt; the windows were narrowed to 1 mV afterwards to save CI time. The code stays a thermometer code on every clock of the ramp and kickback runs (bubbles 0). In the kickback run the six comparators other than comparator 4 decide the wrong way 1 mV past their static flip points on one side (comparators 1 to 3 just below, 5 to 7 just above), 6 wrong decisions of 14 at each corner.
 
 .. list-table:: Clocked sequence, ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``
    :header-rows: 1
