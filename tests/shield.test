@@ -139,4 +139,12 @@ test shield-15 {a shielded side pin's lane has a ground lane either side that ri
         [hasrect $shielded {metal2 5220 2760 5480 6800}] [hasrect $plain {metal2 4300 3170 4560 4960}]
 } -result {1 1 1 1}
 
+test shield-16 {the ground lanes of a turned macro stand a pitch either side of the shielded pin's lane} -body {
+    set sub [dict create cell sblock ports {a c} pins {a {1000 4000} c {3000 4000}} labels {} \
+        bbox {0 0 4000 4000} instances {} rects {} devices {} macros {} subplans {}]
+    set row [dict create kind macro shield s ground g macros [list [dict create plan $sub name x nets {a s c g} orient 90]]]
+    lassign [nevis::rows::macro [dict create cell t instances {} rects {} macros {}] $row 0 0] plan channels
+    lmap term [dict get [lindex $channels 0] terms] { lrange $term 0 1 }
+} -result {{s 4890} {g 5810} {g 4430} {g 5350}}
+
 cleanupTests

@@ -1097,8 +1097,9 @@ proc nevis::rows::macro {plan row cursor origin} {
         }
 
         # a ground lane rises to the channel above from just over the
-        # highest pin that passes beneath it, or beside the lowest pin
-        foreach side {left right} edge [list $x [expr {$x + $width}]] {
+        # highest pin that passes beneath it, or beside the lowest pin, and
+        # counts its reach from the shielded pin beside it, as that pin's lane
+        foreach side {left right} {
             set items [dict get $lanes $side]
             set k 0
             foreach item $items {
@@ -1109,9 +1110,14 @@ proc nevis::rows::macro {plan row cursor origin} {
                     } else {
                         set from [expr {[lindex [lsearch -all -inline -not -exact $items ground] end 4] + $bottom - 230}]
                     }
+                    set beside [lindex $items [expr {$k - 1}]]
+                    if {$k == 0 || $beside eq "ground"} {
+                        set beside [lindex $items [expr {$k + 1}]]
+                    }
+                    set px [expr {[lindex $beside 3] + $x}]
                     set reach [expr {$lanegap + $k * $pitch}]
                     lappend terms [list [setting $row ground {}] \
-                        [expr {$side eq "right" ? $edge + $reach : $edge - $reach}] m2 $from lane]
+                        [expr {$side eq "right" ? $px + $reach : $px - $reach}] m2 $from lane]
                 }
                 incr k
             }
