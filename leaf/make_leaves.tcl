@@ -10,6 +10,7 @@ foreach {type w l} {
     nmos 1 0.3
     nmos 2 1
     nmos 3 0.8
+    nmos 7.5 8
     pmos 0.5 0.15
     pmos 1 0.15
     pmos 1 0.3

@@ -39,7 +39,7 @@ proc shared {first second} {
 
 # the left half is the mirror image of the right half with these nets swapped
 set mirror {x y y x latx laty laty latx OUTP OUTN OUTN OUTP INP REFP REFP INP INN REFN REFN INN
-    midp midn midn midp}
+    gp rp rp gp gn rn rn gn midp midn midn midp}
 
 # tiles, and the NAND cell whose subcircuit the schematic instantiates
 set options [nevis::diffpair::parse [dict get [device Xsignal] target]]
@@ -48,12 +48,21 @@ set pair [dict get [nevis::diffpair [dict get $options prefix] -type [dict get $
     -fingers [dict get $options fingers] -rows [dict get $options rows]] plan]
 nevis::gate nand2
 
-# right half: the signal pair, then the latch rows with the NAND gates'
-# fingers beside the latch; the tail sits on the axis in the n row
+# right half, bottom up: the hold capacitors of the signal pair's gates,
+# their transmission gates with the clock inverters and the tail on the
+# axis, the signal pair, then the latch rows with the NAND gates' fingers
+# beside the latch
 set rows [list \
+    [dict create kind device type nmos bulk VSS tap 0 \
+        segments [list [shared Xholdgp Xholdgn]]] \
+    [dict create kind device type nmos bulk VSS tap 1 \
+        middle [list [shared Xinvertn Xdelayn] [nevis::segment [device Xtail]]] \
+        segments [list [nevis::segment [device Xpassgp]] [nevis::segment [device Xpassgn]]]] \
+    [dict create kind device type pmos bulk VDD tap 1 \
+        middle [list [shared Xinvertp Xdelayp]] \
+        segments [list [nevis::segment [device Xsamplegp]] [nevis::segment [device Xsamplegn]]]] \
     [dict create kind macro macros [list [macro Xsignal $pair Xreference]]] \
     [dict create kind device type nmos bulk VSS tap 1 cross {OUTP} \
-        middle [list [nevis::segment [device Xtail]]] \
         segments [list [nevis::segment [device Xlatchnx]] [gate Xnandp nmos midp]]] \
     [dict create kind device type pmos bulk VDD tap 1 segments [list \
         [shared Xresetx Xresetlx] [nevis::segment [device Xlatchpx]] [gate Xnandp pmos midp]]]]
