@@ -317,6 +317,21 @@ test cross-9 {a row's cross key needs -cross 1} -body {
     tilererror { nevis::rows::build bad $rows {g} {} {x y y x} }
 } -result [list 1 "bad: a row can cross nets over the axis only in a mirrored cell built with -cross 1"]
 
+proc columnx {plan net} {
+    lassign [lsearch -inline -index 0 [dict get $plan labels] $net] -> -> x0 -> x1
+    expr {($x0 + $x1) / 2}
+}
+
+test cross-10 {-first places the named column ahead of the ports} -body {
+    set before [crossplan -cross 1]
+    set after [crossplan -cross 1 -first {x}]
+    list [expr {[columnx $before x] > [columnx $before inp]}] [expr {[columnx $after x] < [columnx $after inp]}]
+} -result {1 1}
+
+test cross-11 {-first may name only a net that has a column} -body {
+    tilererror { crossplan -cross 1 -first {nothing} }
+} -result [list 1 "crossed: option '-first' names 'nothing', which has no column"]
+
 # columns keep clear of devices and of each other
 
 test columns-1 {no column lies over a device band} -body {

@@ -32,10 +32,12 @@ namespace eval nevis::rows {
 # nothing else has no stub. With -shield NETS every track and column of
 # those nets runs between tracks or columns of the ground net (-ground, or
 # the ring net), and where another net's met2 crosses such a track the net
-# drops to local interconnect under a met1 bridge of the ground net.
+# drops to local interconnect under a met1 bridge of the ground net. Columns
+# of the nets of -first are placed before every other column, so they stand
+# nearest their terminals.
 
 proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
-    set options [nevis::options nevis::rows::build {cross 0 pack 0 shield {} ground {}} $args]
+    set options [nevis::options nevis::rows::build {cross 0 pack 0 shield {} ground {} first {}} $args]
     nevis::choose nevis::rows::build cross [dict get $options cross] {0 1}
     nevis::choose nevis::rows::build pack [dict get $options pack] {0 1}
     set shield [shielding $cell $options $ports $ring $mirror]
@@ -46,7 +48,8 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
             dict set row ground [dict get $shield ground]
             dict set row shield [dict get $shield nets]
         }]
-        set first [layout $cell $rows $ports $ring $mirror 0 {} {} $shield]
+        set lead [dict get $options first]
+        set first [layout $cell $rows $ports $ring $mirror 0 {} {} $shield $lead]
         set stacks [dict create]
         foreach channel [dict get $first channels] {
             dict set stacks [dict get $channel row] [dict get $channel kind] \
@@ -59,13 +62,14 @@ proc nevis::rows::build {cell rows ports {ring {}} {mirror {}} args} {
             }
             set row
         }]
-        return [dict get [layout $cell $rows $ports $ring $mirror 0 {} {} $shield] plan]
+        return [dict get [layout $cell $rows $ports $ring $mirror 0 {} {} $shield $lead] plan]
     }
     if {[dict get $options pack]} {
         set lone [lone $rows $ports $mirror]
         set rows [lmap row $rows { dict set row lone $lone }]
     }
-    set first [layout $cell $rows $ports $ring $mirror [dict get $options cross] {} {}]
+    set lead [dict get $options first]
+    set first [layout $cell $rows $ports $ring $mirror [dict get $options cross] {} {} {} $lead]
     if {![dict get $options pack]} {
         return [dict get $first plan]
     }
@@ -123,7 +127,7 @@ proc nevis::rows::shielding {cell options ports ring mirror} {
 
 # one layout of the rows; given columns keep the places given with them
 
-proc nevis::rows::layout {cell rows ports ring mirror cross columns places {guarded {}}} {
+proc nevis::rows::layout {cell rows ports ring mirror cross columns places {guarded {}} {lead {}}} {
     variable wire
     variable pitch
     variable margin
@@ -314,6 +318,14 @@ proc nevis::rows::layout {cell rows ports ring mirror cross columns places {guar
             set columns [concat [lmap net $columns { expr {$net in $shielded ? [continue] : $net} }] \
                 [lmap item [lsort -integer -index 1 [lmap {net y} $heights { list $net $y }]] { lindex $item 0 }]]
         }
+
+        # columns of -first ahead of all others
+        foreach net $lead {
+            if {$net ni $columns} {
+                error "$cell: option '-first' names '$net', which has no column"
+            }
+        }
+        set columns [concat $lead [lmap net $columns { expr {$net in $lead ? [continue] : $net} }]]
         if {$mirrored} {
             foreach port $ports {
                 set other [image $mirror $port]
