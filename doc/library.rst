@@ -56,6 +56,8 @@ Two options of ``nevis::rows::build`` for mirrored cells are off unless a block 
 
 With ``-pack 1`` the cell is laid out twice. The second time, consecutive nets of a channel whose tracks lie at least 0.6 um apart share one track, and every column keeps the place that the first layout gave it. No net passes another within its channel, so a column that cleared a pin stub or another column in the first layout still clears it. A diffusion whose net has no other terminal in the cell, is no port and has no image on the other side gets no stub.
 
+Columns are placed ports first, then the other nets in the order of their lowest channel, and shielded nets last (below), so a column placed later stands farther out when the places near its terminals are taken. ``-first NETS``, in any cell, places the columns of the listed nets ahead of all others, in the order given. The comparator uses it to put the columns of its held gates next to the pairs, with static port columns between them and the clock columns. A listed net that needs no column is an error.
+
 Shielded nets
 ~~~~~~~~~~~~~
 
