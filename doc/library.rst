@@ -50,7 +50,7 @@ A macro's pins need not all lie on its top edge on met2. A pin in the upper half
 
 Mirror mode builds a cell that is symmetric about a vertical axis. Its rows describe the right half, and the left half is their mirror image with the nets renamed by a map (x to y, INP to REFP and so on). A row marked as a center row is drawn once across the axis and may hold only nets that the map keeps. Tracks of mirrored channels are split at the axis and carry a net on the right and its image on the left, and every column has its image. A net that both halves use gets a bridge track at the top joining its two columns. Bridges come in pairs of a net and its image, separated by tracks of the ring net, so the two nets of a pair see the same wiring.
 
-A mirrored device row may also hold middle segments, which are drawn once across the axis ahead of the row's own and, like a center row, hold only nets that the map keeps.
+A mirrored device row may also hold middle segments, which are drawn once across the axis ahead of the row's own and, like a center row, hold only nets that the map keeps. A row may hold middle segments alone, and its tie then takes its width from the first of them.
 
 Two options of ``nevis::rows::build`` for mirrored cells are off unless a block script asks for them, and only the comparator does. With ``-cross 1`` a net and its image that a mirrored channel both carries cross the axis in that channel instead of on bridges at the top, in the lowest channel that carries both. Their two tracks become the channel's farthest from the terminals, one track apart, so that no other net's stub passes the crossing. Both tracks stay split at the axis. The first net climbs on met2 at the axis from its track on the right to the other track on the left, and its image climbs 0.6 um either side of the axis through a short met1 jog on the track between. The two halves are therefore mirror images but for those two climbs off the axis, and columns keep 1 um from the axis. A channel holds one crossing. A row's ``cross`` key lists nets whose images its upper channel carries as well, so that a pair that shares no channel can cross there. A net that crosses needs a column only where its own half has it in two channels.
 

@@ -317,6 +317,13 @@ test cross-9 {a row's cross key needs -cross 1} -body {
     tilererror { nevis::rows::build bad $rows {g} {} {x y y x} }
 } -result [list 1 "bad: a row can cross nets over the axis only in a mirrored cell built with -cross 1"]
 
+test cross-12 {a row of middle segments alone takes its tie from them} -body {
+    set rows [list [dict create kind device type pmos bulk VDD tap 1 segments {} \
+        middle [list {leaf pmos_w1_l0p15 nets {out in VDD}}]]]
+    set plan [nevis::rows::build alone $rows {in out VDD} {} {x y y x}]
+    list [lsort [lmap instance [dict get $plan instances] { dict get $instance cell }]] [llength [dict get $plan devices]]
+} -result {{ntap_w1 ntap_w1 pmos_w1_l0p15} 1}
+
 proc columnx {plan net} {
     lassign [lsearch -inline -index 0 [dict get $plan labels] $net] -> -> x0 -> x1
     expr {($x0 + $x1) / 2}

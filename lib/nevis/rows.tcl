@@ -24,7 +24,8 @@ namespace eval nevis::rows {
 # {plan PLAN nets {port net ...} name INSTANCE ?mirrorname IMAGE? ?orient DEGREES?}.
 # With a mirror map the rows are the right half and the left half is their
 # image with the nets renamed; a row with center 1 is drawn once on the axis,
-# and a mirrored device row's middle segments are drawn once across it.
+# and a mirrored device row's middle segments are drawn once across it; a
+# row may hold middle segments alone.
 # With -cross 1 a net and its image cross the axis in the lowest channel
 # that carries both rather than on bridges at the top, and a row's cross key
 # names nets whose images its upper channel carries for that. With -pack 1
@@ -815,7 +816,8 @@ proc nevis::rows::device {plan row cursor origin} {
     set diffusions {}
     if {[dict get $row tap]} {
         set tap [expr {$type eq "nmos" ? "ptap" : "ntap"}]
-        set first [nevis::leaf::parse [dict get [lindex [dict get $row segments] 0] leaf]]
+        # a row of middle segments alone takes its tie's width from them
+        set first [nevis::leaf::parse [dict get [lindex [concat [dict get $row segments] [setting $row middle {}]] 0] leaf]]
         set tapleaf [nevis::leaf::tapname $tap [dict get $first w]]
         lappend places [list $tapleaf $x]
         lappend diffusions [list $bulk [expr {$x + $sd / 2}] {}]
