@@ -48,26 +48,30 @@ set pair [dict get [nevis::diffpair [dict get $options prefix] -type [dict get $
     -fingers [dict get $options fingers] -rows [dict get $options rows]] plan]
 nevis::gate nand2
 
-# right half, bottom up: the hold capacitors of the signal pair's gates,
-# their transmission gates with the clock inverters and the tail on the
-# axis, the signal pair, then the latch rows with the NAND gates' fingers
-# beside the latch
+# right half, bottom up: the clock inverters and the tail on the axis, the
+# transmission gates' n halves beside the hold capacitors, their p halves,
+# the signal pair, then the latch rows with the NAND gates' fingers
+# clkb and clkd are charged from VDD every period, so the inverters have
+# narrow rows of their own, the n row without a tie, and the columns of
+# both nets stand close to the axis
 set rows [list \
-    [dict create kind device type nmos bulk VSS tap 0 \
-        segments [list [shared Xholdgp Xholdgn]]] \
-    [dict create kind device type nmos bulk VSS tap 1 \
-        middle [list [shared Xinvertn Xdelayn] [nevis::segment [device Xtail]]] \
-        segments [list [nevis::segment [device Xpassgp]] [nevis::segment [device Xpassgn]]]] \
-    [dict create kind device type pmos bulk VDD tap 1 \
-        middle [list [shared Xinvertp Xdelayp]] \
-        segments [list [nevis::segment [device Xsamplegp]] [nevis::segment [device Xsamplegn]]]] \
+    [dict create kind device type nmos bulk VSS tap 0 segments {} \
+        middle [list [shared Xdelayn Xinvertn] [nevis::segment [device Xtail]]]] \
+    [dict create kind device type pmos bulk VDD tap 1 segments {} \
+        middle [list [shared Xdelayp Xinvertp]]] \
+    [dict create kind device type nmos bulk VSS tap 1 segments [list \
+        [nevis::segment [device Xpassgp]] [nevis::segment [device Xpassgn]] [shared Xholdgp Xholdgn]]] \
+    [dict create kind device type pmos bulk VDD tap 1 segments [list \
+        [nevis::segment [device Xsamplegp]] [nevis::segment [device Xsamplegn]]]] \
     [dict create kind macro macros [list [macro Xsignal $pair Xreference]]] \
     [dict create kind device type nmos bulk VSS tap 1 cross {OUTP} \
         segments [list [nevis::segment [device Xlatchnx]] [gate Xnandp nmos midp]]] \
-    [dict create kind device type pmos bulk VDD tap 1 segments [list \
-        [shared Xresetx Xresetlx] [nevis::segment [device Xlatchpx]] [gate Xnandp pmos midp]]]]
+    [dict create kind device type pmos bulk VDD tap 1 \
+        segments [list [shared Xresetx Xresetlx] [nevis::segment [device Xlatchpx]] [gate Xnandp pmos midp]]]]
 
+# the held gates' columns are placed first, next to the pairs, so that INP
+# and INN stand between them and the clock columns
 set plan [nevis::rows::build comparator $rows {INP INN REFP REFN CLK OUTP OUTN VDD VSS} \
-    [dict create type p net VSS] $mirror -cross 1 -pack 1]
+    [dict create type p net VSS] $mirror -cross 1 -pack 1 -first {gp gn}]
 nevis::draw $plan
 set ::comparatorplan $plan
