@@ -209,9 +209,31 @@ Within one half, gn sees 0.36 fF more of CLK than gp, 0.15 fF more of the tail a
 Offset
 ------
 
-The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Each step is a transient from a held state with OUTP low, with a 0.1 ns step limit, and ends at 30 ns. A step has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels. A step that is still open at 30 ns is run again to 100 ns on the same time steps. A step that has not settled by 100 ns, or a search that ends on the edge of its window, prints nan, which the post script refuses. The post script ``benches/offset_post.py`` reports the worst of the three, with its sign, as offset_mv.
+The bench ``benches/offset.sp`` searches the flip point by bisection, 11 steps over plus and minus 60 mV around each of three thresholds: zero, and plus and minus 6/7 x VDD x 0.5, the outermost threshold of the quantizer for g = 0.5. The last interval is 0.06 mV wide and its midpoint is reported, so each flip point is found within 0.03 mV. Every step runs with a 0.1 ns step limit. A decision has settled when one latch node is below 0.2 x VDD and the other above 0.8 x VDD, with OUTP and OUTN at the matching levels.
 
-The figures below come from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff``, which simulates the comparator's stress view, the extracted netlist with sa and sb from its layout (``doc/library.rst``, Stress-aware extraction), over 50 mismatch samples at each corner and once without mismatch.
+In the mismatch samples each step is a single decision, a transient from the operating point with CLK low and OUTP held low, and CLK rises at 5 ns. The step ends at 30 ns. A step that is still open at 30 ns, which happens only very near the flip point at the slow corner, is run again to 100 ns on the same time steps.
+
+The runs without mismatch search each threshold three times, with the histories below. A sampled input would start the single decision exactly at its source, so incomplete tracking or a memory of the previous decision is seen only by the histories low and high. In these the bench clocks a first decision with the input 50 mV beyond the threshold, from 5 ns to 30 ns. CLK is then held low for 100 ns while the input moves to the step's level, and the second decision starts at 130 ns. It is judged 25 ns after its clock edge, or 95 ns after it if the latch is still open, in either case before CLK falls again. The reset phase is shorter than the 781 ns of the 640 kHz clock, so the inputs are given less time to track than in use. The first decision is read 0.1 ns before CLK falls. It must have settled on the side of its input, because a first decision on the wrong side would leave the second one without the intended history. The mismatch samples keep the single decision because CI time is tight.
+
+.. list-table:: Histories of the offset search without mismatch
+   :header-rows: 1
+
+   * - History
+     - Before the judged decision
+     - Figures
+   * - start
+     - operating point with CLK low, OUTP low
+     - offset_zero_start_mv, offset_top_start_mv, offset_bottom_start_mv
+   * - low
+     - a decision at the threshold minus 50 mV, then 100 ns with CLK low
+     - offset_zero_low_mv, offset_top_low_mv, offset_bottom_low_mv
+   * - high
+     - a decision at the threshold plus 50 mV, then 100 ns with CLK low
+     - offset_zero_high_mv, offset_top_high_mv, offset_bottom_high_mv
+
+A step whose judged decision has not settled by the end of its long window, a step whose first decision is unsettled or on the wrong side, and a search that ends on the edge of its window all print nan, which the post script refuses. In the runs without mismatch the post script ``benches/offset_post.py`` prints offset_zero_mv, offset_top_mv and offset_bottom_mv as the worse of the histories low and high, with its sign. The mismatch samples print these three figures from the single decision. In both cases the post script reports the worst of the three thresholds, with its sign, as offset_mv, which the rows comparator_offset, comparator_offset_corners and comparator_systematic_offset judge. History start does not enter offset_mv. It sets the input of the decision-time run, which starts from the operating point as before.
+
+The figures below come from ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff``, which simulates the comparator's stress view, the extracted netlist with sa and sb from its layout (``doc/library.rst``, Stress-aware extraction), over 50 mismatch samples at each corner and with the three histories without mismatch.
 
 .. list-table:: Rows of the comparator, stress view
    :header-rows: 1
@@ -244,10 +266,38 @@ The figures below come from ``signoff sim signoff/ctdsm3.toml offset --corner tt
    * - comparator_systematic_offset (mV)
      - within 2
      - 0.38
-     - 0.32
+     - 0.73
      - 0.44
 
-Every row holds. The least margin is that of comparator_offset at ss, 4.0 mV, and of comparator_charge at ff, 13 fC. The means and population sigmas of the flip points, computed from the runs' logs of the same command, are listed below.
+Every row holds. The least margin is that of comparator_offset at ss, 4.0 mV, and of comparator_charge at ff, 13 fC.
+
+.. list-table:: Nominal flip points in mV on the stress view, at zero, the upper and the lower outer threshold
+   :header-rows: 1
+
+   * - History
+     - tt
+     - ss
+     - ff
+   * - start
+     - 0.21, 0.38, 0.38
+     - 0.21, 0.32, 0.32
+     - 0.26, 0.44, 0.38
+   * - low
+     - 0.26, 0.32, 0.38
+     - 0.73, 0.32, 0.32
+     - 0.26, 0.44, 0.38
+   * - high
+     - 0.03, 0.09, 0.09
+     - -0.44, 0.15, 0.15
+     - -0.03, 0.03, 0.03
+   * - offset_mv
+     - 0.38
+     - 0.73
+     - 0.44
+
+After a decision above, the flip points lie 0.2 to 0.4 mV lower than after one below at tt and ff. At ss the zero threshold's flip point moves by 1.17 mV between the two histories. The schematic shows a split of similar size at ss alone, +0.67 mV after a decision below and -0.67 mV after one above (``signoff sim signoff/ctdsm3.toml offset --schematic --corner tt,ss,ff --samples 0``), so the split is not a layout effect. Its cause has not been traced.
+
+The means and population sigmas of the flip points in the mismatch samples, computed from the runs' logs of the same command, are listed below.
 
 .. list-table:: Flip points over 50 mismatch samples, stress view, mean and population sigma in mV
    :header-rows: 1
@@ -290,6 +340,8 @@ Every row holds. The least margin is that of comparator_offset at ss, 4.0 mV, an
 
 The outer thresholds scale with VDD, so they sit at 6/7 x 0.9 V at tt, 6/7 x 0.81 V at ss and 6/7 x 0.99 V at ff. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.4 to 1.7 over the zero threshold.
 
+The bench is cross-checked with a 5 mV source in series with INP on the extracted netlist, and the zero-threshold flip point of every history must move by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``). The same tests shift INP by 45 mV and by 65 mV, which must give flip points near -45 mV and nan in every history. A shift of 55 mV turns the first decision meant below the zero threshold over, so history low must print nan while start and high read near -55 mV. Cutting every step short before its judged clock edge must give nan at all three thresholds in every history, and the mismatch samples' path, run on nominal models, must print the flip point of history start exactly. These five tests pass on the present stress view (``pytest -m sim tests/test_offset_crosscheck.py``). The sixth fails. It puts a low pass of 5 kOhm and 10 pF between the bench's INP and the comparator, and half the split between histories low and high must lie between hand figures for the latch sampling the filtered input at its clock edge and at its output crossing, within 0.06 mV. It reads 5.42 mV against 3.26 to 3.63 mV. The hand figures take the latch to see the filtered input directly, while a hold capacitor of about 0.46 pF now shares its charge with the filter's 10 pF at every reset, which the figures leave out. The cause has not been traced further, and the test stays in and fails. The common-mode test (``doc/opamps.rst``) runs the samples' path, so its figures are those of a single decision.
+
 Layout stress
 -------------
 
@@ -300,7 +352,7 @@ Two fault entries delete the dummy at the inner end of the reference pair's row.
 Timing and supply
 -----------------
 
-Figures from the runs without mismatch of ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff`` on the stress view and of ``signoff sim signoff/ctdsm3.toml offset --schematic --corner tt,ss,ff --samples 0``. The decision time runs from CLK at VDD/2 to the first output crossing VDD/2 at 1 mV over the zero-threshold flip point. The charge is drawn from VDD over one 640 kHz period holding one decision. The static currents are read with CLK held low, and with CLK held high after a decision.
+Figures from the runs without mismatch of ``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff`` on the stress view and of ``signoff sim signoff/ctdsm3.toml offset --schematic --corner tt,ss,ff --samples 0``. The decision time runs from CLK at VDD/2 to the first output crossing VDD/2 at 1 mV over the zero-threshold flip point of history start (Offset). The charge is drawn from VDD over one 640 kHz period holding one decision. The static currents are read with CLK held low, and with CLK held high after a decision.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +374,7 @@ Figures from the runs without mismatch of ``signoff sim signoff/ctdsm3.toml offs
      - 473
      - 25.09
      - 23.40
-     - 0.32
+     - 0.73
    * - ff
      - 5.55
      - 487
