@@ -37,8 +37,22 @@ def gates_between(devices, first, second):
             if {device.nets[0], device.nets[2]} == {first, second} and device.nets[1] != device.nets[3]}
 
 
+def source_of(devices, net):
+    """The net that a held gate follows through its switches, or the net itself where no
+    switch leads to it; a device with both ends on one net is a capacitor, not a switch."""
+    ends = set()
+    for device in devices:
+        drain, gate, source = device.nets[:3]
+        if drain != source and gate != net and net in (drain, source):
+            ends.add(source if drain == net else drain)
+    if len(ends) > 1:
+        raise BenchError('%s follows %s, expected one net' % (net, ', '.join(sorted(ends))))
+    return ends.pop() if ends else net
+
+
 def reference_pins(elements):
-    """(REFP, REFN) nets of each comparator: the gates on y and on x other than INN and INP."""
+    """(REFP, REFN) gates of each comparator's reference pair: of the gates on y and on x,
+    the one that does not follow INN or INP."""
     devices = netlist.transistors(elements)
     nets = {net for device in devices for net in device.nets}
     pins = {}
@@ -47,7 +61,8 @@ def reference_pins(elements):
         x, y, tail = (inner_net(nets, instance, label) for label in ('x', 'y', 'tail'))
         found = []
         for pin, side, signal in (('REFP', y, 'inn'), ('REFN', x, 'inp')):
-            candidates = sorted(gates_between(devices, side, tail) - {signal})
+            candidates = sorted(gate for gate in gates_between(devices, side, tail)
+                                if source_of(devices, gate) != signal)
             if len(candidates) != 1:
                 raise BenchError('comparator %d: %s on %s, expected one net'
                                  % (k, pin, ', '.join(candidates) if candidates else 'no gate'))
