@@ -24,6 +24,8 @@ KICK_PAST_MV = 1.0
 KICK_FAR_MV = 100.0
 RUN_SECONDS = 3600
 EDGE = 1e-12
+DECISION = 25e-9
+DECISION_STEP = 0.25e-9
 
 # the settings that signoff gives its own decks
 SPICEINIT = '''set num_threads=1
@@ -101,6 +103,19 @@ def pwl(values_mv):
     return ' '.join(points)
 
 
+def marks(clocks):
+    """PWL points every DECISION_STEP for DECISION after each rising edge. Each point is a
+    breakpoint, so the latches regenerate on short steps while the run takes long ones
+    between decisions; gear steps much longer than the latch time constant hold a balanced
+    latch in its metastable state."""
+    points = []
+    for clock in range(clocks):
+        edge = (clock + 0.5) * PERIOD
+        for index in range(round(DECISION / DECISION_STEP) + 1):
+            points.append('%.12g %d' % (edge + index * DECISION_STEP, index % 2))
+    return '\n+ '.join(' '.join(points[start:start + 16]) for start in range(0, len(points), 16))
+
+
 def sequence_deck(header, netlist, values_mv, cmshift):
     clocks = len(values_mv)
     outputs = ' '.join('outp%d' % k for k in COMPARATORS) + ' ' + ' '.join('outn%d' % k for k in COMPARATORS)
@@ -118,6 +133,8 @@ Vdiff diff 0 PWL({pwl})
 Einp inp cm diff 0 0.5
 Einn inn cm diff 0 -0.5
 Vclock clk 0 PULSE(0 {{vdd}} {half} 0.2n 0.2n {width} {period})
+Vmarks marks 0 PWL({marks})
+Rmarks marks 0 1k
 Xdut inp inn clk vrefp 0 {outputs} vdd 0 quantizer
 .control
 set num_threads=1
@@ -131,7 +148,7 @@ wrdata sequence.txt v(diff) {vectors} i(vsupply) i(vrefp)
 .end
 '''.format(header=header, netlist=netlist, cmshift=cmshift, pwl=pwl(values_mv), half=PERIOD / 2,
            width=PERIOD / 2 - 0.2e-9, period=PERIOD, outputs=outputs, taps=taps,
-           stop='%.9g' % (clocks * PERIOD), vectors=vectors)
+           stop='%.9g' % (clocks * PERIOD), vectors=vectors, marks=marks(clocks))
 
 
 def pruned(text):
