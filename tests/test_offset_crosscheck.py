@@ -163,7 +163,9 @@ def test_samples_decide_once(tmp_path):
     assert not re.search(r'^(offset_\w+_(start|low|high)_mv|tdec_ns|charge_fc) =', output, re.M)
 
 
+# listed miss nevis:test:held_input_split in signoff/pending
 @pytest.mark.sim
+@pytest.mark.xfail(strict=True, reason='nevis:test:held_input_split in signoff/pending')
 def test_held_input_remembers_first_decision(tmp_path):
     # With 50 ns on INP alone, the held input keeps k of the step from the prior input
     # (threshold -+ 50 mV) to the step's level, so the flip point moves by -+ 50 mV x (k/2)/(1 - k/2)
