@@ -257,3 +257,48 @@ def test_bench_on_a_netlist_with_a_missing_pin_fails(tmp_path):
                           env=environment)
     assert done.returncode != 0 and done.stdout == ''
     assert 'comparator 5: REFN on no gate' in done.stderr
+
+
+# the sampled comparator: each pair gate held on a capacitor and fed through a transmission gate
+
+def sampled(text):
+    """flat.spice with every pair gate moved to a held node behind a pfet and an nfet switch."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith('X') and words[-3:-2] != ['l=1'] and 'nfet' in line and 'w=3' in line:
+            drain, gate, source = words[1:4]
+            if gate != 'VSS':
+                k = words[0][1]
+                held = 'xcompare%s_h%s' % (k, gate.lower())
+                words[2] = held
+                lines.append(' '.join(words))
+                lines.append('S%s_p%s %s CLK %s VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15' % (k, gate, held, gate))
+                lines.append('S%s_n%s %s clkb %s VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15' % (k, gate, held, gate))
+                lines.append('S%s_c%s VSS %s VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=8' % (k, gate, held))
+                continue
+        lines.append(line)
+    return '\n'.join(lines).replace('\nS', '\nX') + '\n'
+
+
+def sampled_pins(text):
+    return bench.reference_pins(netlist.flatten(netlist.subcircuits(text), 'quantizer'))
+
+
+def test_held_gates_are_found_through_their_switches():
+    found = sampled_pins(sampled((CASES / 'flat.spice').read_text()))
+    assert found == {k: ('xcompare%d_h%s' % (k, p), 'xcompare%d_h%s' % (k, n)) for k, (p, n) in DRAWN.items()}
+
+
+def test_held_gate_fed_from_two_nets_fails():
+    text = sampled((CASES / 'flat.spice').read_text()).replace(
+        'X3_ntap2 xcompare3_htap2 clkb tap2', 'X3_ntap2 xcompare3_htap2 clkb tap1')
+    with pytest.raises(bench.BenchError, match='xcompare3_htap2 follows tap1, tap2'):
+        sampled_pins(text)
+
+
+def test_signal_behind_its_switch_is_no_reference():
+    devices = netlist.transistors(netlist.flatten(netlist.subcircuits(
+        sampled((CASES / 'flat.spice').read_text())), 'quantizer'))
+    assert bench.source_of(devices, 'xcompare1_hinn') == 'inn'
+    assert bench.source_of(devices, 'xcompare1_htap0') == 'tap0'
