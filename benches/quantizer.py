@@ -16,8 +16,8 @@ PERIOD = 1.5625e-6
 SETTLE = 10e-9
 RAMP_STEP_MV = 1.0
 RAMP_WINDOW_MV = 1.0
-STATIC_WINDOW_MV = 24.0
-STATIC_HALVINGS = 3
+STATIC_WINDOW_MV = 48.0
+STATIC_HALVINGS = 4
 STATIC_SETTLE = 22e-9
 FLIPS = ROOT / 'benches' / 'quantizer_flips.toml'
 KICK_PAST_MV = 1.0
@@ -26,6 +26,7 @@ RUN_SECONDS = 3600
 EDGE = 1e-12
 DECISION = 25e-9
 DECISION_STEP = 0.25e-9
+NEAR_MV = 20.0
 
 # the settings that signoff gives its own decks
 SPICEINIT = '''set num_threads=1
@@ -103,20 +104,25 @@ def pwl(values_mv):
     return ' '.join(points)
 
 
-def marks(clocks):
-    """PWL points every DECISION_STEP for DECISION after each rising edge. Each point is a
-    breakpoint, so the latches regenerate on short steps while the run takes long ones
-    between decisions; gear steps much longer than the latch time constant hold a balanced
-    latch in its metastable state."""
+def marks(values_mv, centres):
+    """PWL points every DECISION_STEP for DECISION after the rising edge of each clock whose
+    input lies within NEAR_MV of a flip point. Each point is a breakpoint, so those latches
+    regenerate on short steps while the run takes long ones elsewhere; gear steps much longer
+    than the latch time constant hold a balanced latch in its metastable state. A clock far
+    from every flip point decides with a large overdrive and needs none."""
     points = []
-    for clock in range(clocks):
+    for clock, value in enumerate(values_mv):
+        if min(abs(value - centre) for centre in centres) >= NEAR_MV:
+            continue
         edge = (clock + 0.5) * PERIOD
         for index in range(round(DECISION / DECISION_STEP) + 1):
             points.append('%.12g %d' % (edge + index * DECISION_STEP, index % 2))
+    if not points:
+        raise BenchError('no clock of the sequence lies near a flip point')
     return '\n+ '.join(' '.join(points[start:start + 16]) for start in range(0, len(points), 16))
 
 
-def sequence_deck(header, netlist, values_mv, cmshift):
+def sequence_deck(header, netlist, values_mv, cmshift, centres):
     clocks = len(values_mv)
     outputs = ' '.join('outp%d' % k for k in COMPARATORS) + ' ' + ' '.join('outn%d' % k for k in COMPARATORS)
     vectors = ' '.join('v(outp%d) v(outn%d)' % (k, k) for k in COMPARATORS)
@@ -148,7 +154,7 @@ wrdata sequence.txt v(diff) {vectors} i(vsupply) i(vrefp)
 .end
 '''.format(header=header, netlist=netlist, cmshift=cmshift, pwl=pwl(values_mv), half=PERIOD / 2,
            width=PERIOD / 2 - 0.2e-9, period=PERIOD, outputs=outputs, taps=taps,
-           stop='%.9g' % (clocks * PERIOD), vectors=vectors, marks=marks(clocks))
+           stop='%.9g' % (clocks * PERIOD), vectors=vectors, marks=marks(values_mv, centres))
 
 
 def pruned(text):
@@ -390,7 +396,7 @@ def main(mode):
     values, parts = ramp(centres)
     kick_sequence = kicks(centres)
     sequence = values + [level for level, _, _ in kick_sequence]
-    log = run(folder, 'sequence.sp', sequence_deck(header, netlist, sequence, cmshift))
+    log = run(folder, 'sequence.sp', sequence_deck(header, netlist, sequence, cmshift, centres))
     for j in range(7):
         found = re.findall(r'^v\(xdut\.tap%d\)\s*=\s*(\S+)' % j, log, re.M)
         if len(found) != 1:

@@ -266,21 +266,26 @@ def test_moment_well_past_the_waveform_fails():
         bench.at([0.0, 1e-6], [1.0, 1.0], 1.1e-6)
 
 
-def test_marks_cover_every_decision_on_short_steps():
-    lines = bench.marks(3).replace('\n+', ' ').split()
-    times = [float(value) for value in lines[0::2]]
+def test_marks_cover_every_decision_near_a_flip_point_on_short_steps():
+    centres = [-100.0, 100.0]
+    values = [-100.5, 0.0, 100.0 + bench.NEAR_MV - 0.01, 100.0 + bench.NEAR_MV]
+    times = [float(value) for value in bench.marks(values, centres).replace('\n+', ' ').split()[0::2]]
     assert times == sorted(times)
     per_clock = round(bench.DECISION / bench.DECISION_STEP) + 1
-    assert len(times) == 3 * per_clock
-    for clock in range(3):
+    assert len(times) == 2 * per_clock
+    for chosen, clock in ((times[:per_clock], 0), (times[per_clock:], 2)):
         edge = (clock + 0.5) * bench.PERIOD
-        chosen = times[clock * per_clock:(clock + 1) * per_clock]
         assert chosen[0] == pytest.approx(edge)
         assert chosen[-1] == pytest.approx(edge + bench.DECISION)
         assert max(b - a for a, b in zip(chosen, chosen[1:])) == pytest.approx(bench.DECISION_STEP)
 
 
+def test_sequence_far_from_every_flip_point_fails():
+    with pytest.raises(bench.BenchError, match='no clock'):
+        bench.marks([300.0, -300.0], [0.0])
+
+
 def test_sequence_deck_carries_the_marks():
-    deck = bench.sequence_deck('header.spice', 'cells.spice', [0.0, 1.0, -1.0], 0.0013)
+    deck = bench.sequence_deck('header.spice', 'cells.spice', [0.0, 1.0, -1.0], 0.0013, [0.0])
     assert re.search(r'^Vmarks marks 0 PWL\(', deck, re.M)
     assert deck.count('\n+ ') >= 3 * round(bench.DECISION / bench.DECISION_STEP) // 16
