@@ -119,4 +119,109 @@ R9 to R13 belong to the integrator arrays, the digital path and the modulator's 
      - ``python -m system.study phases``: the ideal loop at RC 0.72 holds -2.0 and -2.5 dBFS at zero phase (bins 113 and 127) and -7.0 dBFS at 90 degrees, so the zero-phase rule overstated it by 5 dB. The as-built loop, clipping at 500 mV per side, holds -2.5 dBFS at RC 0.72 (was -2.0) and -0.5, -0.5 and -2.0 dBFS at tt, ss and ff, unchanged (``python -m system.study corners``, doc/system.rst). Its stability at RC 0.72 rests on the clipping, and the zero-phase scaling leaves x2 a headroom of 1.04, both listed in ``signoff/pending``. The review's -3.5 dBFS for a mid-cycle start was not reproduced.
 
 
-The second review worked a strongARM with a ladder reference and its kickback and found no fault. The quantizer's benches find one: with the ladder's taps loaded only by the reference gates, the charge drawn by the reference pairs when the tails fall moves comparators 2, 3, 5 and 6 to within 19 mV of zero and comparators 1 and 7 by 16 to 83 mV, at tt, ss and ff (doc/quantizer.rst, Results and Kickback). The threshold, kickback and mismatch rows stand in ``signoff/pending``.
+The second review worked a strongARM with a ladder reference and its kickback and found no fault. The quantizer's benches found one, which the review of the quantizer below takes up.
+
+Review of the quantizer
+-----------------------
+
+When the quantizer had landed with its threshold, kickback and mismatch rows open, its extracted netlist was probed by simulation and six schematic slips were drawn at random against the comparator and quantizer rows. Four of the six were caught; the two that passed are Q4 and Q5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - One decision at -225 mV input at tt: every tap falls 300 to 400 mV within 30 ns of the rising edge and comparators 2, 3, 5 and 6 trip within 19 mV of zero.
+     - high
+     - Each comparator samples its four pair gates through transmission gates while CLK is low and holds them on nfet capacitors while CLK is high, so no tap is connected while the pairs draw their channel charge; every tap also holds a nevis::moscap store. Storage alone was tried first and drawn (Threshold attempts in ``doc/quantizer.rst``).
+     - Q1_COVER
+   * - Q2
+     - The tap routes coupled 24.9 fF to CLK, 23.7 fF to INN and up to 42.4 fF to each other, more than each tap had to VSS.
+     - high
+     - The row router's ``-shield`` puts the taps between VSS tracks and columns, with VSS bridges where other nets cross. The ladder bench prints every tap's capacitance to CLK, INP, INN and the other taps, and quantizer_tap_coupling holds the worst at 4 fF.
+     - Q2_COVER
+   * - Q3
+     - With any tap capacitor the clocked flip points moved 1 to 8 mV with the previous decisions, and the kickback row counted 6 wrong decisions of 14.
+     - medium
+     - The kickback row is kept as it is. The sequence bench now places a time point every 0.25 ns for 25 ns after each rising edge, because gear steps of up to 20 ns held a balanced latch in its metastable state and turned decisions near a flip point into bubbles and reversals.
+     - Q3_COVER
+   * - Q4
+     - Comparator 3's REFP moved from tap 2 to tap 1 in the schematic (layout rebuilt, LVS clean) passed every row, with -56.3, -50.6 and -61.9 mV of reference error at its own pins at tt, ss and ff. An exchange of REFP and REFN passed the same way.
+     - high
+     - The ladder bench finds each comparator's REFP and REFN from the devices of its reference pair in the netlist it is given, not from the tap names. Both slips are planted.
+     - Faults ladder_refp_slip (-56.25, -50.63 and -61.88 mV) and ladder_swapped_references (-450, -405 and -495 mV) against quantizer_ladder_error (``signoff run signoff/ctdsm3.toml``).
+   * - Q5
+     - After compaction the missing reference-pair dummy moved the lower outer flip point by 3.6 mV without mismatch and passed the 20 mV offset row.
+     - medium
+     - An own row, comparator_systematic_offset, holds the flip point without mismatch at each of the offset bench's three thresholds within 2 mV, the comparator's share of the quantizer's 10 mV threshold budget (``signoff/ctdsm3.toml``).
+     - Fault pair_dummy_systematic: 3.49, 3.55 and 3.55 mV at tt, ss and ff against 2 mV (caught). The entry against comparator_offset stays a listed miss.
+
+Review of the sampled comparator
+--------------------------------
+
+The change of the comparator to sampled gates was reviewed before it was drawn, against the plan's requirements and the quantizer's rows, with small simulations of the proposed schematic. The review asked for a switch that tracks over the whole range, the tail turned on after the switches open, a layout whose hold nodes see the same coupling on both sides, and benches that see tracking and memory. The rows below keep its findings with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - pfet switches alone barely conduct at the low side at ff, -40 C: 9 MOhm at 0.73 V and 50 MOhm at 0.65 V, so a held gate on the lowest tap settles over about half a period and INN at its low extreme over several.
+     - high
+     - Each switch is a transmission gate, the pfet on CLK and an nfet on clkb from an inverter in the comparator.
+     - SAMPLED_S1
+   * - S2
+     - The offset bench and the quantizer's static search start every decision from an operating point with CLK low, so the held gates start at their sources and the benches see neither tracking nor memory.
+     - high
+     - In the runs without mismatch the offset bench searches each threshold after a decision 50 mV below and after one 50 mV above, with a reset phase of 100 ns, shorter than the clock's 781 ns, and reports the worse. The quantizer's clocked sequence covers the static search's blind spot. The mismatch samples keep one decision from the operating point, to save CI time.
+     - SAMPLED_S2
+   * - S3
+     - The plan's clocked figures already failed: no threshold figure, 1 bubble and 4 kickback errors of 14 on the schematic.
+     - high
+     - Most of it was the bench. Gear steps of up to 20 ns held balanced latches in their metastable state; the sequence now places a time point every 0.25 ns for 25 ns after each rising edge. A run of the first 12 clocks with and without these points turned two reversals into monotonic ramps.
+     - SAMPLED_S3
+   * - S4
+     - The held gates float beside CLK, x, y and the latch while CLK is high; 1 fF of imbalance between the two sides costs about 4 mV at 0.46 pF.
+     - high
+     - The comparator is drawn in mirrored halves whose map swaps gp with rp and gn with rn, so every net that is its own mirror image couples alike into both sides. The coupling of each held gate to each swinging net is listed in ``doc/comparator.rst``.
+     - Imbalance 0 fF for CLK, clkb, clkd, tail and VDD, and plus and minus 1.04 fF for x and y, which cancel while x and y fall together (``build/extracted/comparator.spice``, ``doc/comparator.rst``, Layout). comparator_systematic_offset holds it at 0.38, 0.73 and 0.44 mV.
+   * - S5
+     - A pfet opens only when CLK passes its source voltage less its threshold, late for the upper taps and high inputs, and the four switches of one comparator open at different instants.
+     - medium
+     - The tail runs on clkd, two inverters after CLK, so it conducts after the nfets have opened. The benches still drive CLK with a 0.2 ns edge; the clock buffer's own edge is not built yet.
+     - clkb falls 81 to 153 ps and clkd rises 200 to 384 ps after CLK crosses VDD/2 (a transient of the stress view, ``doc/comparator.rst``). A slow clock edge is not covered.
+   * - S6
+     - The held gates fall 64 to 214 mV during evaluation, which cancels only as far as the gate and hold capacitances of the two sides match.
+     - medium
+     - The hold capacitors and switches are in the mismatch draw of the offset and quantizer mismatch rows.
+     - comparator_offset -13.13 to +14.84 mV at tt and comparator_offset_corners within -13.75 to +15.96 mV (``signoff sim signoff/ctdsm3.toml offset``); quantizer_mismatch_1 to 7 SAMPLED_S6.
+   * - S7
+     - Each of ota3's outputs sees seven held gates of about 0.5 pF, connected while CLK is low, and their charge at the falling edge, when the half-clock DAC also updates.
+     - medium
+     - None yet. The op-amp benches do not hold the quantizer's switched load.
+     - Not covered; the modulator's transistor-level benches (sndr_tran, stable_tran) are not built, and the load stands in ``signoff/pending``.
+   * - S8
+     - A held value lags ota3's output by Ron times C, which adds a signal-dependent delay on top of the excess loop delay of T/2.
+     - medium
+     - The transmission gates keep the lag to nanoseconds over the whole range (the pfet-only lag at ff was over half a period).
+     - Not covered by a row; the loop bench and the transistor-level benches that would see it are not built.
+   * - S9
+     - The switch gates add about 40 to 55 fF of clock load, whose charge the clock buffer draws and comparator_charge does not see, and the share of 2 uA is already spent.
+     - low
+     - None; the budget row is kept and updated.
+     - Seven comparators take 2.04 uA at tt from comparator_charge (456 fC at 640 kHz), listed in ``signoff/pending`` (nevis:budget:comparator).
+   * - S10
+     - kT/C noise and leakage over the hold are negligible: about 0.3 mV rms input-referred, shaped by the loop, and the latch decides within 20 ns.
+     - low
+     - None needed.
+     - Reasoned by the reviewer; no run.
