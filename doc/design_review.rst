@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review gave findings R1 to R8, the second gave cases N1 to N5, found by reading the plan and the specification. A third review, of the next steps once the op-amps and the bias had landed, gave findings R9 to R16; the rows below hold those whose blocks exist. The table keeps each finding in the project's words, with the fix taken and the test or run that covers it. A finding whose covering test belongs to a block that is not built yet says so, and the block's item stands in ``signoff/pending``.
+The plan was reviewed twice before design work. The first review gave findings R1 to R8, the second gave cases N1 to N5, found by reading the plan and the specification. A third review, of the next steps once the op-amps and the bias had landed, gave findings R9 to R16; the rows below hold those whose blocks exist. The quantizer's review gave Q1 to Q5, and the review of the sampled comparator before it was drawn gave S1 to S10. The table keeps each finding in the project's words, with the fix taken and the test or run that covers it. A finding whose covering test belongs to a block that is not built yet says so, and the block's item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -139,17 +139,17 @@ When the quantizer had landed with its threshold, kickback and mismatch rows ope
      - One decision at -225 mV input at tt: every tap falls 300 to 400 mV within 30 ns of the rising edge and comparators 2, 3, 5 and 6 trip within 19 mV of zero.
      - high
      - Each comparator samples its four pair gates through transmission gates while CLK is low and holds them on nfet capacitors while CLK is high, so no tap is connected while the pairs draw their channel charge; every tap also holds a nevis::moscap store. Storage alone was tried first and drawn (Threshold attempts in ``doc/quantizer.rst``).
-     - Q1_COVER
+     - ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``: threshold_error_mv 3.14 mV at tt, ss and ff, no bubble and no wrong decision in the kickback run. Static flip points within 2.64 mV of their thresholds (``make flips``). quantizer_mismatch_1 to 7 within -29.50 to +29.57 mV over 16 samples at tt (``signoff sim signoff/ctdsm3.toml thresholds --samples 16``).
    * - Q2
      - The tap routes coupled 24.9 fF to CLK, 23.7 fF to INN and up to 42.4 fF to each other, more than each tap had to VSS.
      - high
      - The row router's ``-shield`` puts the taps between VSS tracks and columns, with VSS bridges where other nets cross. The ladder bench prints every tap's capacitance to CLK, INP, INN and the other taps, and quantizer_tap_coupling holds the worst at 4 fF.
-     - Q2_COVER
+     - ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``: CLK to tap 6 fell from 24.88 to 0.10 fF with the shields. The sampled comparators brought 4.40 to 4.43 fF from CLK to every tap back inside their cells, and each couples its REFP and REFN, so tap_coupling_ff reads 8.46 fF against 2.3 fF, a listed miss in ``signoff/pending``.
    * - Q3
      - With any tap capacitor the clocked flip points moved 1 to 8 mV with the previous decisions, and the kickback row counted 6 wrong decisions of 14.
      - medium
      - The kickback row is kept as it is. The sequence bench now places a time point every 0.25 ns for 25 ns after each rising edge, because gear steps of up to 20 ns held a balanced latch in its metastable state and turned decisions near a flip point into bubbles and reversals.
-     - Q3_COVER
+     - quantizer_kickback: no wrong decision at tt, ss and ff on the sampled comparators with 10.4 pF stores. The stores alone, drawn and run with the same bench, gave 6 wrong decisions of 14 at every corner (``doc/quantizer.rst``, Threshold attempts).
    * - Q4
      - Comparator 3's REFP moved from tap 2 to tap 1 in the schematic (layout rebuilt, LVS clean) passed every row, with -56.3, -50.6 and -61.9 mV of reference error at its own pins at tt, ss and ff. An exchange of REFP and REFN passed the same way.
      - high
@@ -159,7 +159,7 @@ When the quantizer had landed with its threshold, kickback and mismatch rows ope
      - After compaction the missing reference-pair dummy moved the lower outer flip point by 3.6 mV without mismatch and passed the 20 mV offset row.
      - medium
      - An own row, comparator_systematic_offset, holds the flip point without mismatch at each of the offset bench's three thresholds within 2 mV, the comparator's share of the quantizer's 10 mV threshold budget (``signoff/ctdsm3.toml``).
-     - Fault pair_dummy_systematic: 3.49, 3.55 and 3.55 mV at tt, ss and ff against 2 mV (caught). The entry against comparator_offset stays a listed miss.
+     - Fault pair_dummy_systematic on the sampled comparator: 4.13, 4.19 and 4.31 mV at tt, ss and ff against 2 mV (caught; 3.49 to 3.55 mV on the comparator before sampling). On the sampled comparator the entry against comparator_offset is caught as well, at ss with 21.35 mV against 20 mV, three sigma over 50 samples (``signoff sim signoff/ctdsm3.toml offset`` in a copy with the fault built).
 
 Review of the sampled comparator
 --------------------------------
@@ -179,17 +179,17 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
      - pfet switches alone barely conduct at the low side at ff, -40 C: 9 MOhm at 0.73 V and 50 MOhm at 0.65 V, so a held gate on the lowest tap settles over about half a period and INN at its low extreme over several.
      - high
      - Each switch is a transmission gate, the pfet on CLK and an nfet on clkb from an inverter in the comparator.
-     - SAMPLED_S1
+     - Static flip points within 2.64 mV of their thresholds at tt, ss and ff (``make flips``), and the clocked flip points within 3.14 mV at every corner.
    * - S2
      - The offset bench and the quantizer's static search start every decision from an operating point with CLK low, so the held gates start at their sources and the benches see neither tracking nor memory.
      - high
      - In the runs without mismatch the offset bench searches each threshold after a decision 50 mV below and after one 50 mV above, with a reset phase of 100 ns, shorter than the clock's 781 ns, and reports the worse. The quantizer's clocked sequence covers the static search's blind spot. The mismatch samples keep one decision from the operating point, to save CI time.
-     - SAMPLED_S2
+     - comparator_systematic_offset, the worse of the two histories, 0.38, 0.73 and 0.44 mV at tt, ss and ff on the stress view (``signoff sim signoff/ctdsm3.toml offset``).
    * - S3
      - The plan's clocked figures already failed: no threshold figure, 1 bubble and 4 kickback errors of 14 on the schematic.
      - high
      - Most of it was the bench. Gear steps of up to 20 ns held balanced latches in their metastable state; the sequence now places a time point every 0.25 ns for 25 ns after each rising edge. A run of the first 12 clocks with and without these points turned two reversals into monotonic ramps.
-     - SAMPLED_S3
+     - quantizer_threshold_error 3.14 mV, quantizer_bubbles 0 and quantizer_kickback 0 at tt, ss and ff on the extracted quantizer (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``).
    * - S4
      - The held gates float beside CLK, x, y and the latch while CLK is high; 1 fF of imbalance between the two sides costs about 4 mV at 0.46 pF.
      - high
@@ -204,7 +204,7 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
      - The held gates fall 64 to 214 mV during evaluation, which cancels only as far as the gate and hold capacitances of the two sides match.
      - medium
      - The hold capacitors and switches are in the mismatch draw of the offset and quantizer mismatch rows.
-     - comparator_offset -13.13 to +14.84 mV at tt and comparator_offset_corners within -13.75 to +15.96 mV (``signoff sim signoff/ctdsm3.toml offset``); quantizer_mismatch_1 to 7 SAMPLED_S6.
+     - comparator_offset -13.13 to +14.84 mV at tt and comparator_offset_corners within -13.75 to +15.96 mV (``signoff sim signoff/ctdsm3.toml offset``); quantizer_mismatch_1 to 7 within -29.50 to +29.57 mV over 16 samples at tt (``signoff sim signoff/ctdsm3.toml thresholds --samples 16``), comparators 2 and 7 within 0.5 mV of the row.
    * - S7
      - Each of ota3's outputs sees seven held gates of about 0.5 pF, connected while CLK is low, and their charge at the falling edge, when the half-clock DAC also updates.
      - medium
