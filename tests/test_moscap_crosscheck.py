@@ -71,7 +71,9 @@ def test_finger_oxide_figure_against_the_card_without_its_charge_centroid(tmp_pa
 
 def tap_deck(quantizer, tile):
     """Every tap of the extracted quantizer at its ladder voltage, and the
-    extracted tile_moscap at the middle tap's, each driven by an AC current."""
+    extracted tile_moscap at the middle tap's, each driven by an AC current. CLK is
+    held high, so the comparators' switches are open and their hold capacitors are
+    not on the taps."""
     text = quantizer.read_text()
     head = re.search(r'^\.subckt quantizer .*$', text, re.M)
     assert head, 'no .subckt quantizer line in %s' % quantizer
@@ -81,7 +83,7 @@ def tap_deck(quantizer, tile):
              '.lib "%s" tt' % kit.model_library(),
              text,
              '.include "%s"' % tile,
-             'Vvdd vdd 0 1.8', 'Vclk clk 0 0', 'Vinp inp 0 0.9', 'Vinn inn 0 0.9',
+             'Vvdd vdd 0 1.8', 'Vclk clk 0 1.8', 'Vinp inp 0 0.9', 'Vinn inn 0 0.9',
              'Xq inp inn clk vdd 0 %s vdd 0 %s quantizer' % (' '.join(['nc%d' % k for k in range(14)]), taps),
              'Xtile tiletop 0 tile_moscap',
              'Vtile tiletop 0 dc 0.9 ac 0']
@@ -105,8 +107,8 @@ def test_quantizer_taps_against_the_test_structure(tmp_path):
     for name in names:
         print('%s = %.4f pF' % (name, found[name] * 1e12))
 
-    # the middle tap holds the same cell at the same 0.9 V, and adds the
-    # gates of comparator 4's reference pairs and its wiring
+    # the middle tap holds the same cell at the same 0.9 V, and adds comparator
+    # 4's open switches and its wiring
     assert found['tap3_farads'] == pytest.approx(found['tile_farads'], rel=0.03)
     for k in range(TAPS):
         assert found['tap%d_farads' % k] == pytest.approx(found['tile_farads'], rel=0.10)
