@@ -540,7 +540,7 @@ The surface potential term grows with kT/q, so it is largest at ss. The figure s
 
 The moscap_hand row (within 5 % at tt, ss and ff) holds at all three corners, at 0.828, -0.505 and 1.422 % (``make tiles``, SIGNOFF PASS). The kit models the mim as the same area capacitance that the hand figure takes, so what remains lies in the gate part and the wiring. The extracted netlist adds 138.7 fF of wiring between the ports, which the figure leaves out. Less the mim and the wiring, the fingers hold about 8.09, 7.79 and 8.29 pF at tt, ss and ff against 8.144, 7.981 and 8.280 pF by hand (-0.7, -2.4 and +0.1 %). The ss shortfall is the largest, and the figure does not split it among the terms left out.
 
-In the quantizer every tap has a ``store_w7p5_l8_c3_r6_m1`` with a ring, placed in the ladder's row. The quantizer was then 325.25 by 101.17 um (32,905 um2, ``make``), and 331.69 by 108.53 um (35,998 um2) with its taps shielded (Shielded nets); with the sampled comparators it is 387.40 by 133.61 um (51,761 um2, ``doc/quantizer.rst``). Before the comparators sampled their gates, the extracted taps of the shielded quantizer held 10.23, 10.38, 10.50, 10.57, 10.67, 10.74 and 10.81 pF for tap0 to tap6 at tt, each at its own ladder voltage, with the comparators' gates and the wiring included, 0.02 to 0.03 pF more than without shields. Tap3 holds 1.8 % more than ``tile_moscap`` at the same 0.9 V (``pytest -m sim -s tests/test_moscap_crosscheck.py``, at 10 MHz so that the ladder's resistance adds nothing to the imaginary part).
+In the quantizer every tap has a ``store_w7p5_l8_c3_r6_m1`` with a ring, placed in the ladder's row. The quantizer was then 325.25 by 101.17 um (32,905 um2, ``make``), and 331.69 by 108.53 um (35,998 um2) with its taps shielded (Shielded nets); with the sampled comparators it is 387.40 by 133.61 um (51,761 um2, ``doc/quantizer.rst``). With CLK high, so that the sampled comparators' switches are open, the extracted taps hold 10.20, 10.35, 10.46, 10.54, 10.64, 10.71 and 10.78 pF for tap0 to tap6 at tt, each at its own ladder voltage, with the switches and the wiring included. Tap3 holds 1.5 % more than ``tile_moscap`` at the same 0.9 V (``pytest -m sim -s tests/test_moscap_crosscheck.py``, at 10 MHz so that the ladder's resistance adds nothing to the imaginary part).
 
 .. figure:: pictures/tile_moscap.png
 
