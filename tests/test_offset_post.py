@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from benchdecks import printed
+
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / 'benches' / 'offset_post.py'
 CASES = ROOT / 'tests' / 'cases' / 'offset'
@@ -91,14 +93,6 @@ def write_nominal(folder, values):
     path.write_text('\n'.join(lines + ['tdec_ns = 2.5', '']))
     return path
 
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split('=')
-        values[name.strip()] = float(value)
-    return values
 
 
 @pytest.mark.parametrize('low, high, worse', [
