@@ -25,7 +25,7 @@ KICK_FAR_MV = 100.0
 RUN_SECONDS = 3600
 EDGE = 1e-12
 DECISION = 25e-9
-DECISION_STEP = 0.25e-9
+DECISION_STEP = 0.5e-9
 NEAR_MV = 20.0
 
 # the settings that signoff gives its own decks
@@ -130,7 +130,7 @@ def sequence_deck(header, netlist, values_mv, cmshift, centres):
     return '''quantizer clock sequence
 .include {header}
 .include {netlist}
-.option method=gear
+.option method=gear klu
 Vsupply vdd 0 {{vdd}}
 Vrefp vrefp 0 {{vdd}}
 Vrefn vrefn 0 0

@@ -148,7 +148,7 @@ When the quantizer had landed with its threshold, kickback and mismatch rows ope
    * - Q3
      - With any tap capacitor the clocked flip points moved 1 to 8 mV with the previous decisions, and the kickback row counted 6 wrong decisions of 14.
      - medium
-     - The kickback row is kept as it is. The sequence bench now places a time point every 0.25 ns for 25 ns after each rising edge, because gear steps of up to 20 ns held a balanced latch in its metastable state and turned decisions near a flip point into bubbles and reversals.
+     - The kickback row is kept as it is. The sequence bench now places a time point every 0.5 ns for 25 ns after the rising edge of every clock within 20 mV of a flip point, because gear steps of up to 20 ns held a balanced latch in its metastable state and turned decisions near a flip point into bubbles and reversals.
      - quantizer_kickback: no wrong decision at tt, ss and ff on the sampled comparators with 10.4 pF stores. The stores alone, drawn and run with the same bench, gave 6 wrong decisions of 14 at every corner (``doc/quantizer.rst``, Threshold attempts).
    * - Q4
      - Comparator 3's REFP moved from tap 2 to tap 1 in the schematic (layout rebuilt, LVS clean) passed every row, with -56.3, -50.6 and -61.9 mV of reference error at its own pins at tt, ss and ff. An exchange of REFP and REFN passed the same way.
@@ -159,7 +159,7 @@ When the quantizer had landed with its threshold, kickback and mismatch rows ope
      - After compaction the missing reference-pair dummy moved the lower outer flip point by 3.6 mV without mismatch and passed the 20 mV offset row.
      - medium
      - An own row, comparator_systematic_offset, holds the flip point without mismatch at each of the offset bench's three thresholds within 2 mV, the comparator's share of the quantizer's 10 mV threshold budget (``signoff/ctdsm3.toml``).
-     - Fault pair_dummy_systematic on the sampled comparator: 4.13, 4.19 and 4.31 mV at tt, ss and ff against 2 mV (caught; 3.49 to 3.55 mV on the comparator before sampling). On the sampled comparator the entry against comparator_offset is caught as well, at ss with 21.35 mV against 20 mV, three sigma over 50 samples (``signoff sim signoff/ctdsm3.toml offset`` in a copy with the fault built).
+     - Fault pair_dummy_systematic on the sampled comparator: 4.13, 4.19 and 4.31 mV at tt, ss and ff against 2 mV (caught; 3.49 to 3.55 mV on the comparator before sampling). The entry against comparator_offset, which signoff holds at tt, stays a listed miss at -12.2 to +19.5 mV; at ss the same 50 samples read 21.35 mV and comparator_offset_corners 20.83 mV (``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff`` in a copy with the fault built).
 
 Review of the sampled comparator
 --------------------------------
@@ -188,7 +188,7 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
    * - S3
      - The plan's clocked figures already failed: no threshold figure, 1 bubble and 4 kickback errors of 14 on the schematic.
      - high
-     - Most of it was the bench. Gear steps of up to 20 ns held balanced latches in their metastable state; the sequence now places a time point every 0.25 ns for 25 ns after each rising edge. A run of the first 12 clocks with and without these points turned two reversals into monotonic ramps.
+     - Most of it was the bench. Gear steps of up to 20 ns held balanced latches in their metastable state; the sequence now places a time point every 0.5 ns for 25 ns after the rising edge of every clock within 20 mV of a flip point, which gave the same flip points and decisions as 0.25 ns at tt, ss and ff. A run of the first 12 clocks with and without these points turned two reversals into monotonic ramps.
      - quantizer_threshold_error 3.14 mV, quantizer_bubbles 0 and quantizer_kickback 0 at tt, ss and ff on the extracted quantizer (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``).
    * - S4
      - The held gates float beside CLK, x, y and the latch while CLK is high; 1 fF of imbalance between the two sides costs about 4 mV at 0.46 pF.

@@ -128,7 +128,7 @@ The schematic holds no capacitors, so on it the bench prints no coupling figure 
 
 - ``search`` (bench quantizer_search) finds each comparator's static flip point by bisection, ten halvings of plus and minus 300 mV about the ideal threshold, 0.59 mV at the end. Each step is a 30 ns transient from the operating point with CLK rising at 1 ns, all seven comparators deciding together. A step whose latch has not settled, or a search that ends on the edge of its window, gives no figure. ``benches/quantizer_flips.py`` runs it at tt, ss and ff and writes the flip points to ``benches/quantizer_flips.toml``, which is committed.
 - ``static`` (bench thresholds) does the same search over plus and minus 48 mV about the committed tt flip point of each comparator in four halvings, 6 mV at the end, with steps of 22 ns, for the mismatch rows. The quantization of the figure adds 3 mV2 to the variance, about 80 mV2 for the outer comparators. A window of 24 mV was too narrow: one of 16 samples of comparator 7 fell outside it.
-- the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 1 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock. The run takes gear steps of up to 20 ns, but every clock whose input lies within 20 mV of a flip point gets a time point every 0.25 ns for 25 ns after its rising edge, from a source of breakpoints in the deck. Without them a latch balanced at its flip point was held in its metastable state by the long steps: at ss comparators near their flip points ended with both latch nodes at 0.775 V for the whole half period, which counted as bubbles, and at tt decisions reversed along the ramp. A run of the first 12 clocks of the sampled design's schematic with the time points gave monotonic ramps where the run without them reversed.
+- the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 1 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock. The run takes gear steps of up to 20 ns, but every clock whose input lies within 20 mV of a flip point gets a time point every 0.5 ns for 25 ns after its rising edge, from a source of breakpoints in the deck. Points every 0.25 ns gave the same flip points and decisions at tt, ss and ff and took 1.6 times as long. KLU solves the deck's matrix, a fifth faster than ngspice's default solver on the same steps. Without them a latch balanced at its flip point was held in its metastable state by the long steps: at ss comparators near their flip points ended with both latch nodes at 0.775 V for the whole half period, which counted as bubbles, and at tt decisions reversed along the ramp. A run of the first 12 clocks of the sampled design's schematic with the time points gave monotonic ramps where the run without them reversed.
 
 Results
 -------
