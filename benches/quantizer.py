@@ -317,14 +317,17 @@ def figures(static_mv, values, parts, kick_sequence, codes, vdd, gain, currents)
     return lines
 
 
-def searched(template, header, netlist, settings):
-    """Static flip points in mV from the thresholds deck with its parameters replaced."""
+def searched(template, header, netlist, settings, include=INCLUDE):
+    """A search deck with its parameters replaced and netlist in place of the schematic
+    that include names."""
     title, body = template.split('\n', 1)
     for name, value in settings.items():
         body, count = re.subn(r'(^\.param\s.*\b%s=)\S+' % name, r'\g<1>%.6g' % value, body, flags=re.M)
         if count != 1:
-            raise BenchError('thresholds deck: parameter %s not found once' % name)
-    return '%s\n.include %s\n%s' % (title, header, body.replace(INCLUDE, '.include %s' % netlist))
+            raise BenchError('search deck: parameter %s not found once' % name)
+    if body.count(include) != 1:
+        raise BenchError('search deck does not hold %r once' % include)
+    return '%s\n.include %s\n%s' % (title, header, body.replace(include, '.include %s' % netlist))
 
 
 def searched_figures(log):

@@ -82,11 +82,11 @@ def bench(ota, cell, control=None, corner='tt', vdd=1.8, bias=BIAS):
                       cell, bias, body])
 
 
-def extracted_bias():
-    """The bias reference's stress-aware extracted netlist, from make extract or the folder
-    that NEVIS_CTDSM3_EXTRACTED names."""
+def extracted(cell):
+    """A cell's stress-aware extracted netlist, from make stress or the folder that
+    NEVIS_CTDSM3_EXTRACTED names."""
     folder = Path(os.environ.get('NEVIS_CTDSM3_EXTRACTED', ROOT / 'build' / 'extracted' / 'stress'))
-    path = folder.resolve() / 'bias.spice'
+    path = folder.resolve() / (cell + '.spice')
     assert path.is_file(), 'extracted netlist not found: %s' % path
     return path
 

@@ -147,7 +147,7 @@ def device_deck(size, current, ratio):
 @pytest.fixture(scope='module')
 def bench(tmp_path_factory):
     assert shutil.which('ngspice'), 'ngspice not found'
-    path = benchdecks.extracted_bias()
+    path = benchdecks.extracted('bias')
     output = kit.run_deck(tmp_path_factory.mktemp('bias_startup'), bench_deck(path))
     figures = files.read_figures(output, ['iref_ua', 'supply_ua', 'ib1_ua', 'ib2_ua', 'ib3_ua', 'ground_ua'])
     return path, figures

@@ -57,7 +57,7 @@ def test_held_deck_drops_the_switches_and_keeps_the_loads(tmp_path):
 @pytest.mark.sim
 def test_start_against_a_state_held_by_initial_condition(tmp_path):
     assert shutil.which('ngspice'), 'ngspice not found'
-    path = benchdecks.extracted_bias()
+    path = benchdecks.extracted('bias')
 
     folder = tmp_path / 'bench'
     kit.run_deck(folder, bench_deck(path))
