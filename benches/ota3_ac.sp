@@ -30,6 +30,6 @@ Cnextp outp 0 0.7p
 Cnextn outn 0 0.7p
 
 * tail replica: the tail's two fingers at its gate voltage
-Xreplica replica ibias vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=1 m=2
+Xreplica replica ibias vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=2 m=2
 .include benches/ota_ac.inc
 .end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review gave findings R1 to R8, the second gave cases N1 to N5, found by reading the plan and the specification. A third review, of the next steps once the op-amps and the bias had landed, gave findings R9 to R16; the rows below hold those whose blocks exist. The quantizer's review gave Q1 to Q5, and the review of the sampled comparator before it was drawn gave S1 to S10. The table keeps each finding in the project's words, with the fix taken and the test or run that covers it. A finding whose covering test belongs to a block that is not built yet says so, and the block's item stands in ``signoff/pending``.
+The plan was reviewed twice before design work. The first review gave findings R1 to R8, the second gave cases N1 to N5, found by reading the plan and the specification. A third review, of the next steps once the op-amps and the bias had landed, gave findings R9 to R16; the rows below hold those whose blocks exist. The quantizer's review gave Q1 to Q5, and a later run Q6, and the review of the sampled comparator before it was drawn gave S1 to S10. The table keeps each finding in the project's words, with the fix taken and the test or run that covers it. A finding whose covering test belongs to a block that is not built yet says so, and the block's item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -160,6 +160,11 @@ When the quantizer had landed with its threshold, kickback and mismatch rows ope
      - medium
      - An own row, comparator_systematic_offset, holds the flip point without mismatch at each of the offset bench's three thresholds within 2 mV, the comparator's share of the quantizer's 10 mV threshold budget (``signoff/ctdsm3.toml``).
      - Fault pair_dummy_systematic on the sampled comparator: 4.13, 4.19 and 4.31 mV at tt, ss and ff against 2 mV (caught; 3.49 to 3.55 mV on the comparator before sampling). The entry against comparator_offset, which signoff holds at tt, stays a listed miss at -12.2 to +19.5 mV; at ss the same 50 samples read 21.35 mV and comparator_offset_corners 20.83 mV (``signoff sim signoff/ctdsm3.toml offset --corner tt,ss,ff`` in a copy with the fault built).
+   * - Q6
+     - ota3's mismatch moved its output common mode up to 166 mV and the thresholds 2 mV per mV; SNDR fell to 40.5 dB at ff.
+     - high
+     - Larger loads, sources and common-mode pair in ota3.
+     - quantizer_ota3_mismatch: at least 74.1 dB.
 
 Review of the sampled comparator
 --------------------------------

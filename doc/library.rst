@@ -748,8 +748,8 @@ Devices are paired with gates by position. Magic extracts the same GDS once more
      - 56
      - 0.43 to 33.32
    * - ``ota3``
-     - 72
-     - 0.43 to 39.04
+     - 92
+     - 0.43 to 73.44
    * - ``tile_diffpair``
      - 20
      - 0.43 to 13.3

@@ -1,13 +1,13 @@
 Op-amp datasheet
 ================
 
-The three integrator op-amps ``ota1``, ``ota2`` and ``ota3`` share one schematic, a fully differential two-stage amplifier with Miller compensation and a continuous-time common-mode loop. They differ in their currents, the size of the input pair and the second stage, and in the first-stage loads, and ota3 adds two replica devices that bring its output common mode onto VCM. Each is drawn by the same layout script, ``blocks/ota/layout.tcl``, which takes every size from the op-amp's own schematic (``blocks/ota/ota1.spice``, ``ota2.spice``, ``ota3.spice``).
+The three integrator op-amps ``ota1``, ``ota2`` and ``ota3`` share one schematic, a fully differential two-stage amplifier with Miller compensation and a continuous-time common-mode loop. They differ in their currents, the size of the input pair and the second stage, and in the first-stage loads, and ota3 adds two replica devices that bring its output common mode onto VCM and larger current sources, loads and common-mode pair that hold it there under mismatch. Each is drawn by the same layout script, ``blocks/ota/layout.tcl``, which takes every size from the op-amp's own schematic (``blocks/ota/ota1.spice``, ``ota2.spice``, ``ota3.spice``).
 
 The input pair is pfet_01v8_lvt in its own well, tied to the common source, so the virtual grounds can sit at VDD/2 with at least 0.4 V left across the tail at every corner (review finding R1). The first stage drives the gates of an nfet common-source second stage, loaded by pfet current sources, and each output is fed back to its first-stage node through a MiM capacitor. The output common mode is sensed by two res_xhigh_po strings between the outputs and compared with VCM by a second lvt pair. That pair's VCM side adds its current to the input pair's tail, so a high output common mode raises the first-stage outputs and pulls the outputs down. Its well is on VDD, which raises its threshold by the body effect, so the device that feeds the tail keeps its drain-source voltage above saturation. Injecting the correction at the tail, a low-impedance node, leaves the common-mode loop with one dominant pole, set by the Miller capacitors. Steering the first-stage loads instead would put the long loads' gate capacitance, about 1.3 pF, on the steering node. A sizing run of that version on the schematic, not kept in the project, gave 20 degrees of common-mode phase margin.
 
 All currents are mirrored from the IBIAS input, into which the bias reference sinks its output current. The first-stage loads are mirrored from a fixed reference branch, and the common-mode loop supplies the balance between the loads and the fixed part of the tail.
 
-Three differences of drain voltage move the output common mode off VCM through channel-length modulation. The common-mode pair's sense side drains into VSS while its VCM side drains into the tail, the mirror's load-reference output works at a much larger source-drain voltage than the fixed tail's output, and the first-stage loads, at a lower current density than the second stage, have their drains above the voltage of their reference diode. The common-mode pair must then carry an unequal share, which takes an offset between the sense node and VCM. ota1 and ota2 keep this offset, which costs only tail margin in the op-amp after them. ota3 drives the quantizer, whose thresholds move with their input common mode, and removes all three. Its common-mode pair's sense side drains into the node dump rather than into VSS, and Xdump, a replica of one input side in its own well (pfet_01v8_lvt, gates on VCM, source and well on dump, drain on VSS), holds dump near the tail's voltage, so both sides of the pair work at about the same drain voltage. The mirror's load-reference output feeds nref through a second such replica, Xnrep (source and well on nrep, drain on nref), and so sits near the tail's voltage as the fixed tail's output does. Its first-stage loads are 0.42 um wide, so they carry about the current density of the second stage, and their drains, which drive the second stage's gates, sit near the voltage of their reference diode.
+Three differences of drain voltage move the output common mode off VCM through channel-length modulation. The common-mode pair's sense side drains into VSS while its VCM side drains into the tail, the mirror's load-reference output works at a much larger source-drain voltage than the fixed tail's output, and the first-stage loads, at a lower current density than the second stage, have their drains above the voltage of their reference diode. The common-mode pair must then carry an unequal share, which takes an offset between the sense node and VCM. ota1 and ota2 keep this offset, which costs only tail margin in the op-amp after them. ota3 drives the quantizer, whose thresholds move with their input common mode, and removes all three. Its common-mode pair's sense side drains into the node dump rather than into VSS, and Xdump, a replica of one input side in its own well (pfet_01v8_lvt, gates on VCM, source and well on dump, drain on VSS), holds dump near the tail's voltage, so both sides of the pair work at about the same drain voltage. The mirror's load-reference output feeds nref through a second such replica, Xnrep (source and well on nrep, drain on nref), and so sits near the tail's voltage as the fixed tail's output does. Its first-stage loads have a width over length of 0.42 (4.2 x 10 um), so they carry about the current density of the second stage, and their drains, which drive the second stage's gates, sit near the voltage of their reference diode.
 
 Ports
 -----
@@ -50,7 +50,7 @@ Every structure is a tile of the library, named by its parameters. Finger counts
      - ota3
    * - Xsources
      - ``nevis::mirror``, interdigitated
-     - pfet_01v8, 2 x 1
+     - pfet_01v8, 2 x 1 (ota1, ota2), 4 x 2 (ota3)
      - 1:1:2:1:5:5 units of 2 fingers
      - 1:1:2:1:3:3
      - 1:1:2:1:4:4
@@ -59,10 +59,10 @@ Every structure is a tile of the library, named by its parameters. Finger counts
      - pfet_01v8_lvt, 4 x 2
      - 8 fingers
      - 4
-     - 4
+     - 8
    * - Xloads
      - ``nevis::mirror``, interdigitated
-     - nfet_01v8, 1 x 16 (ota1), 2 x 1 (ota2), 0.42 x 1 (ota3)
+     - nfet_01v8, 1 x 16 (ota1), 2 x 1 (ota2), 4.2 x 10 (ota3)
      - 1:1:1 units of 2 fingers
      - 1:1:1
      - 1:1:1
@@ -77,13 +77,13 @@ Every structure is a tile of the library, named by its parameters. Finger counts
      - pfet_01v8_lvt, 4 x 2
      - 2 fingers
      - 2
-     - 2
+     - 4
    * - Xdump, Xnrep
      - ``nevis::diffpair``, both devices joined
      - pfet_01v8_lvt, 4 x 2
      - none
      - none
-     - 2 fingers (4 a replica)
+     - 4 fingers (8 a replica)
    * - Xsense
      - ``nevis::resarray``
      - res_xhigh_po 0.35 x 34
@@ -99,12 +99,12 @@ Every structure is a tile of the library, named by its parameters. Finger counts
 
 The mirror's units are, in order, the bias reference, the fixed part of the tail, the common-mode pair's tail, the load reference and the two output sources. With IBIAS as one unit, ota1 draws 15 units (7.5 uA at tt), ota2 11 units and ota3 13 units of 0.25 uA (2.75 and 3.25 uA).
 
-The first-stage loads of ota1 are 16 um long because their flicker noise, referred to the input through their transconductance, falls with the square of their length in strong inversion. In the sizing runs on the schematic, 1 x 8 um loads gave 21 uV of input noise, over the 20 uV budget. The loads of ota2 and ota3 have no noise budget. ota2's are 2 x 1 um and ota3's 0.42 x 1 um.
+The first-stage loads of ota1 are 16 um long because their flicker noise, referred to the input through their transconductance, falls with the square of their length in strong inversion. In the sizing runs on the schematic, 1 x 8 um loads gave 21 uV of input noise, over the 20 uV budget. The loads of ota2 and ota3 have no noise budget. ota2's are 2 x 1 um. ota3's current sources, loads and common-mode pair are sized for the output common mode under mismatch (Output common mode under mismatch).
 
 Layout
 ------
 
-``blocks/ota/layout.tcl`` builds all three op-amps. Each structure is tiled with its own guard ring from the options that its subcircuit name gives back (``nevis::diffpair::parse`` and the mirror, resistor-array and capacitor-array equivalents). A core cell, built by ``nevis::rows::build`` from macro rows, holds the second stage and the common-mode pair, the input pair, the current sources and the Miller array, and in ota3 the two replicas in a row of their own above the second stage. The sense strings stand beside the core, and in ota1 the 137 um long loads stand on the other side. Every port is labelled on metal2 in the top cell in the order of the ports table, and the inner nets tail, ctail, nref, firstp, firstn and sense are labelled too, so benches can probe them on the extracted netlist.
+``blocks/ota/layout.tcl`` builds all three op-amps. Each structure is tiled with its own guard ring from the options that its subcircuit name gives back (``nevis::diffpair::parse`` and the mirror, resistor-array and capacitor-array equivalents). A core cell, built by ``nevis::rows::build`` from macro rows, holds the second stage and the common-mode pair, the input pair, the current sources and the Miller array, and in ota3 the two replicas in a row of their own above the second stage. The sense strings stand beside the core, and in ota1 and ota3 the loads, which are longer than the Miller array is wide (137 and 89 um), stand on the other side. Every port is labelled on metal2 in the top cell in the order of the ports table, and the inner nets tail, ctail, nref, firstp, firstn and sense are labelled too, so benches can probe them on the extracted netlist.
 
 .. list-table:: Size from ``make`` (``blocks/summary.py``)
    :header-rows: 1
@@ -119,8 +119,8 @@ Layout
      - 66.38 x 122.76
      - 8,148
    * - ota3
-     - 66.38 x 122.85
-     - 8,154
+     - 109.09 x 128.64
+     - 14,033
    * - Miller array ``miller_w5_l5_8_8``, in every op-amp
      - 47.71 x 47.74
      - 2,278
@@ -130,11 +130,17 @@ Layout
    * - loads of ota1 ``loads_nmos_w1_l16_m1_1_1_f2_i``
      - 136.59 x 7.97
      - 1,088
-   * - replica ``replica_pmoslvt_w4_l2_f2``, twice in ota3
-     - 20.65 x 11.25
-     - 232
+   * - current sources of ota3 ``sources_pmos_w4_l2_m1_1_2_1_4_4_f2_i``
+     - 73.65 x 12.63
+     - 930
+   * - loads of ota3 ``loads_nmos_w4p2_l10_m1_1_1_f2_i``
+     - 88.59 x 11.16
+     - 989
+   * - replica ``replica_pmoslvt_w4_l2_f4``, twice in ota3
+     - 30.37 x 11.25
+     - 342
 
-The three op-amps take 28,120 um2 against the plan's 9,000 um2. The Miller and sense arrays take 40 % of it with their dummies and rings, and routing and empty space between the structures 32 to 46 %. The replicas' row raises ota3's core from 103.23 to 117.48 um, still short of the sense strings beside it, so ota3 grows by only 6 um2 over ota2. The shortfall stands in ``signoff/pending``.
+The three op-amps take 33,998 um2 against the plan's 9,000 um2. The Miller and sense arrays take a third of it with their dummies and rings. ota3's current sources set the width of its core, which leaves empty space beside the narrower rows above and below them. The shortfall stands in ``signoff/pending``.
 
 The two halves are not drawn as mirror images. In the extracted ota1, firstp has 14.3 fF to the sense node against 0.6 fF for firstn, and OUTP has 20.1 fF to VDD against 4.1 fF for OUTN, and firstp's track from the loads is about 33 um longer than firstn's. These differences cost common-mode and supply rejection, which the rejection rows now hold: at tt ota1's stress view rejects VCM by 96.2 dB and VDD by 105.9 dB, where its schematic gives 153.6 and 189.4 dB (``signoff sim signoff/ctdsm3.toml ota1_ac --corner tt`` without and with ``--schematic``). They also move the systematic offset, which no row measures yet.
 
@@ -328,72 +334,72 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - ff
    * - gain_db
      - at least 35
-     - 59.43
-     - 58.64
-     - 60.07
+     - 62.76
+     - 62.69
+     - 62.50
    * - ugf_hz
      - at least 960 kHz
-     - 1.12 MHz
-     - 965 kHz
-     - 1.42 MHz
+     - 1.13 MHz
+     - 974 kHz
+     - 1.38 MHz
    * - phase_margin_deg
      - at least 60
-     - 70.3
-     - 69.3
-     - 69.2
+     - 66.7
+     - 65.7
+     - 66.5
    * - cm_phase_margin_deg
      - at least 60
-     - 73.4
-     - 76.0
-     - 69.7
+     - 67.6
+     - 69.3
+     - 64.5
    * - tail_margin_mv
      - at least 100
-     - 443
-     - 430
-     - 491
+     - 482
+     - 475
+     - 527
    * - out_range_mv
      - at least 867
-     - 1403
-     - 1302
-     - 1377
+     - 1418
+     - 1312
+     - 1382
    * - supply_ua
      - at most 4
-     - 3.30
-     - 3.64
-     - 3.31
+     - 3.27
+     - 3.60
+     - 3.26
    * - noise_uv
      - no row
-     - 127.0
-     - 133.2
-     - 120.8
+     - 18.7
+     - 20.2
+     - 17.5
    * - vcm_rejection_db
      - at least 51
-     - 78.66
-     - 79.09
-     - 79.23
+     - 89.87
+     - 90.04
+     - 90.15
    * - supply_rejection_db
      - at least 51
-     - 103.30
-     - 103.16
-     - 99.01
+     - 101.57
+     - 101.10
+     - 101.65
    * - cm_shift_mv
      - within 8.8
-     - -0.26
-     - -0.26
-     - -0.25
+     - -0.12
+     - -0.10
+     - -0.13
    * - output common mode (mV)
      - VCM is 900, 810, 990
      - 901
      - 811
      - 991
 
-ota3's unity-gain frequency at ss is 0.5 % above its row, the closest margin of all, and 1.2 % above it without sa and sb (972 kHz). It was 1.00 MHz before ota3 took its replicas and narrow loads, when the first-stage loads carried more than their design current and the input pair carried it too. ota2's output range at ff is 3.0 % above its row. Without sa and sb it read 1166 mV, 0.6 % above the row. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), and no dc sweep was run at ff. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
+ota3's unity-gain frequency at ss is 1.5 % above its row, and 3.0 % above it without sa and sb (988 kHz). The wiring of its long loads puts 110 fF on each first-stage output, and the input pair of eight fingers a side, in deeper weak inversion than four would be, has the transconductance that keeps the frequency above the row. ota2's output range at ff is 3.0 % above its row. Without sa and sb it read 1166 mV, 0.6 % above the row. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), and no dc sweep was run at ff. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
 
-The output common modes of ota1 and ota2 sit 14 to 26 mV above VCM, for the reasons given at the head of this datasheet. ota3's sits 1.22, 1.18 and 1.27 mV above VCM at tt, ss and ff, against 0.95 mV at tt on its schematic (``signoff sim signoff/ctdsm3.toml ota3_ac --corner tt --schematic``). ota3's input noise, which has no row, is nearly twice ota2's, because the flicker noise of its first-stage loads grows as their gate area falls.
+The output common modes of ota1 and ota2 sit 14 to 26 mV above VCM, for the reasons given at the head of this datasheet. ota3's sits 0.82, 1.04 and 0.55 mV above VCM at tt, ss and ff. ota3's input noise, which has no row, is a quarter of ota2's, because the flicker noise of its long first-stage loads falls with their gate area.
 
-The rejections lie 27 dB or more above their rows, ota3's rejection of VCM (78.7 dB at tt) the nearest. Every common-mode shift is below 0.8 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
+The rejections lie 33 dB or more above their rows, ota2's rejection of VCM (77.7 dB at tt) the nearest. Every common-mode shift is below 0.8 mV and has the same sign in both directions, so it grows with the square of the output, not in proportion to it.
 
-On the stress views the gains rose by up to 0.27 dB, the unity-gain frequencies fell by up to 3.4 % (ota1 at ff) and the phase margins rose by up to 1.5 degrees (ota2 at ff), against the same benches on the extracted netlists without sa and sb (``signoff sim -D extracted= signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``). The output ranges moved by -18 to +45 mV, ota2's at ff from 1166 to 1194 mV. The largest effect is on the rejection of VCM, which fell from 101.2 to 77.7 dB in ota2 and from 88.3 to 78.7 dB in ota3 at tt, and from 98.0 to 96.2 dB in ota1. The two halves are not mirror images, so a finger of one half can sit at another distance from the end of its diffusion than its partner in the other half, and the stress model turns that into a systematic mismatch through which a common-mode step reaches the differential output. The rejection of VDD fell by 0.4 to 5.7 dB.
+On the stress views the gains rose by up to 0.27 dB, the unity-gain frequencies fell by up to 3.4 % (ota1 at ff) and the phase margins rose by up to 1.5 degrees (ota2 at ff), against the same benches on the extracted netlists without sa and sb (``signoff sim -D extracted= signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff``). The output ranges moved by -25 to +45 mV, ota2's at ff from 1166 to 1194 mV. The largest effect is on the rejection of VCM, which fell from 101.2 to 77.7 dB in ota2 and from 97.1 to 89.9 dB in ota3 at tt, and from 98.0 to 96.2 dB in ota1. The two halves are not mirror images, so a finger of one half can sit at another distance from the end of its diffusion than its partner in the other half, and the stress model turns that into a systematic mismatch through which a common-mode step reaches the differential output. The rejection of VDD fell by 0.3 to 5.7 dB.
 
 Rejection and common-mode shift
 -------------------------------
@@ -429,13 +435,20 @@ The noise gain of the first integrator, which doubles ota1's own error at the mo
 
 ota1's output is the only resistive input of the second integrator, so at dc ota2's input common mode follows ota1's output common mode one for one. ota2's tail sits a source-gate voltage above its inputs, so a rise of its input common mode takes the same amount from its tail margin, whose row is 100 mV. The least room is at ss, where 431.0 mV of tail margin, less the row and the 16.4 mV by which ota1's output common mode already sits above VCM, leaves 314 mV (326.7 mV at tt, 375.1 mV at ff). The ota1_cm_shift row is 314 mV either way. A fall of the same size is not measured against the saturation of ota2's input pair.
 
-ota2 feeds ota3's virtual grounds through the c3 strings alone, 4.6 % of their conductance (f2 17.9 %, in3 20.3 %, the DACs 57.2 %). At ss ota3 has 430.7 mV of tail margin, less the row and 60.3 mV of input common mode that ota1 brings through f2 at its own row and ota2 brings with its static offset through c3 (0.179 x (16.4 + 314) + 0.046 x 23.5 mV). That leaves 270.4 mV, or 5857 mV at ota2's output. This is more than the supply, so the ota2_cm_shift row holds any op-amp whose outputs stay between the rails.
+ota2 feeds ota3's virtual grounds through the c3 strings alone, 4.6 % of their conductance (f2 17.9 %, in3 20.3 %, the DACs 57.2 %). The row was set when ota3 had 430.7 mV of tail margin at ss, less the row and 60.3 mV of input common mode that ota1 brings through f2 at its own row and ota2 brings with its static offset through c3 (0.179 x (16.4 + 314) + 0.046 x 23.5 mV). That left 270.4 mV, or 5857 mV at ota2's output. ota3 now has 474.8 mV at ss, which leaves more. Either figure is more than the supply, so the ota2_cm_shift row holds any op-amp whose outputs stay between the rails.
 
 ota3 drives the quantizer. A comparator's outer thresholds move with the common mode of its inputs against that of its references, which the ladder holds at VDD/2. ``tests/test_comparator_common_mode.py`` runs ``benches/offset.sp`` on the comparator's stress view with its outer thresholds at the quantizer's plus and minus 337.5 mV, once as it is and once with INP and INN 10 mV above the bench's, the references left at VDD/2. At tt the outer thresholds moved by -20.16 and +20.16 mV, inward, or 2.02 mV per mV, and the test holds this to at most 2.1 mV per mV, the figure the row takes. The same runs at ss and ff, with each corner's models, supply and temperature and the thresholds scaled with VDD (303.75 and 371.25 mV), gave -20.16 and +20.10 mV and -20.10 and +20.10 mV. At tt, 3 mV, -10 mV and 25 mV of input common mode gave the same sensitivity within 0.01 mV per mV, so the move is in proportion. The runs at ss and ff and at other common modes were made on the extracted netlist without sa and sb, on which tt also gave 2.02 mV per mV.
 
 The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.19 mV sigma on its stress view (worst of three thresholds, 50 samples at tt) takes 15.57 mV of it at three sigma. Of the 14.43 mV left, half, 7.22 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.22 / (2.1 x 0.389) = 8.8 mV either way (``system.needs.quantizer_limit_mv``). Without sa and sb the sigma was 5.08 mV and the row 9.0 mV. The compacted comparator's sigma was 4.75 mV, and the sampled comparator reads -13.13 to +14.84 mV at three sigma over 50 samples at tt (``doc/comparator.rst``), either of which would allow a wider row; the row is kept at 8.8 mV.
 
-The row holds only the part of the common mode that moves with the signal. ota3's output common mode sits up to 1.27 mV above VCM (Results), which by the same sensitivity moves both outer thresholds inward by up to 2.6 mV. The split above leaves this out, and no row holds it.
+The row holds only the part of the common mode that moves with the signal. Without mismatch ota3's output common mode sits up to 1.04 mV above VCM (Results), which by the same sensitivity moves both outer thresholds inward by up to 2.2 mV. The split above leaves this out, and no row holds it. The part that mismatch adds is held with the quantizer in the loop (Output common mode under mismatch).
+
+Output common mode under mismatch
+---------------------------------
+
+The common-mode loop settles where the first stage's currents balance, so the common-mode pair must supply whatever the loads draw beyond the fixed part of the tail. Its VCM side feeds the tail, so a current error dI at the first-stage outputs takes an input of 2 dI / gm at the pair, about twice the error's share of the current times n kT/q in weak inversion. The loads, their reference branch and the tail's sources therefore set ota3's output common mode under mismatch as much as the pair's own offset does. The load reference's source enters four times, because both loads mirror it and the pair corrects with one side. ota3 therefore has 4.2 x 10 um loads, 4 x 2 um current-source fingers and a common-mode pair of four fingers a side. More gain in the common-mode loop would raise its unity-gain frequency with it, towards the poles of the sense node and the load reference.
+
+The row quantizer_ota3_mismatch holds the result where it acts, on the loop's SNDR with the quantizer's thresholds at ota3's output common mode (``doc/quantizer.rst``, Common mode under mismatch). Over its 16 samples (``signoff sim signoff/ctdsm3.toml common_mode --corner tt,ss,ff --samples 16``) ota3's output common mode lies between -7.0 and +23.4 mV at tt with a sigma of 10.0 mV, between -6.4 and +22.5 mV at ss (9.6 mV) and between -7.6 and +24.5 mV at ff (10.6 mV).
 
 Cross-checks
 ------------

@@ -100,7 +100,7 @@ Before the shields the greatest couplings were 24.88 fF from CLK to tap 6, 23.62
 Benches
 -------
 
-The clocked benches drive INP and INN about a common mode of VDD/2 + 1.3 mV, the largest of ota3's output common modes above VCM at tt, ss and ff on its stress view (1.22, 1.18 and 1.27 mV, ``doc/opamps.rst``), from ideal sources. VREFP is VDD and VREFN is VSS.
+The clocked benches drive INP and INN about a common mode of VDD/2 + 1.3 mV, above ota3's output common mode without mismatch at tt, ss and ff on its stress view (0.82, 1.04 and 0.55 mV, ``doc/opamps.rst``), from ideal sources. VREFP is VDD and VREFN is VSS.
 
 ``benches/ladder.py`` (bench ladder) is a command bench that reads each comparator's own reference pins. It flattens the netlist that signoff gives it, the extracted one or the schematic under ``signoff sim --schematic``. A comparator's inner nets appear as xcompare3_y in the flat extracted netlist and as xcompare3.y in the flattened schematic, and either form is taken. For comparator k (instance Xcompare1 to Xcompare7), REFP is the gate net of the transistors between its y and tail nets that does not follow INN, and REFN the gate net of those between x and tail that does not follow INP. A gate that is reached through switches (a held gate) follows the net at the switches' other end, and a device with both ends on one net is a capacitor, not a switch. The bench reads the held gate itself, which the transmission gates hold at the tap while CLK is low. The pair tiler ties each dummy's gate to the pair's bulk, so a transistor whose gate is on its bulk is left out. Exactly one net must remain for each pin. A comparator whose nets or pins are not found, or whose pin has two candidate nets, stops the bench with an error and no figure.
 
@@ -130,10 +130,32 @@ The schematic holds no capacitors, so on it the bench prints no coupling figure 
 - ``static`` (bench thresholds) does the same search over plus and minus 48 mV about the committed tt flip point of each comparator in four halvings, 6 mV at the end, with steps of 22 ns, for the mismatch rows. The quantization of the figure adds 3 mV2 to the variance, about 80 mV2 for the outer comparators. A window of 24 mV was too narrow: one of 16 samples of comparator 7 fell outside it.
 - the default (bench quantizer) clocks all seven comparators at 640 kHz through a sequence of input levels, one a clock, each reached a quarter period before its rising edge. The ramp goes up through a window of plus and minus 1 mV in 1 mV steps about each comparator's committed static flip point, jumping between windows, and back down the same way. A flip point is the midpoint of the two levels between which the comparator's decision changes. A comparator whose decision changes more than once in a sweep, or between two levels further apart than a step, gives no figure. threshold_error_mv is the worst flip point against its ideal threshold, with its sign. bubbles counts the clocks whose code is not a thermometer code or holds a comparator whose outputs are not complementary. The kickback run then holds each comparator 1 mV past its static flip point, on either side, right after a clock far on the other side of every threshold, so that it and every comparator between toggle; kickback_errors counts the wrong decisions. supply_ua is the mean current from VDD and VREFP over the run after its first clock. The run takes gear steps of up to 20 ns, but every clock whose input lies within 20 mV of a flip point gets a time point every 0.5 ns for 25 ns after its rising edge, from a source of breakpoints in the deck. Points every 0.25 ns gave the same flip points and decisions at tt, ss and ff and took 1.6 times as long. KLU solves the deck's matrix, a fifth faster than ngspice's default solver on the same steps. Without them a latch balanced at its flip point was held in its metastable state by the long steps: at ss comparators near their flip points ended with both latch nodes at 0.775 V for the whole half period, which counted as bubbles, and at tt decisions reversed along the ramp. A run of the first 12 clocks of the sampled design's schematic with the time points gave monotonic ramps where the run without them reversed.
 
+``benches/common_mode.py`` (bench common_mode, cell ota3) is a command bench that puts the quantizer's thresholds at the output common mode of ota3 in its integrator, with the mismatch of the sample in ota3, the bias reference and the comparators. Each run takes three steps.
+
+- ota3's stress view, the netlist that signoff gives the bench, is closed as its integrator with the strings, capacitor count and dc feedback of ``benches/ota3_ac.sp`` and fed by the bias reference's stress view. The virtual grounds and outputs are held at VCM for the operating point and the run settles for 100 us from there, because in the kit's compatibility mode the plain operating point of some samples put the virtual grounds hundreds of volts off. The common mode must move by no more than 0.05 mV over the last 10 us, and the virtual grounds and outputs must lie within 50 mV of the rails, or the run gives no figure. The quantizer's inputs draw no dc current while CLK is low, so the operating point leaves the quantizer out.
+- ``benches/common_mode.sp`` holds seven instances of the comparator's stress view, each with its own differential input about ota3's output common mode and its references at the ladder's ideal taps about VDD/2. Each transient is one decision from the operating point with CLK low, and advances the bisection of all seven flip points by one halving, eight halvings over plus and minus 256 mV about each ideal threshold, 2 mV at the end. A step whose latch is still open 25 ns after the clock edge runs again to 95 ns. A search that ends on the edge of its window or meets a latch still open at 95 ns gives no flip point.
+- The behavioural loop (``system/loop.py``) runs 2^15 clocks at -6 dBFS with the corner's RC, the input noise and DWA, its thresholds moved by each flip point's error against its ideal threshold, in units of g (VREFP - VREFN).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - cm_mv, diff_mv
+     - ota3's output common mode above VCM and its differential output, in mV
+   * - flip_mv_k, error_mv_k
+     - comparator k's flip point and its difference from the ideal threshold (2k - 8)/7 x g x VDD, in mV
+   * - diverged
+     - 1 where the loop's integrators ran away
+   * - sndr_db
+     - the loop's SNDR, nan where a flip point is missing
+
+The bench leaves out the ladder and the tap stores, which the quantizer's other rows hold, and takes the references from ideal sources.
+
 Results
 -------
 
-The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 2.3 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds). Every row holds but quantizer_tap_coupling. The figures are from the stress view of the extracted quantizer.
+The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 2.3 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds), and quantizer_ota3_mismatch (Common mode under mismatch). Every row holds but quantizer_tap_coupling. The figures are from the stress view of the extracted quantizer.
 
 .. list-table:: Ladder, ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``
    :header-rows: 1
@@ -265,6 +287,49 @@ On the ramp every comparator changes its decision once in each direction, within
 
 Every mismatch row holds, comparators 2 and 7 within 0.5 mV of the 30 mV bound. The samples draw the comparators' pairs, switches and hold capacitors, the ladder's units and the stores. With 4.6 pF stores, whose devices shift the draw of every later instance, the same command gave sigmas of 3.1 to 6.9 mV and a worst of -24.4 mV, so the margin rests on 16 samples.
 
+Common mode under mismatch
+--------------------------
+
+ota3's output common mode moves with the mismatch of its common-mode devices (``doc/opamps.rst``, Output common mode under mismatch), and each comparator's outer thresholds move inward by about 2 mV per mV of input common mode above the references (``doc/opamps.rst``, Rejection and common-mode shift). The move is alike in all seven comparators, so it does not average out as their random offsets do. The row quantizer_ota3_mismatch therefore holds the loop that the thresholds serve: the SNDR at -6 dBFS of the behavioural loop with the flip points of the bench common_mode, at least 68 dB in each of 16 samples at tt, ss and ff.
+
+.. list-table:: Over 16 samples, ``signoff sim signoff/ctdsm3.toml common_mode --corner tt,ss,ff --samples 16``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sndr_db, least and mean
+     - 79.11, 79.88
+     - 74.08, 75.30
+     - 81.33, 81.55
+   * - sndr_db without mismatch
+     - 79.73
+     - 75.63
+     - 81.53
+   * - cm_mv, least and greatest
+     - -7.04, +23.40
+     - -6.43, +22.49
+     - -7.57, +24.55
+   * - cm_mv, sigma
+     - 10.03
+     - 9.58
+     - 10.57
+   * - error_mv_1, least and greatest
+     - -15, +49
+     - -13, +47
+     - -15, +51
+   * - error_mv_4, least and greatest
+     - -5, +3
+     - -5, +5
+     - -5, +3
+   * - error_mv_7, least and greatest
+     - -51, +15
+     - -49, +13
+     - -51, +15
+
+The figures without mismatch are from ``signoff sim signoff/ctdsm3.toml common_mode --corner tt,ss,ff --samples 0``, where ota3's output common mode sits 0.82, 1.05 and 0.55 mV above VCM. The outer flip points spread with a sigma of 19 to 22 mV, twice ota3's common mode with the comparators' own offsets on top, against the loop study's random tolerance of 10 mV. The moves narrow or widen the outer thresholds symmetrically, and the loop loses at most 1.6 dB against its figure without mismatch, at ss, where the RC is largest.
+
 Threshold attempts
 ------------------
 
@@ -302,6 +367,8 @@ Cross-checks
 The sum was also checked by hand on the layout without shields, where CLK and tap 6 ran on neighbouring met1 tracks 0.2 um apart over 251.95 um. Magic's sidewall capacitance for met1 in the kit's technology file, 44 aF/um over the spacing plus 0.25 um, gives 97.8 aF/um and 24.64 fF, against the summed 24.88 fF.
 
 ``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail. It also holds the short time steps to the clocks within 20 mV of a flip point, just inside and at that distance, and refuses a sequence with none.
+
+``tests/test_common_mode_crosscheck.py`` checks the bench common_mode at tt without mismatch. Its settled output common mode of ota3 matches the operating point that the ac bench's own loop solves (0.8207 mV against 0.8207 mV, within the bench's 0.05 mV), and with the inputs 10 mV above the references its outer flip points lie 21.0 and -19.0 mV from their thresholds, against 20.48 and -19.89 mV from the offset bench's single decision on the same comparator, within the search's 1 mV and the 0.1 mV of the two benches' steps (``pytest -s -m sim tests/test_common_mode_crosscheck.py``). ``tests/test_common_mode_bench.py`` reads the integrator from the ac deck, refuses a node just past the rails and a common mode just past 0.05 mV of drift in either sense, keeps a missing flip point as nan, fails on missing, repeated or garbled figures and a missing netlist, and holds the offsets to the loop's full scale, one quantizer step of 112.5 mV at tt being 2/7.
 
 Planted slips
 -------------

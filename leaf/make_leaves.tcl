@@ -10,11 +10,13 @@ foreach {type w l} {
     nmos 1 0.3
     nmos 2 1
     nmos 3 0.8
+    nmos 4.2 10
     nmos 7.5 8
     pmos 0.5 0.15
     pmos 1 0.15
     pmos 1 0.3
     pmos 2 1
+    pmos 4 2
     pmoslvt 1 0.5
     pmoslvt 2 1
     pmoslvt 4 2
@@ -28,6 +30,7 @@ foreach {type w} {
     ptap 0.5
     ptap 1
     ptap 3
+    ptap 4.2
     ntap 0.5
     ntap 1
     ptap 2
