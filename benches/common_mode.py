@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from quantizer import COMPARATORS, BenchError, ideal_mv, run, searched
+from quantizer import COMPARATORS, BenchError, environment, ideal_mv, run, searched
 from system import files, loop
 
 COEFFICIENTS = ROOT / 'system' / 'coefficients.toml'
@@ -125,14 +124,7 @@ def sndr_db(errors_mv, design, noise, vdd):
 
 
 def main(bias, comparator):
-    try:
-        folder = Path(os.environ['SIGNOFF_DIR'])
-        header = os.environ['SIGNOFF_HEADER']
-        vdd = float(os.environ['SIGNOFF_VDD'])
-        corner = os.environ['SIGNOFF_CORNER']
-        ota3 = Path(os.environ['SIGNOFF_NETLIST'])
-    except (KeyError, ValueError) as error:
-        raise BenchError('signoff environment incomplete: %s' % error) from None
+    folder, header, vdd, corner, ota3 = environment()
     for path in (ota3, Path(bias), Path(comparator)):
         if not path.is_file():
             raise BenchError('netlist not found: %s' % path)

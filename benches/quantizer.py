@@ -359,15 +359,17 @@ def reference_flips(path, corner):
     return [float(value) for value in flips]
 
 
-def main(mode):
+def environment():
+    """Run folder, header, supply, corner and netlist that signoff gives a command bench."""
     try:
-        folder = Path(os.environ['SIGNOFF_DIR'])
-        header = os.environ['SIGNOFF_HEADER']
-        vdd = float(os.environ['SIGNOFF_VDD'])
-        corner = os.environ['SIGNOFF_CORNER']
-        source = Path(os.environ['SIGNOFF_NETLIST'])
+        return (Path(os.environ['SIGNOFF_DIR']), os.environ['SIGNOFF_HEADER'], float(os.environ['SIGNOFF_VDD']),
+                os.environ['SIGNOFF_CORNER'], Path(os.environ['SIGNOFF_NETLIST']))
     except (KeyError, ValueError) as error:
         raise BenchError('signoff environment incomplete: %s' % error) from None
+
+
+def main(mode):
+    folder, header, vdd, corner, source = environment()
     template = (ROOT / 'benches' / 'thresholds.sp').read_text()
     if template.count(INCLUDE) != 1:
         raise BenchError('thresholds deck does not include the quantizer once')
