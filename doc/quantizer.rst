@@ -132,7 +132,7 @@ The schematic holds no capacitors, so on it the bench prints no coupling figure 
 
 ``benches/common_mode.py`` (bench common_mode, cell ota3) is a command bench that puts the quantizer's thresholds at the output common mode of ota3 in its integrator, with the mismatch of the sample in ota3, the bias reference and the comparators. Each run takes three steps.
 
-- ota3's stress view, the netlist that signoff gives the bench, is closed as its integrator with the strings, capacitor count and dc feedback of ``benches/ota3_ac.sp`` and fed by the bias reference's stress view. The virtual grounds and outputs are held at VCM for the operating point and the run settles for 100 us from there, because in the kit's compatibility mode the plain operating point of some samples put the virtual grounds hundreds of volts off. The common mode must move by no more than 0.05 mV over the last 10 us, and the virtual grounds and outputs must lie within 50 mV of the rails, or the run gives no figure. The quantizer's inputs draw no dc current while CLK is low, so the operating point leaves the quantizer out.
+- ota3's stress view, the netlist that signoff gives the bench, is closed as its integrator with the strings, capacitor count and dc feedback of ``benches/ota3_ac.sp`` and fed by the bias reference's stress view. The virtual grounds and outputs are held at VCM for the operating point and the run settles for 100 us from there, because in the kit's compatibility mode the plain operating point of some samples put the virtual grounds hundreds of volts off. The common mode must move by no more than 0.05 mV over the last 10 us, and the virtual grounds and outputs must lie between the rails, give or take 50 mV, or the run gives no figure. The quantizer's inputs draw no dc current while CLK is low, so the operating point leaves the quantizer out.
 - ``benches/common_mode.sp`` holds seven instances of the comparator's stress view, each with its own differential input about ota3's output common mode and its references at the ladder's ideal taps about VDD/2. Each transient is one decision from the operating point with CLK low, and advances the bisection of all seven flip points by one halving, eight halvings over plus and minus 256 mV about each ideal threshold, 2 mV at the end. A step whose latch is still open 25 ns after the clock edge runs again to 95 ns. A search that ends on the edge of its window or meets a latch still open at 95 ns gives no flip point.
 - The behavioural loop (``system/loop.py``) runs 2^15 clocks at -6 dBFS with the corner's RC, the input noise and DWA, its thresholds moved by each flip point's error against its ideal threshold, in units of g (VREFP - VREFN).
 
@@ -368,7 +368,7 @@ The sum was also checked by hand on the layout without shields, where CLK and ta
 
 ``tests/test_quantizer_bench.py`` runs the bench's reading of codes on an ideal quantizer: flip points just inside and past the kickback margin, the worst error taken with unequal errors in both orders and either sign, a reversal, a bubble, an undecided comparator, a flip outside its window, and missing or garbled tables and decks, which fail. It also holds the short time steps to the clocks within 20 mV of a flip point, just inside and at that distance, and refuses a sequence with none.
 
-``tests/test_common_mode_crosscheck.py`` checks the bench common_mode at tt without mismatch. Its settled output common mode of ota3 matches the operating point that the ac bench's own loop solves (0.8207 mV against 0.8207 mV, within the bench's 0.05 mV), and with the inputs 10 mV above the references its outer flip points lie 21.0 and -19.0 mV from their thresholds, against 20.48 and -19.89 mV from the offset bench's single decision on the same comparator, within the search's 1 mV and the 0.1 mV of the two benches' steps (``pytest -s -m sim tests/test_common_mode_crosscheck.py``). ``tests/test_common_mode_bench.py`` reads the integrator from the ac deck, refuses a node just past the rails and a common mode just past 0.05 mV of drift in either sense, keeps a missing flip point as nan, fails on missing, repeated or garbled figures and a missing netlist, and holds the offsets to the loop's full scale, one quantizer step of 112.5 mV at tt being 2/7.
+``tests/test_common_mode_crosscheck.py`` checks the bench common_mode at tt without mismatch. Its settled output common mode of ota3 matches the operating point that the ac bench's own loop solves (0.8207 mV against 0.8207 mV, within the bench's 0.05 mV), and with the inputs 10 mV above the references its outer flip points lie 21.0 and -19.0 mV from their thresholds, against 20.48 and -19.89 mV from the offset bench's single decision on the same comparator, within the test's 1.1 mV, the search's half step of 1 mV with 0.1 mV to spare (``pytest -s -m sim tests/test_common_mode_crosscheck.py``). ``tests/test_common_mode_bench.py`` reads the integrator from the ac deck, refuses a node just past the rails and a common mode just past 0.05 mV of drift in either sense, keeps a missing flip point as nan, fails on missing, repeated or garbled figures and a missing netlist, and holds the offsets to the loop's full scale, one quantizer step of 112.5 mV at tt being 2/7.
 
 Planted slips
 -------------
