@@ -6,7 +6,7 @@ Seven comparators at ota3's output common mode: flip point of each about its thr
 
 * cmshift is ota3's output common mode above VDD/2 from the operating point of its
 * integrator; comparator k is searched over plus and minus window about threshold tk
-.param cmshift=0 window=0.256 halvings=8
+.param cmshift=0 window=0.128 halvings=7
 .param t1=-0.3375 t2=-0.225 t3=-0.1125 t4=0 t5=0.1125 t6=0.225 t7=0.3375
 .csparam supply={vdd}
 .csparam window={window}
