@@ -99,6 +99,41 @@ def model_library():
     return library
 
 
+def model_section(corner='tt', library=None):
+    """What '.lib LIBRARY CORNER' loads, as lines: the section's parameters, and its includes
+    with absolute paths. ngspice takes about 6 s to find a section of the kit's library
+    and 0.3 s to read the same files named one by one; both load the same models."""
+    library = Path(library) if library is not None else model_library()
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise RuntimeError('cannot read %s: %s' % (library, error.strerror)) from None
+    lines, inside, closed = [], False, False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ''
+        if not inside:
+            inside = keyword == '.lib' and len(words) == 2 and words[1].lower() == corner.lower()
+            continue
+        if keyword == '.endl':
+            closed = True
+            break
+        if not words or keyword.startswith('*'):
+            continue
+        if keyword == '.param':
+            lines.append(line.strip())
+        elif keyword == '.include' and len(words) == 2:
+            lines.append('.include "%s"' % (library.parent / words[1].strip('"\'')))
+        else:
+            raise RuntimeError('%s line %d: %r is neither a parameter nor an include'
+                               % (library, number, line.strip()))
+    if not closed:
+        raise RuntimeError('%s has no closed section %s' % (library, corner))
+    if not any(line.startswith('.include') for line in lines):
+        raise RuntimeError('%s: section %s includes no model file' % (library, corner))
+    return '\n'.join(lines)
+
+
 def run_deck(folder, deck):
     if shutil.which('ngspice') is None:
         raise RuntimeError('ngspice is not on PATH')
@@ -135,7 +170,7 @@ def measure_resistor(folder, length_um, width_um=0.35, corner='nom', temperature
 
     lines = [
         '* one res_xhigh_po unit, %g x %g um, %s' % (width, length, corner),
-        '.lib "%s" %s' % (library, CORNER_LIBS[corner]),
+        model_section(CORNER_LIBS[corner], library),
         'vsource top 0 dc 0.01',
         'xunit top 0 0 sky130_fd_pr__res_xhigh_po_%s l=%r' % (RESISTOR_WIDTHS[width], length),
         '.control',
@@ -166,7 +201,7 @@ def measure_capacitor(folder, width_um, length_um, corner='nom'):
 
     lines = [
         '* one cap_mim_m3_1 unit, %g x %g um, %s' % (width, length, corner),
-        '.lib "%s" %s' % (library, CORNER_LIBS[corner]),
+        model_section(CORNER_LIBS[corner], library),
         'vsource top 0 dc 0 ac 1',
         'xunit top 0 sky130_fd_pr__cap_mim_m3_1 w=%r l=%r' % (width, length),
         '.control',

@@ -78,7 +78,7 @@ def bench(ota, cell, control=None, corner='tt', vdd=1.8, bias=BIAS):
     include = '.include benches/ota_ac.inc\n'
     assert body.count(include) == 1
     body = body.replace(include, shared)
-    return '\n'.join([title, '.lib "%s" %s' % (kit.model_library(), corner), '.param vdd=%r' % vdd,
+    return '\n'.join([title, kit.model_section(corner), '.param vdd=%r' % vdd,
                       cell, bias, body])
 
 
@@ -98,7 +98,7 @@ def bias_bench(name, path, vdd=1.8):
     include = '.include blocks/bias/bias.spice'
     assert body.count(include) == 1
     body = body.replace(include, '.include "%s"' % path)
-    return title, '.lib "%s" tt\n.param vdd=%r\n%s' % (kit.model_library(), vdd, body)
+    return title, '%s\n.param vdd=%r\n%s' % (kit.model_section('tt'), vdd, body)
 
 
 def printed(result):

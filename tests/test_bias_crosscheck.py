@@ -124,7 +124,7 @@ def device_deck(size, current, ratio):
     # device's current density, then the latter with its source lifted
     return '\n'.join([
         '* unit device of the bias at tt',
-        '.lib "%s" tt' % kit.model_library(),
+        kit.model_section('tt'),
         'vdrain drain 0 dc 0.5',
         'vgate gate 0 dc 0.4',
         'vsource source 0 dc 0',

@@ -24,7 +24,7 @@ def netlist():
 def deck(path):
     lines = [
         '* %s of the extracted %s between its terminals' % (CAPACITOR, CELL),
-        '.lib "%s" tt' % kit.model_library(),
+        kit.model_section('tt'),
         '.include "%s"' % path,
     ]
     for port in PORTS:

@@ -16,7 +16,7 @@ TOLERANCE_MV = 1.1
 
 def header(folder):
     path = folder / 'header.spice'
-    path.write_text('.lib "%s" tt\n.param vdd=1.8\n.temp 27\n' % kit.model_library())
+    path.write_text('%s\n.param vdd=1.8\n.temp 27\n' % kit.model_section('tt'))
     return path
 
 

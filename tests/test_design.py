@@ -163,7 +163,7 @@ def test_generator_refuses_a_bad_design(tmp_path):
 def test_string_lag_against_ngspice(committed, tmp_path):
     units = 24
     lines = ['* string of %d res_xhigh_po units into a virtual ground' % units,
-             '.lib "%s" tt' % kit.model_library(),
+             kit.model_section('tt'),
              'vdrive node0 0 dc 0 ac 1']
     for index in range(units):
         lines.append('xunit%d node%d node%d 0 sky130_fd_pr__res_xhigh_po_0p35 l=34.0'

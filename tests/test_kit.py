@@ -176,3 +176,69 @@ def test_failed_run_reports_its_output(tmp_path):
         kit.run_deck(tmp_path, deck)
     assert 'no_such_part' in str(failure.value)
     assert (tmp_path / '.spiceinit').read_text() == 'set num_threads=1\n'
+
+
+LIBRARY = '''* two sections
+.lib tt
+.param MC_MM_SWITCH=0
+* a comment
+.include continuous/models_fet.spice
+.include "corners/tt.spice"
+.endl tt
+
+.lib ss
+.include continuous/parameters_fet_ss.spice
+.endl ss
+'''
+
+
+def test_model_section_gives_the_corner_s_lines_with_absolute_includes(tmp_path):
+    library = tmp_path / 'sky130.lib.spice'
+    library.write_text(LIBRARY)
+    assert kit.model_section('tt', library).splitlines() == [
+        '.param MC_MM_SWITCH=0',
+        '.include "%s"' % (tmp_path / 'continuous' / 'models_fet.spice'),
+        '.include "%s"' % (tmp_path / 'corners' / 'tt.spice'),
+    ]
+    assert kit.model_section('ss', library).splitlines() == [
+        '.include "%s"' % (tmp_path / 'continuous' / 'parameters_fet_ss.spice')]
+
+
+@pytest.mark.parametrize('text, message', [
+    (LIBRARY.replace('.lib tt', '.lib hh'), 'no closed section tt'),
+    (LIBRARY.split('.endl tt')[0], 'no closed section tt'),
+    (LIBRARY.replace('.endl tt', ''), 'neither a parameter nor an include'),
+    (LIBRARY.replace('* a comment', '.lib other.spice tt'), 'neither a parameter nor an include'),
+    (LIBRARY.replace('.include "corners/tt.spice"', '.include'), 'neither a parameter nor an include'),
+    (LIBRARY.replace('.include continuous/models_fet.spice', '').replace('.include "corners/tt.spice"', ''),
+     'includes no model file'),
+])
+def test_model_section_refuses_a_garbled_library(tmp_path, text, message):
+    library = tmp_path / 'sky130.lib.spice'
+    library.write_text(text)
+    with pytest.raises(RuntimeError, match=message):
+        kit.model_section('tt', library)
+
+
+def test_model_section_refuses_a_missing_library(tmp_path):
+    with pytest.raises(RuntimeError, match='cannot read'):
+        kit.model_section('tt', tmp_path / 'sky130.lib.spice')
+
+
+def test_model_section_loads_what_the_library_section_loads(tmp_path):
+    # one deck of each kind of kit device, loaded both ways; every printed figure must be equal
+    body = [
+        'vdd vdd 0 1.8',
+        'vn dn 0 1.8', 'xn dn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15',
+        'vp dp 0 0', 'xp dp 0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35',
+        'vr r 0 1', 'xr r 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=8.5',
+        'vc c 0 dc 0 ac 1', 'xc c 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5',
+        '.control', 'set numdgt=12', 'op', 'print i(vn) i(vp) i(vr)',
+        'ac lin 1 1e6 1e6', 'print real(mag(i(vc)))', '.endc', '.end', '']
+    loaded = {}
+    for name, models in (('lib', '.lib "%s" tt' % kit.model_library()), ('section', kit.model_section('tt'))):
+        output = kit.run_deck(tmp_path / name, '\n'.join(['* kit devices, loaded by %s' % name, models] + body))
+        loaded[name] = files.read_figures(output, ['i(vn)', 'i(vp)', 'i(vr)', 'real(mag(i(vc)))'])
+    print(loaded)
+    assert loaded['section'] == loaded['lib']
+    assert all(value != 0 for value in loaded['lib'].values())

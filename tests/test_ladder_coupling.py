@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from system import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / 'build' / 'extracted' / 'stress' / 'quantizer.spice'
 sys.path.insert(0, str(ROOT / 'benches'))
@@ -54,7 +56,7 @@ def ac_deck(models, driven):
     sources = {'clk': 'Vclock clk 0 dc 0', 'inp': 'Vinp inp 0 dc %g' % (VDD / 2), 'inn': 'Vinn inn 0 dc %g' % (VDD / 2)}
     lines = [
         'quantizer taps held at ac ground, one net driven',
-        '.lib %s tt' % models,
+        models,
         '.include quantizer.spice',
         'Vsupply vdd 0 %g' % VDD,
         'Vrefp vrefp 0 %g' % VDD,
@@ -69,7 +71,7 @@ def ac_deck(models, driven):
 
 def simulated(tmp_path, driven, bare=None):
     """Capacitance in fF from the driven net into each tap, from the current of its holding source."""
-    models = Path(os.environ['PDK_ROOT']) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
+    models = kit.model_section('tt')
     text = exposed(EXTRACTED.read_text())
     (tmp_path / 'quantizer.spice').write_text(capacitors_only(text, driven, bare) if bare else text)
     (tmp_path / 'coupling.sp').write_text(ac_deck(models, driven))

@@ -62,11 +62,10 @@ def test_tap_voltages_against_the_extracted_resistances(tmp_path):
     text = EXTRACTED.read_text()
     hand = divider(resistors(text), {'VREFP': VREF, 'VREFN': 0.0})
 
-    models = Path(os.environ['PDK_ROOT']) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
     outputs = ' '.join('p%d' % k for k in range(1, 8)) + ' ' + ' '.join('n%d' % k for k in range(1, 8))
     deck = '\n'.join([
         'quantizer taps at the operating point',
-        '.lib %s tt' % models,
+        kit.model_section('tt'),
         '.include %s' % EXTRACTED,
         'Vsupply vdd 0 1.8',
         'Vrefp vrefp 0 %g' % VREF,

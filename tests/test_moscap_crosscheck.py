@@ -80,7 +80,7 @@ def tap_deck(quantizer, tile):
     taps = ' '.join('tap%d' % k for k in range(TAPS))
     text = text[:head.end()] + ' ' + taps + text[head.end():]
     lines = ['* tap capacitance of the extracted quantizer and of tile_moscap',
-             '.lib "%s" tt' % kit.model_library(),
+             kit.model_section('tt'),
              text,
              '.include "%s"' % tile,
              'Vvdd vdd 0 1.8', 'Vclk clk 0 1.8', 'Vinp inp 0 0.9', 'Vinn inn 0 0.9',

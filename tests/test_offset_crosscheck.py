@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from system import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / 'benches' / 'offset.sp'
 SCHEMATIC = ROOT / 'blocks' / 'comparator' / 'comparator.spice'
@@ -21,15 +23,12 @@ def netlist():
 
 
 def runnable(text, comparator):
-    pdk = os.environ.get('PDK_ROOT')
-    assert pdk, 'PDK_ROOT is not set'
-    models = Path(pdk) / 'sky130A' / 'libs.tech' / 'combined' / 'sky130.lib.spice'
-    assert models.is_file(), 'models not found: %s' % models
+    models = kit.model_section('tt')
     title, body = text.split('\n', 1)
     include = '.include blocks/comparator/comparator.spice'
     assert body.count(include) == 1
     body = body.replace(include, '.include %s' % comparator)
-    return '%s\n.lib %s tt\n.param vdd=1.8\n%s' % (title, models, body)
+    return '%s\n%s\n.param vdd=1.8\n%s' % (title, models, body)
 
 
 def shifted(text, shift_mv=SHIFT_MV):

@@ -104,7 +104,7 @@ def hand_common():
 def replica_saturation(folder):
     lines = [
         '* tail replica alone at 0.9 V gate and 0.3 V drain below the source',
-        '.lib "%s" tt' % kit.model_library(),
+        kit.model_section('tt'),
         'vsource s 0 1.8',
         'vgate g 0 0.9',
         'vdrain d 0 1.5',

@@ -61,7 +61,7 @@ def test_gain_against_open_loop_dc_sweep(figures, tmp_path):
              if re.match(r'^X(next|forward|inp|inn|dac)', line)]
     lines = [
         '* %s open loop, gates driven from VCM, the bench loads and its dc feedback to the strings' % OTA,
-        '.lib "%s" tt' % kit.model_library(),
+        kit.model_section('tt'),
         benchdecks.schematic(OTA),
         benchdecks.BIAS,
         'vsupply vdd 0 1.8',
@@ -148,7 +148,7 @@ def test_pair_noise_against_hand_figure(tmp_path):
 def test_supply_against_designed_branches(figures, tmp_path):
     lines = [
         '* %s at its operating point with a source on every pin' % OTA,
-        '.lib "%s" tt' % kit.model_library(),
+        kit.model_section('tt'),
         benchdecks.schematic(OTA),
         'vsupply vdd 0 1.8',
         'vground vss 0 0',

@@ -17,7 +17,7 @@ def runnable(text):
     include = '.include blocks/tiles/tile_diffpair.spice'
     assert body.count(include) == 1
     body = body.replace(include, '.include %s' % SCHEMATIC)
-    return '%s\n.lib %s tt\n.param vdd=1.8\n%s' % (title, kit.model_library(), body)
+    return '%s\n%s\n.param vdd=1.8\n%s' % (title, kit.model_section('tt'), body)
 
 
 def unbalanced(text):

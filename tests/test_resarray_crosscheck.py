@@ -34,7 +34,7 @@ def deck(path, names):
     half = 0.025 * UNITS / 2
     return '\n'.join([
         '* %s string of the extracted %s at tt' % (STRING, CELL),
-        '.lib "%s" tt' % kit.model_library(),
+        kit.model_section('tt'),
         '.include "%s"' % path,
         'vtop top 0 dc %r' % half,
         'vbottom bottom 0 dc %r' % -half,
