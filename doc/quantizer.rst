@@ -133,7 +133,7 @@ The schematic holds no capacitors, so on it the bench prints no coupling figure 
 ``benches/common_mode.py`` (bench common_mode, cell ota3) is a command bench that puts the quantizer's thresholds at the output common mode of ota3 in its integrator, with the mismatch of the sample in ota3, the bias reference and the comparators. Each run takes three steps.
 
 - ota3's stress view, the netlist that signoff gives the bench, is closed as its integrator with the strings, capacitor count and dc feedback of ``benches/ota3_ac.sp`` and fed by the bias reference's stress view. The virtual grounds and outputs are held at VCM for the operating point and the run settles for 100 us from there, because in the kit's compatibility mode the plain operating point of some samples put the virtual grounds hundreds of volts off. The common mode must move by no more than 0.05 mV over the last 10 us, and the virtual grounds and outputs must lie between the rails, give or take 50 mV, or the run gives no figure. The quantizer's inputs draw no dc current while CLK is low, so the operating point leaves the quantizer out.
-- ``benches/common_mode.sp`` holds seven instances of the comparator's stress view, each with its own differential input about ota3's output common mode and its references at the ladder's ideal taps about VDD/2. Each transient is one decision from the operating point with CLK low, and advances the bisection of all seven flip points by one halving, seven halvings over plus and minus 128 mV about each ideal threshold, 2 mV at the end. A step whose latch is still open 25 ns after the clock edge runs again to 95 ns. A search that ends on the edge of its window or meets a latch still open at 95 ns gives no flip point.
+- ``benches/common_mode.sp`` holds seven instances of the comparator's stress view, each with its own differential input about ota3's output common mode and its references at the ladder's ideal taps about VDD/2. Each transient is one decision from the operating point with CLK low, and advances the bisection of all seven flip points by one halving, seven halvings over plus and minus 128 mV about each ideal threshold, 2 mV at the end. A step whose latch is still open 25 ns after the clock edge runs again to 95 ns. A search that ends on the edge of its window or meets a latch still open at 95 ns gives no flip point. KLU solves the deck's matrix, about a fifth faster than ngspice's default solver; the 16 samples at each of tt, ss and ff gave the same flip points with either (the search decks of ``signoff sim signoff/ctdsm3.toml common_mode`` at each corner, run with each solver).
 - The behavioural loop (``system/loop.py``) runs 2^15 clocks at -6 dBFS with the corner's RC, the input noise and DWA, its thresholds moved by each flip point's error against its ideal threshold, in units of g (VREFP - VREFN).
 
 .. list-table::

@@ -22,6 +22,7 @@ STABLE_PHASES_DEG = (0.0, 90.0, 180.0, 270.0)
 STABLE_BINS = (113, 127)
 SWEEP_DBFS = tuple(step / 2 for step in range(-12, 1))
 NOISE_BLOCK = 1024
+ELEMENT_INDEX = np.arange(ELEMENTS)[None, :]
 
 
 @dataclass(frozen=True)
@@ -181,7 +182,7 @@ class Result:
 
 
 def selection(codes, pointers, dwa):
-    element = np.arange(ELEMENTS)[None, :]
+    element = ELEMENT_INDEX
     if dwa is None:
         return element < codes[:, None]
     rotated = np.where(dwa[:, None], (element - pointers[:, None]) % ELEMENTS, element)
@@ -251,6 +252,7 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
     offsets = np.array([run.threshold_offsets for run in runs], dtype=float)
     if offsets.shape != (count, ELEMENTS):
         raise ValueError('each run needs %d threshold offsets' % ELEMENTS)
+    thresholds = THRESHOLDS[None, :] + offsets
     weights = {}
     for dac in ('dac1', 'dac3a', 'dac3b'):
         errors = np.array([run.dac_errors.get(dac, np.zeros(ELEMENTS)) for run in runs])
@@ -262,7 +264,8 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
 
     amplitude = np.array([10 ** (run.amplitude_dbfs / 20) for run in runs])
     frequency = np.array([run.signal_bin / record for run in runs])
-    start = np.radians([run.start_phase_deg for run in runs])
+    omega = 2 * np.pi * frequency[:, None]
+    start = np.radians([run.start_phase_deg for run in runs])[:, None]
     # white noise whose share in the signal band is noise_rms
     noise = np.array([run.noise_rms * math.sqrt(OSR * substeps) for run in runs])
     generators = [np.random.default_rng(run.seed) for run in runs]
@@ -279,7 +282,7 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
 
     for clock in range(settle + record if stop is None else stop):
         quantizer = state[:, outputs[2]] / g
-        code = (quantizer[:, None] > THRESHOLDS[None, :] + offsets).sum(axis=1)
+        code = (quantizer[:, None] > thresholds).sum(axis=1)
         codes[:, clock] = code
         bits = selection(code, pointers, dwa)
         if dwa is not None:
@@ -289,7 +292,7 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
         words = ((levels * weights['dac1']).sum(axis=1), (levels * weights['dac3a']).sum(axis=1))
         previous = bits
 
-        phase = 2 * np.pi * frequency[:, None] * (clock + sub[None, :]) + start[:, None]
+        phase = omega * (clock + sub[None, :]) + start
         stimulus = amplitude[:, None] * np.sin(phase)
         # each run draws its own noise in blocks, so a run's record does not depend on its batch
         if clock % NOISE_BLOCK == 0:
@@ -313,18 +316,19 @@ def simulate(runs, settle=SETTLE_CLOCKS, record=RECORD_CLOCKS, substeps=16, stop
                 stacked = np.einsum('bj,bjk->bk', vector, mappings[half])
             stacked = stacked.reshape(count, length, size)
             swing = np.abs(stacked[:, :, outputs]).max(axis=1)
-            crossed = np.any(swing > clips, axis=1)
-            for index in np.flatnonzero(crossed & dead):
-                stacked[index] = state[index]
-                swing[index] = np.abs(state[index, outputs])
-            for index in np.flatnonzero(crossed & ~dead):
-                stacked[index] = stepped(steppers[index], vector[index], size, length, outputs,
-                                         clips[index])
-                swing[index] = np.abs(stacked[index][:, outputs]).max(axis=0)
+            crossed = (swing > clips).any(axis=1)
+            if crossed.any():
+                for index in np.flatnonzero(crossed & dead):
+                    stacked[index] = state[index]
+                    swing[index] = np.abs(state[index, outputs])
+                for index in np.flatnonzero(crossed & ~dead):
+                    stacked[index] = stepped(steppers[index], vector[index], size, length, outputs,
+                                             clips[index])
+                    swing[index] = np.abs(stacked[index][:, outputs]).max(axis=0)
             state = stacked[:, -1, :].copy()
             if clock >= settle:
                 np.maximum(peaks, swing, out=peaks)
-            dead |= np.any(np.abs(state[:, outputs]) >= BOUND, axis=1)
+            dead |= (np.abs(state[:, outputs]) >= BOUND).any(axis=1)
             first += length
 
     diverged = dead | np.any(peaks >= BOUND, axis=1)
