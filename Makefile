@@ -26,7 +26,7 @@ all: build/spice/nevis.spice $(CELLS:%=build/gds/%.gds)
 
 $(VENV)/bin/python: requirements.txt
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-compile -r requirements.txt
 	touch $@
 
 venv: $(VENV)/bin/python
