@@ -46,7 +46,11 @@ leaves:
 	mkdir -p build
 	$(MAGIC) leaf/make_leaves.tcl > build/leaves.log 2>&1
 
-test: all unit tiles signoff
+# the unit tests run beside the stress extraction, one magic a cell, and the tiles' sign-off
+# after it; the cross-checks and the ctdsm3 sign-off then have both cores
+test: all
+	$(MAKE) -j2 --output-sync=target unit tiles
+	$(MAKE) signoff
 	cat signoff/pending
 
 unit: venv

@@ -217,7 +217,7 @@ def pair_finger(block):
 
 def deck(library):
     lines = ['* the input pair fingers of the comparator and ota1 at sa = sb = %g and %g um' % (NEAR_UM, FAR_UM),
-             '.lib "%s" tt' % lod.library_file(library)]
+             kit.model_section('tt', lod.library_file(library))]
     control = ['.control', 'set numdgt=12', 'op']
     for block, bias in PAIRS.items():
         device, width, length = pair_finger(block)

@@ -110,12 +110,16 @@ def base():
     return zero_only(runnable(BENCH.read_text(), netlist()))
 
 
+@pytest.fixture(scope='module')
+def plain(tmp_path_factory):
+    # the zero threshold's histories on the base deck, which two tests compare against
+    return histories(start(tmp_path_factory.mktemp('offset') / 'plain', base()))
+
+
 @pytest.mark.sim
-def test_input_shift_moves_flip_point(tmp_path):
-    deck = base()
-    plain = start(tmp_path / 'plain', deck)
-    moved = start(tmp_path / 'shifted', shifted(deck))
-    reference = histories(plain)
+def test_input_shift_moves_flip_point(tmp_path, plain):
+    moved = start(tmp_path / 'shifted', shifted(base()))
+    reference = plain
     shifted_offsets = histories(moved)
     print('zero threshold %s mV, with INP %g mV higher %s mV' % (reference, SHIFT_MV, shifted_offsets))
     for history in reference:
@@ -152,11 +156,9 @@ def test_unsettled_steps_void_search(tmp_path):
 
 
 @pytest.mark.sim
-def test_samples_decide_once(tmp_path):
-    deck = base()
-    nominal = start(tmp_path / 'nominal', deck)
-    sample = start(tmp_path / 'sample', single(deck))
-    reference = histories(nominal)['start']
+def test_samples_decide_once(tmp_path, plain):
+    sample = start(tmp_path / 'sample', single(base()))
+    reference = plain['start']
     output = finish(sample)
     assert figure(output, 'offset_zero_mv') == reference
     assert not re.search(r'^(offset_\w+_(start|low|high)_mv|tdec_ns|charge_fc) =', output, re.M)
