@@ -44,7 +44,7 @@ First review
      - The plan's two-core CI estimate was over 60 minutes.
      - high
      - A budget of 0.2 s per clock on one thread for the transistor-level runs, fewer devices or parasitics rather than fewer corners.
-     - The CI wall time in every closing note; two-core CI of b8d5a0e took 55 min 47 s (taskset -c 0,1, ``signoff/pending`` nevis:ci:two_core_margin). The transistor-level runs are not built yet.
+     - The CI wall time in every closing note; two-core CI of 2dc85aa took 25 min 4 s, of b8d5a0e 55 min 47 s, as the machine's pace varied (taskset -c 0,1, ``signoff/pending`` nevis:ci:two_core_margin). The transistor-level runs are not built yet.
    * - R7
      - A feedforward string one unit short raises SNDR at tt and diverges only at ff, and a diverging loop that exits with an error is no catch.
      - high
