@@ -25,7 +25,8 @@ Xdacan vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=66.79
 Xdacbp vgp vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=140.86
 Xdacbn vgn vcm 0 sky130_fd_pr__res_xhigh_po_0p35 l=140.86
 
-* next stage: the inputs of seven comparators, 0.1 pF each
+* next stage: a fixed 0.7 pF for the quantizer; the held gates and switches that each
+* output carries while CLK is low are left out
 Cnextp outp 0 0.7p
 Cnextn outn 0 0.7p
 

@@ -211,10 +211,10 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
      - The hold capacitors and switches are in the mismatch draw of the offset and quantizer mismatch rows.
      - comparator_offset -13.13 to +14.84 mV at tt and comparator_offset_corners within -13.75 to +15.96 mV (``signoff sim signoff/ctdsm3.toml offset``); quantizer_mismatch_1 to 7 within -29.50 to +29.57 mV over 16 samples at tt (``signoff sim signoff/ctdsm3.toml thresholds --samples 16``), comparators 2 and 7 within 0.5 mV of the row.
    * - S7
-     - Each of ota3's outputs sees seven held gates of about 0.5 pF, connected while CLK is low, and their charge at the falling edge, when the half-clock DAC also updates.
+     - Each ota3 output carries seven 0.5 pF held gates while CLK is low, and their charge at the falling edge.
      - medium
-     - None yet. The op-amp benches do not hold the quantizer's switched load.
-     - Not covered; the modulator's transistor-level benches (sndr_tran, stable_tran) are not built, and the load stands in ``signoff/pending``.
+     - None yet.
+     - Listed miss: ota3 then misses its ugf and both phase-margin rows at tt, ss and ff.
    * - S8
      - A held value lags ota3's output by Ron times C, which adds a signal-dependent delay on top of the excess loop delay of T/2.
      - medium

@@ -147,9 +147,9 @@ The two halves are not drawn as mirror images. In the extracted ota1, firstp has
 Benches
 -------
 
-Each op-amp has its own deck, ``benches/ota1_ac.sp``, ``ota2_ac.sp`` and ``ota3_ac.sp``, which sets the integrator around it from ``system/coefficients.toml`` and includes the shared part, ``benches/ota_ac.inc``. The op-amp is closed as its integrator: the input, feedforward and DAC strings from the virtual grounds to VCM, the integrating capacitor from each output to the opposite virtual ground, and the next stage's strings from the outputs to VCM (the next capacitor sits between two ac grounds). For ota3 the next stage is seven comparator inputs, 0.7 pF a side. A resistor of ten times the input resistance across each capacitor sets the operating point. The bias reference feeds IBIAS from its own supply. Strings and capacitors are kit devices, so they follow the corner.
+Each op-amp has its own deck, ``benches/ota1_ac.sp``, ``ota2_ac.sp`` and ``ota3_ac.sp``, which sets the integrator around it from ``system/coefficients.toml`` and includes the shared part, ``benches/ota_ac.inc``. The op-amp is closed as its integrator: the input, feedforward and DAC strings from the virtual grounds to VCM, the integrating capacitor from each output to the opposite virtual ground, and the next stage's strings from the outputs to VCM (the next capacitor sits between two ac grounds). For ota3 the bench puts a fixed 0.7 pF on each output for the quantizer. While CLK is low each output also carries the seven comparators' held gates and switches, about 0.46 pF each, whose charge kicks ota3's outputs at each falling edge of CLK. No bench holds this switched load (Results). A resistor of ten times the input resistance across each capacitor sets the operating point. The bias reference feeds IBIAS from its own supply. Strings and capacitors are kit devices, so they follow the corner.
 
-The loop is broken at the gates. Each gate takes its dc from its virtual ground through a 1e12 H inductor and the test signal through a 1 F capacitor, so the operating point is that of the closed integrator while every ac run sees the open loop.
+The loop is broken at the gates. Each gate takes its dc from its virtual ground through a 1e12 H inductor and the test signal through a 1 F capacitor, so the operating point is that of the closed integrator while every ac run sees the open loop. Because each gate is driven from an ideal source, the input pair's gate load is off the virtual grounds in the ac runs, and in the common-mode run the gates sit at ac ground, which cuts the path from the outputs through the integrating capacitors to the input pair's common source. ugf_hz, phase_margin_deg and cm_phase_margin_deg leave both out and read high (Results).
 
 .. list-table::
    :header-rows: 1
@@ -186,6 +186,8 @@ Results
 
 Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on the stress views (the extracted netlists with sa and sb from the layouts, ``doc/library.rst``), without mismatch, with the bias reference's current. The rows are in ``signoff/ctdsm3.toml``: ota1_gain is locked, the others are the project's, set from the loop study (``doc/system.rst``, Scaling and Op-amp gain and bandwidth). The output range rows are twice the peak per side plus 20 %, over the start phases of the stability rule (``doc/system.rst``, Scaling). The rejection and common-mode shift rows are reasoned under Rejection and common-mode shift below.
 
+The loop figures ugf_hz, phase_margin_deg and cm_phase_margin_deg read high, because the benches leave out the gate load (Benches). In runs not kept in the project, which broke each loop at the input pins with the gate load kept and the common-mode loop at the common-mode pair's sense gate, every loop stayed stable, but ota1 and ota3 missed their 60 degree cm_phase_margin rows at tt, ss and ff, and ota3 missed its 960 kHz ugf row at ss. The cm_phase_margin_deg figures of ota1 and ota3 are therefore withdrawn from the tables. In the same runs the other unity-gain frequencies and ota2's common-mode margin read lower than in the tables but held their rows. These misses stand in ``signoff/pending``.
+
 .. list-table:: ota1
    :header-rows: 1
 
@@ -211,9 +213,9 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 71.9
    * - cm_phase_margin_deg
      - at least 60
-     - 68.5
-     - 69.8
-     - 65.5
+     - withdrawn
+     - withdrawn
+     - withdrawn
    * - tail_margin_mv
      - at least 100
      - 425
@@ -349,9 +351,9 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 66.5
    * - cm_phase_margin_deg
      - at least 60
-     - 67.6
-     - 69.3
-     - 64.5
+     - withdrawn
+     - withdrawn
+     - withdrawn
    * - tail_margin_mv
      - at least 100
      - 482
@@ -393,7 +395,7 @@ Figures from ``signoff sim signoff/ctdsm3.toml otaN_ac --corner tt,ss,ff`` on th
      - 811
      - 991
 
-ota3's unity-gain frequency at ss is 1.5 % above its row, and 3.0 % above it without sa and sb (988 kHz). The wiring of its long loads puts 110 fF on each first-stage output, and the input pair of eight fingers a side, in deeper weak inversion than four would be, has the transconductance that keeps the frequency above the row. ota2's output range at ff is 3.0 % above its row. Without sa and sb it read 1166 mV, 0.6 % above the row. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), and no dc sweep was run at ff. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
+ota3's unity-gain frequency at ss reads 974 kHz on this bench and 988 kHz without sa and sb. The wiring of its long loads puts 110 fF on each first-stage output. ota3 is measured without the quantizer's switched load (Benches). In runs not kept in the project, ota3 in its integrator with the quantizer sampling missed its ugf, phase_margin and cm_phase_margin rows at tt, ss and ff. With the quantizer holding, its misses are those given above. This load stands in ``signoff/pending`` as a listed miss (nevis:review:S7). ota2's output range at ff is 3.0 % above its row. Without sa and sb it read 1166 mV, 0.6 % above the row. On ota2 at tt the staircase read 0.5 % above a dc sweep (see Benches), and no dc sweep was run at ff. The measured output ranges are well above the 500 mV per side that the loop study assumed when it set g.
 
 The output common modes of ota1 and ota2 sit 14 to 26 mV above VCM, for the reasons given at the head of this datasheet. ota3's sits 0.82, 1.04 and 0.55 mV above VCM at tt, ss and ff. ota3's input noise, which has no row, is a quarter of ota2's, because the flicker noise of its long first-stage loads falls with their gate area.
 
@@ -441,7 +443,7 @@ ota3 drives the quantizer. A comparator's outer thresholds move with the common 
 
 The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.19 mV sigma on its stress view (worst of three thresholds, 50 samples at tt) takes 15.57 mV of it at three sigma. Of the 14.43 mV left, half, 7.22 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.22 / (2.1 x 0.389) = 8.8 mV either way (``system.needs.quantizer_limit_mv``). Without sa and sb the sigma was 5.08 mV and the row 9.0 mV. The compacted comparator's sigma was 4.75 mV, and the sampled comparator reads -13.13 to +14.84 mV at three sigma over 50 samples at tt (``doc/comparator.rst``), either of which would allow a wider row; the row is kept at 8.8 mV.
 
-The row holds only the part of the common mode that moves with the signal. Without mismatch ota3's output common mode sits up to 1.04 mV above VCM (Results), which by the same sensitivity moves both outer thresholds inward by up to 2.2 mV. The split above leaves this out, and no row holds it. The part that mismatch adds is held with the quantizer in the loop (Output common mode under mismatch).
+The row holds only the part of the common mode that moves with the signal. Without mismatch ota3's static output common mode sits up to 1.04 mV above VCM (Results), which by the same sensitivity moves both outer thresholds inward by up to 2.2 mV. The split above leaves this out, and no row holds it. Under the quantizer's switched load ota3's common mode has not settled when the comparators decide, so the thresholds move further than the static figure gives. No row holds this either (nevis:review:S7 in ``signoff/pending``). The part that mismatch adds is held with the quantizer in the loop (Output common mode under mismatch).
 
 Output common mode under mismatch
 ---------------------------------
@@ -453,7 +455,7 @@ The row quantizer_ota3_mismatch holds the result where it acts, on the loop's SN
 Cross-checks
 ------------
 
-Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 426.8 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The stand-in also carries the current of a 31.83 nF capacitor from VCM and of a 3.183 nF capacitor from VDD into its first stage, whose transconductance is 2 S, so its rejections are 2 S / (2 pi f C), least at 10 kHz. The bench read 60.00 and 80.00 dB against 60.00 and 80.00 dB by hand, and a common-mode shift of 0.00 mV. With the VCM leak replaced by 2 mS from VCM's move through a 10 Hz low-pass, which rejects least at the bottom of the band, it read 66.99 dB against 20 log(1000 x 5^0.5) = 66.99 dB at 20 Hz. The same tests show that the range takes the lesser side in both orders, and that a missing sense node, a loop gain that never falls through unity or a stand-in without the leaks, whose outputs do not move with VCM or VDD, leaves its figure missing, which fails.
+Each bench figure was first checked on a behavioural stand-in for ota1 with known gain, poles, common-mode loop, limits, input resistors, tail voltage and supply current (``tests/test_ota_bench.py``, tt). The bench read a unity-gain frequency of 1.983 MHz against 1.985 MHz by hand from the same integrator network, a phase margin of 88.07 against 88.06 degrees, a common-mode margin of 65.52 against 65.53 degrees, 18.04 uV of noise against 18.19 uV from the two 1 MOhm input resistors, a tail margin of 245.75 against 245.8 mV from a separate run of the replica, an output range of 426.8 against 424.3 mV from the tanh limit, and 5.5 uA of supply. The stand-in also carries the current of a 31.83 nF capacitor from VCM and of a 3.183 nF capacitor from VDD into its first stage, whose transconductance is 2 S, so its rejections are 2 S / (2 pi f C), least at 10 kHz. The bench read 60.00 and 80.00 dB against 60.00 and 80.00 dB by hand, and a common-mode shift of 0.00 mV. With the VCM leak replaced by 2 mS from VCM's move through a 10 Hz low-pass, which rejects least at the bottom of the band, it read 66.99 dB against 20 log(1000 x 5^0.5) = 66.99 dB at 20 Hz. The same tests show that the range takes the lesser side in both orders, and that a missing sense node, a loop gain that never falls through unity or a stand-in without the leaks, whose outputs do not move with VCM or VDD, leaves its figure missing, which fails. The stand-in has no gate load, so these checks cannot see that the benches leave it out (Benches).
 
 On the op-amp itself, at tt on the schematic (``tests/test_ota_crosscheck.py``, run in ``make signoff``):
 

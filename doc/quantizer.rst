@@ -155,7 +155,7 @@ The bench leaves out the ladder and the tap stores, which the quantizer's other 
 Results
 -------
 
-The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 2.3 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds), and quantizer_ota3_mismatch (Common mode under mismatch). Every row holds but quantizer_tap_coupling. The figures are from the stress view of the extracted quantizer.
+The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV), quantizer_bubbles (none), quantizer_kickback (no wrong decision), quantizer_ladder (at most 1 uA), quantizer_ladder_error (within 1 mV) and quantizer_tap_coupling (at most 2.3 fF) at tt, ss and ff, and quantizer_mismatch_1 to quantizer_mismatch_7, the mean plus and minus three sigma of each comparator's static flip point against its ideal threshold over 16 samples at tt, within the loop study's 30 mV (``doc/system.rst``, Quantizer thresholds), and quantizer_ota3_mismatch (Common mode under mismatch). Every row holds but quantizer_tap_coupling. The threshold rows hold with the inputs driven from ideal sources. With ota3 driving, the thresholds move with ota3's common mode at the decision, which has not settled under the comparators' switched load (nevis:review:S7 in ``signoff/pending``). The figures are from the stress view of the extracted quantizer.
 
 .. list-table:: Ladder, ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``
    :header-rows: 1
