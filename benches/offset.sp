@@ -8,6 +8,8 @@ strongARM comparator offset, decision time and supply charge
 
 .param period=1.5625u
 .csparam supply={vdd}
+.csparam halfperiod={period/2}
+.csparam sampling={period/2}
 .csparam mismatch={MC_MM_SWITCH}
 
 * supplies
@@ -24,9 +26,9 @@ Vrefp refp 0 {vdd/2}
 Vrefn refn 0 {vdd/2}
 
 * clock, first rise at 5 ns
-* Vgap pulls CLK low between two decisions, and stays at zero otherwise.
-Vclock clk gap PULSE(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
-Vgap gap 0 0
+* Vsecond adds the judged decision's clock edge in the histories below, and stays at zero otherwise.
+Vclock clk second PULSE(0 {vdd} 5n 0.2n 0.2n {period/2-0.2n} {period})
+Vsecond second 0 0
 
 Xdut inp inn refp refn clk outp outn vdd vss comparator
 
@@ -54,7 +56,8 @@ set level = "$&level"
 * histories
 * History 1 decides once from the operating point, with every node at its DC state under CLK low.
 * Histories 2 and 3 decide first with the input 50 mV below or above the threshold, then hold CLK
-* low for 100 ns while the input moves to the step's level, and judge the second decision.
+* low for the clock's full sampling phase while the input moves to the step's level, and judge
+* the second decision.
 * The mismatch samples keep history 1 alone, because CI time is tight.
 if mismatch eq 0
   set histories = ( 1 2 3 )
@@ -75,15 +78,20 @@ foreach history $histories
   if prior eq 0
     set windows = ( 30n 100n )
   else
-    set windows = ( 155n 225n )
+    let edge = 30n + sampling
+    let shortwindow = edge + 25n
+    let longwindow = edge + 95n
+    set windows = ( $&shortwindow $&longwindow )
   end
 
-  * reset phase between the two decisions
-  * CLK falls at 30 ns and rises again at 130 ns. The 100 ns low phase is shorter than the 781 ns
-  * of the 640 kHz clock, so sampled inputs are given less time to track than in use.
+  * sampling phase between the two decisions
+  * CLK falls at 30 ns and rises again a sampling phase of period/2 later, at 811.25 ns at 640 kHz,
+  * so the sampled inputs track for the clock's full low phase, as in use, and stays high to the end
+  * of the long window. The first decision is given 25 ns of CLK high, against period/2 in use,
+  * while the sampling switches are open.
   if prior ne 0
-    let depth = -supply
-    alter @vgap[pulse] = [ 0 $&depth 30n 0.2n 0.2n 99.8n 1 ]
+    alter @vclock[pulse] = [ 0 $&supply 5n 0.2n 0.2n 24.8n 1 ]
+    alter @vsecond[pulse] = [ 0 $&supply $&edge 0.2n 0.2n 1 2 ]
   end
 
   set index = 1
@@ -196,7 +204,10 @@ end
 if mismatch eq 0
 * one decision from the operating point again
 * Pulses of zero that start after the last run leave its time steps as they were.
-alter @vgap[pulse] = [ 0 0 1 0.2n 0.2n 1 2 ]
+let highphase = halfperiod - 0.2n
+let clockperiod = 2*halfperiod
+alter @vclock[pulse] = [ 0 $&supply 5n 0.2n 0.2n $&highphase $&clockperiod ]
+alter @vsecond[pulse] = [ 0 0 1 0.2n 0.2n 1 2 ]
 alter @vpriorp[pulse] = [ 0 0 1 0.2n 0.2n 1 2 ]
 alter @vpriorn[pulse] = [ 0 0 1 0.2n 0.2n 1 2 ]
 

@@ -27,6 +27,9 @@ def figures(text):
         flips[name] = files.worst(files.read_figures(text, pair))[1]
         lines.append('%s = %.4f' % (name, flips[name]))
     lines.append('offset_mv = %.4f' % files.worst(flips)[1])
+    if nominal:
+        # the same worst under the history rows' own name
+        lines.append('history_mv = %.4f' % files.worst(flips)[1])
     return lines
 
 

@@ -43,7 +43,8 @@ def shifted(text, shift_mv=SHIFT_MV):
 def clipped(text):
     # every step ends before its measured clock edge, so no latch settles
     replacements = [('set windows = ( 30n 100n )', 'set windows = ( 3n 4n )'),
-                    ('set windows = ( 155n 225n )', 'set windows = ( 128n 129n )')]
+                    ('let shortwindow = edge + 25n', 'let shortwindow = edge - 2n'),
+                    ('let longwindow = edge + 95n', 'let longwindow = edge - 1n')]
     for old, new in replacements:
         assert text.count(old) == 1, old
         text = text.replace(old, new)
@@ -64,8 +65,12 @@ def single(text):
     return text.replace(old, '.csparam mismatch=1')
 
 
-def held(text, resistance, capacitance):
-    # INP reaches the comparator through a low pass, which keeps part of the first decision's input
+def held(text, resistance, capacitance, sampling_ns):
+    # INP reaches the comparator through a low pass, which keeps part of the first decision's input,
+    # and the histories' sampling phase is cut to sampling_ns, so that the low pass has not settled
+    old = '.csparam sampling={period/2}'
+    assert text.count(old) == 1
+    text = text.replace(old, '.csparam sampling=%gn' % sampling_ns)
     pattern = re.compile(r'^Xdut\s+inp\s+(.*comparator)\s*$', re.M | re.I)
     replacement = 'Xdut inpheld \\1\nRheld inp inpheld %g\nCheld inpheld 0 %g' % (resistance, capacitance)
     text, count = pattern.subn(replacement, text)
@@ -168,11 +173,11 @@ def test_samples_decide_once(tmp_path, plain):
 @pytest.mark.sim
 @pytest.mark.xfail(strict=True, reason='nevis:test:held_input_split in signoff/pending')
 def test_held_input_remembers_first_decision(tmp_path):
-    # With 50 ns on INP alone, the held input keeps k of the step from the prior input
-    # (threshold -+ 50 mV) to the step's level, so the flip point moves by -+ 50 mV x (k/2)/(1 - k/2)
-    # after a decision below or above. The latch samples somewhere between its clock edge,
-    # 100 ns after the step, and its output crossing, tdec later.
-    output = finish(start(tmp_path / 'held', held(base(), 5e3, 10e-12)))
+    # With 50 ns on INP alone and a sampling phase of 100 ns, the held input keeps k of the step
+    # from the prior input (threshold -+ 50 mV) to the step's level, so the flip point moves by
+    # -+ 50 mV x (k/2)/(1 - k/2) after a decision below or above. The latch samples somewhere
+    # between its clock edge, 100 ns after the step, and its output crossing, tdec later.
+    output = finish(start(tmp_path / 'held', held(base(), 5e3, 10e-12, 100)))
     figures = {history: figure(output, 'offset_zero_%s_mv' % history) for history in ('start', 'low', 'high')}
     delay = figure(output, 'tdec_ns')
     bounds = []

@@ -112,13 +112,22 @@ def test_nominal_worse_history(tmp_path, low, high, worse):
         figures = printed(run_post(str(write_nominal(tmp_path, values))))
         assert figures['offset_%s_mv' % threshold] == pytest.approx(worse)
         assert figures['offset_mv'] == pytest.approx(worse)
-        assert len(figures) == 4
+        assert figures['history_mv'] == pytest.approx(worse)
+        assert len(figures) == 5
 
 
 def test_nominal_case_file():
     figures = printed(run_post(str(CASES / 'nominal.txt')))
     assert figures == pytest.approx({'offset_zero_mv': -0.1465, 'offset_top_mv': 0.2045,
-                                     'offset_bottom_mv': -0.205, 'offset_mv': -0.205})
+                                     'offset_bottom_mv': -0.205, 'offset_mv': -0.205,
+                                     'history_mv': -0.205})
+
+
+def test_samples_print_no_history():
+    # a mismatch sample decides from the operating point alone, so it has no history figure
+    result = run_post(str(CASES / 'good.txt'))
+    assert result.returncode == 0, result.stderr
+    assert 'history_mv' not in result.stdout
 
 
 @pytest.mark.parametrize('case, message', [
