@@ -139,12 +139,12 @@ When the quantizer had landed with its threshold, kickback and mismatch rows ope
      - One decision at -225 mV input at tt: every tap falls 300 to 400 mV within 30 ns of the rising edge and comparators 2, 3, 5 and 6 trip within 19 mV of zero.
      - high
      - Each comparator samples its four pair gates through transmission gates while CLK is low and holds them on nfet capacitors while CLK is high, so no tap is connected while the pairs draw their channel charge; every tap also holds a nevis::moscap store. Storage alone was tried first and drawn (Threshold attempts in ``doc/quantizer.rst``).
-     - ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``: threshold_error_mv 3.14 mV at tt, ss and ff, no bubble and no wrong decision in the kickback run. Static flip points within 2.64 mV of their thresholds (``make flips``). quantizer_mismatch_1 to 7 within -29.50 to +29.57 mV over 16 samples at tt (``signoff sim signoff/ctdsm3.toml thresholds --samples 16``).
+     - ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``: threshold_error_mv 3.14, 3.72 and 3.14 mV at tt, ss and ff, no bubble and no wrong decision in the kickback run. Static flip points within 3.22 mV of their thresholds (``make flips``). quantizer_mismatch_1 to 7 within -18.77 to +22.54 mV over 16 samples at tt (``signoff sim signoff/ctdsm3.toml thresholds --samples 16``).
    * - Q2
      - The tap routes coupled 24.9 fF to CLK, 23.7 fF to INN and up to 42.4 fF to each other, more than each tap had to VSS.
      - high
      - The row router's ``-shield`` puts the taps between VSS tracks and columns, with VSS bridges where other nets cross. The ladder bench prints every tap's capacitance to CLK, INP, INN and the other taps, and quantizer_tap_coupling holds the worst at 4 fF.
-     - ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``: CLK to tap 6 fell from 24.88 to 0.10 fF with the shields. The sampled comparators brought 4.40 to 4.43 fF from CLK to every tap back inside their cells, and each couples its REFP and REFN, so tap_coupling_ff reads 8.46 fF against 2.3 fF, a listed miss in ``signoff/pending``.
+     - ``signoff sim signoff/ctdsm3.toml ladder --corner tt,ss,ff``: CLK to tap 6 fell from 24.88 to 0.10 fF with the shields. The sampled comparators brought 4.42 to 4.44 fF from CLK to every tap back inside their cells, and each couples its REFP and REFN, so tap_coupling_ff reads 8.46 fF against 2.3 fF, a listed miss in ``signoff/pending``.
    * - Q3
      - With any tap capacitor the clocked flip points moved 1 to 8 mV with the previous decisions, and the kickback row counted 6 wrong decisions of 14.
      - medium
@@ -184,22 +184,22 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
      - pfet switches alone barely conduct at the low side at ff, -40 C: 9 MOhm at 0.73 V and 50 MOhm at 0.65 V, so a held gate on the lowest tap settles over about half a period and INN at its low extreme over several.
      - high
      - Each switch is a transmission gate, the pfet on CLK and an nfet on clkb from an inverter in the comparator.
-     - Static flip points within 2.64 mV of their thresholds at tt, ss and ff (``make flips``), and the clocked flip points within 3.14 mV at every corner.
+     - Static flip points within 3.22 mV of their thresholds at tt, ss and ff (``make flips``), and the clocked flip points within 3.72 mV at every corner.
    * - S2
      - The offset bench and the quantizer's static search start every decision from an operating point with CLK low, so the held gates start at their sources and the benches see neither tracking nor memory.
      - high
-     - In the runs without mismatch the offset bench searches each threshold after a decision 50 mV below and after one 50 mV above, with a reset phase of 100 ns, shorter than the clock's 781 ns, and reports the worse. The quantizer's clocked sequence covers the static search's blind spot. The mismatch samples keep one decision from the operating point, to save CI time.
-     - comparator_systematic_offset, the worse of the two histories, 0.38, 0.73 and 0.44 mV at tt, ss and ff on the stress view (``signoff sim signoff/ctdsm3.toml offset``).
+     - In the runs without mismatch the offset bench searches each threshold after a decision 50 mV below and after one 50 mV above, with the clock's full sampling phase of 781 ns between, and reports the worse. The quantizer's clocked sequence covers the static search's blind spot. The mismatch samples keep one decision from the operating point, to save CI time.
+     - comparator_systematic_offset and comparator_history, the worse of the two histories, 0.38, 0.32 and 0.44 mV at tt, ss and ff on the stress view, and comparator_history_cold 0.21 mV at ss, -40 C (``signoff run signoff/ctdsm3.toml``).
    * - S3
      - The plan's clocked figures already failed: no threshold figure, 1 bubble and 4 kickback errors of 14 on the schematic.
      - high
      - Most of it was the bench. Gear steps of up to 20 ns held balanced latches in their metastable state; the sequence now places a time point every 0.5 ns for 25 ns after the rising edge of every clock within 20 mV of a flip point, which gave the same flip points and decisions as 0.25 ns at tt, ss and ff. A run of the first 12 clocks with and without these points turned two reversals into monotonic ramps.
-     - quantizer_threshold_error 3.14 mV, quantizer_bubbles 0 and quantizer_kickback 0 at tt, ss and ff on the extracted quantizer (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``).
+     - quantizer_threshold_error 3.14, 3.72 and 3.14 mV, quantizer_bubbles 0 and quantizer_kickback 0 at tt, ss and ff on the extracted quantizer (``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``).
    * - S4
      - The held gates float beside CLK, x, y and the latch while CLK is high; 1 fF of imbalance between the two sides costs about 4 mV at 0.46 pF.
      - high
      - The comparator is drawn in mirrored halves whose map swaps gp with rp and gn with rn, so every net that is its own mirror image couples alike into both sides. The coupling of each held gate to each swinging net is listed in ``doc/comparator.rst``.
-     - Imbalance 0 fF for CLK, clkb, clkd, tail and VDD, and plus and minus 1.04 fF for x and y, which cancel while x and y fall together (``build/extracted/comparator.spice``, ``doc/comparator.rst``, Layout). comparator_systematic_offset holds it at 0.38, 0.73 and 0.44 mV.
+     - Imbalance 0 fF for CLK, clkb, clkd, tail and VDD, and plus and minus 1.04 fF for x and y, which cancel while x and y fall together (``build/extracted/comparator.spice``, ``doc/comparator.rst``, Layout). comparator_systematic_offset holds it at 0.38, 0.32 and 0.44 mV.
    * - S5
      - A pfet opens only when CLK passes its source voltage less its threshold, late for the upper taps and high inputs, and the four switches of one comparator open at different instants.
      - medium
@@ -209,7 +209,7 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
      - The held gates fall 64 to 214 mV during evaluation, which cancels only as far as the gate and hold capacitances of the two sides match.
      - medium
      - The hold capacitors and switches are in the mismatch draw of the offset and quantizer mismatch rows.
-     - comparator_offset -13.13 to +14.84 mV at tt and comparator_offset_corners within -13.75 to +15.96 mV (``signoff sim signoff/ctdsm3.toml offset``); quantizer_mismatch_1 to 7 within -29.50 to +29.57 mV over 16 samples at tt (``signoff sim signoff/ctdsm3.toml thresholds --samples 16``), comparators 2 and 7 within 0.5 mV of the row.
+     - comparator_offset -14.72 to +16.40 mV at tt and comparator_offset_corners within -16.56 to +15.79 mV; quantizer_mismatch_1 to 7 within -18.77 to +22.54 mV over 16 samples at tt (``signoff run signoff/ctdsm3.toml``).
    * - S7
      - Each ota3 output carries seven 0.5 pF held gates while CLK is low, and their charge at the falling edge.
      - medium
@@ -230,3 +230,8 @@ The change of the comparator to sampled gates was reviewed before it was drawn, 
      - low
      - None needed.
      - Reasoned by the reviewer; no run.
+   * - S11
+     - At ss, 1.62 V, -40 C both switch devices sat below threshold at mid-supply; held gates kept a third of each step (flip points +24.70 and -24.35 mV).
+     - high
+     - Low-threshold pfets of 0.5/0.35 um.
+     - comparator_history_cold, 0.21 mV.

@@ -441,7 +441,7 @@ ota2 feeds ota3's virtual grounds through the c3 strings alone, 4.6 % of their c
 
 ota3 drives the quantizer. A comparator's outer thresholds move with the common mode of its inputs against that of its references, which the ladder holds at VDD/2. ``tests/test_comparator_common_mode.py`` runs ``benches/offset.sp`` on the comparator's stress view with its outer thresholds at the quantizer's plus and minus 337.5 mV, once as it is and once with INP and INN 10 mV above the bench's, the references left at VDD/2. At tt the outer thresholds moved by -20.16 and +20.16 mV, inward, or 2.02 mV per mV, and the test holds this to at most 2.1 mV per mV, the figure the row takes. The same runs at ss and ff, with each corner's models, supply and temperature and the thresholds scaled with VDD (303.75 and 371.25 mV), gave -20.16 and +20.10 mV and -20.10 and +20.10 mV. At tt, 3 mV, -10 mV and 25 mV of input common mode gave the same sensitivity within 0.01 mV per mV, so the move is in proportion. The runs at ss and ff and at other common modes were made on the extracted netlist without sa and sb, on which tt also gave 2.02 mV per mV.
 
-The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.19 mV sigma on its stress view (worst of three thresholds, 50 samples at tt) takes 15.57 mV of it at three sigma. Of the 14.43 mV left, half, 7.22 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.22 / (2.1 x 0.389) = 8.8 mV either way (``system.needs.quantizer_limit_mv``). Without sa and sb the sigma was 5.08 mV and the row 9.0 mV. The compacted comparator's sigma was 4.75 mV, and the sampled comparator reads -13.13 to +14.84 mV at three sigma over 50 samples at tt (``doc/comparator.rst``), either of which would allow a wider row; the row is kept at 8.8 mV.
+The quantizer's tolerance is 10 mV sigma, or 30 mV at three sigma, offset and ladder together (``doc/system.rst``, Quantizer thresholds). The comparator's 5.19 mV sigma on its stress view (worst of three thresholds, 50 samples at tt) takes 15.57 mV of it at three sigma. Of the 14.43 mV left, half, 7.22 mV, is given to the common-mode shift and half is kept for the ladder. The outer thresholds are crossed at 337.5 mV of differential output, 38.9 % of ota3's 867 mV swing. Taking the shift as growing in proportion to the output, which overstates a shift that grows faster, the ota3_cm_shift row is 7.22 / (2.1 x 0.389) = 8.8 mV either way (``system.needs.quantizer_limit_mv``). Without sa and sb the sigma was 5.08 mV and the row 9.0 mV. The compacted comparator's sigma was 4.75 mV, which would allow a wider row, and the sampled comparator reads -14.72 to +16.40 mV at three sigma over 50 samples at tt (``doc/comparator.rst``), a sigma of 5.19 mV, the figure the row takes; the row is kept at 8.8 mV.
 
 The row holds only the part of the common mode that moves with the signal. Without mismatch ota3's static output common mode sits up to 1.04 mV above VCM (Results), which by the same sensitivity moves both outer thresholds inward by up to 2.2 mV. The split above leaves this out, and no row holds it. Under the quantizer's switched load ota3's common mode has not settled when the comparators decide, so the thresholds move further than the static figure gives. No row holds this either (nevis:review:S7 in ``signoff/pending``). The part that mismatch adds is held with the quantizer in the loop (Output common mode under mismatch).
 

@@ -60,42 +60,42 @@ Each tap's capacitance to the clock, the inputs and the other taps is the sum of
      - INN
      - Greatest to another tap
    * - 0
-     - 4.40
+     - 4.42
      - 0.09
      - 0.01
      - 8.46 (tap 6)
    * - 1
-     - 4.40
+     - 4.42
      - 0.08
      - 0.01
      - 8.00 (tap 5)
    * - 2
-     - 4.41
-     - 0.07
+     - 4.42
+     - 0.06
      - 0.01
-     - 7.56 (tap 4)
+     - 7.57 (tap 4)
    * - 3
-     - 4.41
+     - 4.43
      - 0.05
      - 0.01
      - 3.35 (tap 2)
    * - 4
-     - 4.40
+     - 4.42
      - 0.06
      - 0.01
-     - 7.56 (tap 2)
+     - 7.57 (tap 2)
    * - 5
-     - 4.40
+     - 4.42
      - 0.08
      - 0.01
      - 8.00 (tap 1)
    * - 6
-     - 4.43
+     - 4.44
      - 0.16
-     - 0.05
+     - 0.04
      - 8.46 (tap 0)
 
-Before the shields the greatest couplings were 24.88 fF from CLK to tap 6, 23.62 fF from INN to tap 0 and 42.37 fF between taps 5 and 6, and with the shields and the comparator before sampling 0.43 fF to CLK, INP or INN and 11.14 fF between taps. What remains is inside the cells. Each comparator carries its REFP and REFN to its transmission gates beside each other and beside CLK, the gate of the switches' pfets, so every tap sees 2.2 fF of CLK in each of its two comparators, and taps 0 and 6, 1 and 5, and 2 and 4 couple inside comparators 1 and 7, 2 and 6, and 3 and 5. Neighbouring taps couple inside the ladder cell by up to 4.07 fF. The row quantizer_tap_coupling (2.3 fF) is not met and stands in ``signoff/pending``. On the 10.4 pF stores a CLK edge of 1.98 V through 4.43 fF moves a tap by 0.84 mV, while the switches are opening or closing; the clocked sequence below includes it.
+Before the shields the greatest couplings were 24.88 fF from CLK to tap 6, 23.62 fF from INN to tap 0 and 42.37 fF between taps 5 and 6, and with the shields and the comparator before sampling 0.43 fF to CLK, INP or INN and 11.14 fF between taps. What remains is inside the cells. Each comparator carries its REFP and REFN to its transmission gates beside each other and beside CLK, the gate of the switches' pfets, so every tap sees 4.24 fF of CLK as the REFN of one comparator and 0.18 fF as the REFP of another (``build/extracted/comparator.spice``), and taps 0 and 6, 1 and 5, and 2 and 4 couple inside comparators 1 and 7, 2 and 6, and 3 and 5. Neighbouring taps couple inside the ladder cell by up to 4.07 fF. The row quantizer_tap_coupling (2.3 fF) is not met and stands in ``signoff/pending``. On the 10.4 pF stores a CLK edge of 1.98 V through 4.44 fF moves a tap by 0.85 mV, while the switches are opening or closing; the clocked sequence below includes it.
 
 Benches
 -------
@@ -166,7 +166,7 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
      - ff
    * - ladder_error_mv
      - -0.001
-     - -0.001
+     - -0.000
      - -0.001
    * - ladder_ua
      - 0.450
@@ -188,7 +188,7 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
    * - 1
      - -337.5
      - -334.86
-     - -301.11
+     - -300.53
      - -368.61
    * - 2
      - -225
@@ -213,15 +213,15 @@ The rows are in ``signoff/ctdsm3.toml``: quantizer_threshold_error (within 10 mV
    * - 6
      - 225
      - 222.95
-     - 200.45
+     - 199.86
      - 245.45
    * - 7
      - 337.5
      - 335.45
-     - 301.70
+     - 301.11
      - 369.20
 
-The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Every flip point lies within 2.64 mV of its threshold, on the search's grid of 0.59 mV, and each lies inside it, nearer to zero.
+The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss and 1.1 times at ff. Every flip point lies within 3.22 mV of its threshold (comparator 1 at ss), on the search's grid of 0.59 mV, and each lies inside it, nearer to zero.
 
 .. list-table:: Clocked sequence, ``signoff sim signoff/ctdsm3.toml quantizer --corner tt,ss,ff``
    :header-rows: 1
@@ -232,7 +232,7 @@ The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss 
      - ff
    * - threshold_error_mv
      - 3.14
-     - 3.14
+     - 3.72
      - 3.14
    * - bubbles
      - 0
@@ -247,7 +247,7 @@ The thresholds follow VDD, so the ideal ones are 0.9 times the tt figures at ss 
      - 2.26
      - 2.56
 
-On the ramp every comparator changes its decision once in each direction, within 1 mV of its static flip point. Comparators 1 and 2 flip 1 mV lower going down than going up at every corner, and comparator 3 at ss and comparator 7 at ff likewise, which is the whole of the hysteresis the ramp resolves. threshold_error_mv is comparator 1's up-ramp flip point, -334.36 mV at tt against -337.5 mV, and it is 3.14 mV inside the threshold at ss and ff as well. The kickback run decides every comparator the right way 1 mV past its static flip point on both sides after a clock far on the other side of every threshold.
+On the ramp every comparator changes its decision once in each direction, within 1 mV of its static flip point. Comparator 1 flips 1 mV lower going down than going up at every corner, and comparator 2 at tt and ff likewise, which is the whole of the hysteresis the ramp resolves. threshold_error_mv is comparator 1's up-ramp flip point at every corner: -334.36 mV at tt against -337.5 mV, -300.03 mV at ss against -303.75 mV, 3.72 mV inside, and 3.14 mV inside at ff as at tt. The kickback run decides every comparator the right way 1 mV past its static flip point on both sides after a clock far on the other side of every threshold.
 
 .. list-table:: Static flip points over 16 mismatch samples at tt, ``signoff sim signoff/ctdsm3.toml thresholds --corner tt --samples 16``
    :header-rows: 1
@@ -257,35 +257,35 @@ On the ramp every comparator changes its decision once in each direction, within
      - Mean minus 3 sigma (mV)
      - Mean plus 3 sigma (mV)
    * - 1
-     - 8.48
-     - -22.42
-     - 28.44
+     - 6.88
+     - -18.77
+     - 22.54
    * - 2
-     - 8.73
-     - -22.80
-     - 29.57
+     - 5.00
+     - -10.50
+     - 19.53
    * - 3
-     - 6.15
-     - -17.14
-     - 19.75
+     - 5.37
+     - -14.05
+     - 18.15
    * - 4
-     - 3.00
-     - -9.46
-     - 8.54
+     - 3.07
+     - -8.55
+     - 9.89
    * - 5
-     - 7.17
-     - -21.86
-     - 21.18
+     - 3.71
+     - -11.86
+     - 10.43
    * - 6
-     - 7.86
-     - -24.88
-     - 22.28
+     - 4.84
+     - -15.81
+     - 13.21
    * - 7
-     - 9.02
-     - -29.50
-     - 24.65
+     - 5.57
+     - -16.14
+     - 17.29
 
-Every mismatch row holds, comparators 2 and 7 within 0.5 mV of the 30 mV bound. The samples draw the comparators' pairs, switches and hold capacitors, the ladder's units and the stores. With 4.6 pF stores, whose devices shift the draw of every later instance, the same command gave sigmas of 3.1 to 6.9 mV and a worst of -24.4 mV, so the margin rests on 16 samples.
+Every mismatch row holds, the closest comparator 1 at 22.54 mV against the 30 mV bound. The samples draw the comparators' pairs, switches and hold capacitors, the ladder's units and the stores. With 4.6 pF stores, whose devices shift the draw of every later instance, the same command gave sigmas of 3.1 to 6.9 mV and a worst of -24.4 mV, and with the switches' pfets as pfet_01v8 of 0.5/0.15 um, another model with its own draw, sigmas of 3.00 to 9.02 mV and a worst of +29.57 mV, so the margin rests on 16 samples.
 
 Common mode under mismatch
 --------------------------
@@ -300,9 +300,9 @@ ota3's output common mode moves with the mismatch of its common-mode devices (``
      - ss
      - ff
    * - sndr_db, least and mean
-     - 79.11, 79.88
-     - 74.08, 75.30
-     - 81.33, 81.55
+     - 79.33, 79.87
+     - 73.71, 75.51
+     - 81.34, 81.55
    * - sndr_db without mismatch
      - 79.73
      - 75.63
@@ -316,19 +316,19 @@ ota3's output common mode moves with the mismatch of its common-mode devices (``
      - 9.58
      - 10.57
    * - error_mv_1, least and greatest
-     - -15, +49
      - -13, +47
-     - -15, +51
+     - -13, +43
+     - -15, +49
    * - error_mv_4, least and greatest
-     - -5, +3
-     - -5, +5
-     - -5, +3
+     - -3, +5
+     - -3, +5
+     - -3, +3
    * - error_mv_7, least and greatest
-     - -51, +15
-     - -49, +13
-     - -51, +15
+     - -47, +15
+     - -45, +15
+     - -49, +17
 
-The figures without mismatch are from ``signoff sim signoff/ctdsm3.toml common_mode --corner tt,ss,ff --samples 0``, where ota3's output common mode sits 0.82, 1.05 and 0.55 mV above VCM. The outer flip points spread with a sigma of 19 to 22 mV, twice ota3's common mode with the comparators' own offsets on top, against the loop study's random tolerance of 10 mV. The moves narrow or widen the outer thresholds symmetrically, and the loop loses at most 1.6 dB against its figure without mismatch, at ss, where the RC is largest.
+The figures without mismatch are from ``signoff sim signoff/ctdsm3.toml common_mode --corner tt,ss,ff --samples 0``, where ota3's output common mode sits 0.82, 1.05 and 0.55 mV above VCM. The outer flip points spread with a sigma of 18.5 to 21.6 mV, twice ota3's common mode with the comparators' own offsets on top, against the loop study's random tolerance of 10 mV. The moves narrow or widen the outer thresholds symmetrically, and the loop loses at most 1.9 dB against its figure without mismatch, at ss, where the RC is largest.
 
 Threshold attempts
 ------------------
@@ -351,7 +351,7 @@ The ladder's taps see a source resistance of up to 1 MOhm and each drives one RE
    * - 5. Drawn: attempt 4 with 4.6 pF stores, bench with short steps
      - Static errors within 2.64 mV. threshold_error_mv 3.14 mV at ss, no figure at tt and ff, where comparators 5 to 7 flipped more than 1 mV from their static flip points; kickback errors 0, 0 and 4 at tt, ss and ff.
    * - 6. Drawn: attempt 4 with 10.4 pF stores (the design)
-     - threshold_error_mv 3.14 mV, no bubble and no kickback error at tt, ss and ff (Results).
+     - threshold_error_mv 3.14 mV, no bubble and no kickback error at tt, ss and ff, with the switches' pfets as pfet_01v8. With pfet_01v8_lvt (the present design, ``doc/comparator.rst``, Devices) 3.14, 3.72 and 3.14 mV, no bubble and no kickback error (Results).
 
 At ff the CLK coupling of 4.4 fF per tap inside the comparators moves each tap by 1.6 mV at every edge on a 4.6 pF store. The taps recover through the ladder over microseconds, so the level at which the switches open sits below the ladder's voltage in common mode, and the outer thresholds move by about 2 mV per mV of it. On 10.4 pF stores the step is 0.8 mV.
 

@@ -17,6 +17,7 @@ foreach {type w l} {
     pmos 1 0.3
     pmos 2 1
     pmos 4 2
+    pmoslvt 0.5 0.35
     pmoslvt 1 0.5
     pmoslvt 2 1
     pmoslvt 4 2

@@ -9,10 +9,12 @@ Xsignal x y gp gn tail VSS diffpair_nmos_w3_l0p8_f6
 Xreference y x rp rn tail VSS diffpair_nmos_w3_l0p8_f6
 
 * transmission gates, closed while CLK is low
-Xsamplegp gp CLK INP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-Xsamplegn gn CLK INN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-Xsamplerp rp CLK REFP VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-Xsamplern rn CLK REFN VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+* At mid-supply on slow silicon at 1.62 V and -40 C the nfet, its source 0.81 V above its body, and a
+* pfet_01v8 both sit below threshold; the low-threshold pfet carries the tracking there.
+Xsamplegp gp CLK INP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+Xsamplegn gn CLK INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+Xsamplerp rp CLK REFP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
+Xsamplern rn CLK REFN VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35
 Xpassgp gp clkb INP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 Xpassgn gn clkb INN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 Xpassrp rp clkb REFP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15

@@ -49,7 +49,8 @@ set pair [dict get [nevis::diffpair [dict get $options prefix] -type [dict get $
 nevis::gate nand2
 
 # right half, bottom up: the clock inverters and the tail on the axis, the
-# transmission gates' n halves beside the hold capacitors, their p halves,
+# transmission gates' n halves beside the hold capacitors, their
+# low-threshold p halves,
 # the signal pair, then the latch rows with the NAND gates' fingers
 # clkb and clkd are charged from VDD every period, so the inverters have
 # narrow rows of their own, the n row without a tie, and the columns of
@@ -61,7 +62,7 @@ set rows [list \
         middle [list [shared Xdelayp Xinvertp]]] \
     [dict create kind device type nmos bulk VSS tap 1 segments [list \
         [nevis::segment [device Xpassgp]] [nevis::segment [device Xpassgn]] [shared Xholdgp Xholdgn]]] \
-    [dict create kind device type pmos bulk VDD tap 1 segments [list \
+    [dict create kind device type pmoslvt bulk VDD tap 1 segments [list \
         [nevis::segment [device Xsamplegp]] [nevis::segment [device Xsamplegn]]]] \
     [dict create kind macro macros [list [macro Xsignal $pair Xreference]]] \
     [dict create kind device type nmos bulk VSS tap 1 cross {OUTP} \

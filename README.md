@@ -2,7 +2,7 @@
 
 Nevis is a Tcl library for Magic that builds matched structures for SKY130 analog blocks from hand-drawn leaf cells. A tiler computes a placement plan (a Tcl dict of leaf instances, dummies, wires and ring segments with their nets), a backend paints the plan into Magic, and a writer turns the same plan into a SPICE subcircuit with the kit's device names. Layout and subcircuit therefore hold the same devices, dummies included, and LVS compares like with like.
 
-The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library (finger, tap, resistor and capacitor leaves, `nevis::diffpair`, `nevis::mirror`, `nevis::resarray`, `nevis::caparray`, `nevis::moscap`, `nevis::guardring`, the logic leaves and the writer) with its test structures, signed off against the tiles specification, the quantizer's comparator, which samples its inputs and references on hold capacitors while the clock is low, laid out whole and signed off against its offset, systematic offset, decision time and charge rows, the bias reference with its start-up, laid out and signed off against its start-up from a VDD ramp and from the held zero-current state, supply and output rows, the three integrator op-amps, laid out from one script and signed off in their integrators against gain, bandwidth, both phase margins, tail margin, output range, supply, noise, rejection of VCM and VDD and the output common mode's move over the swing, with ota1's common-mode margin and ota3's bandwidth and both its phase margins listed as misses in `signoff/pending` (the benches drive the input gates from ideal sources, and ota3's leave out the quantizer's switched load), the quantizer of seven comparators on a threshold ladder with a MOS capacitor store on every tap and its taps shielded on VSS, laid out whole and signed off against its threshold, bubble, kickback, ladder and mismatch rows and against the loop's SNDR with its thresholds at ota3's output common mode under mismatch (`doc/quantizer.rst`), each of these blocks simulated with the layout stress of its own diffusion (sa and sb), and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
+The library is proven on a third-order continuous-time feedforward delta-sigma modulator (1.8 V, 640 kHz clock, OSR 32, active-RC integrators, a 3-bit flash quantizer of seven strongARM comparators). This release holds the library (finger, tap, resistor and capacitor leaves, `nevis::diffpair`, `nevis::mirror`, `nevis::resarray`, `nevis::caparray`, `nevis::moscap`, `nevis::guardring`, the logic leaves and the writer) with its test structures, signed off against the tiles specification, the quantizer's comparator, which samples its inputs and references on hold capacitors while the clock is low, laid out whole and signed off against its offset, systematic offset, history (the flip point after a decision on either side, at the three corners and at ss, 1.62 V and -40 C), decision time and charge rows, the bias reference with its start-up, laid out and signed off against its start-up from a VDD ramp and from the held zero-current state, supply and output rows, the three integrator op-amps, laid out from one script and signed off in their integrators against gain, bandwidth, both phase margins, tail margin, output range, supply, noise, rejection of VCM and VDD and the output common mode's move over the swing, with ota1's common-mode margin and ota3's bandwidth and both its phase margins listed as misses in `signoff/pending` (the benches drive the input gates from ideal sources, and ota3's leave out the quantizer's switched load), the quantizer of seven comparators on a threshold ladder with a MOS capacitor store on every tap and its taps shielded on VSS, laid out whole and signed off against its threshold, bubble, kickback, ladder and mismatch rows and against the loop's SNDR with its thresholds at ota3's output common mode under mismatch (`doc/quantizer.rst`), each of these blocks simulated with the layout stress of its own diffusion (sa and sb), and the loop-filter study in `system/`, which chose the implementation NTF and sized every resistor string and integrating capacitor of the modulator (`system/coefficients.toml`, described in `doc/system.rst`). The blocks still to come are listed in `signoff/pending`.
 
 ## Set-up
 
