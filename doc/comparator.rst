@@ -357,7 +357,7 @@ The means and population sigmas of the flip points in the mismatch samples, comp
 
 The outer thresholds scale with VDD, so they sit at 6/7 x 0.9 V at tt, 6/7 x 0.81 V at ss and 6/7 x 0.99 V at ff. At the outer thresholds each pair is steered almost fully to one side, so sigma grows by a factor of 1.6 to 1.7 over the zero threshold.
 
-The bench is cross-checked with a 5 mV source in series with INP on the extracted netlist, and the zero-threshold flip point of every history must move by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``). The same tests shift INP by 45 mV and by 65 mV, which must give flip points near -45 mV and nan in every history. A shift of 55 mV turns the first decision meant below the zero threshold over, so history low must print nan while start and high read near -55 mV. Cutting every step short before its judged clock edge must give nan at all three thresholds in every history, and the mismatch samples' path, run on nominal models, must print the flip point of history start exactly. These five tests pass on the present stress view (``pytest -m sim tests/test_offset_crosscheck.py``). The sixth fails. It puts a low pass of 5 kOhm and 10 pF between the bench's INP and the comparator and cuts the histories' sampling phase to 100 ns, so that the low pass has not settled, and half the split between histories low and high must lie between hand figures for the latch sampling the filtered input at its clock edge and at its output crossing, within 0.06 mV. It reads 5.04 mV against 2.92 to 3.63 mV. The hand figures take the latch to see the filtered input directly, while a hold capacitor of about 0.46 pF now shares its charge with the filter's 10 pF at every reset, which the figures leave out. The cause has not been traced further, and the test stays in and fails. The common-mode test (``doc/opamps.rst``) runs the samples' path, so its figures are those of a single decision.
+The bench is cross-checked with a 5 mV source in series with INP on the extracted netlist, and the zero-threshold flip point of every history must move by -5 mV within 0.3 mV (``tests/test_offset_crosscheck.py``). The same tests shift INP by 45 mV and by 65 mV, which must give flip points near -45 mV and nan in every history. A shift of 55 mV turns the first decision meant below the zero threshold over, so history low must print nan while start and high read near -55 mV. These runs, and the one that cuts every step short below, cut the histories' sampling phase to 100 ns, to save CI time; the search and its windows are the same. Cutting every step short before its judged clock edge must give nan at all three thresholds in every history, and the mismatch samples' path, run on nominal models, must print the flip point of history start exactly. These five tests pass on the present stress view (``pytest -m sim tests/test_offset_crosscheck.py``). The sixth fails. It puts a low pass of 5 kOhm and 10 pF between the bench's INP and the comparator and cuts the histories' sampling phase to 100 ns, so that the low pass has not settled, and half the split between histories low and high must lie between hand figures for the latch sampling the filtered input at its clock edge and at its output crossing, within 0.06 mV. It reads 5.04 mV against 2.92 to 3.63 mV. The hand figures take the latch to see the filtered input directly, while a hold capacitor of about 0.46 pF now shares its charge with the filter's 10 pF at every reset, which the figures leave out. The cause has not been traced further, and the test stays in and fails. The common-mode test (``doc/opamps.rst``) runs the samples' path, so its figures are those of a single decision.
 
 Layout stress
 -------------

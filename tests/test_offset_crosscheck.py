@@ -65,12 +65,18 @@ def single(text):
     return text.replace(old, '.csparam mismatch=1')
 
 
+def shortened(text, sampling_ns=100):
+    # the histories' sampling phase cut to sampling_ns; the search, its windows and its checks are
+    # those of the full phase, in a fraction of the run time
+    old = '.csparam sampling={period/2}'
+    assert text.count(old) == 1
+    return text.replace(old, '.csparam sampling=%gn' % sampling_ns)
+
+
 def held(text, resistance, capacitance, sampling_ns):
     # INP reaches the comparator through a low pass, which keeps part of the first decision's input,
     # and the histories' sampling phase is cut to sampling_ns, so that the low pass has not settled
-    old = '.csparam sampling={period/2}'
-    assert text.count(old) == 1
-    text = text.replace(old, '.csparam sampling=%gn' % sampling_ns)
+    text = shortened(text, sampling_ns)
     pattern = re.compile(r'^Xdut\s+inp\s+(.*comparator)\s*$', re.M | re.I)
     replacement = 'Xdut inpheld \\1\nRheld inp inpheld %g\nCheld inpheld 0 %g' % (resistance, capacitance)
     text, count = pattern.subn(replacement, text)
@@ -131,9 +137,11 @@ def test_input_shift_moves_flip_point(tmp_path, plain):
         assert shifted_offsets[history] - reference[history] == pytest.approx(-SHIFT_MV, abs=0.3)
 
 
+# the window-edge, wrong-side and unsettled cases test the search alone, so they run the
+# shortened phase
 @pytest.mark.sim
 def test_flip_point_past_window_edge(tmp_path):
-    deck = base()
+    deck = shortened(base())
     inside = start(tmp_path / 'inside', shifted(deck, 45))
     outside = start(tmp_path / 'outside', shifted(deck, 65))
     for value in histories(inside).values():
@@ -145,7 +153,7 @@ def test_flip_point_past_window_edge(tmp_path):
 @pytest.mark.sim
 def test_first_decision_on_wrong_side(tmp_path):
     # 55 mV of offset turns the first decision meant below the zero threshold over
-    figures = histories(start(tmp_path / 'turned', shifted(base(), 55)))
+    figures = histories(start(tmp_path / 'turned', shifted(shortened(base()), 55)))
     assert math.isnan(figures['low'])
     assert figures['start'] == pytest.approx(-55, abs=1)
     assert figures['high'] == pytest.approx(-55, abs=1)
@@ -153,7 +161,8 @@ def test_first_decision_on_wrong_side(tmp_path):
 
 @pytest.mark.sim
 def test_unsettled_steps_void_search(tmp_path):
-    deck = runnable(BENCH.read_text(), netlist())
+    # the search alone again, on the shortened phase
+    deck = shortened(runnable(BENCH.read_text(), netlist()))
     output = finish(start(tmp_path / 'clipped', clipped(deck)))
     for threshold in ('zero', 'top', 'bottom'):
         for history in ('start', 'low', 'high'):
