@@ -26,10 +26,11 @@ def figures(text):
         pair = ['offset_%s_%s_mv' % (threshold, history) for history in HISTORIES]
         flips[name] = files.worst(files.read_figures(text, pair))[1]
         lines.append('%s = %.4f' % (name, flips[name]))
-    lines.append('offset_mv = %.4f' % files.worst(flips)[1])
+    worst = files.worst(flips)[1]
+    lines.append('offset_mv = %.4f' % worst)
     if nominal:
         # the same worst under the history rows' own name
-        lines.append('history_mv = %.4f' % files.worst(flips)[1])
+        lines.append('history_mv = %.4f' % worst)
     return lines
 
 
